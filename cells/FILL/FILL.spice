@@ -1,0 +1,3 @@
+* FILL: rails and wells only
+.subckt FILL VDD VNW VSS
+.ends FILL
