@@ -1,0 +1,70 @@
+# Erva
+
+Erva is a near-threshold standard-cell library for IHP SG13G2, drawn only with the thin-oxide devices `sg13_lv_nmos` and `sg13_lv_pmos`. It runs from 0.40 V. Every PMOS sits in an NWell tied to its own rail, VNW, instead of VDD, so a sensor-node chip can raise VNW above VDD in standby and cut PMOS leakage. Because the NWell is on its own net, the cells have their own 4.20 um site (`ErvaCore`), rails, taps and fillers, and they are placed in rows of their own, apart from `sg13g2_stdcell`.
+
+The template is fixed in `template.toml` and explained in `doc/template.md`. The review findings of the plan, and what covers each, are in `doc/design_review.rst`.
+
+## Set-up
+
+On a fresh machine of the project's kind, from the repository's root:
+
+```
+make          # builds every view into build/
+make check    # runs the tests and the sign-off
+```
+
+Each installs what it needs (Debian packages and a Python environment in `build/venv`), so nothing else is run first. `.ci/run` runs `make check` and prints the time of each stage and the open items.
+
+## Sign-off
+
+The project needs the `signoff` command, which is the library's sign-off. `make check` runs `signoff run signoff/erva.toml` (the cells) and `signoff run signoff/pcells.toml` (the PCell sweep). Only a run whose last line is `SIGNOFF PASS` is signed off. A run that ends in `SIGNOFF OPEN` has failed only on items listed in `signoff/pending`, each with its reason, and no release is cut while that list holds a row. The specification's locked part is `signoff/erva.limits.toml`, an equal copy of the locked file, which `signoff run` compares itself.
+
+## Cells
+
+| cell | function | sites | width (um) |
+|---|---|---|---|
+| INV_X1 | Y = !A | 3 | 1.44 |
+| NAND2_X1 | Y = !(A & B) | 4 | 1.92 |
+| TAP_VNW | NWell to VNW, substrate to VSS | 2 | 0.96 |
+| FILL | rails and wells | 1 | 0.48 |
+
+Every cell has the ports VDD, VNW and VSS. VNW is labelled on its Metal1 rail and on the NWell. In a row of cells without a tap the two pieces are apart until a TAP_VNW joins them, which signoff is told with `joined = ["VNW"]`.
+
+## Dependencies
+
+| what | used for | comes from |
+|---|---|---|
+| `signoff` | the sign-off | the machine image |
+| IHP SG13G2 kit (`$PDK_ROOT/ihp-sg13g2`) | rules, DRC and LVS decks, models, technology LEF | the machine image |
+| Magic | LEF abstracts (`lef write`), and the extraction and parasitics inside signoff | the machine image |
+| KLayout and its Python module | the PCells and the layout scripts, the kit's DRC inside signoff | the machine image, and `klayout` from PyPI in `build/venv` |
+| Netgen | LVS inside signoff | the machine image |
+| Python 3.11, pytest | the `erva` package and its tests | `build/venv`, from PyPI |
+| make, patch, git, rsync | the build, and the planted faults that signoff applies | Debian packages |
+
+Some packages named in the plan are not used. Parasitics come from Magic inside `signoff` rather than from klayout-pex, because signoff characterises and judges the netlist it extracts itself. `liberty-parser`, ngspice, OpenROAD, OpenSTA and Yosys are not used yet, since no cell has Liberty and there is no routed block.
+
+## The PCells in KLayout
+
+The primitives are the PCell library `ErvaPrimitives` (`MosRow`, `ContactArray`, `WellTapStrip`), written in Python on `klayout.db`. To use them in the KLayout GUI, start KLayout with the registration macro:
+
+```
+klayout -e -rm erva/pcells/klayout_library.py
+```
+
+The library then shows in the library browser, and its PCells can be placed with Instance. They snap sizes to the 5 nm grid and draw exactly what they are given, so the kit's DRC deck, not the PCell, guards against an illegal size.
+
+## Repository
+
+| path | holds |
+|---|---|
+| `template.toml` | the template table |
+| `erva/` | the Python package: PCells, cell-drawing helpers, LEF writer |
+| `cells/CELL/` | schematic (`CELL.spice`, written directly) and layout script (`CELL.py`) of each cell |
+| `lef/` | committed LEF views, equal to the rebuilt ones |
+| `scripts/lef.tcl` | Magic script for the LEF abstracts |
+| `signoff/` | sign-off configurations, the locked limits copy, `pending` |
+| `doc/` | template, design review |
+| `tests/` | pytest; `cases/` for our inputs, `faults/` for planted faults |
+
+`make update` copies freshly built LEF views into `lef/` after a layout change.
