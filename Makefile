@@ -11,7 +11,8 @@ GDS := $(CELLS:%=build/gds/%.gds)
 LEF := $(CELLS:%=build/lef/%.lef) build/lef/erva_site.lef
 SOURCES := $(wildcard erva/*.py erva/pcells/*.py) template.toml
 
-.PHONY: all gds lef sweep docs update check test signoff setup clean
+.PHONY: all gds lef sweep docs update check setup clean
+.SECONDEXPANSION:
 
 all: gds lef sweep
 
@@ -26,22 +27,35 @@ $(VENV)/.done: pyproject.toml
 
 gds: $(GDS)
 
-build/gds/%.gds: cells/%/%.py cells/%/%.spice $(SOURCES) | $(VENV)/.done
+build/gds/%.gds: cells/$$*/$$*.py cells/$$*/$$*.spice $(SOURCES) | $(VENV)/.done
 	$(PY) $< $@
 
 lef: $(LEF)
 
-build/lef/%.lef: build/gds/%.gds cells/%/%.spice scripts/lef.tcl erva/lef.py | $(VENV)/.done
+SWEEP := build/sweep/PCELL_SWEEP.gds build/sweep/PCELL_SWEEP.spice build/sweep/PCELL_SWEEP_dc.sp
+
+sweep: $(SWEEP)
+
+$(SWEEP) &: $(SOURCES) | $(VENV)/.done
+	$(PY) -m erva.pcells.sweep --gds build/sweep/PCELL_SWEEP.gds --spice build/sweep/PCELL_SWEEP.spice --bench build/sweep/PCELL_SWEEP_dc.sp
+
+build/lef/%.lef: build/gds/%.gds cells/$$*/$$*.spice scripts/lef.tcl erva/lef.py | $(VENV)/.done
 	$(PY) -m erva.lef $* --out $@
 
 build/lef/erva_site.lef: template.toml erva/lef.py | $(VENV)/.done
 	$(PY) -m erva.lef --site $@
 
+docs: doc/template.md
+
+doc/template.md: template.toml erva/template.py erva/templatedoc.py | $(VENV)/.done
+	$(PY) -m erva.templatedoc $@
+
 # committed views and generated docs, from a fresh build
-update: all
+update: all docs
 	cp $(LEF) lef/
 
 check: all
+	bash .ci/stage docs $(PY) -m erva.templatedoc doc/template.md --check
 	bash .ci/stage pytest $(PY) -m pytest -q
 	bash .ci/stage signoff-cells signoff run signoff/erva.toml
 	bash .ci/stage signoff-pcells signoff run signoff/pcells.toml

@@ -45,6 +45,9 @@ class Cell:
         variant = self.layout.create_cell(pcell, pcells.LIBRARY, params)
         if variant is None:
             raise ValueError(f"{self.name}: PCell {pcell} not found in {pcells.LIBRARY}")
+        # KLayout reports a PCell error on stderr and goes on with an empty variant
+        if all(variant.shapes(layer).is_empty() for layer in self.layout.layer_indexes()):
+            raise ValueError(f"{self.name}: PCell {pcell} drew nothing for {params}")
         transform = db.Trans(round(snap(x) / DBU), round(snap(y) / DBU))
         self.top.insert(db.CellInstArray(variant.cell_index(), transform))
         return variant

@@ -53,8 +53,10 @@ def subckt(path, name):
             if inside:
                 return ports, devices
             continue
-        if not inside or not head.startswith("x"):
+        if not inside:
             continue
+        if not head.startswith("x"):
+            raise SchematicError(f"{path}: {words[0]}: only X instances of {' or '.join(MODELS)} are read")
         nodes = [word for word in words[1:] if "=" not in word]
         params = dict(word.lower().split("=", 1) for word in words[1:] if "=" in word)
         if len(nodes) != 5 or nodes[4] not in MODELS:
@@ -62,9 +64,13 @@ def subckt(path, name):
         for key in ("w", "l"):
             if key not in params:
                 raise SchematicError(f"{path}: {words[0]} has no {key}")
+        try:
+            w, l = (round(value(params[key]) * 1e6, 4) for key in ("w", "l"))
+            ng, m = (int(value(params.get(key, "1"))) for key in ("ng", "m"))
+        except SchematicError as error:
+            raise SchematicError(f"{path}: {words[0]}: {error}") from None
         devices[words[0]] = dict(model=nodes[4], drain=nodes[0], gate=nodes[1], source=nodes[2], body=nodes[3],
-                                 w=round(value(params["w"]) * 1e6, 4), l=round(value(params["l"]) * 1e6, 4),
-                                 ng=int(value(params.get("ng", "1"))), m=int(value(params.get("m", "1"))))
+                                 w=w, l=l, ng=ng, m=m)
     if ports is None:
         raise SchematicError(f"{path}: no subcircuit {name}")
     raise SchematicError(f"{path}: subcircuit {name} has no .ends")

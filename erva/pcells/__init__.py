@@ -12,6 +12,11 @@ from erva.pcells.geometry import ParameterError, snap
 LIBRARY = "ErvaPrimitives"
 
 
+def _snapped(name, value):
+    # KLayout calls coerce before produce, so a garbled size must get its named ParameterError here
+    return snap(geometry._number(name, value))
+
+
 def _box(x0, y0, x1, y1, dbu):
     return db.Box(round(x0 / dbu), round(y0 / dbu), round(x1 / dbu), round(y1 / dbu))
 
@@ -43,8 +48,8 @@ class MosRow(_Primitive):
         return f"MosRow({self.type} {self.fingers}x W={self.w} L={self.l} {self.diffusion or 'all c'})"
 
     def coerce_parameters_impl(self):
-        self.w = snap(self.w)
-        self.l = snap(self.l)
+        self.w = _snapped("w", self.w)
+        self.l = _snapped("l", self.l)
 
     def produce_impl(self):
         row = geometry.mos_row(self.type, self.fingers, self.w, self.l, self.contacts, self.diffusion)
@@ -118,8 +123,8 @@ class WellTapStrip(_Primitive):
         return f"WellTapStrip({self.type} {self.length} um, {self.contacts} contacts)"
 
     def coerce_parameters_impl(self):
-        self.length = snap(self.length)
-        self.width = snap(self.width)
+        self.length = _snapped("length", self.length)
+        self.width = _snapped("width", self.width)
 
     def produce_impl(self):
         strip = geometry.tap_strip(self.type, self.length, self.contacts, self.width)

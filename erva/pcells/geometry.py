@@ -79,7 +79,12 @@ def mos_row(kind, fingers, w, l, contacts=1, diffusion=None):
     gap = FLARE_GATE + CONT_ACTIV if flared else CONT_GATE
     pad_bottom = snap((w - pad_height) / 2) if flared else 0.0
     pad_top = snap(pad_bottom + pad_height) if flared else w
-    cut_bottom = snap((w - (contacts * CONT + (contacts - 1) * CONT_SPACE)) / 2)
+    # Place flared cuts from the snapped pad and not from w, because on a w of an odd number of
+    # grid steps the two halves round apart and the pad would enclose the cuts by only 0.065 on one side.
+    if flared:
+        cut_bottom = snap(pad_bottom + CONT_ACTIV)
+    else:
+        cut_bottom = snap((w - (contacts * CONT + (contacts - 1) * CONT_SPACE)) / 2)
 
     columns, gates = [], []
     x = 0.0

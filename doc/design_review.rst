@@ -1,0 +1,240 @@
+Design review findings
+======================
+
+This is our table of the findings from the review of the plan, together with the
+findings we have made while building the library. Each row gives the failing case,
+its severity, the fix (or why there is none) and what covers the case now. Figures
+in the failing cases come from the reviewers' runs on the kit's models, except
+where a row names another run.
+
+Only the central set is drawn so far (INV_X1, NAND2_X1, TAP_VNW and FILL), and it
+passes the drc, abutment, lvs, pex, lef and original checks of ``signoff run
+signoff/erva.toml``. There is no Liberty, no routed block, no ``erva leakage``,
+``erva vmin`` or ``erva retention`` yet, and DFF_PG and LSUP are not drawn, so most
+rows name the part that will cover them.
+
+Review of the plan
+------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 38 8 30 24
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - O1, B3
+     - ``tapcell -distance 30`` puts the first tap 30 um into a row and then one every
+       60 um, so Activ at the start of a row, or in a short row beside a macro, is more
+       than 20 um from a tie. LU.a and LU.b fail on the routed block, and a row
+       segment with no tap leaves its NWell floating.
+     - high
+     - ``tapcell -distance 14`` (a tap every 28 um, staggered between rows) and a
+       TAP_VNW at both ends of every row segment, beside macros too. The values are
+       in ``template.toml`` under ``[taps]``.
+     - Not built yet. ``signoff run --early`` on the placed block, then the routed
+       check.
+   * - O2
+     - A metal short from VNW to VDD ties two ideal sources together, and ngspice
+       stops on a singular matrix instead of reporting a failure. If the PMOS bodies
+       are moved to VDD instead, the VNW current stays near zero and a 1 nA bound
+       still passes.
+     - high
+     - A 1 kOhm sense resistor on every supply. The fault is planted as INV_X1 with
+       its PMOS bodies on VDD in schematic and layout, and ``erva leakage`` fails a
+       cell when reverse bias does not cut the leakage of every pull-up-off state by
+       at least 3 times.
+     - Not built yet. ``erva leakage`` as the command of the planted fault in
+       ``signoff/erva.toml``.
+   * - O3
+     - A counter with clear synthesises no tie cells, probably no INV_X4 or MUX2_X1,
+       and ORFS removes buffers. The routed block then lacks row cells, and the
+       routed check fails with "has no instance".
+     - high
+     - The RTL instantiates every row cell, the tie cells drive real inputs, and all
+       are kept with ``set_dont_touch``.
+     - Not built yet. ``signoff run --early``, then the routed check of the block.
+   * - O4
+     - ORFS inserts a low-supply buffer after each LSUP output, or the resizer takes
+       LSUP for a buffer. The block's outputs then swing only to VDD, and LVS still
+       passes.
+     - medium
+     - ``DONT_BUFFER_PORTS = 1``, LSUP marked ``is_level_shifter`` and dont_use for
+       the resizer, and our own check that an LSUP drives every output port directly.
+     - Not built yet. That check on the block, with a test on a netlist that has a
+       buffer after an LSUP.
+   * - O5, B2
+     - At ss and -40 C a fanout-of-4 delay at 0.25 V is about 0.2 ms, so 1 ms
+       vectors and a 1 kHz clock turn Vmin into a speed test. A transmission-gate
+       flip-flop failed at 0.25 V with a 1 kHz clock and worked down to 0.21 V at
+       100 Hz.
+     - high
+     - Each vector and clock phase lasts 100 fanout-of-4 delays measured at the same
+       supply and corner, and never less than 1 ms. The highest working clock is
+       reported on its own, and the Vmin row is locked only after the sizing study.
+     - Not built yet. Tests of ``erva vmin`` with a cell that is slow but correct.
+   * - B1
+     - The 60 minute CI limit must hold on 2 cores as well as on 8. The planned 15
+       minutes of characterisation on 8 cores are already 120 core-minutes, and 5 by 5
+       setup and hold tables with 12-step searches come to about 7,200 runs.
+     - high
+     - A budget of 100 core-minutes in all with an allowance per stage, 3 by 3
+       constraint tables whose searches start from the clock-to-Q, Vmin run once
+       inside signoff's bench, and the kit's figures moved to ``make compare``.
+     - The stage times that ``.ci/run`` prints.
+   * - B4
+     - A 32.768 kHz clock has a 30.5 us period, but a register-to-register path of the
+       counter takes 40 to 70 us at slow_0p36V_m40C.
+     - medium
+     - The block is clocked at 8.192 kHz.
+     - Not built yet. OpenSTA slack of the routed block at each Liberty corner.
+   * - B5
+     - The goal of a tenth of the kit cell's leakage holds (6 to 7%) only with NMOS
+       of 0.15 um at L = 0.13 um. At 0.30 um NAND2 reaches 10.3%, a longer NMOS leaks
+       7 times more, and NOR2, INV_X4, BUF_X2 and the tie cells had no kit cell to
+       compare with.
+     - medium
+     - NMOS kept at 0.25 um or narrower at minimum length, with the PMOS made weaker
+       to balance. The nearest kit cell is named for every cell except TAP_VNW, FILL
+       and LSUP, which have none.
+     - Not built yet. The ``erva leakage`` and ``erva compare`` tables.
+   * - L1
+     - DFF_PG with the clock parked low holds a 0 in its slave through a PMOS
+       feedback pass gate. With VNW at 1.2 V that gate is too weak to hold, and Q
+       falls from 1 to 0 at slow_0p36V_m40C, tt -40 C, ss 125 C and fs 25 C (a
+       12-device trial without parasitics). Every planned check ran at nominal bias,
+       and a DC operating point quietly settles in the other state.
+     - high
+     - ``erva retention`` as a spec row for every sequential cell (each stored state,
+       clock parked low and high, VNW ramped to reverse bias and back). The feedback
+       gate is resized or the datasheet states the clock level standby needs.
+       ``erva leakage`` reads the stored state back, and sf and fs join
+       ``make corners``.
+     - Not built yet. ``erva retention`` spec rows, once DFF_PG is drawn.
+   * - L2
+     - The planted VNW short either leaves the VNW current at zero (bodies moved to
+       VDD) or makes ngspice print "DC solution failed" and exit 0 (ports merged).
+       A 1 nA bound on VNW current is also within 25% of clean junction leakage of a
+       flip-flop at ss and 125 C.
+     - high
+     - The reverse-bias cut test of O2, the sense resistors, a check that VNW and VDD
+       are separate nodes, a failed operating point treated as an error, and the VNW
+       bound raised to 1 uA.
+     - Not built yet. The planted fault, and tests of ``erva leakage`` with a merged
+       netlist and a failed operating point.
+   * - L3
+     - Bisection from 0.02 V to 0.60 V reports about 0.02 V for TIEHI, TIELO, FILL
+       and TAP_VNW and about 0.60 V for a cell that never works. ngspice exits 0
+       after a failed operating point or measurement, which would be read as "not
+       functional".
+     - medium
+     - Both ends are simulated first and reported as bounds, cells with no output are
+       left out with the reason, and any failure in the log is a tool error.
+     - Not built yet. Tests of ``erva vmin`` with a cell that always works, one that
+       never works, a failing run and a garbled netlist.
+   * - L4
+     - At 125 C a PMOS with VNW 0.30 V below VDD draws 0.76 nA of forward junction
+       current and its VDD leakage rises eight times. The device model has no
+       parasitic PNP.
+     - low
+     - The forward-bias limit becomes a junction-current bound measured by the
+       forward-bias set and compared with a closed-form PNP estimate.
+     - Not built yet. The forward-bias set, in the next release.
+   * - P1
+     - A layout probe after the review showed that signoff does not judge a tap's
+       well ties inside the tap cell, so the planted fault "TAP_VNW contact removed"
+       could never fail ``lvs:TAP_VNW``. The probe also hit DRC rules the template
+       had missed (NWell and pSD overhang, Act.b across the top edge, pSD.j beside a
+       ptap, Act.d, M1.c1, M1.d).
+     - high
+     - The fault moves to the routed check, and the routed block follows right after
+       the central set has Liberty. The template table gained the missed rules.
+     - The rules: the central set passes drc and abutment in ``signoff/erva.toml``.
+       The fault: pending, it waits for the first routed block.
+
+Findings from drawing the cells
+-------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 38 8 30 24
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - D1
+     - In signoff's abutment check, the ptap pSD of two TAP_VNW facing each other
+       across the VSS edge, or standing side by side, were 0.15 um apart where pSD.b
+       asks for 0.31 um. A TAP_VNW with no pSD over its NWell part also broke the pSD
+       band along the VDD edge.
+     - high
+     - The ptap pSD is kept 0.155 um (half of pSD.b) from every edge of the tap, and
+       TAP_VNW carries a 0.31 um pSD band under its top edge (``psd.tap_inset`` and
+       ``psd.tap_band`` in ``template.toml``).
+     - The abutment check of ``signoff run signoff/erva.toml``, which now passes.
+
+Second review of the plan
+-------------------------
+
+A second review read the plan and found five cases, none of them simulated by the
+reviewer. Every one concerns a part that is not built yet (DFF_PG, LSUP,
+``erva vmin``, ``erva retention`` and the block's timing), so none could be run
+against the design. We entered each as a rule for that part and as a row of
+``signoff/pending`` (``plan:review2:*``), which stays until the part is built and
+the case is run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 40 36 16
+
+   * - id
+     - failing case
+     - rule for the part
+     - state
+   * - R1
+     - DFF_PG parked with CK low keeps a 0 on its slave through a weak PMOS feedback
+       gate. If D is held at the opposite value, the off NMOS slave pass gate leaks
+       the node up, and at ss, -40 C and 0.36 V the drift can take up to a second,
+       so a retention run that holds D at the stored value, or only for
+       milliseconds, passes a cell that later loses its state.
+     - ``erva retention`` holds D at both values for every stored state and clock
+       level, and also judges each state at reverse bias by a settled operating point
+       started from that state.
+     - not built yet (``plan:review2:retention_d``)
+   * - R2
+     - Every run uses global corners, so all devices of a type match. A 3-sigma
+       threshold shift (about 60 mV for a 0.25 by 0.13 um device) slows a gate about
+       8 times near threshold, which can break hold in the counter while OpenSTA
+       shows positive slack, and makes Vmin and retention optimistic.
+     - Vmin, retention, delay and hold also run with the kit's MOS mismatch models
+       (``sg13g2_moslv_mod_mismatch.lib``) at fixed seeds and a stated sigma limit,
+       and OpenSTA gets the early and late derates that follow.
+     - not built yet (``plan:review2:mismatch``)
+   * - R3
+     - The Vmin sequence changes D only on the falling clock edge, so D is steady
+       while the master should hold. A transparent master (a plain latch) then reads
+       correctly at every sample and passes as a flip-flop.
+     - ``erva vmin`` also changes D while CK is high, after the hold time, for both
+       stored values, and reads Q at the end of both clock phases.
+     - not built yet (``plan:review2:vmin_master``)
+   * - R4
+     - DFF_PG writes a 0 into its master through a PMOS pass gate whose drive falls
+       steeply near the trip point. An estimate from the plan's figures gives about
+       250 us for the write at ss, -40 C and 0.36 V, against a 61 us low phase at
+       8.192 kHz, and the Vmin row with its 1 ms phases would not see it.
+     - Before DFF_PG is laid out, both data values are simulated at that corner with
+       61 us phases. If either write fails, the pass gates become transmission gates
+       with a local clock inverter.
+     - not built yet (``plan:review2:dff_pg_write``)
+   * - R5
+     - LSUP's output side runs from VDDH, but power and leakage count only VDD and
+       VNW. A level shifter whose internal node stops short of its rail can draw
+       about 1 uA from VDDH with correct logic and Vmin, and nothing reports it.
+     - Liberty power and the leakage tables count every supply pin, VDDH included,
+       and ``erva leakage`` limits LSUP's static VDDH current for each input state at
+       nominal and reverse-biased VNW.
+     - not built yet (``plan:review2:lsup_vddh``)
