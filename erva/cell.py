@@ -124,16 +124,21 @@ class Cell:
     # output
 
     def write(self, path):
-        self.top.flatten(True)
-        self.layout.cleanup()
-        for index in [cell.cell_index() for cell in self.layout.each_cell() if cell.cell_index() != self.top.cell_index()]:
-            self.layout.delete_cell(index)
-        options = db.SaveLayoutOptions()
-        options.format = "GDS2"
-        options.write_context_info = False
-        options.select_cell(self.top.cell_index())
-        Path(path).parent.mkdir(parents=True, exist_ok=True)
-        self.layout.write(str(path), options)
+        write_flat(self.layout, self.top, path)
+
+
+def write_flat(layout, top, path):
+    """Flatten the PCell variants into the top cell and write it alone, with no context info."""
+    top.flatten(True)
+    layout.cleanup()
+    for index in [cell.cell_index() for cell in layout.each_cell() if cell.cell_index() != top.cell_index()]:
+        layout.delete_cell(index)
+    options = db.SaveLayoutOptions()
+    options.format = "GDS2"
+    options.write_context_info = False
+    options.select_cell(top.cell_index())
+    Path(path).parent.mkdir(parents=True, exist_ok=True)
+    layout.write(str(path), options)
 
 
 def moved(row, x, y):

@@ -8,6 +8,7 @@ from pathlib import Path
 import klayout.db as db
 
 from erva import layers, pcells
+from erva.cell import write_flat
 from erva.pcells import geometry
 from erva.pcells.geometry import ParameterError, snap
 
@@ -436,16 +437,7 @@ class Layout:
         return self
 
     def write(self, path):
-        self.top.flatten(True)
-        self.layout.cleanup()
-        for index in [cell.cell_index() for cell in self.layout.each_cell() if cell.cell_index() != self.top.cell_index()]:
-            self.layout.delete_cell(index)
-        options = db.SaveLayoutOptions()
-        options.format = "GDS2"
-        options.write_context_info = False
-        options.select_cell(self.top.cell_index())
-        Path(path).parent.mkdir(parents=True, exist_ok=True)
-        self.layout.write(str(path), options)
+        write_flat(self.layout, self.top, path)
 
 
 def main(argv=None):
