@@ -7,14 +7,21 @@ export PYTHONPATH := $(CURDIR)
 export PDK_ROOT ?= /opt/pdk
 
 CELLS := INV_X1 NAND2_X1 TAP_VNW FILL
+LOGIC := INV_X1 NAND2_X1
 GDS := $(CELLS:%=build/gds/%.gds)
 LEF := $(CELLS:%=build/lef/%.lef) build/lef/erva_site.lef
 SOURCES := $(wildcard erva/*.py erva/pcells/*.py) template.toml
+CI_CORNERS := typ_0p40V_25C slow_0p36V_m40C typ_1p20V_25C
+MORE_CORNERS := slow_1p08V_125C fast_0p44V_125C fast_1p32V_m40C
+EXTRACTED := $(LOGIC:%=build/extracted/%.spice)
+LIBS := $(CI_CORNERS:%=build/lib/erva_%.lib)
+VERILOG := $(CELLS:%=build/verilog/%.v)
+CHAR_SOURCES := $(wildcard erva/char/*.py) corners.toml $(foreach cell,$(CELLS),cells/$(cell)/$(cell).toml lef/$(cell).lef)
 
-.PHONY: all gds lef sweep docs update check setup clean
+.PHONY: all gds lef sweep extract lib verilog corners docs update check setup clean
 .SECONDEXPANSION:
 
-all: gds lef sweep
+all: gds lef sweep lib verilog
 
 setup: $(VENV)/.done
 
@@ -45,6 +52,23 @@ build/lef/%.lef: build/gds/%.gds cells/$$*/$$*.spice scripts/lef.tcl erva/lef.py
 build/lef/erva_site.lef: template.toml erva/lef.py | $(VENV)/.done
 	$(PY) -m erva.lef --site $@
 
+extract: $(EXTRACTED)
+
+build/extracted/%.spice: build/gds/%.gds cells/$$*/$$*.spice
+	signoff extract signoff/erva.toml $*
+
+lib: $(LIBS)
+
+build/lib/erva_%.lib: $(EXTRACTED) $(CHAR_SOURCES) | $(VENV)/.done
+	bash .ci/stage char-$* $(PY) -m erva.char --corner $* --out $@ $(CELLS)
+
+corners: $(MORE_CORNERS:%=build/lib/erva_%.lib)
+
+verilog: $(VERILOG)
+
+build/verilog/%.v: build/lib/erva_typ_0p40V_25C.lib cells/$$*/$$*.toml erva/verilog.py | $(VENV)/.done
+	$(PY) -m erva.verilog $* --liberty build/lib/erva_typ_0p40V_25C.lib
+
 docs: doc/template.md
 
 doc/template.md: template.toml erva/template.py erva/templatedoc.py | $(VENV)/.done
@@ -53,6 +77,8 @@ doc/template.md: template.toml erva/template.py erva/templatedoc.py | $(VENV)/.d
 # committed views and generated docs, from a fresh build
 update: all docs
 	cp $(LEF) lef/
+	cp $(LIBS) lib/
+	cp $(VERILOG) verilog/
 
 check: all
 	bash .ci/stage docs $(PY) -m erva.templatedoc doc/template.md --check

@@ -1,0 +1,152 @@
+"""Cell descriptions for characterisation: ports, function, arcs and area."""
+
+import itertools
+import re
+import tomllib
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from erva import spice, template
+
+ROOT = template.ROOT
+SUPPLIES = ("VDD", "VNW", "VSS")
+
+
+class CellError(ValueError):
+    pass
+
+
+@dataclass
+class Cell:
+    name: str
+    ports: list
+    kind: str = "logic"
+    functions: dict = field(default_factory=dict)
+    kit: str = ""
+    area: float = 0.0
+
+    @property
+    def inputs(self):
+        driven = set(self.functions)
+        return [port for port in self.ports if port not in SUPPLIES and port not in driven]
+
+    @property
+    def outputs(self):
+        return [port for port in self.ports if port in self.functions]
+
+    def evaluate(self, output, state):
+        return evaluate(self.functions[output], state)
+
+    def states(self):
+        for values in itertools.product((0, 1), repeat=len(self.inputs)):
+            yield dict(zip(self.inputs, values))
+
+    def arcs(self):
+        """(input, output, sense, side states that let the input through)."""
+        found = []
+        for output in self.outputs:
+            for pin in self.inputs:
+                others = [other for other in self.inputs if other != pin]
+                sides, senses = [], set()
+                for values in itertools.product((0, 1), repeat=len(others)):
+                    side = dict(zip(others, values))
+                    low = self.evaluate(output, {**side, pin: 0})
+                    high = self.evaluate(output, {**side, pin: 1})
+                    if low != high:
+                        sides.append(side)
+                        senses.add("positive_unate" if high else "negative_unate")
+                if sides:
+                    sense = senses.pop() if len(senses) == 1 else "non_unate"
+                    found.append((pin, output, sense, sides))
+        return found
+
+
+TOKEN = re.compile(r"\s*(?:([A-Za-z_][A-Za-z0-9_]*)|([!&|^()])|(\S))")
+
+
+def evaluate(expression, state):
+    """A Liberty-style function (! & | ^ and parentheses) at one input state."""
+    tokens = []
+    for name, operator, junk in TOKEN.findall(expression):
+        if junk:
+            raise CellError(f"function {expression!r}: unexpected {junk!r}")
+        tokens.append(name or operator)
+    position = 0
+
+    def peek():
+        return tokens[position] if position < len(tokens) else None
+
+    def take():
+        nonlocal position
+        position += 1
+        return tokens[position - 1]
+
+    def either():
+        value = both()
+        while peek() in ("|", "^"):
+            operator = take()
+            right = both()
+            value = (value | right) if operator == "|" else (value ^ right)
+        return value
+
+    def both():
+        value = unary()
+        while peek() == "&":
+            take()
+            value &= unary()
+        return value
+
+    def unary():
+        token = peek()
+        if token == "!":
+            take()
+            return 1 - unary()
+        if token == "(":
+            take()
+            value = either()
+            if take() != ")":
+                raise CellError(f"function {expression!r}: unbalanced parentheses")
+            return value
+        if token is None or token in "&|^)":
+            raise CellError(f"function {expression!r}: missing operand")
+        take()
+        if token not in state:
+            raise CellError(f"function {expression!r}: no pin {token}")
+        return int(bool(state[token]))
+
+    if not tokens:
+        raise CellError("empty function")
+    value = either()
+    if position != len(tokens):
+        raise CellError(f"function {expression!r}: trailing {tokens[position]!r}")
+    return value
+
+
+def lef_size(path, name):
+    text = Path(path).read_text()
+    match = re.search(rf"MACRO {name}\b.*?SIZE\s+([0-9.]+)\s+BY\s+([0-9.]+)", text, re.S)
+    if not match:
+        raise CellError(f"{path}: no SIZE for {name}")
+    return float(match.group(1)), float(match.group(2))
+
+
+def load(name, root=ROOT):
+    folder = Path(root) / "cells" / name
+    description = folder / f"{name}.toml"
+    if not description.is_file():
+        raise CellError(f"{description}: no such cell description")
+    with open(description, "rb") as handle:
+        table = tomllib.load(handle)
+    ports, _ = spice.subckt(folder / f"{name}.spice", name)
+    width, height = lef_size(Path(root) / "lef" / f"{name}.lef", name)
+    cell = Cell(name=name, ports=ports, kind=table.get("kind", "logic"), functions=dict(table.get("function", {})),
+                kit=table.get("kit", ""), area=round(width * height, 4))
+    for output in cell.functions:
+        if output not in ports:
+            raise CellError(f"{description}: output {output} is not a port of {name}")
+    if cell.kind == "logic":
+        if not cell.functions:
+            raise CellError(f"{description}: a logic cell needs a [function] table")
+        for output in cell.outputs:
+            cell.evaluate(output, dict.fromkeys(cell.inputs, 0))
+    return cell

@@ -1,0 +1,135 @@
+"""Characterise the library at one corner: index grids, arcs, pin capacitance, energy and leakage."""
+
+import math
+import os
+from concurrent.futures import ProcessPoolExecutor
+from pathlib import Path
+
+from erva.char import measure
+
+LOAD_STEPS = (0.5, 2.0, 6.0, 16.0, 40.0)
+GRID = 5
+REFERENCE = "INV_X1"
+
+
+def significant(value, digits=3):
+    if value == 0:
+        return 0.0
+    return round(value, digits - 1 - int(math.floor(math.log10(abs(value)))))
+
+
+def geometric(low, high, count):
+    ratio = (high / low) ** (1 / (count - 1))
+    return [significant(low * ratio ** index) for index in range(count)]
+
+
+def slowest(candidates):
+    """The side state with the longest delay, which the sign-off takes for an arc with no when."""
+    if not candidates:
+        raise ValueError("no side state to choose from")
+    return max(candidates, key=lambda found: found["delay"])
+
+
+def _probe(job):
+    return measure.probe(*job)
+
+
+def _edge(job):
+    return measure.edge_pair(*job)
+
+
+def _leak(job):
+    return measure.leakage(*job)
+
+
+def grid(corner, reference, netlist, work):
+    """Loads from the reference inverter's input capacitance, slews from its own output slews."""
+    folder = Path(work) / "grid"
+    half, first = measure.probe(reference, corner, netlist, folder / "scale", "A", "Y", "negative_unate", {},
+                                1e-12, 1e-15, 1e-10)
+    slew = max(first["input_rise"]["slew"], first["input_fall"]["slew"])
+    _, second = measure.probe(reference, corner, netlist, folder / "cap", "A", "Y", "negative_unate", {},
+                              slew, 1e-15, half)
+    capacitance = 0.5 * (second["input_rise"]["charge"] + second["input_fall"]["charge"]) / corner.vdd
+    loads = [significant(capacitance / 1e-15 * step) for step in LOAD_STEPS]
+    ends = []
+    for name, load in (("light", loads[0]), ("heavy", loads[-1])):
+        _, result = measure.probe(reference, corner, netlist, folder / name, "A", "Y", "negative_unate", {},
+                                  slew, load * 1e-15, half * max(1.0, load))
+        ends.append(max(result["input_rise"]["slew"], result["input_fall"]["slew"]))
+    slews = geometric(ends[0] / 2, ends[1] * 1.5, GRID)
+    return dict(loads=loads, slews=slews, reference_capacitance=capacitance)
+
+
+def characterise(corner, cells, netlists, work, workers=None):
+    workers = workers or os.cpu_count() or 1
+    work = Path(work)
+    reference = next((cell for cell in cells if cell.name == REFERENCE), None)
+    if reference is None:
+        raise SystemExit(f"char: {REFERENCE} sets the index grids and must be characterised too")
+    netlist = {cell.name: Path(netlists) / f"{cell.name}.spice" for cell in cells}
+    for cell in cells:
+        if cell.kind == "logic" and not netlist[cell.name].is_file():
+            raise SystemExit(f"char: no extracted netlist {netlist[cell.name]}; run signoff extract first")
+    table = grid(corner, reference, netlist[REFERENCE], work)
+    slews, loads = table["slews"], table["loads"]
+
+    # one probe per arc and side state at the slowest grid point sets its half period
+    arcs = [(cell, pin, output, sense, index, side)
+            for cell in cells if cell.kind == "logic"
+            for pin, output, sense, sides in cell.arcs()
+            for index, side in enumerate(sides)]
+    probes = [(cell, corner, netlist[cell.name], work / cell.name / f"{pin}_{output}_{index}" / "probe", pin, output,
+               sense, side, slews[-1], loads[-1] * 1e-15, 4 * slews[-1] / measure.RAMP)
+              for cell, pin, output, sense, index, side in arcs]
+    with ProcessPoolExecutor(max_workers=workers) as pool:
+        halves = [half * 1.5 for half, _ in pool.map(_probe, probes)]
+        jobs, keys = [], []
+        for (cell, pin, output, sense, index, side), half in zip(arcs, halves):
+            for i, slew in enumerate(slews):
+                for j, load in enumerate(loads):
+                    folder = work / cell.name / f"{pin}_{output}_{index}" / f"s{i}_l{j}"
+                    jobs.append((cell, corner, netlist[cell.name], folder, pin, output, sense, side, slew, load * 1e-15, half))
+                    keys.append((cell.name, pin, output, index, i, j))
+        edges = dict(zip(keys, pool.map(_edge, jobs)))
+        states = [(cell, state) for cell in cells if cell.kind == "logic" for state in cell.states()]
+        leak_jobs = [(cell, corner, netlist[cell.name],
+                      work / cell.name / ("leak_" + "".join(f"{k}{v}" for k, v in state.items())), state)
+                     for cell, state in states]
+        powers = list(pool.map(_leak, leak_jobs))
+
+    static = {(cell.name, tuple(sorted(state.items()))): power for (cell, state), power in zip(states, powers)}
+    results = {}
+    for cell in cells:
+        entry = dict(cell=cell, arcs=[], pins={}, leakage=[])
+        for pin, output, sense, sides in (cell.arcs() if cell.kind == "logic" else []):
+            arc = dict(pin=pin, output=output, sense=sense)
+            for edge in ("input_rise", "input_fall"):
+                # the slowest side state, as the sign-off takes a delay with no when
+                worst = {}
+                for i in range(GRID):
+                    for j in range(GRID):
+                        candidates = []
+                        for index, side in enumerate(sides):
+                            run_result = edges[(cell.name, pin, output, index, i, j)]
+                            found = dict(run_result[edge])
+                            low = static[(cell.name, tuple(sorted({**side, pin: 0}.items())))]
+                            high = static[(cell.name, tuple(sorted({**side, pin: 1}.items())))]
+                            found["energy"] -= 0.5 * (low + high) * run_result["window"]
+                            candidates.append(found)
+                        worst[(i, j)] = slowest(candidates)
+                output_edge = worst[(0, 0)]["output"]
+                arc[output_edge] = dict(
+                    delay=[[worst[(i, j)]["delay"] for j in range(GRID)] for i in range(GRID)],
+                    slew=[[worst[(i, j)]["slew"] for j in range(GRID)] for i in range(GRID)],
+                    energy=[[worst[(i, j)]["energy"] for j in range(GRID)] for i in range(GRID)])
+            entry["arcs"].append(arc)
+            if pin not in entry["pins"]:
+                middle = edges[(cell.name, pin, output, 0, GRID // 2, GRID // 2)]
+                entry["pins"][pin] = dict(rise=middle["input_rise"]["charge"] / corner.vdd,
+                                          fall=middle["input_fall"]["charge"] / corner.vdd)
+        for (owner, state), power in zip(states, powers):
+            if owner is cell:
+                entry["leakage"].append((state, power))
+        results[cell.name] = entry
+    return dict(corner=corner, slews=slews, loads=loads, cells=results)
