@@ -13,7 +13,7 @@ LEF := $(CELLS:%=build/lef/%.lef) build/lef/erva_site.lef
 SOURCES := $(wildcard erva/*.py erva/pcells/*.py) template.toml
 CI_CORNERS := typ_0p40V_25C slow_0p36V_m40C typ_1p20V_25C
 MORE_CORNERS := slow_1p08V_125C fast_0p44V_125C fast_1p32V_m40C
-EXTRACTED := $(LOGIC:%=build/extracted/%.spice)
+EXTRACTED := $(CELLS:%=build/extracted/%.spice)
 LIBS := $(CI_CORNERS:%=build/lib/erva_%.lib)
 VERILOG := $(CELLS:%=build/verilog/%.v)
 CHAR_SOURCES := $(wildcard erva/char/*.py) corners.toml $(foreach cell,$(CELLS),cells/$(cell)/$(cell).toml lef/$(cell).lef)
@@ -69,7 +69,12 @@ verilog: $(VERILOG)
 build/verilog/%.v: build/lib/erva_typ_0p40V_25C.lib cells/$$*/$$*.toml erva/verilog.py | $(VENV)/.done
 	$(PY) -m erva.verilog $* --liberty build/lib/erva_typ_0p40V_25C.lib
 
-docs: doc/template.md
+CELL_DOCS := $(LOGIC:%=doc/cells/%.md)
+
+docs: doc/template.md $(CELL_DOCS)
+
+doc/cells/%.md doc/cells/%.png: $(CI_CORNERS:%=lib/erva_%.lib) lef/$$*.lef cells/$$*/$$*.toml build/gds/$$*.gds erva/datasheet.py | $(VENV)/.done
+	$(PY) -m erva.datasheet $* --out doc/cells
 
 doc/template.md: template.toml erva/template.py erva/templatedoc.py | $(VENV)/.done
 	$(PY) -m erva.templatedoc $@
@@ -82,7 +87,9 @@ update: all docs
 
 check: all
 	bash .ci/stage docs $(PY) -m erva.templatedoc doc/template.md --check
+	bash .ci/stage docs-cells $(PY) -m erva.datasheet $(LOGIC) --out doc/cells --check
 	bash .ci/stage pytest $(PY) -m pytest -q
+	bash .ci/stage leakage $(PY) -m erva leakage --liberty $(CI_CORNERS:%=lib/erva_%.lib) --netlists build/extracted --work build/leakage
 	bash .ci/stage signoff-cells signoff run signoff/erva.toml
 	bash .ci/stage signoff-pcells signoff run signoff/pcells.toml
 

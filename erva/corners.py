@@ -23,6 +23,10 @@ def load(path=None):
             corner = Corner(entry["name"], entry["process"], float(entry["vdd"]), float(entry["temp"]))
         except KeyError as error:
             raise SystemExit(f"corners: a corner in {path} has no {error.args[0]}")
+        except (TypeError, ValueError):
+            raise SystemExit(f"corners: corner {entry.get('name')} in {path} has a vdd or temp that is not a number")
+        if corner.name in found:
+            raise SystemExit(f"corners: {corner.name} is listed twice in {path}")
         if corner.process not in PROCESSES:
             raise SystemExit(f"corners: {corner.name} has an unknown process {corner.process}")
         found[corner.name] = (corner, bool(entry.get("ci", False)))

@@ -14,7 +14,7 @@ SUPPLIES = ("VDD", "VNW", "VSS")
 
 def expression(function):
     """Liberty operators to Verilog ones."""
-    return function.replace("!", "~")
+    return cells.verilog(function)
 
 
 def middle_delays(library, cell, pin, output):

@@ -64,8 +64,8 @@ class Cell:
 TOKEN = re.compile(r"\s*(?:([A-Za-z_][A-Za-z0-9_]*)|([!&|^()])|(\S))")
 
 
-def evaluate(expression, state):
-    """A Liberty-style function (! & | ^ and parentheses) at one input state."""
+def parse(expression):
+    """A Liberty function as a tree, with Liberty's precedence: ! over ^ over & over |."""
     tokens = []
     for name, operator, junk in TOKEN.findall(expression):
         if junk:
@@ -81,45 +81,65 @@ def evaluate(expression, state):
         position += 1
         return tokens[position - 1]
 
-    def either():
-        value = both()
-        while peek() in ("|", "^"):
-            operator = take()
-            right = both()
-            value = (value | right) if operator == "|" else (value ^ right)
-        return value
-
-    def both():
-        value = unary()
-        while peek() == "&":
-            take()
-            value &= unary()
-        return value
+    def level(operator, below):
+        def parse_level():
+            node = below()
+            while peek() == operator:
+                take()
+                node = (operator, node, below())
+            return node
+        return parse_level
 
     def unary():
         token = peek()
         if token == "!":
             take()
-            return 1 - unary()
+            return ("!", unary())
         if token == "(":
             take()
-            value = either()
-            if take() != ")":
+            node = either()
+            if peek() != ")":
                 raise CellError(f"function {expression!r}: unbalanced parentheses")
-            return value
+            take()
+            return node
         if token is None or token in "&|^)":
             raise CellError(f"function {expression!r}: missing operand")
-        take()
-        if token not in state:
-            raise CellError(f"function {expression!r}: no pin {token}")
-        return int(bool(state[token]))
+        return take()
 
+    either = level("|", level("&", level("^", unary)))
     if not tokens:
         raise CellError("empty function")
-    value = either()
+    tree = either()
     if position != len(tokens):
         raise CellError(f"function {expression!r}: trailing {tokens[position]!r}")
-    return value
+    return tree
+
+
+def _value(node, state, expression):
+    if isinstance(node, str):
+        if node not in state:
+            raise CellError(f"function {expression!r}: no pin {node}")
+        return int(bool(state[node]))
+    if node[0] == "!":
+        return 1 - _value(node[1], state, expression)
+    left, right = _value(node[1], state, expression), _value(node[2], state, expression)
+    return {"&": left & right, "|": left | right, "^": left ^ right}[node[0]]
+
+
+def evaluate(expression, state):
+    """A Liberty-style function (! & | ^ and parentheses) at one input state."""
+    return _value(parse(expression), state, expression)
+
+
+def verilog(expression):
+    """The same function in Verilog, parenthesised so Verilog's own precedence can't change it."""
+    def text(node):
+        if isinstance(node, str):
+            return node
+        if node[0] == "!":
+            return f"~{text(node[1])}"
+        return f"({text(node[1])} {node[0]} {text(node[2])})"
+    return text(parse(expression))
 
 
 def lef_size(path, name):

@@ -11,6 +11,10 @@ SENSE = 1000.0
 PROBE_TRIES = 14
 
 
+class NotSettled(ngspice.SimulationError):
+    pass
+
+
 @dataclass(frozen=True)
 class Corner:
     name: str
@@ -42,6 +46,7 @@ def supplies(vdd, sense=False):
 def edge_pair(cell, corner, netlist, folder, pin, output, sense, side, slew, load, half):
     """Input rises at t1 and falls at t2; delays, output slews, supply energy and pin charge of both edges.
 
+    sense is the side state's own: positive_unate where the output follows the input, else negative_unate.
     The input is a straight ramp whose 20% to 80% time is the slew, as in the sign-off re-simulation.
     """
     vdd = corner.vdd
@@ -78,7 +83,7 @@ def edge_pair(cell, corner, netlist, folder, pin, output, sense, side, slew, loa
     final_first, final_second = (vdd, 0.0) if rises_out else (0.0, vdd)
     for key, final in (("settle_first", final_first), ("settle_second", final_second)):
         if abs(values[key] - final) > 0.1 * vdd:
-            raise ngspice.SimulationError(f"{cell.name} {pin}->{output}: output not settled within 10% in {folder}")
+            raise NotSettled(f"{cell.name} {pin}->{output}: output not settled within 10% in {folder}")
     # leakage is taken off later from the DC states, since a sampled transient current rings
     energy_first = values["energy_first"]
     energy_second = values["energy_second"]
@@ -111,7 +116,7 @@ def probe(cell, corner, netlist, folder, pin, output, sense, side, slew, load, s
         try:
             return half, edge_pair(cell, corner, netlist, Path(folder) / f"try{attempt}", pin, output, sense,
                                    side, slew, load, half)
-        except ngspice.SimulationError as error:
+        except (NotSettled, ngspice.MeasureFailed) as error:
             last = error
             half *= 4
     raise ngspice.SimulationError(f"{cell.name} {pin}->{output} never settled at {corner.name}: {last}")

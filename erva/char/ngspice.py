@@ -12,11 +12,16 @@ ERROR = re.compile(r"^\s*(error\b|fatal\b)|singular matrix|timestep too small|no
                    r"could not find a valid modelname|unknown subckt|too (few|many) parameters",
                    re.IGNORECASE)
 VALUE = re.compile(r"^\s*([a-z_][a-z0-9_]*)\s*=\s*([-+0-9.eE]+)", re.IGNORECASE)
+MEASURE_ERROR = re.compile(r"^\s*error:\s*measure\s+(\w+)", re.IGNORECASE)
 FAILED = re.compile(r"^\s*([a-z_][a-z0-9_]*)\s*=?\s*failed", re.IGNORECASE)
 HANG_GUARD = 600
 
 
 class SimulationError(RuntimeError):
+    pass
+
+
+class MeasureFailed(SimulationError):
     pass
 
 
@@ -47,12 +52,13 @@ def run(folder, deck, expect=()):
         raise SimulationError(f"ngspice hung in {folder}")
     log = done.stdout + done.stderr
     (folder / "ngspice.log").write_text(log)
-    errors = [line.strip() for line in log.splitlines() if ERROR.search(line)]
+    measures = [match.group(1).lower() for match in map(MEASURE_ERROR.search, log.splitlines()) if match]
+    errors = [line.strip() for line in log.splitlines() if ERROR.search(line) and not MEASURE_ERROR.search(line)]
     if done.returncode != 0 or errors:
         raise SimulationError(f"ngspice failed in {folder}: {(errors or ['exit code %d' % done.returncode])[0]}")
-    failed = [match.group(1).lower() for match in map(FAILED.match, log.splitlines()) if match]
+    failed = measures + [match.group(1).lower() for match in map(FAILED.match, log.splitlines()) if match]
     if failed:
-        raise SimulationError(f"ngspice measure {failed[0]} failed in {folder}")
+        raise MeasureFailed(f"ngspice measure {failed[0]} failed in {folder}")
     values = {}
     for line in log.splitlines():
         match = VALUE.match(line)

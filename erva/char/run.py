@@ -30,6 +30,11 @@ def slowest(candidates):
     return max(candidates, key=lambda found: found["delay"])
 
 
+def side_sense(cell, pin, output, side):
+    """positive_unate where the output follows the input in this side state, else negative_unate."""
+    return "positive_unate" if cell.evaluate(output, {**side, pin: 1}) else "negative_unate"
+
+
 def _probe(job):
     return measure.probe(*job)
 
@@ -80,7 +85,7 @@ def characterise(corner, cells, netlists, work, workers=None):
             for pin, output, sense, sides in cell.arcs()
             for index, side in enumerate(sides)]
     probes = [(cell, corner, netlist[cell.name], work / cell.name / f"{pin}_{output}_{index}" / "probe", pin, output,
-               sense, side, slews[-1], loads[-1] * 1e-15, 4 * slews[-1] / measure.RAMP)
+               side_sense(cell, pin, output, side), side, slews[-1], loads[-1] * 1e-15, 4 * slews[-1] / measure.RAMP)
               for cell, pin, output, sense, index, side in arcs]
     with ProcessPoolExecutor(max_workers=workers) as pool:
         halves = [half * 1.5 for half, _ in pool.map(_probe, probes)]
@@ -89,7 +94,8 @@ def characterise(corner, cells, netlists, work, workers=None):
             for i, slew in enumerate(slews):
                 for j, load in enumerate(loads):
                     folder = work / cell.name / f"{pin}_{output}_{index}" / f"s{i}_l{j}"
-                    jobs.append((cell, corner, netlist[cell.name], folder, pin, output, sense, side, slew, load * 1e-15, half))
+                    jobs.append((cell, corner, netlist[cell.name], folder, pin, output, side_sense(cell, pin, output, side),
+                                 side, slew, load * 1e-15, half))
                     keys.append((cell.name, pin, output, index, i, j))
         edges = dict(zip(keys, pool.map(_edge, jobs)))
         states = [(cell, state) for cell in cells if cell.kind == "logic" for state in cell.states()]
@@ -104,21 +110,23 @@ def characterise(corner, cells, netlists, work, workers=None):
         entry = dict(cell=cell, arcs=[], pins={}, leakage=[])
         for pin, output, sense, sides in (cell.arcs() if cell.kind == "logic" else []):
             arc = dict(pin=pin, output=output, sense=sense)
-            for edge in ("input_rise", "input_fall"):
-                # the slowest side state, as the sign-off takes a delay with no when
+            # each output edge takes the slowest side state and input edge that make it
+            for output_edge in ("rise", "fall"):
                 worst = {}
                 for i in range(GRID):
                     for j in range(GRID):
                         candidates = []
                         for index, side in enumerate(sides):
                             run_result = edges[(cell.name, pin, output, index, i, j)]
-                            found = dict(run_result[edge])
                             low = static[(cell.name, tuple(sorted({**side, pin: 0}.items())))]
                             high = static[(cell.name, tuple(sorted({**side, pin: 1}.items())))]
-                            found["energy"] -= 0.5 * (low + high) * run_result["window"]
-                            candidates.append(found)
+                            for edge in ("input_rise", "input_fall"):
+                                if run_result[edge]["output"] != output_edge:
+                                    continue
+                                found = dict(run_result[edge])
+                                found["energy"] -= 0.5 * (low + high) * run_result["window"]
+                                candidates.append(found)
                         worst[(i, j)] = slowest(candidates)
-                output_edge = worst[(0, 0)]["output"]
                 arc[output_edge] = dict(
                     delay=[[worst[(i, j)]["delay"] for j in range(GRID)] for i in range(GRID)],
                     slew=[[worst[(i, j)]["slew"] for j in range(GRID)] for i in range(GRID)],

@@ -1,0 +1,620 @@
+"""Writes doc/cells/CELL.md and a layout picture from the committed Liberty and LEF, beside the nearest kit cell."""
+
+import argparse
+import bisect
+import difflib
+import math
+import os
+import re
+import sys
+from dataclasses import dataclass
+from pathlib import Path
+
+from liberty.parser import parse_liberty
+
+from erva import kit, template
+from erva.char import cells
+
+CORNERS = ("typ_0p40V_25C", "slow_0p36V_m40C", "typ_1p20V_25C")
+KIT_CORNER = "typ_1p20V_25C"
+KIT_LIBERTY = "libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib"
+KIT_LAYERS = "libs.tech/klayout/tech/sg13g2.lyp"
+
+REFERENCE = "INV_X1"
+FANOUT = 4
+SLEW_STEPS = 3
+PICTURE_WIDTH = 300
+
+SLEW_VARIABLES = ("input_net_transition", "input_transition_time")
+LOAD_VARIABLES = ("total_output_net_capacitance",)
+PREFIXES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "": 1.0}
+EDGES = ("rise", "fall")
+FIGURES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition", "rise_power", "fall_power")
+
+
+class DatasheetError(Exception):
+    pass
+
+
+def text(value):
+    return str(getattr(value, "value", value))
+
+
+def number(value, what):
+    try:
+        return float(text(value))
+    except (TypeError, ValueError):
+        raise DatasheetError(f"{what} is not a number: {value!r}")
+
+
+# units
+
+def unit_scale(value, base, what):
+    """Factor from a Liberty unit such as "1ns" or (1, pf) to 1 prefix-less base unit."""
+    if isinstance(value, list):
+        if len(value) != 2:
+            raise DatasheetError(f"{what}: cannot read the unit {value!r}")
+        amount, name = value[0], text(value[1])
+    else:
+        match = re.fullmatch(r"\s*([0-9.eE+-]+)\s*([A-Za-z]+)\s*", text(value))
+        if not match:
+            raise DatasheetError(f"{what}: cannot read the unit {value!r}")
+        amount, name = match.groups()
+    name = name.strip().lower()
+    prefix = name[:-len(base)]
+    if name.endswith(base.lower()) and prefix in PREFIXES:
+        return number(amount, what) * PREFIXES[prefix]
+    raise DatasheetError(f"{what}: unknown unit {name!r}")
+
+
+@dataclass
+class Units:
+    """Factors that take a library's numbers to ns, fF, fJ and pW."""
+    time: float
+    capacitance: float
+    energy: float
+    leakage: float
+
+
+def read_units(library, source):
+    found = {}
+    for key in ("time_unit", "capacitive_load_unit", "voltage_unit", "leakage_power_unit"):
+        value = library.get(key)
+        if value is None:
+            raise DatasheetError(f"{source}: the header has no {key}")
+        found[key] = value
+    time = unit_scale(found["time_unit"], "s", f"{source} time_unit") / 1e-9
+    farad = unit_scale(found["capacitive_load_unit"], "f", f"{source} capacitive_load_unit")
+    volt = unit_scale(found["voltage_unit"], "V", f"{source} voltage_unit")
+    watt = unit_scale(found["leakage_power_unit"], "W", f"{source} leakage_power_unit")
+
+    # internal_power tables are in capacitive_load_unit times voltage_unit squared
+    return Units(time=time, capacitance=farad / 1e-15, energy=farad * volt * volt / 1e-15, leakage=watt / 1e-12)
+
+
+# tables
+
+@dataclass
+class Table:
+    name: str
+    slews: list
+    loads: list
+    values: list
+
+
+def _axis(values, what):
+    values = [float(value) for value in values]
+    if len(values) < 2:
+        raise DatasheetError(f"{what} needs at least two points, has {len(values)}")
+    if any(later <= earlier for earlier, later in zip(values, values[1:])):
+        raise DatasheetError(f"{what} does not ascend: {values}")
+    return values
+
+
+def _templates(library):
+    found = {}
+    for kind in ("lu_table_template", "power_lut_template"):
+        for group in library.get_groups(kind):
+            if group.args:
+                found[text(group.args[0])] = group
+    return found
+
+
+def read_table(group, templates, units, scale, what):
+    name = text(group.args[0]) if group.args else ""
+    if name not in templates:
+        raise DatasheetError(f"{what}: no template {name!r} in the library")
+    shape = templates[name]
+    variables = [text(shape.get("variable_1", "")), text(shape.get("variable_2", ""))]
+
+    def index(key):
+        owner = group if key in group else shape
+        if key not in owner:
+            raise DatasheetError(f"{what}: no {key}")
+        return owner.get_array(key).flatten().tolist()
+
+    if "values" not in group:
+        raise DatasheetError(f"{what}: no values")
+    first, second = index("index_1"), index("index_2")
+    values = group.get_array("values")
+    if values.shape != (len(first), len(second)):
+        raise DatasheetError(f"{what}: values are {values.shape[0]} by {values.shape[1]}, "
+                             f"the index is {len(first)} by {len(second)}")
+    values = values.tolist()
+
+    # some libraries put the load first
+    if variables[0] in SLEW_VARIABLES and variables[1] in LOAD_VARIABLES:
+        slews, loads = first, second
+    elif variables[0] in LOAD_VARIABLES and variables[1] in SLEW_VARIABLES:
+        slews, loads = second, first
+        values = [list(row) for row in zip(*values)]
+    else:
+        raise DatasheetError(f"{what}: template {name} is indexed by {variables}, not by slew and load")
+    return Table(name=what,
+                 slews=_axis([slew * units.time for slew in slews], f"{what} slew index"),
+                 loads=_axis([load * units.capacitance for load in loads], f"{what} load index"),
+                 values=[[value * scale for value in row] for row in values])
+
+
+def _bracket(axis, point, what):
+    if not axis[0] <= point <= axis[-1]:
+        raise DatasheetError(f"{what} {point:.6g} lies outside the index {axis[0]:.6g} to {axis[-1]:.6g}")
+    low = min(bisect.bisect_right(axis, point) - 1, len(axis) - 2)
+    return low, (point - axis[low]) / (axis[low + 1] - axis[low])
+
+
+def interpolate(table, slew, load):
+    """Bilinear in linear slew and load, as STA does; never extrapolates."""
+    row, across = _bracket(table.slews, slew, f"{table.name}: slew")
+    column, up = _bracket(table.loads, load, f"{table.name}: load")
+    values = table.values
+    return ((1 - across) * (1 - up) * values[row][column] + across * (1 - up) * values[row + 1][column]
+            + (1 - across) * up * values[row][column + 1] + across * up * values[row + 1][column + 1])
+
+
+# libraries
+
+class Library:
+    def __init__(self, path):
+        self.path = Path(path)
+        if not self.path.is_file():
+            raise DatasheetError(f"{self.path}: no such Liberty file")
+        content = self.path.read_text()
+        try:
+            self.group = parse_liberty(content)
+        except Exception as error:
+            raise DatasheetError(f"{self.path}: cannot parse the Liberty: {error}")
+        if self.group.group_name != "library":
+            raise DatasheetError(f"{self.path}: the top group is {self.group.group_name}, not library")
+        self.name = text(self.group.args[0]) if self.group.args else self.path.stem
+        self.units = read_units(self.group, self.path)
+        self.templates = _templates(self.group)
+        self.first_line = content.split("\n", 1)[0]
+
+    def cell(self, name):
+        found = self.group.get_groups("cell", name)
+        if len(found) != 1:
+            raise DatasheetError(f"{self.path}: {len(found)} cells named {name}, expected one")
+        return found[0]
+
+    def voltage(self, net):
+        for entry in self.group.get_attributes("voltage_map"):
+            if len(entry) == 2 and text(entry[0]) == net:
+                return number(entry[1], f"{self.path} voltage_map of {net}")
+        raise DatasheetError(f"{self.path}: no voltage_map for {net}")
+
+    def temperature(self):
+        value = self.group.get("nom_temperature")
+        if value is None:
+            raise DatasheetError(f"{self.path}: no nom_temperature")
+        return number(value, f"{self.path} nom_temperature")
+
+    def pins(self, cell_name):
+        return {text(pin.args[0]): pin for pin in self.cell(cell_name).get_groups("pin") if pin.args}
+
+    def pin(self, cell_name, name):
+        pins = self.pins(cell_name)
+        if name not in pins:
+            raise DatasheetError(f"{self.path}: {cell_name} has no pin {name}")
+        return pins[name]
+
+    def capacitance(self, cell_name, name):
+        value = self.pin(cell_name, name).get("capacitance")
+        if value is None:
+            raise DatasheetError(f"{self.path}: {cell_name} pin {name} has no capacitance")
+        return number(value, f"{self.path} {cell_name} {name} capacitance") * self.units.capacitance
+
+    def area(self, cell_name):
+        value = self.cell(cell_name).get("area")
+        if value is None:
+            raise DatasheetError(f"{self.path}: {cell_name} has no area")
+        return number(value, f"{self.path} {cell_name} area")
+
+    def _related(self, cell_name, output, kind, pin):
+        where = f"{self.path}: {cell_name} {pin} to {output}"
+        groups = [group for group in self.pin(cell_name, output).get_groups(kind)
+                  if text(group.get("related_pin", "")) == pin
+                  and text(group.get("timing_type", "combinational")) == "combinational"]
+        if len(groups) != 1:
+            raise DatasheetError(f"{where}: {len(groups)} {kind} groups, expected one")
+        return groups[0], where
+
+    def arc(self, cell_name, pin, output):
+        """Delay, transition and internal energy tables of one arc, in ns and fJ."""
+        timing, where = self._related(cell_name, output, "timing", pin)
+        power, _ = self._related(cell_name, output, "internal_power", pin)
+        tables = {}
+        for owner, kinds, scale in ((timing, ("cell_{}", "{}_transition"), self.units.time),
+                                    (power, ("{}_power",), self.units.energy)):
+            for kind in kinds:
+                for edge in EDGES:
+                    name = kind.format(edge)
+                    found = owner.get_groups(name)
+                    if len(found) != 1:
+                        raise DatasheetError(f"{where}: {len(found)} {name} tables, expected one")
+                    tables[name] = read_table(found[0], self.templates, self.units, scale, f"{where} {name}")
+        return tables
+
+    def leakage(self, cell_name):
+        """The mean leakage and every state with its when, in pW."""
+        cell = self.cell(cell_name)
+        mean = cell.get("cell_leakage_power")
+        if mean is None:
+            raise DatasheetError(f"{self.path}: {cell_name} has no cell_leakage_power")
+        states = []
+        for group in cell.get_groups("leakage_power"):
+            if group.get("value") is None:
+                raise DatasheetError(f"{self.path}: {cell_name} has a leakage_power without a value")
+            when = text(group.get("when", ""))
+            states.append((when, number(group.get("value"), f"{self.path} {cell_name} leakage") * self.units.leakage))
+        if not states:
+            raise DatasheetError(f"{self.path}: {cell_name} has no leakage_power states")
+        return number(mean, f"{self.path} {cell_name} cell_leakage_power") * self.units.leakage, states
+
+
+# operating point
+
+@dataclass
+class Point:
+    load: float
+    slew: float
+
+
+def fanout_point(library, reference=REFERENCE):
+    """Load of four reference inputs, and the slew the reference gives at that load."""
+    pins = library.pins(reference)
+    inputs = [name for name, pin in pins.items() if text(pin.get("direction", "")) == "input"]
+    outputs = [name for name, pin in pins.items() if text(pin.get("direction", "")) == "output"]
+    if len(inputs) != 1 or len(outputs) != 1:
+        raise DatasheetError(f"{library.path}: {reference} must have one input and one output to set the load")
+    load = FANOUT * library.capacitance(reference, inputs[0])
+    tables = library.arc(reference, inputs[0], outputs[0])
+    transitions = [tables[f"{edge}_transition"] for edge in EDGES]
+
+    # start in the middle of the slew index and follow the slower output edge
+    slews = transitions[0].slews
+    slew = slews[len(slews) // 2]
+    for _ in range(SLEW_STEPS):
+        slew = max(interpolate(table, slew, load) for table in transitions)
+    return Point(load=load, slew=slew)
+
+
+def arc_figures(library, cell_name, pin, output, point, vdd):
+    tables = library.arc(cell_name, pin, output)
+    found = {name: interpolate(table, point.slew, point.load) for name, table in tables.items()}
+
+    # internal energy leaves out the load, which takes C VDD^2 from the supply over a rise and fall
+    found["cycle"] = (found["rise_power"] + found["fall_power"] + point.load * vdd * vdd) / 2
+    return found
+
+
+# cell description and layout
+
+@dataclass
+class Sources:
+    liberties: dict
+    kit_liberty: Path
+    lef: Path
+    root: Path = template.ROOT
+
+
+def cell_size(cell, lef):
+    try:
+        width, height = cells.lef_size(lef, cell)
+    except (OSError, cells.CellError) as error:
+        raise DatasheetError(str(error))
+    site = template.load()["site"]
+    sites = width / site["width"]
+    if abs(sites - round(sites)) > 1e-6 or abs(height - site["height"]) > 1e-6:
+        raise DatasheetError(f"{lef}: {cell} is {width} by {height} um, not a whole number of "
+                             f"{site['width']} by {site['height']} um sites")
+    return int(round(sites)), width, height
+
+
+def render_picture(gds, cell_name, out, layers, width=PICTURE_WIDTH):
+    import klayout.lay as lay
+
+    gds, layers = Path(gds), Path(layers)
+    if not gds.is_file():
+        raise DatasheetError(f"{gds}: no such GDS (make gds builds it)")
+    if not layers.is_file():
+        raise DatasheetError(f"{layers}: no such layer properties file")
+    view = lay.LayoutView()
+    view.set_config("background-color", "#ffffff")
+    view.set_config("grid-visible", "false")
+    view.load_layout(str(gds), True)
+    cellview = view.active_cellview()
+    if not cellview.layout().has_cell(cell_name):
+        raise DatasheetError(f"{gds}: no cell {cell_name}")
+    cellview.cell_name = cell_name
+    view.load_layer_props(str(layers))
+    view.max_hier()
+
+    # the kit fills NWell and pSD with a dense stipple that hides the PMOS, so draw them as outlines
+    hollow = 1
+    entry = view.begin_layers()
+    while not entry.at_end():
+        node = entry.current()
+        if node.name.split(".")[0] in ("NWell", "pSD"):
+            node.dither_pattern = hollow
+        entry.next()
+
+    box = cellview.cell.dbbox()
+    margin = 0.04 * max(box.width(), box.height())
+    box = box.enlarged(margin, margin)
+    view.zoom_box(box)
+    out = Path(out)
+    out.parent.mkdir(parents=True, exist_ok=True)
+    view.save_image(str(out), width, int(round(width * box.height() / box.width())))
+    if not out.is_file() or out.stat().st_size == 0:
+        raise DatasheetError(f"{out}: KLayout wrote no picture")
+
+
+# page
+
+def fmt(value, digits=4):
+    """Fixed notation with the given significant digits."""
+    value = float(f"{value:.{digits}g}")
+    if value == 0:
+        return "0"
+    places = max(0, digits - 1 - math.floor(math.log10(abs(value))))
+    return f"{value:.{places}f}"
+
+
+def ratio(ours, theirs):
+    if theirs == 0:
+        raise DatasheetError("a kit figure of zero cannot be compared")
+    return fmt(ours / theirs, 3)
+
+
+def grid(header, rows):
+    lines = ["| " + " | ".join(header) + " |", "|" + "---|" * len(header)]
+    lines += ["| " + " | ".join(row) + " |" for row in rows]
+    return lines + [""]
+
+
+def shown(path):
+    """A path as the header names it: from the root of the repository, or from $PDK_ROOT."""
+    resolved = Path(path).resolve()
+    bases = [(template.ROOT, "")]
+    if os.environ.get("PDK_ROOT"):
+        bases.append((Path(os.environ["PDK_ROOT"]).resolve(), "$PDK_ROOT/"))
+    for base, label in bases:
+        if resolved.is_relative_to(base):
+            return label + str(resolved.relative_to(base))
+    return str(path)
+
+
+def spoken(items):
+    items = list(items)
+    return items[0] if len(items) == 1 else ", ".join(items[:-1]) + " and " + items[-1]
+
+
+def header(command, sources, description, libraries):
+    libs = spoken(shown(sources.liberties[corner]) for corner in CORNERS)
+    if all("generated by python -m erva.char" in libraries[corner].first_line for corner in CORNERS):
+        libs += " (written by python -m erva.char)"
+    return (f"<!-- generated by {command} from {libs}, {shown(description)}, {shown(sources.lef)} "
+            f"and the kit's {shown(sources.kit_liberty)}; do not edit -->")
+
+
+def render(cell_name, sources, command, libraries=None, kit_library=None):
+    libraries = libraries or {corner: Library(sources.liberties[corner]) for corner in CORNERS}
+    kit_library = kit_library or Library(sources.kit_liberty)
+    try:
+        cell = cells.load(cell_name, sources.root)
+    except cells.CellError as error:
+        raise DatasheetError(str(error))
+    if not cell.kit:
+        raise DatasheetError(f"cells/{cell_name}/{cell_name}.toml names no kit cell")
+    description = Path(sources.root) / "cells" / cell_name / f"{cell_name}.toml"
+    sites, width, height = cell_size(cell_name, sources.lef)
+    area = width * height
+    kit_cell = cell.kit
+
+    # the Liberty must list the pins of the cell description
+    for corner, library in libraries.items():
+        library.cell(cell_name)
+        pins = library.pins(cell_name)
+        for name in cell.inputs + cell.outputs:
+            direction = "input" if name in cell.inputs else "output"
+            if name not in pins:
+                raise DatasheetError(f"{library.path}: {cell_name} has no pin {name}")
+            if text(pins[name].get("direction", "")) != direction:
+                raise DatasheetError(f"{library.path}: {cell_name} pin {name} is not an {direction}")
+
+    kit_library.cell(kit_cell)
+    arcs = [(pin, output) for pin, output, _, _ in cell.arcs()]
+    points = {corner: fanout_point(library) for corner, library in libraries.items()}
+    supplies = {corner: library.voltage("VDD") for corner, library in libraries.items()}
+    figures = {corner: {arc: arc_figures(libraries[corner], cell_name, *arc, points[corner], supplies[corner])
+                        for arc in arcs} for corner in CORNERS}
+    kit_vdd = kit_library.group.get("nom_voltage")
+    if kit_vdd is None:
+        raise DatasheetError(f"{kit_library.path}: no nom_voltage")
+    kit_vdd = number(kit_vdd, f"{kit_library.path} nom_voltage")
+    if abs(kit_vdd - supplies[KIT_CORNER]) > 1e-6:
+        raise DatasheetError(f"{kit_library.path}: the kit runs at {kit_vdd} V, ours at {KIT_CORNER} at "
+                             f"{supplies[KIT_CORNER]} V")
+    kit_figures = {arc: arc_figures(kit_library, kit_cell, *arc, points[KIT_CORNER], kit_vdd) for arc in arcs}
+
+    lines = [header(command, sources, description, libraries), "", f"# {cell_name}", ""]
+
+    # function
+    lines += grid(["output", "function"], [[output, f"`{cell.functions[output]}`"] for output in cell.outputs])
+    lines += [f"{cell_name} is drawn with sg13_lv_nmos and sg13_lv_pmos only. "
+              "Besides its signal pins it has the supply pins VDD and VSS and the NWell bias pin VNW, "
+              "which every PMOS body is tied to.", ""]
+
+    # pins
+    lines += ["## Pins", ""]
+    rows = []
+    for name in cell.inputs + cell.outputs:
+        row = [name, "input" if name in cell.inputs else "output"]
+        for corner in CORNERS:
+            if name in cell.inputs:
+                row.append(fmt(libraries[corner].capacitance(cell_name, name)))
+            else:
+                value = libraries[corner].pin(cell_name, name).get("capacitance")
+                row.append(fmt(number(value, name) * libraries[corner].units.capacitance) if value is not None
+                           else "n/a")
+        rows.append(row)
+    lines += grid(["pin", "direction"] + [f"{corner} (fF)" for corner in CORNERS], rows)
+    lines += ["The capacitance of an input is taken from the charge on the pin over the full swing.", ""]
+
+    # size
+    kit_area = kit_library.area(kit_cell)
+    lines += ["## Size", ""]
+    lines += [f"{cell_name} is {sites} sites wide, {width:.2f} um by {height:.2f} um, an area of {fmt(area)} um2 "
+              f"(lef/{cell_name}.lef). "
+              f"The nearest kit cell, {kit_cell}, has an area of {fmt(kit_area)} um2 in the kit's Liberty, "
+              f"so {cell_name} takes {ratio(area, kit_area)} times its area.", ""]
+
+    # layout
+    lines += ["## Layout", "", f"![{cell_name} layout]({cell_name}.png)", "",
+              f"The picture is rendered by KLayout from build/gds/{cell_name}.gds with the kit's layer colours, "
+              "except that NWell and pSD are drawn as outlines so the devices under them stay visible.", ""]
+
+    # operating point
+    lines += ["## Operating point", ""]
+    lines += [f"Delay, transition and energy are read at a fanout of {FANOUT} at each corner. "
+              f"The load is {FANOUT} times the input capacitance of {REFERENCE} at that corner, with no wire. "
+              f"The input slew is the output transition of {REFERENCE} at that load, the slower of rise and fall, "
+              f"found by starting in the middle of the slew index and repeating the lookup {SLEW_STEPS} times. "
+              "Every figure is interpolated bilinearly, linear in slew and in load, between the four nearest "
+              "points of the Liberty table, as STA does. "
+              "A point outside a table's index is an error and is never extrapolated.", ""]
+    rows = []
+    for corner in CORNERS:
+        library = libraries[corner]
+        rows.append([corner, f"{supplies[corner]:g}", f"{library.voltage('VNW'):g}",
+                     f"{library.temperature():g}", fmt(points[corner].load), fmt(points[corner].slew)])
+    lines += grid(["corner", "VDD (V)", "VNW (V)", "temperature (C)", "load (fF)", "input slew (ns)"], rows)
+
+    # corners
+    lines += ["## Timing, energy and leakage", ""]
+    lines += ["Delays run from 50% of the input to 50% of the output, and transitions from 20% to 80%. "
+              "Rise and fall name the output edge. "
+              "Internal energy is the Liberty's internal_power, which leaves out the energy of the load. "
+              "The energy per transition includes the load. "
+              "It is (rise + fall + C VDD^2) / 2 with C the load, the mean energy that a rise and a fall draw "
+              "from the supplies, leakage aside. "
+              "Leakage is given for every input state and as the mean over the states (cell_leakage_power).", ""]
+    for corner in CORNERS:
+        lines += [f"### {corner}", ""]
+        rows = []
+        for pin, output in arcs:
+            found = figures[corner][(pin, output)]
+            rows.append([f"{pin} to {output}"] + [fmt(found[key]) for key in FIGURES] + [fmt(found["cycle"])])
+        lines += grid(["arc", "delay rise (ns)", "delay fall (ns)", "transition rise (ns)", "transition fall (ns)",
+                       "internal energy rise (fJ)", "internal energy fall (fJ)", "energy per transition (fJ)"], rows)
+        mean, states = libraries[corner].leakage(cell_name)
+        rows = [[f"`{when}`" if when else "any", fmt(value)] for when, value in states]
+        rows.append(["mean", fmt(mean)])
+        lines += grid(["state (when)", "leakage (pW)"], rows)
+        if corner != KIT_CORNER:
+            lines += [f"The kit ships no Liberty at {supplies[corner]:g} V, so no kit figure is given here.", ""]
+            continue
+
+        lines += [f"Beside {cell_name}, {kit_cell} is read from the kit's {kit_library.name} Liberty at the same "
+                  f"load and slew. The ratio is ours over the kit's.", ""]
+        rows = []
+        for pin, output in arcs:
+            ours, theirs = figures[corner][(pin, output)], kit_figures[(pin, output)]
+            for key, label in (("cell_rise", "delay, rise (ns)"), ("cell_fall", "delay, fall (ns)"),
+                               ("rise_transition", "transition, rise (ns)"),
+                               ("fall_transition", "transition, fall (ns)"),
+                               ("rise_power", "internal energy, rise (fJ)"),
+                               ("fall_power", "internal energy, fall (fJ)"),
+                               ("cycle", "energy per transition, load included (fJ)")):
+                rows.append([f"{pin} to {output} {label}", fmt(ours[key]), fmt(theirs[key]),
+                             ratio(ours[key], theirs[key])])
+        for name in cell.inputs:
+            ours = libraries[corner].capacitance(cell_name, name)
+            theirs = kit_library.capacitance(kit_cell, name)
+            rows.append([f"{name} capacitance (fF)", fmt(ours), fmt(theirs), ratio(ours, theirs)])
+        ours, theirs = mean, kit_library.leakage(kit_cell)[0]
+        rows.append(["mean leakage (pW)", fmt(ours), fmt(theirs), ratio(ours, theirs)])
+        rows.append(["area (um2)", fmt(area), fmt(kit_area), ratio(area, kit_area)])
+        lines += grid(["figure", cell_name, kit_cell, "ratio"], rows)
+
+    return "\n".join(lines).rstrip("\n") + "\n"
+
+
+# command line
+
+def command(cell_name, out, lib_dir, kit_liberty):
+    line = f"python -m erva.datasheet {cell_name} --out {shown(out)}"
+    if lib_dir:
+        line += f" --lib-dir {shown(lib_dir)}"
+    if kit_liberty:
+        line += f" --kit-lib {shown(kit_liberty)}"
+    return line
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m erva.datasheet", description="write doc/cells/CELL.md and CELL.png")
+    parser.add_argument("cells", nargs="+", help="cells, for example INV_X1 NAND2_X1")
+    parser.add_argument("--out", required=True, help="folder of the datasheets, normally doc/cells")
+    parser.add_argument("--lib-dir", help="folder of erva_CORNER.lib (default: lib)")
+    parser.add_argument("--kit-lib", help="the kit's typ_1p20V_25C Liberty (default: from $PDK_ROOT)")
+    parser.add_argument("--gds-dir", help="folder of CELL.gds for the pictures (default: build/gds)")
+    parser.add_argument("--check", action="store_true",
+                        help="exit 1 if a committed datasheet differs from what would be written (Markdown only)")
+    args = parser.parse_args(argv)
+
+    try:
+        root = template.ROOT
+        lib_dir = Path(args.lib_dir) if args.lib_dir else root / "lib"
+        kit_liberty = Path(args.kit_lib) if args.kit_lib else kit.root() / KIT_LIBERTY
+        liberties = {corner: lib_dir / f"erva_{corner}.lib" for corner in CORNERS}
+        libraries = {corner: Library(path) for corner, path in liberties.items()}
+        kit_library = Library(kit_liberty)
+        gds_dir = Path(args.gds_dir) if args.gds_dir else root / "build" / "gds"
+        out = Path(args.out)
+        stale = []
+        for cell_name in args.cells:
+            sources = Sources(liberties=liberties, kit_liberty=kit_liberty, lef=root / "lef" / f"{cell_name}.lef")
+            line = command(cell_name, out, args.lib_dir, args.kit_lib)
+            page = render(cell_name, sources, line, libraries, kit_library)
+            path = out / f"{cell_name}.md"
+            if args.check:
+                current = path.read_text() if path.is_file() else ""
+                if current != page:
+                    sys.stderr.writelines(difflib.unified_diff(current.splitlines(True), page.splitlines(True),
+                                                               f"{path} (committed)", f"{path} (regenerated)"))
+                    stale.append(f"{path} is stale; regenerate it with {line}")
+                continue
+            out.mkdir(parents=True, exist_ok=True)
+            path.write_text(page)
+            render_picture(gds_dir / f"{cell_name}.gds", cell_name, out / f"{cell_name}.png",
+                           kit.root() / KIT_LAYERS)
+    except DatasheetError as error:
+        raise SystemExit(f"datasheet: {error}")
+    if stale:
+        raise SystemExit("datasheet: " + "\ndatasheet: ".join(stale))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

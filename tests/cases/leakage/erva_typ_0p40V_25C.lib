@@ -1,0 +1,113 @@
+/* Leakage case for tests/test_leakage.py, written by hand; the tests set the values from a DC run */
+library (erva_typ_0p40V_25C) {
+  delay_model : table_lookup;
+  time_unit : "1ns";
+  voltage_unit : "1V";
+  current_unit : "1uA";
+  leakage_power_unit : "1pW";
+  capacitive_load_unit (1, ff);
+  nom_process : 1;
+  nom_temperature : 25.0;
+  nom_voltage : 0.4;
+  voltage_map (VDD, 0.4);
+  voltage_map (VNW, 0.4);
+  voltage_map (VSS, 0.0);
+  operating_conditions (typ_0p40V_25C) {
+    process : 1;
+    temperature : 25.0;
+    voltage : 0.4;
+  }
+  default_operating_conditions : typ_0p40V_25C;
+  cell (INV_X1) {
+    area : 6.048;
+    cell_leakage_power : 0.915843;
+    pg_pin (VDD) {
+      pg_type : primary_power;
+      voltage_name : VDD;
+    }
+    pg_pin (VNW) {
+      pg_type : nwell;
+      voltage_name : VNW;
+    }
+    pg_pin (VSS) {
+      pg_type : primary_ground;
+      voltage_name : VSS;
+    }
+    leakage_power () {
+      when : "!A";
+      value : 0.885797;
+    }
+    leakage_power () {
+      when : "A";
+      value : 0.945889;
+    }
+    pin (A) {
+      direction : input;
+      capacitance : 1.385;
+    }
+    pin (Y) {
+      direction : output;
+      function : "!A";
+    }
+  }
+  cell (NAND2_X1) {
+    area : 8.064;
+    cell_leakage_power : 0.99867;
+    pg_pin (VDD) {
+      pg_type : primary_power;
+      voltage_name : VDD;
+    }
+    pg_pin (VNW) {
+      pg_type : nwell;
+      voltage_name : VNW;
+    }
+    pg_pin (VSS) {
+      pg_type : primary_ground;
+      voltage_name : VSS;
+    }
+    leakage_power () {
+      when : "!A&!B";
+      value : 0.403151;
+    }
+    leakage_power () {
+      when : "!A&B";
+      value : 0.887743;
+    }
+    leakage_power () {
+      when : "A&!B";
+      value : 0.812016;
+    }
+    leakage_power () {
+      when : "A&B";
+      value : 1.89178;
+    }
+    pin (A) {
+      direction : input;
+      capacitance : 1.4;
+    }
+    pin (B) {
+      direction : input;
+      capacitance : 1.4;
+    }
+    pin (Y) {
+      direction : output;
+      function : "!(A & B)";
+    }
+  }
+  cell (TAP_VNW) {
+    area : 4.032;
+    cell_leakage_power : 0;
+    pg_pin (VDD) {
+      pg_type : primary_power;
+      voltage_name : VDD;
+    }
+    pg_pin (VNW) {
+      pg_type : nwell;
+      voltage_name : VNW;
+    }
+    pg_pin (VSS) {
+      pg_type : primary_ground;
+      voltage_name : VSS;
+    }
+  }
+}

@@ -39,10 +39,26 @@ Every cell has the ports VDD, VNW and VSS. VNW is labelled on its Metal1 rail an
 | Magic | LEF abstracts (`lef write`), and the extraction and parasitics inside signoff | the machine image |
 | KLayout and its Python module | the PCells and the layout scripts, the kit's DRC inside signoff | the machine image, and `klayout` from PyPI in `build/venv` |
 | Netgen | LVS inside signoff | the machine image |
-| Python 3.11, pytest | the `erva` package and its tests | `build/venv`, from PyPI |
+| ngspice 45 with the kit's OSDI models | characterisation, and the re-simulation inside signoff | the machine image |
+| Python 3.11, pytest, liberty-parser | the `erva` package, its tests, and reading and writing Liberty | `build/venv`, from PyPI |
+| Icarus Verilog | compiling the Verilog models in the tests | the machine image |
 | make, patch, git, rsync | the build, and the planted faults that signoff applies | Debian packages |
 
-Some packages named in the plan are not used. Parasitics come from Magic inside `signoff` rather than from klayout-pex, because signoff characterises and judges the netlist it extracts itself. `liberty-parser`, ngspice, OpenROAD, OpenSTA and Yosys are not used yet, since no cell has Liberty and there is no routed block.
+Some packages named in the plan are not used. Parasitics come from Magic inside `signoff` rather than from klayout-pex, because signoff judges the netlist it extracts itself, and the characteriser reads that same netlist (`signoff extract`). OpenROAD is not used yet, since there is no routed block. OpenSTA and Yosys read the Liberty files only inside signoff's liberty check.
+
+## Views
+
+| view | file | made by |
+|---|---|---|
+| layout | `build/gds/CELL.gds` (not committed) | `cells/CELL/CELL.py` |
+| LEF | `lef/CELL.lef`, `lef/erva_site.lef` | Magic `lef write` (`python -m erva.lef`) |
+| extracted netlist | `build/extracted/CELL.spice` (not committed) | `signoff extract signoff/erva.toml CELL` |
+| Liberty | `lib/erva_CORNER.lib` | `python -m erva.char --corner CORNER`, from the extracted netlists |
+| Verilog | `verilog/CELL.v` | `python -m erva.verilog CELL`, delays from `lib/erva_typ_0p40V_25C.lib` |
+
+The Liberty corners are listed in `corners.toml`. `make` characterises the three CI corners (typ_0p40V_25C, slow_0p36V_m40C and typ_1p20V_25C), and `make corners` writes the other three (slow_1p08V_125C, fast_0p44V_125C and fast_1p32V_m40C) into `build/lib/`. Liberty is characterised with VNW equal to VDD. Delays are taken at 50% and slews from 20% to 80% of the swing, with a straight-ramp driver. Leakage is the power from every source at DC, the input drivers included, one `leakage_power` group for each input state, and `cell_leakage_power` is their mean. Internal energy counts the current from VDD and VNW, less leakage and less the load's C V squared where the output rises. Pin capacitance is the charge drawn from the driver over the swing.
+
+The Verilog models put the power ports behind `USE_POWER_PINS`. TAP_VNW and FILL have no logic, so their models and Liberty cells hold only the power ports.
 
 ## The PCells in KLayout
 
@@ -61,10 +77,11 @@ The library then shows in the library browser, and its PCells can be placed with
 | `template.toml` | the template table |
 | `erva/` | the Python package: PCells, cell-drawing helpers, LEF writer |
 | `cells/CELL/` | schematic (`CELL.spice`, written directly) and layout script (`CELL.py`) of each cell |
-| `lef/` | committed LEF views, equal to the rebuilt ones |
+| `lef/`, `lib/`, `verilog/` | committed LEF, Liberty and Verilog views, equal to the rebuilt ones |
+| `corners.toml` | the Liberty corners |
 | `scripts/lef.tcl` | Magic script for the LEF abstracts |
 | `signoff/` | sign-off configurations, the locked limits copy, `pending` |
 | `doc/` | template, design review |
 | `tests/` | pytest; `cases/` for our inputs, `faults/` for planted faults |
 
-`make update` copies freshly built LEF views into `lef/` after a layout change.
+`make update` copies freshly built LEF, Liberty and Verilog views into `lef/`, `lib/` and `verilog/` after a change.
