@@ -83,7 +83,10 @@ Review of the plan
      - A budget of 100 core-minutes in all with an allowance per stage, 3 by 3
        constraint tables whose searches start from the clock-to-Q, Vmin run once
        inside signoff's bench, and the kit's figures moved to ``make compare``.
-     - The stage times that ``.ci/run`` prints.
+     - The stage times, in wall seconds and core-minutes, that ``.ci/run`` prints.
+       In the CI run of commit 91a44eb on an 8-core machine, the three CI corners of the
+       central set took 1.7, 1.8 and 1.7 core-minutes, and the whole run 216 s and
+       about 10 core-minutes.
    * - B4
      - A 32.768 kHz clock has a 30.5 us period, but a register-to-register path of the
        counter takes 40 to 70 us at slow_0p36V_m40C.
