@@ -6,8 +6,8 @@ PY := $(VENV)/bin/python
 export PYTHONPATH := $(CURDIR)
 export PDK_ROOT ?= /opt/pdk
 
-CELLS := INV_X1 NAND2_X1 TAP_VNW FILL
-LOGIC := INV_X1 NAND2_X1
+CELLS := INV_X1 NAND2_X1 BUF_X2 TAP_VNW FILL
+LOGIC := INV_X1 NAND2_X1 BUF_X2
 GDS := $(CELLS:%=build/gds/%.gds)
 LEF := $(CELLS:%=build/lef/%.lef) build/lef/erva_site.lef
 SOURCES := $(wildcard erva/*.py erva/pcells/*.py) template.toml
@@ -18,10 +18,10 @@ LIBS := $(CI_CORNERS:%=build/lib/erva_%.lib)
 VERILOG := $(CELLS:%=build/verilog/%.v)
 CHAR_SOURCES := $(wildcard erva/char/*.py) corners.toml $(foreach cell,$(CELLS),cells/$(cell)/$(cell).toml lef/$(cell).lef)
 
-.PHONY: all gds lef sweep extract lib verilog corners docs update check setup clean
+.PHONY: all gds lef sweep extract lib verilog corners docs update check setup clean block block-place
 .SECONDEXPANSION:
 
-all: gds lef sweep lib verilog
+all: gds lef sweep lib verilog block
 
 setup: $(VENV)/.done
 
@@ -71,6 +71,40 @@ build/verilog/%.v: build/lib/erva_typ_0p40V_25C.lib cells/$$*/$$*.toml erva/veri
 
 CELL_DOCS := $(LOGIC:%=doc/cells/%.md)
 
+# the routed block, on our ORFS platform
+BLOCK := wake4
+BLOCK_WORK := build/block
+BLOCK_RESULTS := $(BLOCK_WORK)/results/erva/$(BLOCK)/base
+ORFS = $(MAKE) -f $(FLOW_HOME)/Makefile DESIGN_CONFIG=$(CURDIR)/block/$(BLOCK)/config.mk \
+	WORK_HOME=$(CURDIR)/$(BLOCK_WORK) ERVA_ROOT=$(CURDIR) NUM_CORES=$(shell nproc)
+BLOCK_INPUTS := $(BLOCK_WORK)/$(BLOCK)/$(BLOCK).netlist.v $(GDS) $(CELLS:%=lef/%.lef) lef/erva_site.lef \
+	lib/erva_typ_0p40V_25C.lib $(wildcard platform/erva/*) $(wildcard block/$(BLOCK)/*)
+
+block: $(BLOCK_RESULTS)/6_final.gds
+
+# cells are instantiated by name; yosys only elaborates and flattens, since ABC is not run on this library
+$(BLOCK_WORK)/$(BLOCK)/$(BLOCK).netlist.v: block/$(BLOCK)/$(BLOCK).v lib/erva_typ_0p40V_25C.lib
+	mkdir -p $(dir $@)
+	yosys -q -p "read_liberty -lib lib/erva_typ_0p40V_25C.lib; read_verilog $<; hierarchy -check -top $(BLOCK); proc; flatten; opt_clean -purge; write_verilog -noattr -noexpr $@.raw"
+	sed -E 's/\\bit_stage\[([0-9]+)\]\.([A-Za-z_0-9]+) /stage\1_\2/g' $@.raw > $@
+
+block-place: $(BLOCK_WORK)/placed.def
+
+$(BLOCK_WORK)/placed.def: $(BLOCK_INPUTS)
+	bash .ci/stage block-place $(ORFS) place
+	echo "read_db $(BLOCK_RESULTS)/3_place.odb; write_def $@" > $(BLOCK_WORK)/write_def.tcl
+	openroad -no_init -exit $(BLOCK_WORK)/write_def.tcl
+	bash .ci/stage block-placed-check $(PY) -m erva blockcheck --stage placed --def $@
+
+$(BLOCK_RESULTS)/6_final.gds: $(BLOCK_WORK)/placed.def
+	bash .ci/stage block-route $(ORFS)
+	bash .ci/stage block-routed-check $(PY) -m erva blockcheck --stage routed --def $(BLOCK_RESULTS)/6_final.def
+	for corner in $(CI_CORNERS); do \
+		CORNER=$$corner RESULTS=$(BLOCK_RESULTS) ERVA_ROOT=$(CURDIR) sta -no_init -exit block/$(BLOCK)/sta.tcl \
+			> $(BLOCK_WORK)/sta_$$corner.log || exit 1; \
+		grep "^worst path" $(BLOCK_WORK)/sta_$$corner.log || exit 1; \
+	done
+
 docs: doc/template.md $(CELL_DOCS)
 
 doc/cells/%.md doc/cells/%.png: $(CI_CORNERS:%=lib/erva_%.lib) lef/$$*.lef cells/$$*/$$*.toml build/gds/$$*.gds erva/datasheet.py | $(VENV)/.done
@@ -80,13 +114,15 @@ doc/template.md: template.toml erva/template.py erva/templatedoc.py | $(VENV)/.d
 	$(PY) -m erva.templatedoc $@
 
 # committed views and generated docs, from a fresh build
-update: all docs
+update: all
 	cp $(LEF) lef/
 	cp $(LIBS) lib/
 	cp $(VERILOG) verilog/
+	$(MAKE) docs
 
 check: all
 	bash .ci/stage docs $(PY) -m erva.templatedoc doc/template.md --check
+	bash .ci/stage platform $(PY) -m erva.platform platform/erva --check
 	bash .ci/stage docs-cells $(PY) -m erva.datasheet $(LOGIC) --out doc/cells --check
 	bash .ci/stage pytest $(PY) -m pytest -q
 	bash .ci/stage leakage $(PY) -m erva leakage --liberty $(CI_CORNERS:%=lib/erva_%.lib) --netlists build/extracted --work build/leakage

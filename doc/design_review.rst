@@ -34,8 +34,13 @@ Review of the plan
      - ``tapcell -distance 14`` (a tap every 28 um, staggered between rows) and a
        TAP_VNW at both ends of every row segment, beside macros too. The values are
        in ``template.toml`` under ``[taps]``.
-     - Not built yet. ``signoff run --early`` on the placed block, then the routed
-       check.
+     - ``make block``: ``python -m erva blockcheck --stage placed`` on the placed
+       wake4 (a TAP_VNW at both ends of every row, no cell more than 20 um from one),
+       standing in for ``signoff run --early``, which refuses a configuration of kind
+       cells (``wake4:early`` in ``signoff/pending``). Then the routed check of
+       ``signoff/erva.toml`` runs the kit's DRC deck, LU.a and LU.b included, on the
+       routed GDS, and LVS compares every transistor's body. Tests in
+       ``tests/test_blockcheck.py``.
    * - O2
      - A metal short from VNW to VDD ties two ideal sources together, and ngspice
        stops on a singular matrix instead of reporting a failure. If the PMOS bodies
@@ -55,7 +60,10 @@ Review of the plan
      - high
      - The RTL instantiates every row cell, the tie cells drive real inputs, and all
        are kept with ``set_dont_touch``.
-     - Not built yet. ``signoff run --early``, then the routed check of the block.
+     - wake4 instantiates INV_X1, NAND2_X1 and BUF_X2 and keeps them with
+       ``set_dont_touch``. ``python -m erva blockcheck`` fails a block that lacks a
+       row cell, and the routed check fails on "has no instance". The tie cells are
+       not drawn yet, so that part waits for them and for counter8.
    * - O4
      - ORFS inserts a low-supply buffer after each LSUP output, or the resizer takes
        LSUP for a buffer. The block's outputs then swing only to VDD, and LVS still
@@ -63,8 +71,10 @@ Review of the plan
      - medium
      - ``DONT_BUFFER_PORTS = 1``, LSUP marked ``is_level_shifter`` and dont_use for
        the resizer, and our own check that an LSUP drives every output port directly.
-     - Not built yet. That check on the block, with a test on a netlist that has a
-       buffer after an LSUP.
+     - ``DONT_BUFFER_PORTS = 1`` is in ``platform/erva/config.mk``, and
+       ``python -m erva blockcheck --stage routed`` fails an output port that is not
+       driven directly by one of our cells (tests with a kit buffer and a port
+       feed-through). The LSUP-specific check waits for LSUP.
    * - O5, B2
      - At ss and -40 C a fanout-of-4 delay at 0.25 V is about 0.2 ms, so 1 ms
        vectors and a 1 kHz clock turn Vmin into a speed test. A transmission-gate
@@ -154,8 +164,9 @@ Review of the plan
      - high
      - The fault moves to the routed check, and the routed block follows right after
        the central set has Liberty. The template table gained the missed rules.
-     - The rules: the central set passes drc and abutment in ``signoff/erva.toml``.
-       The fault: pending, it waits for the first routed block.
+     - The rules: the cells pass drc and abutment in ``signoff/erva.toml``. The
+       fault: ``tap_contact`` in ``signoff/erva.toml`` rebuilds TAP_VNW without its
+       ntap contacts and the block with it, and the routed check must fail.
 
 Findings from drawing the cells
 -------------------------------

@@ -3,7 +3,7 @@
 import importlib
 import sys
 
-TOOLS = {"leakage": "erva.leakage"}
+TOOLS = {"leakage": "erva.leakage", "blockcheck": "erva.blockcheck"}
 
 
 def main(argv=None):

@@ -456,7 +456,8 @@ def render(cell_name, sources, command, libraries=None, kit_library=None):
     if abs(kit_vdd - supplies[KIT_CORNER]) > 1e-6:
         raise DatasheetError(f"{kit_library.path}: the kit runs at {kit_vdd} V, ours at {KIT_CORNER} at "
                              f"{supplies[KIT_CORNER]} V")
-    kit_figures = {arc: arc_figures(kit_library, kit_cell, *arc, points[KIT_CORNER], kit_vdd) for arc in arcs}
+    kit_figures = {arc: arc_figures(kit_library, kit_cell, *(cell.kit_pins.get(name, name) for name in arc),
+                                    points[KIT_CORNER], kit_vdd) for arc in arcs}
 
     lines = [header(command, sources, description, libraries), "", f"# {cell_name}", ""]
 
@@ -551,7 +552,7 @@ def render(cell_name, sources, command, libraries=None, kit_library=None):
                              ratio(ours[key], theirs[key])])
         for name in cell.inputs:
             ours = libraries[corner].capacitance(cell_name, name)
-            theirs = kit_library.capacitance(kit_cell, name)
+            theirs = kit_library.capacitance(kit_cell, cell.kit_pins.get(name, name))
             rows.append([f"{name} capacitance (fF)", fmt(ours), fmt(theirs), ratio(ours, theirs)])
         ours, theirs = mean, kit_library.leakage(kit_cell)[0]
         rows.append(["mean leakage (pW)", fmt(ours), fmt(theirs), ratio(ours, theirs)])

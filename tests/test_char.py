@@ -21,6 +21,7 @@ CI_CORNERS = ("typ_0p40V_25C", "slow_0p36V_m40C", "typ_1p20V_25C")
 FAST = "typ_1p20V_25C"
 RAILS = ["VDD", "VNW", "VSS"]
 NS, FF, FJ, PW = 1e-9, 1e-15, 1e-15, 1e-12
+UNITS = {"ff": 1e-15, "pf": 1e-12}
 
 
 def text(value):
@@ -30,6 +31,12 @@ def text(value):
 @lru_cache
 def liberty(corner_name):
     return parse_liberty((ROOT / "lib" / f"erva_{corner_name}.lib").read_text())
+
+
+def capacitance_unit(corner_name):
+    """Farads of the Liberty's capacitive_load_unit; its energy unit is that times 1 V squared."""
+    number, unit = liberty(corner_name)["capacitive_load_unit"]
+    return float(number) * UNITS[str(unit).lower()]
 
 
 def axes(group):
@@ -292,6 +299,7 @@ def test_inverter_chain_against_liberty(tmp_path, fast, inverter):
     pin = float(liberty(FAST).get_group("cell", "INV_X1").get_group("pin", "A")["capacitance"])
     slews, loads = axes(arc.get_group("cell_rise"))
     slew, first_load, second_load = slews[2] * NS, loads[1], loads[2]
+    farads = capacitance_unit(FAST)
     vdd = fast.vdd
     ramp = slew / measure.RAMP
     start, turn, end = 0.2 * NS, 3.2 * NS, 6.2 * NS
@@ -304,7 +312,8 @@ def test_inverter_chain_against_liberty(tmp_path, fast, inverter):
         "three INV_X1", fast, inverter,
         f"VIN in 0 PWL(0 0 {start} 0 {start + ramp} {vdd} {turn} {vdd} {turn + ramp} 0)",
         "X1 in n1 VDD VNW VSS INV_X1", "X2 n1 n2 VDD VNW VSS INV_X1", "X3 n2 n3 VDD VNW VSS INV_X1",
-        f"CW1 n1 0 {(first_load - pin) * FF}", f"CW2 n2 0 {(second_load - pin) * FF}", f"CL3 n3 0 {second_load * FF}",
+        f"CW1 n1 0 {(first_load - pin) * farads}", f"CW2 n2 0 {(second_load - pin) * farads}",
+        f"CL3 n3 0 {second_load * farads}",
         f".tran 1p {end}",
         delay("first_rise", "in", "fall", "n1", "rise"),
         delay("first_fall", "in", "rise", "n1", "fall"),
@@ -364,11 +373,11 @@ def test_pin_capacitance_against_ac(tmp_path, fast, inverter):
     ]
     load = axes(timing("INV_X1", "A", "Y").get_group("cell_rise"))[1][2]
     bench = deck("INV_X1 input capacitance", fast, inverter, "VIN A 0 DC 0 AC 1", "XDUT A Y VDD VNW VSS INV_X1",
-                 f"CL Y 0 {load * FF}", *loop)
+                 f"CL Y 0 {load * capacitance_unit(FAST)}", *loop)
     small_signal = ngspice.run(tmp_path, bench, expect=["mean"])["mean"]
     pin = liberty(FAST).get_group("cell", "INV_X1").get_group("pin", "A")
     for name in ("capacitance", "rise_capacitance", "fall_capacitance"):
-        assert float(pin[name]) * FF == near(small_signal, 0.15), name
+        assert float(pin[name]) * capacitance_unit(FAST) == near(small_signal, 0.15), name
 
 
 def test_energy_against_full_cycle(tmp_path, fast, inverter):
@@ -376,9 +385,10 @@ def test_energy_against_full_cycle(tmp_path, fast, inverter):
     vdd = fast.vdd
     power = timing("INV_X1", "A", "Y", kind="internal_power")
     slews, loads = axes(power.get_group("rise_power"))
-    slew, load = slews[2] * NS, loads[-1] * FF
-    rise_power = float(power.get_group("rise_power").get_array("values")[2][-1]) * FJ
-    fall_power = float(power.get_group("fall_power").get_array("values")[2][-1]) * FJ
+    joules = capacitance_unit(FAST)
+    slew, load = slews[2] * NS, loads[-1] * joules
+    rise_power = float(power.get_group("rise_power").get_array("values")[2][-1]) * joules
+    fall_power = float(power.get_group("fall_power").get_array("values")[2][-1]) * joules
     switched = load * vdd ** 2
 
     # both halves long enough for the output to settle to 0.01% of VDD

@@ -17,7 +17,7 @@ module INV_X1 (
     assign Y = ~A;
 
     specify
-        (A -=> Y) = (29.409, 36.149);
+        (A -=> Y) = (29.396, 36.127);
     endspecify
 endmodule
 `endcelldefine

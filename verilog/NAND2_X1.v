@@ -19,8 +19,8 @@ module NAND2_X1 (
     assign Y = ~(A & B);
 
     specify
-        (A -=> Y) = (29.740, 64.907);
-        (B -=> Y) = (29.906, 67.061);
+        (A -=> Y) = (29.727, 64.855);
+        (B -=> Y) = (29.892, 67.011);
     endspecify
 endmodule
 `endcelldefine

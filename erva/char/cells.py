@@ -23,6 +23,7 @@ class Cell:
     kind: str = "logic"
     functions: dict = field(default_factory=dict)
     kit: str = ""
+    kit_pins: dict = field(default_factory=dict)
     area: float = 0.0
 
     @property
@@ -160,7 +161,10 @@ def load(name, root=ROOT):
     ports, _ = spice.subckt(folder / f"{name}.spice", name)
     width, height = lef_size(Path(root) / "lef" / f"{name}.lef", name)
     cell = Cell(name=name, ports=ports, kind=table.get("kind", "logic"), functions=dict(table.get("function", {})),
-                kit=table.get("kit", ""), area=round(width * height, 4))
+                kit=table.get("kit", ""), kit_pins=dict(table.get("kit_pins", {})), area=round(width * height, 4))
+    for ours in cell.kit_pins:
+        if ours not in ports:
+            raise CellError(f"{description}: kit_pins names {ours}, which is not a port of {name}")
     for output in cell.functions:
         if output not in ports:
             raise CellError(f"{description}: output {output} is not a port of {name}")

@@ -3,8 +3,8 @@
 from liberty.types import Attribute, EscapedString, Group
 
 TIME = 1e-9          # ns
-CAPACITANCE = 1e-15  # fF
-ENERGY = 1e-15       # fF * V^2 = fJ
+CAPACITANCE = 1e-12  # pF, as the kit writes it, so set_layer_rc values mean the same
+ENERGY = 1e-12       # pF * V^2 = pJ
 LEAKAGE = 1e-12      # pW
 DELAY_TEMPLATE = "delay_template_5x5"
 ENERGY_TEMPLATE = "energy_template_5x5"
@@ -14,10 +14,15 @@ def _numbers(values, scale, digits=6):
     return ", ".join(f"{value / scale:.{digits}g}" for value in values)
 
 
+def _loads(loads):
+    """Loads are kept in fF by the characteriser."""
+    return _numbers([load * 1e-15 for load in loads], CAPACITANCE)
+
+
 def _table(name, template, slews, loads, rows, scale):
     group = Group(name, [template])
     group.attributes.append(Attribute("index_1", [EscapedString(_numbers(slews, TIME))]))
-    group.attributes.append(Attribute("index_2", [EscapedString(_numbers(loads, 1.0))]))
+    group.attributes.append(Attribute("index_2", [EscapedString(_loads(loads))]))
     group.attributes.append(Attribute("values", [EscapedString(_numbers(row, scale)) for row in rows]))
     return group
 
@@ -49,12 +54,12 @@ def library(data, command):
         ("default_inout_pin_cap", 0), ("default_input_pin_cap", 0), ("default_output_pin_cap", 0),
         ("default_leakage_power_density", 0),
         ("default_max_transition", float(f"{slews[-1] / TIME:.6g}")),
-        ("default_max_capacitance", float(f"{loads[-1]:.6g}")),
+        ("default_max_capacitance", float(f"{loads[-1] * 1e-15 / CAPACITANCE:.6g}")),
         ("default_operating_conditions", corner.name),
         ("in_place_swap_mode", "match_footprint"),
     ]
     lib.attributes.extend(Attribute(name, value) for name, value in attributes)
-    lib.attributes.append(Attribute("capacitive_load_unit", [1, "ff"]))
+    lib.attributes.append(Attribute("capacitive_load_unit", [1, "pf"]))
     for name, volts in (("VDD", corner.vdd), ("VNW", corner.vdd), ("VSS", 0.0)):
         lib.attributes.append(Attribute("voltage_map", [name, volts]))
     conditions = Group("operating_conditions", [corner.name])
@@ -67,7 +72,7 @@ def library(data, command):
         template.attributes.append(Attribute("variable_1", variables[0]))
         template.attributes.append(Attribute("variable_2", variables[1]))
         template.attributes.append(Attribute("index_1", [EscapedString(_numbers(slews, TIME))]))
-        template.attributes.append(Attribute("index_2", [EscapedString(_numbers(loads, 1.0))]))
+        template.attributes.append(Attribute("index_2", [EscapedString(_loads(loads))]))
         lib.groups.append(template)
     for name in sorted(data["cells"]):
         lib.groups.append(cell_group(data["cells"][name], slews, loads))
@@ -123,7 +128,7 @@ def cell_group(entry, slews, loads):
             Attribute("function", EscapedString(cell.functions[output])),
             Attribute("related_power_pin", "VDD"),
             Attribute("related_ground_pin", "VSS"),
-            Attribute("max_capacitance", float(f"{loads[-1]:.6g}")),
+            Attribute("max_capacitance", float(f"{loads[-1] * 1e-15 / CAPACITANCE:.6g}")),
             Attribute("max_transition", float(f"{slews[-1] / TIME:.6g}")),
         ])
         for arc in entry["arcs"]:

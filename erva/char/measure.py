@@ -30,7 +30,9 @@ def header(cell, corner, netlist):
         ngspice.models(corner.process),
         f".include {Path(netlist).resolve()}",
         f".temp {corner.temp}",
-        ".option reltol=1e-4 abstol=1e-15 vntol=1e-7",
+        # a buffer's output edge can be far faster than its input ramp and the step cap; a tight
+        # truncation-error and charge tolerance lets ngspice resolve it without a fine step everywhere
+        ".option reltol=1e-4 abstol=1e-15 vntol=1e-7 trtol=1 chgtol=1e-16",
         f"XDUT {ports} {cell.name}",
     ])
 

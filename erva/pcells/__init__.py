@@ -40,7 +40,7 @@ class MosRow(_Primitive):
         self.param("w", self.TypeDouble, "Width per finger (um)", default=0.25)
         self.param("l", self.TypeDouble, "Length (um)", default=0.13)
         self.param("contacts", self.TypeInt, "Contacts per terminal", default=1)
-        self.param("diffusion", self.TypeString, "Diffusions, c contacted or o open, left to right", default="")
+        self.param("diffusion", self.TypeString, "Diffusions, c contacted, o open, s strap, left to right", default="")
         self.param("implant", self.TypeBoolean, "pSD around a pmos", default=True)
         self.param("well", self.TypeBoolean, "NWell around a pmos", default=True)
 

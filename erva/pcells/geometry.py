@@ -18,6 +18,7 @@ PSD_ACTIV = 0.18           # pSD.c
 PSD_GATE = 0.30            # pSD.i
 NWELL_ACTIV = 0.31         # NW.c
 PTAP_PSD = 0.03            # pSD.c1
+STRAP = 0.16               # a diffusion strap to a rail contact, Act.a rounded up to the contact width
 NTAP_NWELL = 0.24          # NW.e
 
 
@@ -57,7 +58,8 @@ def _count(name, value, least):
 def mos_row(kind, fingers, w, l, contacts=1, diffusion=None):
     """Gate and diffusion positions of a MosRow, origin at the lower left of the gate strip.
 
-    diffusion has one letter for each diffusion region, left to right: 'c' contacted, 'o' open.
+    diffusion has one letter for each diffusion region, left to right: 'c' contacted, 'o' open at the
+    least length, 's' open and long enough for a diffusion strap between two gates.
     """
     if kind not in ("nmos", "pmos"):
         raise ParameterError(f"type must be nmos or pmos, got {kind!r}")
@@ -69,8 +71,8 @@ def mos_row(kind, fingers, w, l, contacts=1, diffusion=None):
         raise ParameterError(f"w and l must be positive, got w={w} l={l}")
     if diffusion in (None, ""):
         diffusion = "c" * (fingers + 1)
-    if not isinstance(diffusion, str) or len(diffusion) != fingers + 1 or set(diffusion) - {"c", "o"}:
-        raise ParameterError(f"diffusion must be {fingers + 1} letters of c and o, got {diffusion!r}")
+    if not isinstance(diffusion, str) or len(diffusion) != fingers + 1 or set(diffusion) - {"c", "o", "s"}:
+        raise ParameterError(f"diffusion must be {fingers + 1} letters of c, o and s, got {diffusion!r}")
     if contacts == 0:
         diffusion = "o" * (fingers + 1)
 
@@ -97,8 +99,11 @@ def mos_row(kind, fingers, w, l, contacts=1, diffusion=None):
                           pad=flared, pad_x0=snap(cut_left - CONT_ACTIV), pad_x1=snap(cut_left + CONT + CONT_ACTIV),
                           cuts=[(cut_left, snap(cut_bottom + k * (CONT + CONT_SPACE))) for k in range(contacts)])
         else:
-            span = ACTIV_EXTENSION if end else GATE_SPACE
-            column = dict(letter="o", x0=x, x1=snap(x + span), cuts=[], pad=False)
+            if letter == "s" and not end:
+                span = snap(2 * FLARE_GATE + STRAP)
+            else:
+                span = ACTIV_EXTENSION if end else GATE_SPACE
+            column = dict(letter=letter, x0=x, x1=snap(x + span), cuts=[], pad=False)
         columns.append(column)
         x = column["x1"]
         if index < fingers:

@@ -25,6 +25,7 @@ The project needs the `signoff` command, which is the library's sign-off. `make 
 |---|---|---|---|
 | INV_X1 | Y = !A | 3 | 1.44 |
 | NAND2_X1 | Y = !(A & B) | 4 | 1.92 |
+| BUF_X2 | Y = A | 5 | 2.40 |
 | TAP_VNW | NWell to VNW, substrate to VSS | 2 | 0.96 |
 | FILL | rails and wells | 1 | 0.48 |
 
@@ -42,9 +43,10 @@ Every cell has the ports VDD, VNW and VSS. VNW is labelled on its Metal1 rail an
 | ngspice 45 with the kit's OSDI models | characterisation, and the re-simulation inside signoff | the machine image |
 | Python 3.11, pytest, liberty-parser | the `erva` package, its tests, and reading and writing Liberty | `build/venv`, from PyPI |
 | Icarus Verilog | compiling the Verilog models in the tests | the machine image |
+| OpenROAD-flow-scripts, OpenROAD, OpenSTA, Yosys | the routed block | the machine image (`$FLOW_HOME`) |
 | make, patch, git, rsync | the build, and the planted faults that signoff applies | Debian packages |
 
-Some packages named in the plan are not used. Parasitics come from Magic inside `signoff` rather than from klayout-pex, because signoff judges the netlist it extracts itself, and the characteriser reads that same netlist (`signoff extract`). OpenROAD is not used yet, since there is no routed block. OpenSTA and Yosys read the Liberty files only inside signoff's liberty check.
+Some packages named in the plan are not used. Parasitics come from Magic inside `signoff` rather than from klayout-pex, because signoff judges the netlist it extracts itself, and the characteriser reads that same netlist (`signoff extract`). OpenROAD-flow-scripts places and routes the block, Yosys only elaborates its netlist, and OpenSTA times it.
 
 ## Views
 
@@ -59,6 +61,22 @@ Some packages named in the plan are not used. Parasitics come from Magic inside 
 The Liberty corners are listed in `corners.toml`. `make` characterises the three CI corners (typ_0p40V_25C, slow_0p36V_m40C and typ_1p20V_25C), and `make corners` writes the other three (slow_1p08V_125C, fast_0p44V_125C and fast_1p32V_m40C) into `build/lib/`. Liberty is characterised with VNW equal to VDD. Delays are taken at 50% and slews from 20% to 80% of the swing, with a straight-ramp driver. Leakage is the power from every source at DC, the input drivers included, one `leakage_power` group for each input state, and `cell_leakage_power` is their mean. Internal energy counts the current from VDD and VNW, less leakage and less the load's C V squared where the output rises. Pin capacitance is the charge drawn from the driver over the swing.
 
 The Verilog models put the power ports behind `USE_POWER_PINS`. TAP_VNW and FILL have no logic, so their models and Liberty cells hold only the power ports.
+
+## The ORFS platform and the routed block
+
+`platform/erva` is an OpenROAD-flow-scripts platform for the Erva cells. It reads the kit's technology LEF where the kit installs it, and our LEF, Liberty and GDS from this repository, and copies no kit file. Rows use the site `ErvaCore`, `make_tracks.tcl` and `pdn.tcl` are generated from `template.toml` (`python -m erva.platform platform/erva`), `tapcell.tcl` places a TAP_VNW every 28 um in each row (`tapcell -distance 14`, staggered) and at both ends of every row segment, and FILL is the only filler. The power grid has VDD and VSS on the cells' Metal1 rails, VNW on Metal1 stripes laid on the cells' VNW rails (one set for each row orientation), and a Metal2 strap of each net every 16.8 um with the block's supply pins. `DONT_BUFFER_PORTS = 1`, so no buffer is put after an output that a level shifter drives.
+
+To use it for another design, build the cells first (`make gds`), then point the design's `config.mk` at the platform:
+
+```
+export ERVA_ROOT = /path/to/erva
+export PLATFORM = erva
+export PLATFORM_DIR = $(ERVA_ROOT)/platform/erva
+```
+
+and run `make -f $FLOW_HOME/Makefile DESIGN_CONFIG=path/to/config.mk`. The platform times the design at typ_0p40V_25C (`ERVA_CORNER`). Yosys's ABC can't map onto a library this small, so a design instantiates the cells and gives ORFS the netlist in `SYNTH_NETLIST_FILES`, as `block/wake4` does. The Liberty capacitance unit is pF, as in the kit, so an SDC gives loads in pF.
+
+`block/wake4` is the first routed block: an always-on comparator that wakes the chip when a 4-bit sensor code reaches a threshold. It uses every row cell. `make block` places and routes it, checks the placed and the routed block with `python -m erva blockcheck`, and reports its worst path at each of the three Liberty corners with OpenSTA. signoff's `routed` check judges its GDS by DRC and LVS, comparing every transistor's body, which is where TAP_VNW's well ties are judged.
 
 ## The PCells in KLayout
 
@@ -80,6 +98,7 @@ The library then shows in the library browser, and its PCells can be placed with
 | `lef/`, `lib/`, `verilog/` | committed LEF, Liberty and Verilog views, equal to the rebuilt ones |
 | `corners.toml` | the Liberty corners |
 | `scripts/lef.tcl` | Magic script for the LEF abstracts |
+| `platform/erva/`, `block/wake4/` | the ORFS platform and the routed block |
 | `signoff/` | sign-off configurations, the locked limits copy, `pending` |
 | `doc/` | template, design review |
 | `tests/` | pytest; `cases/` for our inputs, `faults/` for planted faults |

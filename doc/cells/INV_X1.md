@@ -35,7 +35,7 @@ Delay, transition and energy are read at a fanout of 4 at each corner. The load 
 |---|---|---|---|---|---|
 | typ_0p40V_25C | 0.4 | 0.4 | 25 | 5.541 | 19.00 |
 | slow_0p36V_m40C | 0.36 | 0.36 | -40 | 5.367 | 7485 |
-| typ_1p20V_25C | 1.2 | 1.2 | 25 | 7.063 | 0.2372 |
+| typ_1p20V_25C | 1.2 | 1.2 | 25 | 7.064 | 0.2372 |
 
 ## Timing, energy and leakage
 
@@ -45,7 +45,7 @@ Delays run from 50% of the input to 50% of the output, and transitions from 20% 
 
 | arc | delay rise (ns) | delay fall (ns) | transition rise (ns) | transition fall (ns) | internal energy rise (fJ) | internal energy fall (fJ) | energy per transition (fJ) |
 |---|---|---|---|---|---|---|---|
-| A to Y | 22.41 | 27.18 | 11.35 | 19.00 | 0.2027 | -0.03818 | 0.5255 |
+| A to Y | 22.41 | 27.18 | 11.36 | 19.00 | 0.2028 | -0.03816 | 0.5256 |
 
 | state (when) | leakage (pW) |
 |---|---|
@@ -59,7 +59,7 @@ The kit ships no Liberty at 0.4 V, so no kit figure is given here.
 
 | arc | delay rise (ns) | delay fall (ns) | transition rise (ns) | transition fall (ns) | internal energy rise (fJ) | internal energy fall (fJ) | energy per transition (fJ) |
 |---|---|---|---|---|---|---|---|
-| A to Y | 6022 | 10940 | 1346 | 7485 | 0.1634 | -0.02978 | 0.4146 |
+| A to Y | 6026 | 10940 | 1339 | 7485 | 0.1598 | -0.02980 | 0.4127 |
 
 | state (when) | leakage (pW) |
 |---|---|
@@ -73,7 +73,7 @@ The kit ships no Liberty at 0.36 V, so no kit figure is given here.
 
 | arc | delay rise (ns) | delay fall (ns) | transition rise (ns) | transition fall (ns) | internal energy rise (fJ) | internal energy fall (fJ) | energy per transition (fJ) |
 |---|---|---|---|---|---|---|---|
-| A to Y | 0.2824 | 0.1507 | 0.2372 | 0.09894 | 2.195 | -0.6328 | 5.866 |
+| A to Y | 0.2824 | 0.1507 | 0.2372 | 0.09885 | 2.195 | -0.6329 | 5.867 |
 
 | state (when) | leakage (pW) |
 |---|---|
@@ -88,10 +88,10 @@ Beside INV_X1, sg13g2_inv_1 is read from the kit's sg13g2_stdcell_typ_1p20V_25C 
 | A to Y delay, rise (ns) | 0.2824 | 0.08894 | 3.18 |
 | A to Y delay, fall (ns) | 0.1507 | 0.08751 | 1.72 |
 | A to Y transition, rise (ns) | 0.2372 | 0.07394 | 3.21 |
-| A to Y transition, fall (ns) | 0.09894 | 0.06469 | 1.53 |
+| A to Y transition, fall (ns) | 0.09885 | 0.06469 | 1.53 |
 | A to Y internal energy, rise (fJ) | 2.195 | 1.854 | 1.18 |
-| A to Y internal energy, fall (fJ) | -0.6328 | 1.763 | -0.359 |
-| A to Y energy per transition, load included (fJ) | 5.866 | 6.894 | 0.851 |
+| A to Y internal energy, fall (fJ) | -0.6329 | 1.763 | -0.359 |
+| A to Y energy per transition, load included (fJ) | 5.867 | 6.894 | 0.851 |
 | A capacitance (fF) | 1.766 | 2.867 | 0.616 |
 | mean leakage (pW) | 9.924 | 63.00 | 0.158 |
 | area (um2) | 6.048 | 5.443 | 1.11 |

@@ -36,7 +36,7 @@ Delay, transition and energy are read at a fanout of 4 at each corner. The load 
 |---|---|---|---|---|---|
 | typ_0p40V_25C | 0.4 | 0.4 | 25 | 5.541 | 19.00 |
 | slow_0p36V_m40C | 0.36 | 0.36 | -40 | 5.367 | 7485 |
-| typ_1p20V_25C | 1.2 | 1.2 | 25 | 7.063 | 0.2372 |
+| typ_1p20V_25C | 1.2 | 1.2 | 25 | 7.064 | 0.2372 |
 
 ## Timing, energy and leakage
 
@@ -46,8 +46,8 @@ Delays run from 50% of the input to 50% of the output, and transitions from 20% 
 
 | arc | delay rise (ns) | delay fall (ns) | transition rise (ns) | transition fall (ns) | internal energy rise (fJ) | internal energy fall (fJ) | energy per transition (fJ) |
 |---|---|---|---|---|---|---|---|
-| A to Y | 22.74 | 47.80 | 11.67 | 43.86 | 0.2331 | -0.03473 | 0.5424 |
-| B to Y | 22.89 | 49.65 | 11.84 | 43.86 | 0.2626 | -0.02896 | 0.5601 |
+| A to Y | 22.74 | 47.80 | 11.67 | 43.86 | 0.2333 | -0.03473 | 0.5425 |
+| B to Y | 22.89 | 49.65 | 11.84 | 43.86 | 0.2628 | -0.02895 | 0.5602 |
 
 | state (when) | leakage (pW) |
 |---|---|
@@ -63,8 +63,8 @@ The kit ships no Liberty at 0.4 V, so no kit figure is given here.
 
 | arc | delay rise (ns) | delay fall (ns) | transition rise (ns) | transition fall (ns) | internal energy rise (fJ) | internal energy fall (fJ) | energy per transition (fJ) |
 |---|---|---|---|---|---|---|---|
-| A to Y | 6062 | 19350 | 1357 | 17450 | 0.1866 | -0.02828 | 0.4269 |
-| B to Y | 6071 | 20040 | 1361 | 17450 | 0.2059 | -0.02229 | 0.4396 |
+| A to Y | 6067 | 19350 | 1349 | 17450 | 0.1839 | -0.02830 | 0.4255 |
+| B to Y | 6075 | 20040 | 1353 | 17450 | 0.2034 | -0.02228 | 0.4383 |
 
 | state (when) | leakage (pW) |
 |---|---|
@@ -80,8 +80,8 @@ The kit ships no Liberty at 0.36 V, so no kit figure is given here.
 
 | arc | delay rise (ns) | delay fall (ns) | transition rise (ns) | transition fall (ns) | internal energy rise (fJ) | internal energy fall (fJ) | energy per transition (fJ) |
 |---|---|---|---|---|---|---|---|
-| A to Y | 0.2875 | 0.1958 | 0.2417 | 0.1478 | 2.482 | -0.6221 | 6.015 |
-| B to Y | 0.2945 | 0.1947 | 0.2481 | 0.1421 | 2.839 | -0.5923 | 6.209 |
+| A to Y | 0.2875 | 0.1958 | 0.2418 | 0.1478 | 2.482 | -0.6223 | 6.015 |
+| B to Y | 0.2945 | 0.1947 | 0.2481 | 0.1421 | 2.839 | -0.5925 | 6.209 |
 
 | state (when) | leakage (pW) |
 |---|---|
@@ -97,17 +97,17 @@ Beside NAND2_X1, sg13g2_nand2_1 is read from the kit's sg13g2_stdcell_typ_1p20V_
 |---|---|---|---|
 | A to Y delay, rise (ns) | 0.2875 | 0.09338 | 3.08 |
 | A to Y delay, fall (ns) | 0.1958 | 0.1138 | 1.72 |
-| A to Y transition, rise (ns) | 0.2417 | 0.07729 | 3.13 |
+| A to Y transition, rise (ns) | 0.2418 | 0.07729 | 3.13 |
 | A to Y transition, fall (ns) | 0.1478 | 0.08796 | 1.68 |
 | A to Y internal energy, rise (fJ) | 2.482 | 1.846 | 1.34 |
-| A to Y internal energy, fall (fJ) | -0.6221 | 2.455 | -0.253 |
+| A to Y internal energy, fall (fJ) | -0.6223 | 2.455 | -0.254 |
 | A to Y energy per transition, load included (fJ) | 6.015 | 7.236 | 0.831 |
 | B to Y delay, rise (ns) | 0.2945 | 0.1049 | 2.81 |
 | B to Y delay, fall (ns) | 0.1947 | 0.1182 | 1.65 |
 | B to Y transition, rise (ns) | 0.2481 | 0.08075 | 3.07 |
 | B to Y transition, fall (ns) | 0.1421 | 0.07792 | 1.82 |
 | B to Y internal energy, rise (fJ) | 2.839 | 2.011 | 1.41 |
-| B to Y internal energy, fall (fJ) | -0.5923 | 3.928 | -0.151 |
+| B to Y internal energy, fall (fJ) | -0.5925 | 3.928 | -0.151 |
 | B to Y energy per transition, load included (fJ) | 6.209 | 8.055 | 0.771 |
 | A capacitance (fF) | 1.889 | 2.886 | 0.655 |
 | B capacitance (fF) | 1.721 | 2.978 | 0.578 |
