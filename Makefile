@@ -18,7 +18,7 @@ LIBS := $(CI_CORNERS:%=build/lib/erva_%.lib)
 VERILOG := $(CELLS:%=build/verilog/%.v)
 CHAR_SOURCES := $(wildcard erva/char/*.py) corners.toml $(foreach cell,$(CELLS),cells/$(cell)/$(cell).toml lef/$(cell).lef)
 
-.PHONY: all gds lef sweep extract lib verilog corners docs update check setup clean block block-place
+.PHONY: all gds lef sweep extract lib verilog corners corners-leakage docs update check setup clean block block-place
 .SECONDEXPANSION:
 
 all: gds lef sweep lib verilog block
@@ -57,12 +57,17 @@ extract: $(EXTRACTED)
 build/extracted/%.spice: build/gds/%.gds cells/$$*/$$*.spice
 	signoff extract signoff/erva.toml $*
 
+KIT_EXTRACTED := build/extracted/sg13g2_inv_1.spice build/extracted/sg13g2_nand2_1.spice
+
+build/extracted/sg13g2_%.spice: signoff/kit.toml
+	signoff extract signoff/kit.toml sg13g2_$*
+
 lib: $(LIBS)
 
 build/lib/erva_%.lib: $(EXTRACTED) $(CHAR_SOURCES) | $(VENV)/.done
 	bash .ci/stage char-$* $(PY) -m erva.char --corner $* --out $@ $(CELLS)
 
-corners: $(MORE_CORNERS:%=build/lib/erva_%.lib)
+corners: $(MORE_CORNERS:%=build/lib/erva_%.lib) corners-leakage
 
 verilog: $(VERILOG)
 
@@ -105,9 +110,24 @@ $(BLOCK_RESULTS)/6_final.gds: $(BLOCK_WORK)/placed.def
 		grep "^worst path" $(BLOCK_WORK)/sta_$$corner.log || exit 1; \
 	done
 
-docs: doc/template.md $(CELL_DOCS)
+docs: doc/template.md $(CELL_DOCS) doc/leakage.md doc/compare.md
 
-doc/cells/%.md doc/cells/%.png: $(CI_CORNERS:%=lib/erva_%.lib) lef/$$*.lef cells/$$*/$$*.toml build/gds/$$*.gds erva/datasheet.py | $(VENV)/.done
+# the tables exit 1 on a miss, which signoff's spec rows gate with the pending list; 2 is a tool error
+LEAKAGE_TABLES = $(PY) -m erva leakage --tables --netlists build/extracted --cells $(CELLS) --work build/leakage
+
+doc/leakage.md: $(EXTRACTED) corners.toml erva/leakage.py | $(VENV)/.done
+	$(LEAKAGE_TABLES) --out $@; test $$? -ne 2
+
+doc/compare.md: $(EXTRACTED) $(KIT_EXTRACTED) corners.toml erva/leakage.py erva/compare.py | $(VENV)/.done
+	$(PY) -m erva compare --cells INV_X1 NAND2_X1 --out $@
+
+corners-leakage: $(EXTRACTED) | $(VENV)/.done
+	$(LEAKAGE_TABLES) --fast; test $$? -ne 2
+
+doc/cells/figures.json: $(EXTRACTED) corners.toml erva/leakage.py erva/vmin.py erva/cellfigures.py | $(VENV)/.done
+	$(PY) -m erva.cellfigures $(LOGIC) --out $@
+
+doc/cells/%.md doc/cells/%.png: $(CI_CORNERS:%=lib/erva_%.lib) lef/$$*.lef cells/$$*/$$*.toml build/gds/$$*.gds erva/datasheet.py doc/cells/figures.json | $(VENV)/.done
 	$(PY) -m erva.datasheet $* --out doc/cells
 
 doc/template.md: template.toml erva/template.py erva/templatedoc.py | $(VENV)/.done
@@ -120,12 +140,14 @@ update: all
 	cp $(VERILOG) verilog/
 	$(MAKE) docs
 
-check: all
+check: all $(KIT_EXTRACTED)
 	bash .ci/stage docs $(PY) -m erva.templatedoc doc/template.md --check
 	bash .ci/stage platform $(PY) -m erva.platform platform/erva --check
 	bash .ci/stage docs-cells $(PY) -m erva.datasheet $(LOGIC) --out doc/cells --check
 	bash .ci/stage pytest $(PY) -m pytest -q
 	bash .ci/stage leakage $(PY) -m erva leakage --liberty $(CI_CORNERS:%=lib/erva_%.lib) --netlists build/extracted --work build/leakage
+	bash .ci/stage leakage-tables bash -c '$(LEAKAGE_TABLES); test $$? -ne 2'
+	bash .ci/stage compare $(PY) -m erva compare --cells INV_X1 NAND2_X1 --work build/compare
 	bash .ci/stage signoff-cells signoff run signoff/erva.toml
 	bash .ci/stage signoff-pcells signoff run signoff/pcells.toml
 

@@ -3,7 +3,7 @@
 import importlib
 import sys
 
-TOOLS = {"leakage": "erva.leakage", "blockcheck": "erva.blockcheck"}
+TOOLS = {"leakage": "erva.leakage", "blockcheck": "erva.blockcheck", "vmin": "erva.vmin", "compare": "erva.compare"}
 
 
 def main(argv=None):

@@ -1,6 +1,7 @@
 """Writes doc/cells/CELL.md and a layout picture from the committed Liberty and LEF, beside the nearest kit cell."""
 
 import argparse
+import json
 import bisect
 import difflib
 import math
@@ -562,6 +563,59 @@ def render(cell_name, sources, command, libraries=None, kit_library=None):
     return "\n".join(lines).rstrip("\n") + "\n"
 
 
+# leakage with VNW bias and Vmin, from python -m erva.cellfigures
+
+def read_figures(path):
+    try:
+        data = json.loads(Path(path).read_text())
+    except FileNotFoundError:
+        raise DatasheetError(f"{path}: no cell figures; python -m erva.cellfigures writes them")
+    except json.JSONDecodeError as error:
+        raise DatasheetError(f"{path}: cannot parse: {error}")
+    if not isinstance(data, dict) or not isinstance(data.get("cells"), dict) or "generated_by" not in data:
+        raise DatasheetError(f"{path}: not a cell figures file")
+    return data
+
+
+def bias_and_vmin(cell_name, data, path):
+    entry = data["cells"].get(cell_name)
+    if entry is None:
+        raise DatasheetError(f"{path}: no figures for {cell_name}")
+    try:
+        states, minimum = entry["leakage"], entry["vmin"]
+        corners = list(dict.fromkeys(state["corner"] for state in states))
+        lines = ["", "## Leakage with VNW bias", "",
+                 f"The leakage is taken at a DC operating point for every input state, with VNW at VDD and with "
+                 f"VNW raised for standby, and counts the power through the cell's VDD and VNW pins. The input "
+                 f"gate current, which the driving cell supplies, is left out. The cut is the nominal leakage over "
+                 f"the reverse-biased one, given for the states with the output at 0, where the PMOS are off. "
+                 f"Figures from {shown(path)}, written by `{data['generated_by']}` at commit {data['commit']}.", ""]
+        rows = []
+        for corner in corners:
+            here = [state for state in states if state["corner"] == corner]
+            nominal = sum(state["nominal_pw"] for state in here) / len(here)
+            reverse = sum(state["reverse_pw"] for state in here) / len(here)
+            off = [state["nominal_pw"] / state["reverse_pw"] for state in here
+                   if state["pull_up_off"] and state["reverse_pw"] > 0]
+            rows.append([corner, fmt(here[0]["vnw"]), fmt(nominal), fmt(reverse),
+                         fmt(min(off)) if off else "n/a",
+                         fmt(max(abs(state["vnw_pa"]) for state in here))])
+        lines += grid(["corner", "VNW at standby (V)", "mean, VNW at VDD (pW)", "mean, standby (pW)",
+                       "least cut, PMOS off", "VNW current, standby (pA)"], rows)
+        lines += ["## Minimum supply", "",
+                  "Vmin is the lowest supply at which every output ends within 10% of its rail for every input "
+                  "vector, driving four INV_X1, with each vector lasting 100 fanout-of-4 delays and at least 1 ms "
+                  "(python -m erva vmin, bisection in 12 steps from 0.02 to 0.60 V).", ""]
+        rows = []
+        for corner, found in minimum.items():
+            bound = {0: "", -1: " (below)", 1: " (not functional)"}[found["bound"]]
+            rows.append([corner, f"{found['vmin']:.3f}{bound}"])
+        lines += grid(["corner", "Vmin (V)"], rows)
+    except (KeyError, TypeError, ValueError, ZeroDivisionError) as error:
+        raise DatasheetError(f"{path}: garbled figures for {cell_name}: {error!r}")
+    return "\n".join(lines).rstrip("\n") + "\n"
+
+
 # command line
 
 def command(cell_name, out, lib_dir, kit_liberty):
@@ -580,6 +634,7 @@ def main(argv=None):
     parser.add_argument("--lib-dir", help="folder of erva_CORNER.lib (default: lib)")
     parser.add_argument("--kit-lib", help="the kit's typ_1p20V_25C Liberty (default: from $PDK_ROOT)")
     parser.add_argument("--gds-dir", help="folder of CELL.gds for the pictures (default: build/gds)")
+    parser.add_argument("--figures", help="leakage and Vmin of python -m erva.cellfigures (default: doc/cells/figures.json)")
     parser.add_argument("--check", action="store_true",
                         help="exit 1 if a committed datasheet differs from what would be written (Markdown only)")
     args = parser.parse_args(argv)
@@ -593,11 +648,14 @@ def main(argv=None):
         kit_library = Library(kit_liberty)
         gds_dir = Path(args.gds_dir) if args.gds_dir else root / "build" / "gds"
         out = Path(args.out)
+        figures_path = Path(args.figures) if args.figures else root / "doc" / "cells" / "figures.json"
+        figures = read_figures(figures_path)
         stale = []
         for cell_name in args.cells:
             sources = Sources(liberties=liberties, kit_liberty=kit_liberty, lef=root / "lef" / f"{cell_name}.lef")
             line = command(cell_name, out, args.lib_dir, args.kit_lib)
             page = render(cell_name, sources, line, libraries, kit_library)
+            page += bias_and_vmin(cell_name, figures, figures_path)
             path = out / f"{cell_name}.md"
             if args.check:
                 current = path.read_text() if path.is_file() else ""

@@ -1,11 +1,12 @@
-"""Checks every Liberty leakage entry against a fresh DC operating point of the cell's extracted netlist.
+"""Leakage of every input state on the extracted netlists: the check of every Liberty leakage entry, and the
+tables with VNW at VDD and at reverse bias.
 
-Leakage of one input state is defined here, and the characteriser uses the same definition. VSS is at 0
-and VNW is tied to VDD, since the Liberty corners are characterised with VNW = VDD. VDD and VNW are each
-fed from an ideal source through their own 1 kOhm sense resistor, so a short gives a current and not a
-singular matrix. Every input is held at 0 or VDD as the state says, and outputs are left open. The
-leakage power of the state is the sum over the VDD and VNW sources of source voltage times the current
-that the source delivers, given in the Liberty's leakage_power_unit.
+Leakage of one input state is defined here, and the characteriser uses the same definition. VSS is at 0,
+and VDD and VNW are each fed from an ideal source through their own 1 kOhm sense resistor, so a short gives
+a current and not a singular matrix. VNW equals VDD for the Liberty check, since the Liberty corners are
+characterised that way, and is raised for standby in the tables. Every input is held at 0 or VDD as the
+state says, and outputs are left open. The leakage power of the state is the sum over the VDD and VNW
+sources of source voltage times the current that the source delivers.
 
 An input at 1 is tied to the ideal VDD source, ahead of the sense resistor, so the gate current that it
 draws counts as leakage, as it would from the supply of the cell that drives it. This current is not
@@ -26,6 +27,7 @@ import shutil
 import subprocess
 import sys
 import tomllib
+from collections import deque
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -40,6 +42,18 @@ LIMIT = 0.02
 SETTLED = 0.10
 RUN_TIMEOUT = 120
 PREFIXES = {"": 1.0, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15, "a": 1e-18}
+
+# tables: the corners, and VNW at reverse bias for each supply (nominal VDD, VNW), within 10%
+TABLE_CORNERS = ("typ_0p40V_25C", "slow_0p36V_m40C", "typ_1p20V_25C", "slow_1p08V_125C")
+FAST_CORNERS = ("fast_0p44V_125C", "fast_1p32V_m40C")
+REVERSE_VNW = ((0.40, 1.20), (1.20, 1.50))
+CUT_MIN = 3.0
+VNW_CURRENT_MAX = 1e-6
+PMOS_MODELS = ("sg13_lv_pmos",)
+NMOS_MODELS = ("sg13_lv_nmos",)
+
+# an extracted resistor below this is wire; Magic ties a floating node to ground through 1e15 ohm
+WIRE_OHMS = 1e6
 
 # any line that matches makes the run a tool error, even when ngspice exits 0; the message quotes the
 # first fatal line, else the first warning
@@ -67,6 +81,20 @@ class Entry:
     state: tuple = None
 
 
+@dataclass(frozen=True)
+class Condition:
+    corner: Corner
+    vnw: float
+
+    @property
+    def reverse(self):
+        return not close(self.vnw, self.corner.vdd)
+
+    @property
+    def bias(self):
+        return "reverse" if self.reverse else "nominal"
+
+
 @dataclass
 class Cell:
     name: str
@@ -75,6 +103,23 @@ class Cell:
     entries: list = field(default_factory=list)
     cell_leakage: float = None
     states: list = field(default_factory=list)
+    stored: dict = field(default_factory=dict)
+
+
+@dataclass
+class Result:
+    power: float
+    vdd_current: float
+    vnw_current: float
+    voltages: dict
+    input_current: float = 0.0
+
+    @property
+    def cell_power(self):
+        """Power into the cell's own VDD and VNW pins, the gate current of its inputs left out."""
+        return self.power - self.supply * self.input_current
+
+    supply: float = 0.0
 
 
 @dataclass
@@ -222,7 +267,7 @@ def read_corners(path):
     try:
         data = tomllib.loads(Path(path).read_text())
     except FileNotFoundError:
-        raise CheckError(f"{path}: no such limits file")
+        raise CheckError(f"{path}: no such corner file")
     except tomllib.TOMLDecodeError as error:
         raise CheckError(f"{path}: cannot parse: {error}")
     corners = {}
@@ -480,44 +525,62 @@ def subckt_ports(path, name):
     raise CheckError(f"{path}: .subckt {name} has no .ends")
 
 
-def write_run(folder, corner, cell, state, netlist, ports, models, osdi):
+def write_run(folder, condition, cell, state, netlist, ports, models, osdi, header=None):
+    corner = condition.corner
     if folder.exists():
         shutil.rmtree(folder)
     folder.mkdir(parents=True)
     (folder / ".spiceinit").write_text("set num_threads=1\n" + "".join(f"osdi '{path}'\n" for path in osdi))
 
     levels = dict(zip(cell.inputs, state))
+    title = f"* erva leakage: {cell.name}, {state_text(cell.inputs, state)}, {corner.name}"
+    if condition.reverse:
+        title += f", VNW at {condition.vnw:g} V"
+    # under signoff its header brings the corner's models and temperature
+    setup = [f".include {Path(header).resolve()}"] if header else [f".lib {models} mos_{corner.process}",
+                                                                    f".temp {corner.temp:g}"]
     lines = [
-        f"* erva leakage: {cell.name}, {state_text(cell.inputs, state)}, {corner.name}",
-        f".lib {models} mos_{corner.process}",
+        title,
+        *setup,
         f".include {Path(netlist).resolve()}",
-        f".temp {corner.temp:g}",
         "",
         "* supplies through sense resistors",
         f"vsupply_vdd supply_vdd 0 {corner.vdd:g}",
         f"rsense_vdd supply_vdd VDD {SENSE_OHMS:g}",
-        f"vsupply_vnw supply_vnw 0 {corner.vdd:g}",
+        f"vsupply_vnw supply_vnw 0 {condition.vnw:g}",
         f"rsense_vnw supply_vnw VNW {SENSE_OHMS:g}",
         "vsupply_vss VSS 0 0",
         "",
         "* input state",
     ]
-    lines += [f"vinput_{pin} {pin} {'supply_vdd' if level else '0'} 0" for pin, level in levels.items()]
+    lines += [f"vinput_{pin} {pin} 0 {corner.vdd if level else 0:g}" for pin, level in levels.items()]
+    lines += ["", f"xcell {' '.join(ports)} {cell.name}", ""]
+
+    # stored nodes start from the state that is set, and are read back after the operating point
+    for node, expected in stored_levels(cell, state).items():
+        lines.append(f".nodeset v(xcell.{node})={corner.vdd if expected else 0:g}")
+
     lines += [
-        "",
-        f"xcell {' '.join(ports)} {cell.name}",
-        "",
         ".control",
         "op",
         "let erva_vdd_current = -i(vsupply_vdd)",
         "let erva_vnw_current = -i(vsupply_vnw)",
+        "let erva_input_current = " + (" + ".join(f"-i(vinput_{pin})" for pin, level in levels.items() if level) or "0"),
         "print erva_vdd_current",
         "print erva_vnw_current",
+        "print erva_input_current",
     ]
     for output in cell.outputs:
         lines += [f"let erva_output_{output.lower()} = v({output})", f"print erva_output_{output.lower()}"]
+    for node in cell.stored:
+        lines += [f"let erva_stored_{node.lower()} = v(xcell.{node})", f"print erva_stored_{node.lower()}"]
     lines += [".endc", ".end", ""]
     (folder / "deck.sp").write_text("\n".join(lines))
+
+
+def stored_levels(cell, state):
+    values = dict(zip(cell.inputs, state))
+    return {node: evaluate(expression[1], values) for node, expression in cell.stored.items()}
 
 
 def run_ngspice(folder, label):
@@ -550,18 +613,27 @@ def run_ngspice(folder, label):
 
 
 def simulate(job):
-    """One operating point. Returns the leakage power in W and the output voltages."""
-    folder, corner, cell, state, netlist, ports, models, osdi = job
-    label = f"{corner.name} {cell.name} {state_text(cell.inputs, state)}"
-    write_run(folder, corner, cell, state, netlist, ports, models, osdi)
+    """One operating point: the leakage power in W, the supply currents and the voltages read back."""
+    folder, condition, cell, state, netlist, ports, models, osdi = job
+    label = f"{condition.corner.name} {cell.name} {state_text(cell.inputs, state)}"
+    if condition.reverse:
+        label += f" VNW {condition.vnw:g} V"
+    write_run(folder, condition, cell, state, netlist, ports, models, osdi, os.environ.get("SIGNOFF_HEADER"))
     values, log = run_ngspice(folder, label)
-    wanted = ["erva_vdd_current", "erva_vnw_current"] + [f"erva_output_{output.lower()}" for output in cell.outputs]
-    missing = [name for name in wanted if name not in values]
+    read = {f"erva_output_{output.lower()}": output for output in cell.outputs}
+    read.update({f"erva_stored_{node.lower()}": node for node in cell.stored})
+    missing = [name for name in ["erva_vdd_current", "erva_vnw_current", "erva_input_current", *read]
+               if name not in values]
     if missing:
         raise CheckError(f"{label}: ngspice printed no {', '.join(missing)} (log: {log})")
-    power = corner.vdd * (values["erva_vdd_current"] + values["erva_vnw_current"]) + 0.0
-    outputs = {output: values[f"erva_output_{output.lower()}"] for output in cell.outputs}
-    return power, outputs
+    vdd_current, vnw_current = values["erva_vdd_current"], values["erva_vnw_current"]
+    input_current = values["erva_input_current"]
+
+    # the Liberty's leakage counts every source, the high inputs' drivers included, as signoff does
+    vdd = condition.corner.vdd
+    power = vdd * (vdd_current + input_current) + condition.vnw * vnw_current + 0.0
+    return Result(power, vdd_current, vnw_current, {node: values[name] for name, node in read.items()},
+                  input_current, vdd)
 
 
 def settled_miss(where, corner, cell, state, outputs):
@@ -571,13 +643,42 @@ def settled_miss(where, corner, cell, state, outputs):
             continue
         high = evaluate(function[1], dict(zip(cell.inputs, state)))
         voltage = outputs[output]
-        if (voltage < (1 - SETTLED) * corner.vdd) if high else (voltage > SETTLED * corner.vdd):
+        if off_rail(corner, voltage, high):
             misses.append(f'{where}: {output} settles at {voltage:.4g} V, not near {int(high)} as its function '
                           f'"{function[0]}" says')
     return misses
 
 
-# the check
+def off_rail(corner, voltage, high):
+    return (voltage < (1 - SETTLED) * corner.vdd) if high else (voltage > SETTLED * corner.vdd)
+
+
+def read_back(where, corner, cell, state, voltages):
+    """Outputs against the function, and every stored node against the level that was set."""
+    misses = settled_miss(where, corner, cell, state, voltages)
+    for node, high in stored_levels(cell, state).items():
+        voltage = voltages[node]
+        if off_rail(corner, voltage, high):
+            misses.append(f"{where}: stored node {node} reads {voltage:.4g} V after the operating point, "
+                          f"not the {int(high)} that was set")
+    return misses
+
+
+def run_all(jobs_by_key, jobs=None):
+    """Every run on a pool of one-thread ngspice processes; results by key, and the tool errors in key order."""
+    keys = list(jobs_by_key)
+    results, errors = {}, []
+    with ThreadPoolExecutor(max_workers=jobs or os.cpu_count() or 1) as pool:
+        futures = {key: pool.submit(simulate, jobs_by_key[key]) for key in keys}
+        for key in keys:
+            try:
+                results[key] = futures[key].result()
+            except CheckError as error:
+                errors.append(str(error))
+    return results, errors
+
+
+# the Liberty check
 
 def check(liberty_paths, netlists, work, limits, jobs=None):
     """Returns the table rows, the misses and the tool errors."""
@@ -635,19 +736,12 @@ def check(liberty_paths, netlists, work, limits, jobs=None):
             for state in cell.states:
                 key = (library.corner.name, cell.name, state)
                 folder = Path(work) / library.corner.name / cell.name / folder_name(cell.inputs, state)
-                jobs_by_key.setdefault(key, (folder, library.corner, cell, state, netlist,
-                                             ports_by_cell[cell.name], models, osdi))
+                jobs_by_key.setdefault(key, (folder, Condition(library.corner, library.corner.vdd), cell, state,
+                                             netlist, ports_by_cell[cell.name], models, osdi))
     errors += sorted({str(value) for value in ports_by_cell.values() if isinstance(value, CheckError)})
 
-    keys = list(jobs_by_key)
-    results = {}
-    with ThreadPoolExecutor(max_workers=jobs or os.cpu_count() or 1) as pool:
-        futures = {key: pool.submit(simulate, jobs_by_key[key]) for key in keys}
-        for key in keys:
-            try:
-                results[key] = futures[key].result()
-            except CheckError as error:
-                errors.append(str(error))
+    results, run_errors = run_all(jobs_by_key, jobs)
+    errors += run_errors
 
     for library in libraries:
         label = library.corner.name
@@ -658,9 +752,9 @@ def check(liberty_paths, netlists, work, limits, jobs=None):
                 result = results.get((label, cell.name, state))
                 if result is None:
                     continue
-                dc[state] = result[0] / library.scale
-                misses += settled_miss(f"{where} {state_text(cell.inputs, state)}", library.corner, cell, state,
-                                       result[1])
+                dc[state] = result.power / library.scale
+                misses += read_back(f"{where} {state_text(cell.inputs, state)}", library.corner, cell, state,
+                                    result.voltages)
 
             for entry in cell.entries:
                 if entry.state is None or entry.state not in dc:
@@ -694,25 +788,609 @@ def check(liberty_paths, netlists, work, limits, jobs=None):
 
 def table(rows):
     header = ("corner", "cell", "entry", "Liberty", "against", "reference", "unit", "difference")
-    lines = [header] + [(row.corner, row.cell, row.entry, f"{row.liberty:.6g}", row.against,
-                         f"{row.reference:.6g}", row.unit, percent(row.difference)) for row in rows]
-    widths = [max(len(line[column]) for line in lines) for column in range(len(header))]
-    return "\n".join("  ".join(text.ljust(width) for text, width in zip(line, widths)).rstrip() for line in lines)
+    return columns([header] + [(row.corner, row.cell, row.entry, f"{row.liberty:.6g}", row.against,
+                                f"{row.reference:.6g}", row.unit, percent(row.difference)) for row in rows])
 
 
 def count(number, one, many):
     return f"{number} {one if number == 1 else many}"
 
 
+# netlists for the tables
+
+@dataclass
+class Element:
+    name: str
+    nodes: list
+    model: str = ""
+    value: float = None
+
+
+@dataclass
+class Netlist:
+    path: Path
+    name: str
+    ports: list
+    elements: list
+
+
+SPICE_NUMBER = re.compile(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(meg|[afpnumkgt])?[a-z]*", re.IGNORECASE)
+SPICE_SCALE = {"a": 1e-18, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9,
+               "t": 1e12}
+TWO_TERMINALS = "RCLVID"
+
+
+def spice_value(text):
+    match = SPICE_NUMBER.fullmatch(text)
+    if not match:
+        raise ValueError(f"not a SPICE number: {text!r}")
+    return float(match.group(1)) * SPICE_SCALE.get((match.group(2) or "").lower(), 1.0)
+
+
+def read_netlist(path, name, writer):
+    """The ports and elements of subcircuit name; any line that is not read is an error."""
+    path = Path(path)
+    try:
+        text = path.read_text()
+    except FileNotFoundError:
+        raise CheckError(f"{path}: no extracted netlist; {writer} {name} writes it")
+    lines = []
+    for index, raw in enumerate(text.splitlines(), 1):
+        if raw.startswith("+") and lines:
+            lines[-1] = (lines[-1][0], lines[-1][1] + " " + raw[1:])
+        else:
+            lines.append((index, raw))
+
+    ports, elements = None, []
+    for line_number, line in lines:
+        words = line.split()
+        if not words or words[0].startswith("*"):
+            continue
+        keyword = words[0].lower()
+        if ports is None:
+            if keyword == ".subckt" and len(words) >= 2 and words[1].lower() == name.lower():
+                ports = [word for word in words[2:] if "=" not in word]
+            continue
+        if keyword == ".ends":
+            return Netlist(path, name, ports, elements)
+        try:
+            elements.append(read_element(words))
+        except ValueError as error:
+            raise CheckError(f"{path}:{line_number}: cannot read {line.strip()!r} in .subckt {name} ({error})")
+    if ports is None:
+        raise CheckError(f"{path}: no .subckt {name}")
+    raise CheckError(f"{path}: .subckt {name} has no .ends")
+
+
+def read_element(words):
+    kind = words[0][0].upper()
+    if kind in TWO_TERMINALS:
+        if len(words) < 4 - (kind in "VI"):
+            raise ValueError("too few fields")
+        value = spice_value(words[3]) if kind in "RC" else None
+        return Element(words[0], words[1:3], value=value)
+    if kind == "X":
+        fields = [word for word in words[1:] if "=" not in word]
+        if len(fields) < 2:
+            raise ValueError("no nodes or no subcircuit")
+        for word in words[1:]:
+            if "=" in word:
+                spice_value(word.split("=", 1)[1])
+        return Element(words[0], fields[:-1], fields[-1])
+    if kind == "M":
+        if len(words) < 6:
+            raise ValueError("too few fields")
+        return Element(words[0], words[1:5], words[5])
+    raise ValueError(f"an element of kind {kind}, which this check does not read")
+
+
+def wire_path(netlist, start, goal):
+    """The wires from one net to another through resistors alone, or None."""
+    links = {}
+    for element in netlist.elements:
+        if element.name[0].upper() == "R" and element.value is not None and abs(element.value) < WIRE_OHMS:
+            a, b = element.nodes
+            links.setdefault(a, []).append((b, element.name))
+            links.setdefault(b, []).append((a, element.name))
+    came = {start: None}
+    queue = deque([start])
+    while queue:
+        net = queue.popleft()
+        if net == goal:
+            path = []
+            while came[net]:
+                net, name = came[net]
+                path.append(name)
+            return path[::-1]
+        for other, name in links.get(net, []):
+            if other not in came:
+                came[other] = (net, name)
+                queue.append(other)
+    return None
+
+
+def mos_of(netlist, models):
+    found = []
+    for element in netlist.elements:
+        if element.model in models:
+            if len(element.nodes) != 4:
+                raise CheckError(f"{netlist.path}: {element.name} ({element.model}) has {len(element.nodes)} "
+                                 f"terminals, not 4")
+            found.append(element)
+    return found
+
+
+def well_misses(netlist):
+    """VNW must be a node of its own and the body of every PMOS."""
+    if "VNW" not in netlist.ports:
+        return []
+    misses = []
+    where = f"{netlist.name}: VNW"
+    joined = wire_path(netlist, "VNW", "VDD")
+    if joined is not None:
+        misses.append(f"{where} and VDD are one node in {netlist.path} (joined through {' '.join(joined)})")
+
+    def on_vnw(net):
+        return wire_path(netlist, net, "VNW") is not None
+
+    pmos = mos_of(netlist, PMOS_MODELS)
+    bodies = [element.nodes[3] for element in pmos + mos_of(netlist, NMOS_MODELS)]
+    reasons = [f"{element.name} has its body on {element.nodes[3]}" for element in pmos if not on_vnw(element.nodes[3])]
+    if pmos and not any(on_vnw(body) for body in bodies):
+        reasons.append("VNW touches no device body")
+    if reasons:
+        misses.append(f"{where} is not the PMOS body in {netlist.path} ({', '.join(reasons)})")
+    return misses
+
+
+# cells for the tables
+
+def read_description(cell_dir, name):
+    """The [function] and [stored] expressions, kit and kit_pins of cells/NAME/NAME.toml."""
+    path = Path(cell_dir) / name / f"{name}.toml"
+    try:
+        table = tomllib.loads(path.read_text())
+    except FileNotFoundError:
+        raise CheckError(f"{path}: no such cell description")
+    except tomllib.TOMLDecodeError as error:
+        raise CheckError(f"{path}: cannot parse: {error}")
+    description = {"functions": table.get("function", {}), "stored": table.get("stored", {}),
+                   "kit": table.get("kit"), "kit_pins": table.get("kit_pins", {})}
+    for key in ("functions", "stored", "kit_pins"):
+        if not isinstance(description[key], dict) or not all(isinstance(value, str)
+                                                             for value in description[key].values()):
+            raise CheckError(f"{path}: [{'function' if key == 'functions' else key}] must map names to strings")
+    return description
+
+
+def table_cell(netlist, functions, stored=None):
+    """A cell whose inputs are the netlist's ports that are neither a supply nor an output."""
+    where = f"{netlist.path}: {netlist.name}"
+    for supply in ("VDD", "VSS"):
+        if supply not in netlist.ports:
+            raise CheckError(f"{where} has no {supply} port")
+    missing = sorted(set(functions) - set(netlist.ports))
+    if missing:
+        raise CheckError(f"{where} has no port {', '.join(missing)}, which its function drives")
+    inputs = [port for port in netlist.ports if port not in SUPPLIES and port not in functions]
+    expressions = {}
+    for node, text in {**functions, **(stored or {})}.items():
+        try:
+            expression = parse_expression(text)
+        except ValueError as error:
+            raise CheckError(f"{where}: {node} = {text!r}: {error}")
+        unknown = sorted(pins_of(expression) - set(inputs))
+        if unknown:
+            raise CheckError(f"{where}: {node} = {text!r} names {', '.join(unknown)}, which is not an input port")
+        expressions[node] = (text, expression)
+    outputs = {output: expressions[output] for output in functions}
+    kept = {node: expressions[node] for node in (stored or {})}
+    cell = Cell(netlist.name, inputs, outputs, stored=kept)
+    cell.states = list(itertools.product((False, True), repeat=len(inputs)))
+    return cell
+
+
+def pull_up_off(cell, state):
+    """Whether state turns the pull-up network off: the output is 0. None for a cell with no output."""
+    if not cell.outputs:
+        return None
+    if len(cell.outputs) > 1:
+        raise CheckError(f"{cell.name} has {len(cell.outputs)} outputs; the states with the pull-up off are only "
+                         f"defined for a single-output gate")
+    [function] = cell.outputs.values()
+    return not evaluate(function[1], dict(zip(cell.inputs, state)))
+
+
+# conditions
+
+def reverse_vnw(corner):
+    for supply, vnw in REVERSE_VNW:
+        if abs(corner.vdd - supply) <= 0.1 * supply + 1e-9:
+            return vnw
+    raise CheckError(f"corner {corner.name}: VDD {corner.vdd:g} V is neither the low supply nor 1.2 V, "
+                     f"so it has no reverse bias")
+
+
+def table_corners(path, names):
+    corners = read_corners(path)
+    missing = [name for name in names if name not in corners]
+    if missing:
+        raise CheckError(f"{path}: no corner {', '.join(missing)}")
+    return [corners[name] for name in names]
+
+
+@dataclass
+class Figure:
+    cell: Cell
+    state: tuple
+    corner: Corner
+    nominal: Result
+    reverse: Result = None
+    vnw: float = None
+
+    @property
+    def where(self):
+        return f"{self.cell.name} {state_text(self.cell.inputs, self.state)} at {self.corner.name}"
+
+    @property
+    def cut(self):
+        if self.reverse is None:
+            return None
+        if self.reverse.cell_power > 0:
+            return self.nominal.cell_power / self.reverse.cell_power
+        return float("inf") if self.nominal.cell_power > 0 else float("nan")
+
+
+def run_tables(entries, corners, work, jobs=None):
+    """Every state of every (cell, netlist, reverse) entry at each corner; figures and tool errors."""
+    models, osdi = kit_paths()
+    jobs_by_key = {}
+    for cell, netlist, reverse in entries:
+        for corner in corners:
+            biases = [Condition(corner, corner.vdd)]
+            if reverse:
+                biases.append(Condition(corner, reverse_vnw(corner)))
+            for condition in biases:
+                for state in cell.states:
+                    folder = Path(work) / corner.name / cell.name / folder_name(cell.inputs, state) / condition.bias
+                    jobs_by_key[(cell.name, condition, state)] = (folder, condition, cell, state, netlist.path,
+                                                                  netlist.ports, models, osdi)
+    results, errors = run_all(jobs_by_key, jobs)
+
+    figures = []
+    for cell, netlist, reverse in entries:
+        for corner in corners:
+            vnw = reverse_vnw(corner) if reverse else None
+            for state in cell.states:
+                nominal = results.get((cell.name, Condition(corner, corner.vdd), state))
+                biased = results.get((cell.name, Condition(corner, vnw), state)) if reverse else None
+                if nominal is None or (reverse and biased is None):
+                    continue
+                figures.append(Figure(cell, state, corner, nominal, biased, vnw))
+    return figures, errors
+
+
+# judging the tables
+
+def judge(figures):
+    """Misses and notes: the state read back, the cut at typ and the VNW current at reverse bias."""
+    misses, notes, judged = [], [], set()
+    for figure in figures:
+        cell, corner = figure.cell, figure.corner
+        misses += read_back(f"{figure.where} nominal", corner, cell, figure.state, figure.nominal.voltages)
+        if figure.reverse is None:
+            continue
+        misses += read_back(f"{figure.where} reverse", corner, cell, figure.state, figure.reverse.voltages)
+
+        current = figure.reverse.vnw_current
+        if abs(current) > VNW_CURRENT_MAX:
+            misses.append(f"{figure.where}: VNW draws {current * 1e6:.4g} uA with VNW at {figure.vnw:g} V, "
+                          f"above {VNW_CURRENT_MAX * 1e6:g} uA")
+
+        if corner.process != "tt":
+            continue
+        off = pull_up_off(cell, figure.state)
+        if off is None and cell.name not in judged:
+            notes.append(f"{cell.name}: no cut check, since it has no output")
+        judged.add(cell.name)
+        if off and not figure.cut >= CUT_MIN:
+            misses.append(f"{cell.name}: reverse bias does not cut the leakage of state "
+                          f"{state_text(cell.inputs, figure.state)} at {corner.name} by {CUT_MIN:g} times "
+                          f"({shown(figure.cut)} times, {figure.nominal.cell_power * 1e12:.4g} pW with VNW at VDD, "
+                          f"{figure.reverse.cell_power * 1e12:.4g} pW with VNW at {figure.vnw:g} V)")
+    return misses, notes
+
+
+def cut_checked(figure):
+    return figure.reverse is not None and figure.corner.process == "tt" and bool(pull_up_off(figure.cell, figure.state))
+
+
+def least_cut(figures):
+    """The checked state with the smallest cut; the first of equals."""
+    least = None
+    for figure in figures:
+        if cut_checked(figure) and (least is None or figure.cut < least.cut):
+            least = figure
+    return least
+
+
+def largest_vnw_current(figures):
+    """The reverse-biased state that draws the most VNW current; the first of equals."""
+    largest = None
+    for figure in figures:
+        if figure.reverse is not None and (largest is None or
+                                           abs(figure.reverse.vnw_current) > abs(largest.reverse.vnw_current)):
+            largest = figure
+    return largest
+
+
+def mean_power(figures, cell, corner, reverse=False):
+    powers = [(figure.reverse if reverse else figure.nominal).cell_power for figure in figures
+              if figure.cell.name == cell and figure.corner.name == corner]
+    return sum(powers) / len(powers) if powers else None
+
+
+# output
+
+def shown(value):
+    """Three significant digits, without an exponent over the usual range."""
+    if value is None or math.isnan(value):
+        return "n/a"
+    if value == 0:
+        return "0"
+    if math.isinf(value):
+        return f"{value:g}"
+    digits = max(0, 2 - math.floor(math.log10(abs(value))))
+    return f"{value:.2e}" if digits > 6 else f"{value:.{digits}f}"
+
+
+def columns(lines):
+    widths = [max(len(line[column]) for line in lines) for column in range(len(lines[0]))]
+    return "\n".join("  ".join(text.ljust(width) for text, width in zip(line, widths)).rstrip() for line in lines)
+
+
+def state_table(figures):
+    lines = [("cell", "state", "corner", "nominal pW", "VNW V", "reverse pW", "cut", "VNW pA")]
+    for figure in figures:
+        reverse = figure.reverse
+        lines.append((figure.cell.name, state_text(figure.cell.inputs, figure.state), figure.corner.name,
+                      shown(figure.nominal.cell_power * 1e12), shown(figure.vnw),
+                      shown(reverse.cell_power * 1e12) if reverse else "n/a", shown(figure.cut),
+                      shown(reverse.vnw_current * 1e12) if reverse else "n/a"))
+    return columns(lines)
+
+
+def git_commit():
+    """The commit of the code that runs, as a generated page names it."""
+    here = Path(__file__).resolve().parent
+    try:
+        head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=here, capture_output=True, text=True,
+                              check=True)
+        changes = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=here,
+                                 capture_output=True, text=True, check=True)
+    except (FileNotFoundError, subprocess.CalledProcessError) as error:
+        raise CheckError(f"cannot read the git commit that the generated page must name: {error}")
+    return head.stdout.strip() + (" with uncommitted changes" if changes.stdout.strip() else "")
+
+
+def leakage_page(command, commit, corners, figures, notes, misses):
+    cells = list(dict.fromkeys(figure.cell.name for figure in figures))
+    lines = [
+        f"<!-- generated by {command} at commit {commit}; do not edit -->",
+        "",
+        "# Leakage with VNW bias",
+        "",
+        "Every cell is held at a DC operating point on its extracted netlist for each input state. VSS is at 0, "
+        "every input sits at 0 or VDD from a source of its own, and VDD and VNW are each fed through a 1 kOhm sense "
+        "resistor. The leakage in these tables is the power drawn through the cell's VDD and VNW pins. The gate "
+        "current that an input at 1 draws is left out and listed on its own, because the driving cell supplies it "
+        "and no well bias acts on it. The Liberty's leakage_power adds it, as signoff's re-simulation does. Each "
+        "state is run twice, with VNW at VDD (nominal) and with VNW raised for standby (reverse bias).",
+        "",
+        "| corner | process | VDD (V) | temperature (C) | VNW at reverse bias (V) |",
+        "|---|---|---|---|---|",
+    ]
+    lines += [f"| {corner.name} | {corner.process} | {corner.vdd:.2f} | {corner.temp:g} | {reverse_vnw(corner):.2f} |"
+              for corner in corners]
+    lines += [
+        "",
+        f"The cut is the nominal leakage over the reverse-biased one. At the typical corners it must be at least "
+        f"{CUT_MIN:g} for every state with the output at 0, where the PMOS are off, and at every corner the VNW "
+        f"current at reverse bias must stay below {VNW_CURRENT_MAX * 1e6:g} uA. The cuts that the limit applies to "
+        f"are marked as checked.",
+        "",
+        "The extracted netlists hold no NWell to substrate diode, so the VNW current is that of the PMOS junctions "
+        "and channels alone, and TAP_VNW and FILL read 0.",
+        "",
+        "## Mean over the states",
+        "",
+        "| cell | corner | nominal (pW) | reverse (pW) | cut |",
+        "|---|---|---|---|---|",
+    ]
+    for cell in cells:
+        for corner in corners:
+            nominal = mean_power(figures, cell, corner.name)
+            reverse = mean_power(figures, cell, corner.name, reverse=True)
+            cut = nominal / reverse if reverse > 0 else float("nan")
+            lines.append(f"| {cell} | {corner.name} | {shown(nominal * 1e12)} | {shown(reverse * 1e12)} | "
+                         f"{shown(cut)} |")
+
+    for cell in cells:
+        lines += ["", f"## {cell}", "",
+                  "| state | corner | nominal (pW) | reverse (pW) | cut | VNW current at reverse bias (pA) "
+                  "| input gate current (pA) |",
+                  "|---|---|---|---|---|---|---|"]
+        for figure in figures:
+            if figure.cell.name != cell:
+                continue
+            flag = " (checked)" if cut_checked(figure) else ""
+            lines.append(f"| {state_text(figure.cell.inputs, figure.state)} | {figure.corner.name} | "
+                         f"{shown(figure.nominal.cell_power * 1e12)} | {shown(figure.reverse.cell_power * 1e12)} | "
+                         f"{shown(figure.cut)}{flag} | {shown(figure.reverse.vnw_current * 1e12)} | "
+                         f"{shown(figure.nominal.input_current * 1e12)} |")
+    if notes:
+        lines += ["", "## Notes", ""] + [f"- {note}." for note in notes]
+    if misses:
+        lines += ["", "## Misses", "", "The run that wrote this page failed the check with these misses.", ""]
+        lines += [f"- {miss}" for miss in misses]
+    return "\n".join(lines) + "\n"
+
+
+def tables(args, command):
+    misses, notes, errors = [], [], []
+    names = list(args.corners or TABLE_CORNERS + (FAST_CORNERS if args.fast else ()))
+    try:
+        corners = table_corners(args.corners_file, names)
+        for corner in corners:
+            reverse_vnw(corner)
+    except CheckError as error:
+        return [], [], [], [str(error)]
+
+    entries = []
+    for name in args.cells:
+        try:
+            description = read_description(args.cell_dir, name)
+            netlist = read_netlist(Path(args.netlists) / f"{name}.spice", name, "signoff extract signoff/erva.toml")
+            if "VNW" not in netlist.ports:
+                raise CheckError(f"{netlist.path}: {name} has no VNW port")
+            cell = table_cell(netlist, description["functions"], description["stored"])
+            misses += well_misses(netlist)
+        except CheckError as error:
+            errors.append(str(error))
+            continue
+        entries.append((cell, netlist, True))
+    if not entries:
+        return [], misses, notes, errors or ["no cells to run"]
+
+    try:
+        figures, run_errors = run_tables(entries, corners, args.work, args.jobs)
+        errors += run_errors
+        judged, notes = judge(figures)
+        misses += judged
+    except CheckError as error:
+        return [], misses, notes, errors + [str(error)]
+
+    if args.out and not errors:
+        try:
+            page = leakage_page(command, git_commit(), corners, figures, notes, misses)
+        except CheckError as error:
+            return figures, misses, notes, errors + [str(error)]
+        Path(args.out).parent.mkdir(parents=True, exist_ok=True)
+        Path(args.out).write_text(page)
+    return figures, misses, notes, errors
+
+
+def bench_main(args):
+    """One cell at the corner that signoff sets: the figures of its [[spec]] rows, as 'name = number' lines."""
+    environment = os.environ
+    names = ("SIGNOFF_CORNER", "SIGNOFF_PROCESS", "SIGNOFF_VDD", "SIGNOFF_TEMP", "SIGNOFF_NETLIST", "SIGNOFF_DIR")
+    missing = [name for name in names if not environment.get(name)]
+    if missing:
+        print(f"leakage: error: --bench runs under signoff, and {', '.join(missing)} is not set")
+        return 2
+    try:
+        corner = Corner(environment["SIGNOFF_CORNER"], environment["SIGNOFF_PROCESS"],
+                        float(environment["SIGNOFF_VDD"]), float(environment["SIGNOFF_TEMP"]))
+        if corner.process not in PROCESSES:
+            raise CheckError(f"process {corner.process} is not one of {', '.join(PROCESSES)}")
+        description = read_description(args.cell_dir, args.bench)
+        netlist = read_netlist(environment["SIGNOFF_NETLIST"], args.bench, "signoff")
+        cell = table_cell(netlist, description["functions"], description["stored"])
+        body_misses = well_misses(netlist)
+        figures, errors = run_tables([(cell, netlist, True)], [corner], Path(environment["SIGNOFF_DIR"]) / "leakage",
+                                     args.jobs)
+    except (CheckError, ValueError) as error:
+        print(f"leakage: error: {error}")
+        return 2
+    if errors or not figures:
+        for error in errors or ["no state was run"]:
+            print(f"leakage: error: {error}")
+        return 2
+
+    state_misses = []
+    for figure in figures:
+        state_misses += read_back(f"{figure.where} nominal", corner, cell, figure.state, figure.nominal.voltages)
+        state_misses += read_back(f"{figure.where} reverse", corner, cell, figure.state, figure.reverse.voltages)
+    for miss in body_misses + state_misses:
+        print(f"leakage: {miss}")
+    print(state_table(figures))
+
+    # the cut is judged where the pull-up is off; the rows say at which corners
+    checked = [figure for figure in figures if pull_up_off(cell, figure.state)]
+    if checked:
+        least = min(checked, key=lambda figure: figure.cut)
+        print(f"least cut: {least.where}")
+        print(f"cut_min = {least.cut:.6g}")
+    print(f"vnw_current_pa = {max(abs(figure.reverse.vnw_current) for figure in figures) * 1e12:.6g}")
+    print(f"leakage_pw = {sum(figure.nominal.cell_power for figure in figures) / len(figures) * 1e12:.6g}")
+    print(f"leakage_reverse_pw = {sum(figure.reverse.cell_power for figure in figures) / len(figures) * 1e12:.6g}")
+    print(f"state_misses = {len(state_misses)}")
+    print(f"vnw_body_misses = {len(body_misses)}")
+    return 0
+
+
+def tables_main(args, command):
+    figures, misses, notes, errors = tables(args, command)
+    if figures:
+        print(state_table(figures))
+        least = least_cut(figures)
+        if least:
+            print(f"least cut of a checked state: {least.where}, {shown(least.cut)} times")
+        largest = largest_vnw_current(figures)
+        if largest:
+            print(f"largest VNW current at reverse bias: {largest.where}, "
+                  f"{shown(largest.reverse.vnw_current * 1e12)} pA with VNW at {largest.vnw:g} V")
+    for note in notes:
+        print(f"leakage: note: {note}")
+    for miss in misses:
+        print(f"leakage: {miss}")
+    for error in errors:
+        print(f"leakage: error: {error}")
+    cells = len({figure.cell.name for figure in figures})
+    summary = (f"leakage: {count(len(figures), 'state', 'states')} of {count(cells, 'cell', 'cells')} tabled, "
+               f"{count(len(misses), 'miss', 'misses')}")
+    if errors:
+        summary += f", {count(len(errors), 'tool error', 'tool errors')}"
+    print(summary)
+    if args.out and not errors:
+        print(f"leakage: wrote {args.out}")
+    return 2 if errors else 1 if misses else 0
+
+
 def main(argv=None):
+    # python -m erva passes the arguments on, python -m erva.leakage does not
+    command = "python -m erva leakage" if argv is not None else "python -m erva.leakage"
+    argv = sys.argv[1:] if argv is None else list(argv)
     parser = argparse.ArgumentParser(prog="erva leakage",
-                                     description="Check every Liberty leakage entry against a DC operating point.")
-    parser.add_argument("--liberty", nargs="+", required=True, help="Liberty files, one corner each")
+                                     description="Check every Liberty leakage entry against a DC operating point, "
+                                                 "or tabulate the leakage of every state with VNW nominal and "
+                                                 "reverse-biased.")
+    parser.add_argument("--liberty", nargs="+", help="Liberty files, one corner each")
+    parser.add_argument("--tables", action="store_true", help="tabulate and check the leakage with VNW bias")
+    parser.add_argument("--bench", metavar="CELL", help="one cell at signoff's corner, printing its spec figures")
+    parser.add_argument("--cells", nargs="+", help="cells for the tables")
+    parser.add_argument("--corners", nargs="+", help=f"corners for the tables (default: {' '.join(TABLE_CORNERS)})")
+    parser.add_argument("--fast", action="store_true", help=f"add {' and '.join(FAST_CORNERS)} to the tables")
+    parser.add_argument("--corners-file", default="corners.toml", help="corner table for the tables")
+    parser.add_argument("--cell-dir", default="cells", help="folder of the cells' NAME/NAME.toml")
+    parser.add_argument("--out", help="Markdown page of the tables")
     parser.add_argument("--netlists", default="build/extracted", help="folder of the extracted CELL.spice netlists")
     parser.add_argument("--work", default="build/leakage", help="folder for the ngspice runs")
     parser.add_argument("--limits", default="signoff/erva.limits.toml", help="file with the [[corner]] tables")
     parser.add_argument("--jobs", type=int, default=os.cpu_count(), help="parallel ngspice runs")
     args = parser.parse_args(argv)
+
+    if args.bench:
+        if args.liberty or args.tables:
+            parser.error("--bench takes no --liberty and no --tables")
+        return bench_main(args)
+    if args.tables:
+        if args.liberty or not args.cells:
+            parser.error("--tables takes --cells and no --liberty")
+        args.work = str(Path(args.work) / "tables")
+        return tables_main(args, " ".join([command, *argv]))
+    if not args.liberty:
+        parser.error("--liberty is required without --tables")
 
     rows, misses, errors = check(args.liberty, args.netlists, args.work, args.limits, args.jobs)
     if rows:

@@ -167,3 +167,35 @@ def test_missing_gds_fails(tmp_path):
     with pytest.raises(SystemExit, match="no such GDS"):
         datasheet.main(["INV_X1", "--out", str(tmp_path / "doc"), "--lib-dir", str(libs),
                         "--kit-lib", str(CASES / "small_pf.lib"), "--gds-dir", str(tmp_path)])
+
+
+def test_figures_missing_garbled_or_without_the_cell(tmp_path):
+    from erva.datasheet import DatasheetError, bias_and_vmin, read_figures
+
+    with pytest.raises(DatasheetError, match="no cell figures"):
+        read_figures(tmp_path / "figures.json")
+    garbled = tmp_path / "garbled.json"
+    garbled.write_text("{ not json")
+    with pytest.raises(DatasheetError, match="cannot parse"):
+        read_figures(garbled)
+    data = {"generated_by": "test", "commit": "none", "cells": {"INV_X1": {"leakage": [], "vmin": {}}}}
+    with pytest.raises(DatasheetError, match="no figures for NAND2_X1"):
+        bias_and_vmin("NAND2_X1", data, tmp_path / "figures.json")
+    data["cells"]["INV_X1"] = {"leakage": [{"corner": "typ_0p40V_25C"}], "vmin": {}}
+    with pytest.raises(DatasheetError, match="garbled figures for INV_X1"):
+        bias_and_vmin("INV_X1", data, tmp_path / "figures.json")
+
+
+def test_least_cut_in_both_orders(tmp_path):
+    from erva.datasheet import bias_and_vmin
+
+    def state(name, nominal, reverse):
+        return dict(state=name, corner="typ_0p40V_25C", vnw=1.2, nominal_pw=nominal, reverse_pw=reverse,
+                    gate_pa=0.0, vnw_pa=0.01, pull_up_off=True)
+
+    vmin = {"typ_0p40V_25C": {"vmin": 0.1, "bound": 0, "fo4_s": 1e-5}}
+    for states in ([state("A=1 B=1", 4.0, 1.0), state("A=1 B=0", 9.0, 1.0)],
+                   [state("A=1 B=0", 9.0, 1.0), state("A=1 B=1", 4.0, 1.0)]):
+        data = {"generated_by": "test", "commit": "none", "cells": {"X": {"leakage": states, "vmin": vmin}}}
+        page = bias_and_vmin("X", data, tmp_path / "figures.json")
+        assert "| typ_0p40V_25C | 1.200 | 6.500 | 1.000 | 4.000 |" in page

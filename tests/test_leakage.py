@@ -1,5 +1,7 @@
-"""The Liberty leakage check of erva.leakage, on hand-written Liberty cases and copies of extracted netlists."""
+"""The Liberty leakage check and the VNW bias tables of erva.leakage, on hand-written cases and extracted netlists."""
 
+import contextlib
+import io
 import os
 import re
 import shutil
@@ -370,8 +372,8 @@ def test_failed_runs_are_tool_errors(dc, capsys, tmp_path, inverter, says):
 
 # a second, separate simulation
 
-def lone_device(folder, model, size, voltages):
-    """Power that one device draws from ideal sources on its four terminals."""
+def lone_currents(folder, model, size, voltages):
+    """Currents that one device draws from ideal sources on its four terminals, by terminal."""
     kit = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.tech" / "ngspice"
     folder.mkdir(parents=True, exist_ok=True)
     (folder / ".spiceinit").write_text("set num_threads=1\n" + "".join(
@@ -383,14 +385,20 @@ def lone_device(folder, model, size, voltages):
         *(f"v{terminal} {terminal} 0 {voltage}" for terminal, voltage in voltages.items()),
         f"xdevice d g s b {model} {size}",
         ".control", "op",
-        "let lone = " + " + ".join(f"{voltage} * -i(v{terminal})" for terminal, voltage in voltages.items()),
-        "print lone",
+        *(f"let lone_{terminal} = -i(v{terminal})" for terminal in voltages),
+        *(f"print lone_{terminal}" for terminal in voltages),
         ".endc", ".end", ""])
     (folder / "lone.sp").write_text(deck)
     log = subprocess.run(["ngspice", "-b", "lone.sp"], cwd=folder, capture_output=True, text=True, timeout=60).stdout
     assert not re.search(r"error|warning|singular|failed", log, re.IGNORECASE), log
-    [power] = re.findall(r"^lone = (\S+)$", log, re.MULTILINE)
-    return float(power)
+    return {terminal: float(re.search(rf"^lone_{terminal} = (\S+)$", log, re.MULTILINE).group(1))
+            for terminal in voltages}
+
+
+def lone_device(folder, model, size, voltages):
+    """Power that one device draws from ideal sources on its four terminals."""
+    currents = lone_currents(folder, model, size, voltages)
+    return sum(voltage * currents[terminal] for terminal, voltage in voltages.items())
 
 
 def test_inverter_against_lone_devices(dc, tmp_path):
@@ -408,12 +416,12 @@ def test_inverter_against_lone_devices(dc, tmp_path):
 
     high = dc[(HIGH, "INV_X1", 'when "A"')] * 1e-12
     low = dc[(HIGH, "INV_X1", 'when "!A"')] * 1e-12
-    assert high == pytest.approx(pull_up_off + pull_down_gate, rel=0.2)
-    assert low == pytest.approx(pull_down_off + pull_up_gate, rel=0.2)
+    assert high == pytest.approx(pull_up_off + pull_down_gate, rel=0.2, abs=0)
+    assert low == pytest.approx(pull_down_off + pull_up_gate, rel=0.2, abs=0)
 
     # swapped states would fail
-    assert high != pytest.approx(pull_down_off + pull_up_gate, rel=0.2)
-    assert low != pytest.approx(pull_up_off + pull_down_gate, rel=0.2)
+    assert high != pytest.approx(pull_down_off + pull_up_gate, rel=0.2, abs=0)
+    assert low != pytest.approx(pull_up_off + pull_down_gate, rel=0.2, abs=0)
 
 
 # the command line
@@ -434,3 +442,324 @@ def test_kit_must_be_there(monkeypatch, tmp_path):
     monkeypatch.setenv("PDK_ROOT", str(tmp_path))
     with pytest.raises(CheckError, match="no such model file; is ihp-sg13g2 installed under"):
         leakage.kit_paths()
+
+
+# tables with VNW bias
+
+CELLS = ROOT / "cells"
+CORNERS = ROOT / "corners.toml"
+TYP = leakage.Corner("typ_0p40V_25C", "tt", 0.40, 25)
+TYP_HIGH = leakage.Corner("typ_1p20V_25C", "tt", 1.20, 25)
+SLOW = leakage.Corner("slow_0p36V_m40C", "ss", 0.36, -40)
+INVERTER = leakage.Cell("INV_X1", ["A"], {"Y": ("!A", leakage.parse_expression("!A"))})
+CUT_MISS = "INV_X1: reverse bias does not cut the leakage of state"
+
+
+def tables(tmp_path, cells, netlists=NETLISTS, corners=("typ_0p40V_25C",), cell_dir=CELLS, out=None):
+    argv = ["--tables", "--cells", *cells, "--corners", *corners, "--netlists", str(netlists), "--cell-dir",
+            str(cell_dir), "--corners-file", str(CORNERS), "--work", str(tmp_path / "work")]
+    if out:
+        argv += ["--out", str(out)]
+    output = io.StringIO()
+    with contextlib.redirect_stdout(output):
+        code = leakage.main(argv)
+    return code, output.getvalue().splitlines()
+
+
+def tables_netlists(folder, **cases):
+    """The good netlists, with some cells replaced by cases."""
+    target = Path(folder) / "netlists"
+    shutil.copytree(NETLISTS, target)
+    for cell, case in cases.items():
+        shutil.copy(CASES / case, target / f"{cell}.spice")
+    return target
+
+
+def synthetic(cell, state, corner, nominal, reverse, vnw_current=0.0):
+    """A figure with given powers in W, its outputs settled as the function says."""
+    values = dict(zip(cell.inputs, state))
+    voltages = {output: corner.vdd * leakage.evaluate(function[1], values) for output, function in cell.outputs.items()}
+    return leakage.Figure(cell, state, corner, leakage.Result(nominal, 0.0, 0.0, voltages),
+                          leakage.Result(reverse, 0.0, vnw_current, voltages), leakage.reverse_vnw(corner))
+
+
+@pytest.fixture(scope="module")
+def low_tables(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("tables")
+    page = folder / "leakage.md"
+    code, lines = tables(folder, ["INV_X1", "NAND2_X1", "TAP_VNW"], out=page)
+    return code, lines, page.read_text() if page.exists() else ""
+
+
+def test_tables_pass_at_low_supply(low_tables):
+    code, lines, page = low_tables
+    assert code == 0, "\n".join(lines)
+    assert lines[0].split() == ["cell", "state", "corner", "nominal", "pW", "VNW", "V", "reverse", "pW", "cut", "VNW",
+                                "pA"]
+    assert len([line for line in lines if "typ_0p40V_25C" in line.split()]) == 7
+    assert "leakage: note: TAP_VNW: no cut check, since it has no output" in lines
+    assert re.fullmatch(r"least cut of a checked state: (INV_X1 A=1|NAND2_X1 A=1 B=1) at typ_0p40V_25C, \S+ times",
+                        lines[-5])
+    assert lines[-2] == "leakage: 7 states of 3 cells tabled, 0 misses"
+
+
+def test_page_names_its_run(low_tables):
+    _, _, page = low_tables
+    first = page.splitlines()[0]
+    assert first.startswith("<!-- generated by python -m erva leakage --tables --cells INV_X1 NAND2_X1 TAP_VNW ")
+    assert re.search(r" at commit [0-9a-f]{7,}", first)
+    assert "## NAND2_X1" in page and "| A=1 B=1 | typ_0p40V_25C |" in page
+    assert "(checked)" in page and "## Misses" not in page
+
+
+@pytest.mark.parametrize("corner", [TYP, TYP_HIGH])
+@pytest.mark.parametrize("cut, passes", [(2.9, False), (3.1, True)])
+def test_cut_limit(corner, cut, passes):
+    misses, _ = leakage.judge([synthetic(INVERTER, (True,), corner, 1e-12, 1e-12 / cut)])
+    if passes:
+        assert misses == []
+    else:
+        assert misses == [f"{CUT_MISS} A=1 at {corner.name} by 3 times (2.90 times, 1 pW with VNW at VDD, 0.3448 pW "
+                          f"with VNW at {leakage.reverse_vnw(corner):g} V)"]
+
+
+def test_cut_only_where_it_applies():
+    # the pull-up is on for A = 0, and only the typical corners are judged
+    figures = [synthetic(INVERTER, (False,), TYP, 1e-12, 1e-12), synthetic(INVERTER, (True,), SLOW, 1e-12, 1e-12)]
+    assert leakage.judge(figures) == ([], [])
+
+
+def test_cut_of_a_cell_without_output():
+    tap = leakage.Cell("TAP_VNW", [], {})
+    assert leakage.judge([synthetic(tap, (), TYP, 0.0, 0.0)]) == ([], ["TAP_VNW: no cut check, since it has no output"])
+
+
+def test_two_outputs_are_not_guessed():
+    cell = leakage.Cell("HA_X1", ["A", "B"], {"S": ("A^B", leakage.parse_expression("A^B")),
+                                             "C": ("A&B", leakage.parse_expression("A&B"))})
+    with pytest.raises(CheckError, match="HA_X1 has 2 outputs"):
+        leakage.judge([synthetic(cell, (True, False), TYP, 1e-12, 1e-13)])
+
+
+@pytest.mark.parametrize("corner", [TYP, SLOW])
+@pytest.mark.parametrize("current, passes", [(0.99e-6, True), (1.01e-6, False), (-1.01e-6, False)])
+def test_vnw_current_limit(corner, current, passes):
+    misses, _ = leakage.judge([synthetic(INVERTER, (False,), corner, 1e-12, 1e-12, current)])
+    if passes:
+        assert misses == []
+    else:
+        assert misses == [f"INV_X1 A=0 at {corner.name}: VNW draws {current * 1e6:.4g} uA with VNW at 1.2 V, "
+                          f"above 1 uA"]
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_least_cut_either_order(order):
+    nand = leakage.Cell("NAND2_X1", ["A", "B"], {"Y": ("!(A&B)", leakage.parse_expression("!(A&B)"))})
+    figures = [synthetic(INVERTER, (True,), TYP, 1e-12, 1e-13), synthetic(nand, (True, True), TYP, 1e-12, 2e-13),
+               synthetic(INVERTER, (False,), TYP, 1e-12, 1e-12), synthetic(INVERTER, (True,), SLOW, 1e-12, 1e-12)]
+    least = leakage.least_cut(figures[::order])
+    assert (least.cell.name, least.cut) == ("NAND2_X1", pytest.approx(5.0))
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_largest_vnw_current_either_order(order):
+    figures = [synthetic(INVERTER, (False,), TYP, 1e-12, 1e-12, 2e-12),
+               synthetic(INVERTER, (True,), SLOW, 1e-12, 1e-12, -3e-12),
+               synthetic(INVERTER, (True,), TYP, 1e-12, 1e-12, 1e-12)]
+    largest = leakage.largest_vnw_current(figures[::order])
+    assert (largest.corner.name, largest.reverse.vnw_current) == ("slow_0p36V_m40C", -3e-12)
+
+
+# VNW in the extracted netlist
+
+def netlist_of(case, name="INV_X1"):
+    return leakage.read_netlist(CASES / case, name, "signoff extract signoff/erva.toml")
+
+
+def test_well_of_a_clean_netlist():
+    assert leakage.well_misses(leakage.read_netlist(NETLISTS / "INV_X1.spice", "INV_X1", "")) == []
+    assert leakage.well_misses(leakage.read_netlist(NETLISTS / "TAP_VNW.spice", "TAP_VNW", "")) == []
+
+
+def test_vnw_merged_into_vdd():
+    assert leakage.well_misses(netlist_of("INV_X1_vnw_merged.spice")) == [
+        f"INV_X1: VNW and VDD are one node in {CASES / 'INV_X1_vnw_merged.spice'} (joined through Rwire0 Rwire1)"]
+
+
+def test_body_on_vdd():
+    assert leakage.well_misses(netlist_of("INV_X1_body_on_vdd.spice")) == [
+        f"INV_X1: VNW is not the PMOS body in {CASES / 'INV_X1_body_on_vdd.spice'} "
+        f"(X1 has its body on VDD, VNW touches no device body)"]
+
+
+@pytest.mark.parametrize("body, ohms, passes", [("VNW", None, True), ("VNW__1", 8.0, True), ("VNW__1", 1e15, False),
+                                                ("nwell", None, False)])
+def test_body_through_wire(body, ohms, passes):
+    elements = [leakage.Element("X0", ["VSS", "A", "Y", "VSS"], "sg13_lv_nmos"),
+                leakage.Element("X1", ["VDD", "A", "Y", body], "sg13_lv_pmos")]
+    if ohms:
+        elements.append(leakage.Element("R0", ["VNW", "VNW__1"], value=ohms))
+    netlist = leakage.Netlist(Path("INV_X1.spice"), "INV_X1", ["A", "Y", "VDD", "VNW", "VSS"], elements)
+    misses = leakage.well_misses(netlist)
+    assert (misses == []) is passes
+    if not passes:
+        assert misses == [f"INV_X1: VNW is not the PMOS body in INV_X1.spice (X1 has its body on {body}, "
+                          f"VNW touches no device body)"]
+
+
+def test_merged_run_fails(tmp_path):
+    code, lines = tables(tmp_path, ["INV_X1"], tables_netlists(tmp_path, INV_X1="INV_X1_vnw_merged.spice"))
+    assert code == 1
+    assert any(line.startswith("leakage: INV_X1: VNW and VDD are one node in") for line in lines)
+
+    # the wire carries 1.2 V - 0.4 V over the two sense resistors and itself
+    [short] = [line for line in lines if "VNW draws" in line and "A=1" in line]
+    match = re.fullmatch(r"leakage: INV_X1 A=1 at typ_0p40V_25C: VNW draws (\S+) uA with VNW at 1\.2 V, above 1 uA",
+                         short)
+    assert float(match.group(1)) == pytest.approx(0.8 / (2 * leakage.SENSE_OHMS + 12.5 + 3.2) * 1e6, rel=1e-3)
+
+
+def test_body_on_vdd_run_fails(tmp_path):
+    code, lines = tables(tmp_path, ["INV_X1"], tables_netlists(tmp_path, INV_X1="INV_X1_body_on_vdd.spice"))
+    assert code == 1
+    misses = [line for line in lines if line.startswith("leakage: INV_X1:")]
+    assert misses[0].startswith("leakage: INV_X1: VNW is not the PMOS body in")
+    assert misses[1].startswith(f"leakage: {CUT_MISS} A=1 at typ_0p40V_25C by 3 times (1.00 times, ")
+    assert len(misses) == 2
+
+
+# runs and inputs that fail
+
+def test_failed_operating_point(tmp_path):
+    out = tmp_path / "leakage.md"
+    code, lines = tables(tmp_path, ["INV_X1"], tables_netlists(tmp_path, INV_X1="INV_X1_source_loop.spice"), out=out)
+    assert code == 2
+    errors = [line for line in lines if line.startswith("leakage: error:")]
+    assert len(errors) == 4
+    assert all("timestep too small" in line.lower() for line in errors)
+    assert [line.split(": ngspice reports")[0] for line in errors] == [
+        "leakage: error: typ_0p40V_25C INV_X1 A=0", "leakage: error: typ_0p40V_25C INV_X1 A=1",
+        "leakage: error: typ_0p40V_25C INV_X1 A=0 VNW 1.2 V", "leakage: error: typ_0p40V_25C INV_X1 A=1 VNW 1.2 V"]
+    assert lines[-1] == "leakage: 0 states of 0 cells tabled, 0 misses, 4 tool errors"
+    assert not out.exists()
+
+
+@pytest.mark.parametrize("case, says", [
+    (None, "no extracted netlist; signoff extract signoff/erva.toml INV_X1 writes it"),
+    ("INV_X1_garbled.spice", ":9: cannot read 'Cw3 A VSS 2.19.4e-16' in .subckt INV_X1 (not a SPICE number"),
+    ("INV_X1_truncated.spice", ".subckt INV_X1 has no .ends"),
+    ("NAND2_X1.spice", "no .subckt INV_X1"),
+])
+def test_netlist_missing_or_garbled(tmp_path, case, says):
+    netlists = tables_netlists(tmp_path)
+    (netlists / "INV_X1.spice").unlink()
+    if case:
+        shutil.copy(CASES / case if (CASES / case).exists() else NETLISTS / case, netlists / "INV_X1.spice")
+    code, lines = tables(tmp_path, ["INV_X1", "TAP_VNW"], netlists)
+    assert code == 2
+    assert any(line.startswith("leakage: error: ") and says in line for line in lines), "\n".join(lines)
+
+
+def test_netlist_without_vnw(tmp_path):
+    netlists = tables_netlists(tmp_path)
+    text = (ROOT / "tests" / "cases" / "compare" / "sg13g2_inv_1.spice").read_text()
+    (netlists / "INV_X1.spice").write_text(text.replace("sg13g2_inv_1", "INV_X1"))
+    code, lines = tables(tmp_path, ["INV_X1"], netlists)
+    assert code == 2
+    assert lines[-2] == f"leakage: error: {netlists / 'INV_X1.spice'}: INV_X1 has no VNW port"
+
+
+def test_cell_without_description(tmp_path):
+    code, lines = tables(tmp_path, ["NOR2_X1"])
+    assert code == 2
+    assert lines[0] == f"leakage: error: {CELLS / 'NOR2_X1' / 'NOR2_X1.toml'}: no such cell description"
+
+
+def test_unknown_corner(tmp_path):
+    code, lines = tables(tmp_path, ["INV_X1"], corners=("typ_0p40V_25C", "nokit_0p40V_25C"))
+    assert code == 2
+    assert lines[0] == f"leakage: error: {CORNERS}: no corner nokit_0p40V_25C"
+
+
+@pytest.mark.parametrize("vdd, vnw", [(0.36, 1.2), (0.44, 1.2), (1.08, 1.5), (1.32, 1.5)])
+def test_reverse_bias_of_each_supply(vdd, vnw):
+    assert leakage.reverse_vnw(leakage.Corner("x", "tt", vdd, 25)) == vnw
+
+
+def test_no_reverse_bias_between_supplies():
+    with pytest.raises(CheckError, match="VDD 0.8 V is neither the low supply nor 1.2 V"):
+        leakage.reverse_vnw(leakage.Corner("mid_0p80V_25C", "tt", 0.80, 25))
+
+
+# stored state read back
+
+@pytest.mark.parametrize("stored, passes", [("!A", True), ("A", False)])
+def test_stored_node_read_back(tmp_path, stored, passes):
+    cell_dir = tmp_path / "cells"
+    (cell_dir / "BUF_X2").mkdir(parents=True)
+    (cell_dir / "BUF_X2" / "BUF_X2.toml").write_text(f'[function]\nY = "A"\n\n[stored]\nn1 = "{stored}"\n')
+    netlists = tables_netlists(tmp_path, BUF_X2="BUF_X2.spice")
+    code, lines = tables(tmp_path, ["BUF_X2"], netlists, cell_dir=cell_dir)
+    misses = [line for line in lines if "stored node" in line]
+    if passes:
+        assert misses == []
+    else:
+        assert len(misses) == 4
+        assert re.fullmatch(r"leakage: BUF_X2 A=0 at typ_0p40V_25C nominal: stored node n1 reads 0\.4\d* V after the "
+                            r"operating point, not the 0 that was set", misses[0])
+
+
+# one inverter against its devices alone
+
+def test_inverter_with_bias_against_lone_devices(tmp_path):
+    netlist = leakage.read_netlist(NETLISTS / "INV_X1.spice", "INV_X1", "")
+    cell = leakage.table_cell(netlist, {"Y": "!A"})
+    figures, errors = leakage.run_tables([(cell, netlist, True)], [TYP], tmp_path / "work")
+    assert not errors
+    low, high = figures
+    assert (low.state, high.state) == ((False,), (True,))
+
+    # sizes with the junction areas and the layout flag, as extracted
+    text = (NETLISTS / "INV_X1.spice").read_text()
+    pmos, nmos = (re.search(rf"{model} (.*)$", text, re.MULTILINE).group(1)
+                  for model in ("sg13_lv_pmos", "sg13_lv_nmos"))
+    vdd, vnw = TYP.vdd, leakage.reverse_vnw(TYP)
+
+    # A = 1: the PMOS (drain on VDD, source on Y) is off and the NMOS draws gate current from the input
+    gate = lone_device(tmp_path / "n_on", "sg13_lv_nmos", nmos, dict(d=0, g=vdd, s=0, b=0))
+    nominal = lone_device(tmp_path / "p_off", "sg13_lv_pmos", pmos, dict(d=vdd, g=vdd, s=0, b=vdd)) + gate
+    biased = lone_currents(tmp_path / "p_off_biased", "sg13_lv_pmos", pmos, dict(d=vdd, g=vdd, s=0, b=vnw))
+    reverse = vdd * (biased["d"] + biased["g"]) + vnw * biased["b"] + gate
+
+    assert high.nominal.power == pytest.approx(nominal, rel=0.05, abs=0)
+    assert high.reverse.power == pytest.approx(reverse, rel=0.05, abs=0)
+    assert high.reverse.vnw_current == pytest.approx(biased["b"], rel=0.05, abs=0)
+
+    # the cell's own pins: the PMOS drain and body, without either gate's current from the input
+    plain = lone_currents(tmp_path / "p_off_plain", "sg13_lv_pmos", pmos, dict(d=vdd, g=vdd, s=0, b=vdd))
+    own_nominal = vdd * (plain["d"] + plain["b"])
+    own_reverse = vdd * biased["d"] + vnw * biased["b"]
+    assert high.nominal.cell_power == pytest.approx(own_nominal, rel=0.05, abs=0)
+    assert high.reverse.cell_power == pytest.approx(own_reverse, rel=0.05, abs=0)
+    assert high.cut == pytest.approx(own_nominal / own_reverse, rel=0.1, abs=0)
+
+    # the other state would not pass for this one
+    assert low.reverse.power != pytest.approx(reverse, rel=0.05, abs=0)
+    assert low.cut != pytest.approx(own_nominal / own_reverse, rel=0.1, abs=0)
+
+
+# the central set at both typical corners
+
+def test_central_set_cut_at_high_supply(tmp_path):
+    """The cut counts the cell's own VDD and VNW pins; at 1.2 V the inputs' gate current is larger than the off
+    PMOS leakage, and it would hide the cut if it were counted."""
+    code, lines = tables(tmp_path, ["INV_X1", "NAND2_X1"], corners=("typ_1p20V_25C",))
+    assert code == 0, "\n".join(lines)
+
+
+@pytest.mark.xfail(strict=True, reason="with A = 0 the first stage's off NMOS leaks beside the output PMOS, and "
+                                       "reverse bias does not cut it, so the cut is 2.92 times at 0.40 V "
+                                       "(listed as erva:spec:leak_cut_BUF_X2 in signoff/pending)")
+def test_buffer_cut_at_low_supply(tmp_path):
+    code, lines = tables(tmp_path, ["BUF_X2"], tables_netlists(tmp_path, BUF_X2="BUF_X2.spice"))
+    assert code == 0, "\n".join(lines)

@@ -113,3 +113,23 @@ Beside NAND2_X1, sg13g2_nand2_1 is read from the kit's sg13g2_stdcell_typ_1p20V_
 | B capacitance (fF) | 1.721 | 2.978 | 0.578 |
 | mean leakage (pW) | 14.97 | 81.25 | 0.184 |
 | area (um2) | 8.064 | 7.258 | 1.11 |
+
+## Leakage with VNW bias
+
+The leakage is taken at a DC operating point for every input state, with VNW at VDD and with VNW raised for standby, and counts the power through the cell's VDD and VNW pins. The input gate current, which the driving cell supplies, is left out. The cut is the nominal leakage over the reverse-biased one, given for the states with the output at 0, where the PMOS are off. Figures from doc/cells/figures.json, written by `python -m erva.cellfigures INV_X1 NAND2_X1 BUF_X2 --out doc/cells/figures.json` at commit daaf01f with uncommitted changes.
+
+| corner | VNW at standby (V) | mean, VNW at VDD (pW) | mean, standby (pW) | least cut, PMOS off | VNW current, standby (pA) |
+|---|---|---|---|---|---|
+| typ_0p40V_25C | 1.200 | 0.9925 | 0.5380 | 41.48 | 0.01761 |
+| slow_0p36V_m40C | 1.200 | 0.004056 | 0.003624 | 6.776 | 0.000002168 |
+| typ_1p20V_25C | 1.500 | 11.70 | 10.37 | 5.320 | 0.07545 |
+| slow_1p08V_125C | 1.500 | 60.20 | 67.37 | 1.208 | 99.09 |
+
+## Minimum supply
+
+Vmin is the lowest supply at which every output ends within 10% of its rail for every input vector, driving four INV_X1, with each vector lasting 100 fanout-of-4 delays and at least 1 ms (python -m erva vmin, bisection in 12 steps from 0.02 to 0.60 V).
+
+| corner | Vmin (V) |
+|---|---|
+| typ_0p40V_25C | 0.115 |
+| slow_0p36V_m40C | 0.158 |
