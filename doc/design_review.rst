@@ -51,8 +51,10 @@ Review of the plan
        its PMOS bodies on VDD in schematic and layout, and ``erva leakage`` fails a
        cell when reverse bias does not cut the leakage of every pull-up-off state by
        at least 3 times.
-     - Not built yet. ``erva leakage`` as the command of the planted fault in
-       ``signoff/erva.toml``.
+     - The planted fault ``body_on_vdd`` (INV_X1's PMOS body and NWell on VDD in
+       schematic and layout, with an ntap under the VDD rail) is caught by ``erva
+       leakage``'s cut check. Every supply goes through a 1 kOhm sense resistor.
+       Tests in ``tests/test_leakage.py``.
    * - O3
      - A counter with clear synthesises no tie cells, probably no INV_X4 or MUX2_X1,
        and ORFS removes buffers. The routed block then lacks row cells, and the
@@ -84,7 +86,9 @@ Review of the plan
      - Each vector and clock phase lasts 100 fanout-of-4 delays measured at the same
        supply and corner, and never less than 1 ms. The highest working clock is
        reported on its own, and the Vmin row is locked only after the sizing study.
-     - Not built yet. Tests of ``erva vmin`` with a cell that is slow but correct.
+     - ``erva vmin`` (``tests/test_vmin.py``, with a cell that is slow but correct)
+       and the ``vmin_*`` rows of ``signoff/erva.toml``. The FO4 delay it measured at
+       ss, -40 C and 0.25 V is 0.33 ms.
    * - B1
      - The 60 minute CI limit must hold on 2 cores as well as on 8. The planned 15
        minutes of characterisation on 8 cores are already 120 core-minutes, and 5 by 5
@@ -112,7 +116,8 @@ Review of the plan
      - NMOS kept at 0.25 um or narrower at minimum length, with the PMOS made weaker
        to balance. The nearest kit cell is named for every cell except TAP_VNW, FILL
        and LSUP, which have none.
-     - Not built yet. The ``erva leakage`` and ``erva compare`` tables.
+     - ``doc/leakage.md`` and ``doc/compare.md``: at typ_0p40V_25C with reverse bias
+       the mean leakage of INV_X1 is 0.078 and of NAND2_X1 0.089 of the kit cell's.
    * - L1
      - DFF_PG with the clock parked low holds a 0 in its slave through a PMOS
        feedback pass gate. With VNW at 1.2 V that gate is too weak to hold, and Q
@@ -135,8 +140,10 @@ Review of the plan
      - The reverse-bias cut test of O2, the sense resistors, a check that VNW and VDD
        are separate nodes, a failed operating point treated as an error, and the VNW
        bound raised to 1 uA.
-     - Not built yet. The planted fault, and tests of ``erva leakage`` with a merged
-       netlist and a failed operating point.
+     - The ``leak_vnw_*`` and ``leak_body_*`` rows, the planted fault, and tests of
+       ``erva leakage`` with a merged netlist and a failed operating point. The
+       largest VNW current at reverse bias in the CI tables is 122 pA (BUF_X2 at
+       slow_1p08V_125C).
    * - L3
      - Bisection from 0.02 V to 0.60 V reports about 0.02 V for TIEHI, TIELO, FILL
        and TAP_VNW and about 0.60 V for a cell that never works. ngspice exits 0
@@ -145,8 +152,8 @@ Review of the plan
      - medium
      - Both ends are simulated first and reported as bounds, cells with no output are
        left out with the reason, and any failure in the log is a tool error.
-     - Not built yet. Tests of ``erva vmin`` with a cell that always works, one that
-       never works, a failing run and a garbled netlist.
+     - Tests of ``erva vmin`` with a cell that always works, one that never works, a
+       failing run and a garbled netlist (``tests/test_vmin.py``).
    * - L4
      - At 125 C a PMOS with VNW 0.30 V below VDD draws 0.76 nA of forward junction
        current and its VDD leakage rises eight times. The device model has no
@@ -168,8 +175,8 @@ Review of the plan
        fault: ``tap_contact`` in ``signoff/erva.toml`` rebuilds TAP_VNW without its
        ntap contacts and the block with it, and the routed check must fail.
 
-Findings from drawing the cells
--------------------------------
+Findings while building
+-----------------------
 
 .. list-table::
    :header-rows: 1
@@ -190,6 +197,28 @@ Findings from drawing the cells
        TAP_VNW carries a 0.31 um pSD band under its top edge (``psd.tap_inset`` and
        ``psd.tap_band`` in ``template.toml``).
      - The abutment check of ``signoff run signoff/erva.toml``, which now passes.
+   * - D2
+     - The characteriser capped the ngspice step at a fiftieth of the input ramp.
+       BUF_X2 with a slow input has an output edge 40 times faster than that ramp,
+       so its output transition at the slowest slew came out up to 25% long and
+       was not monotonic in load. signoff's arcs check passed at its sample points.
+     - medium
+     - A tighter truncation-error and charge tolerance (trtol=1, chgtol=1e-16),
+       which resolves the fast edge within 1% of a 2 ps fixed-step run at a
+       quarter of the cost of a fine step everywhere.
+     - ``tests/test_char.py`` checks every committed table for monotonic delay and
+       transition in load.
+   * - D3
+     - At 1.2 V the gate current that an input at 1 draws is larger than the off
+       PMOS leakage of INV_X1 and NAND2_X1, and no well bias acts on it, so a cut
+       that counted it came out 1.5 times. BUF_X2 with A at 0 also leaks through
+       its first stage's off NMOS, and its cut is 2.92 times at 0.40 V.
+     - medium
+     - The cut counts the power through the cell's own VDD and VNW pins, and the
+       gate current is listed apart. The Liberty keeps counting every source, as
+       signoff's re-simulation does. BUF_X2's cut stays a miss.
+     - ``erva:spec:leak_cut_BUF_X2`` in ``signoff/pending``, and the strict xfail
+       ``test_buffer_cut_at_low_supply``.
 
 Second review of the plan
 -------------------------

@@ -62,6 +62,18 @@ The Liberty corners are listed in `corners.toml`. `make` characterises the three
 
 The Verilog models put the power ports behind `USE_POWER_PINS`. TAP_VNW and FILL have no logic, so their models and Liberty cells hold only the power ports.
 
+## Own checks
+
+| command | gives | gated by |
+|---|---|---|
+| `python -m erva leakage --liberty lib/*.lib` | every Liberty `leakage_power` entry against a DC operating point of separate code, within 2% | its exit code in `make check`, and the planted fault `liberty_leakage_half` |
+| `python -m erva leakage --tables --cells ...` | the leakage of every state with VNW at VDD and reverse-biased (1.20 V at the low supply, 1.50 V at 1.2 V), at typ_0p40V_25C, slow_0p36V_m40C, typ_1p20V_25C and slow_1p08V_125C, written to `doc/leakage.md` | the `leak_*` rows of `signoff/erva.toml`, through `--bench` |
+| `python -m erva vmin --cell CELL` | the minimum functional supply, by bisection in 12 steps from 0.02 to 0.60 V | the `vmin_*` rows of `signoff/erva.toml` (at most 0.25 V, stretch 0.15 V) |
+| `python -m erva compare` | the same leakage table for sg13g2_inv_1 and sg13g2_nand2_1, written to `doc/compare.md` | reported only |
+| `python -m erva blockcheck` | the routed block's taps, cell list and output drivers | its exit code in `make block` |
+
+The leakage rows require reverse bias to cut the leakage of every state with the output at 0 by at least 3 times at the typical corners, and the VNW current at reverse bias to stay under 1 uA at every corner. The cut counts the power through the cell's own VDD and VNW pins. The gate current of an input at 1 is supplied by the driving cell, no well bias acts on it, and it is listed apart. `erva vmin --report build/signoff/erva/report.json` lists the cells above the 0.25 V target after a sign-off run. `make docs` also writes `doc/cells/figures.json` (leakage and Vmin for the datasheets, `python -m erva.cellfigures`).
+
 ## The ORFS platform and the routed block
 
 `platform/erva` is an OpenROAD-flow-scripts platform for the Erva cells. It reads the kit's technology LEF where the kit installs it, and our LEF, Liberty and GDS from this repository, and copies no kit file. Rows use the site `ErvaCore`, `make_tracks.tcl` and `pdn.tcl` are generated from `template.toml` (`python -m erva.platform platform/erva`), `tapcell.tcl` places a TAP_VNW every 28 um in each row (`tapcell -distance 14`, staggered) and at both ends of every row segment, and FILL is the only filler. The power grid has VDD and VSS on the cells' Metal1 rails, VNW on Metal1 stripes laid on the cells' VNW rails (one set for each row orientation), and a Metal2 strap of each net every 16.8 um with the block's supply pins. `DONT_BUFFER_PORTS = 1`, so no buffer is put after an output that a level shifter drives.
