@@ -34,6 +34,8 @@ from pathlib import Path
 
 from liberty.parser import parse_liberty
 
+from erva import spice
+
 KIT = "ihp-sg13g2"
 PROCESSES = ("tt", "ss", "ff", "sf", "fs")
 SUPPLIES = ("VDD", "VNW", "VSS")
@@ -504,25 +506,9 @@ def kit_paths():
 def subckt_ports(path, name):
     """Ports of subcircuit name in an extracted netlist; checks that it ends."""
     try:
-        text = Path(path).read_text()
-    except FileNotFoundError:
-        raise CheckError(f"{path}: no extracted netlist; signoff extract signoff/erva.toml {name} writes it")
-    lines = []
-    for raw in text.splitlines():
-        if raw.startswith("+") and lines:
-            lines[-1] += " " + raw[1:]
-        else:
-            lines.append(raw)
-    ports = None
-    for line in lines:
-        words = line.split()
-        if len(words) >= 2 and words[0].lower() == ".subckt" and words[1].lower() == name.lower():
-            ports = [word for word in words[2:] if "=" not in word]
-        elif ports is not None and words and words[0].lower() == ".ends":
-            return ports
-    if ports is None:
-        raise CheckError(f"{path}: no .subckt {name}")
-    raise CheckError(f"{path}: .subckt {name} has no .ends")
+        return spice.subckt_ports(path, name)
+    except spice.SchematicError as error:
+        raise CheckError(str(error))
 
 
 def write_run(folder, condition, cell, state, netlist, ports, models, osdi, header=None):

@@ -74,3 +74,32 @@ def subckt(path, name):
     if ports is None:
         raise SchematicError(f"{path}: no subcircuit {name}")
     raise SchematicError(f"{path}: subcircuit {name} has no .ends")
+
+
+def continued_lines(text):
+    """Lines with their + continuations joined."""
+    lines = []
+    for raw in text.splitlines():
+        if raw.startswith("+") and lines:
+            lines[-1] += " " + raw[1:]
+        else:
+            lines.append(raw)
+    return lines
+
+
+def subckt_ports(path, name):
+    """Ports of one subcircuit of a netlist, which must end with .ends."""
+    try:
+        text = Path(path).read_text()
+    except FileNotFoundError:
+        raise SchematicError(f"{path}: no extracted netlist; signoff extract signoff/erva.toml {name} writes it")
+    ports = None
+    for line in continued_lines(text):
+        words = line.split()
+        if ports is None and len(words) >= 2 and words[0].lower() == ".subckt" and words[1].lower() == name.lower():
+            ports = [word for word in words[2:] if "=" not in word]
+        elif ports is not None and words and words[0].lower() == ".ends":
+            return ports
+    if ports is None:
+        raise SchematicError(f"{path}: no .subckt {name}")
+    raise SchematicError(f"{path}: .subckt {name} has no .ends")

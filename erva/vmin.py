@@ -168,30 +168,14 @@ def from_signoff(netlist, loads, work, environment=os.environ):
 # netlists
 
 def joined_lines(text):
-    lines = []
-    for raw in text.splitlines():
-        if raw.startswith("+") and lines:
-            lines[-1] += " " + raw[1:]
-        else:
-            lines.append(raw)
-    return lines
+    return spice.continued_lines(text)
 
 
 def subckt_ports(path, name):
     try:
-        text = Path(path).read_text()
-    except FileNotFoundError:
-        raise VminError(f"{path}: no such netlist; signoff extract signoff/erva.toml {name} writes it")
-    ports = None
-    for line in joined_lines(text):
-        words = line.split()
-        if ports is None and len(words) >= 2 and words[0].lower() == ".subckt" and words[1].lower() == name.lower():
-            ports = [word for word in words[2:] if "=" not in word]
-        elif ports is not None and words and words[0].lower() == ".ends":
-            return ports
-    if ports is None:
-        raise VminError(f"{path}: no .subckt {name}")
-    raise VminError(f"{path}: .subckt {name} has no .ends")
+        return spice.subckt_ports(path, name)
+    except spice.SchematicError as error:
+        raise VminError(str(error).replace("no extracted netlist", "no such netlist"))
 
 
 def check_ports(path, name, ports, expected):
