@@ -18,7 +18,7 @@ LIBS := $(CI_CORNERS:%=build/lib/erva_%.lib)
 VERILOG := $(CELLS:%=build/verilog/%.v)
 CHAR_SOURCES := $(wildcard erva/char/*.py) corners.toml $(foreach cell,$(CELLS),cells/$(cell)/$(cell).toml lef/$(cell).lef)
 
-.PHONY: all gds lef sweep extract lib verilog corners corners-leakage docs update check setup clean block block-place
+.PHONY: all gds lef sweep extract lib verilog corners corners-leakage docs update check setup clean block block-place study
 .SECONDEXPANSION:
 
 all: gds lef sweep lib verilog block
@@ -150,6 +150,11 @@ check: all $(KIT_EXTRACTED)
 	bash .ci/stage compare $(PY) -m erva compare --cells INV_X1 NAND2_X1 --work build/compare
 	bash .ci/stage signoff-cells signoff run signoff/erva.toml
 	bash .ci/stage signoff-pcells signoff run signoff/pcells.toml
+
+# the sizing study, a documentation run outside check: about 5 minutes on 8 cores
+study: | $(VENV)/.done
+	$(PY) -m pip install --quiet -e '.[study]'
+	$(PY) -m erva.study.sizing --work build/study --out doc/study
 
 clean:
 	rm -rf build

@@ -61,6 +61,11 @@ class Cell:
                                params.get("contacts", 1), params.get("diffusion", ""))
         return moved(row, x, y)
 
+    def pmos_y(self, row, lowest):
+        """The lowest strip y at or above lowest whose flared pads still keep NW.c to the NWell edge."""
+        least = self.table["devices"]["pmos_activ_min_y"] - row["pad_bottom"]
+        return snap(max(lowest, least))
+
     def contact(self, kind, x, y, rows=1, columns=1):
         self.place("ContactArray", x, y, layers=kind, rows=rows, columns=columns)
 

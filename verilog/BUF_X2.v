@@ -17,7 +17,7 @@ module BUF_X2 (
     assign Y = A;
 
     specify
-        (A +=> Y) = (38.161, 36.181);
+        (A +=> Y) = (35.448, 33.132);
     endspecify
 endmodule
 `endcelldefine

@@ -17,7 +17,7 @@ module INV_X1 (
     assign Y = ~A;
 
     specify
-        (A -=> Y) = (29.396, 36.127);
+        (A -=> Y) = (33.229, 31.611);
     endspecify
 endmodule
 `endcelldefine

@@ -19,8 +19,8 @@ module NAND2_X1 (
     assign Y = ~(A & B);
 
     specify
-        (A -=> Y) = (29.727, 64.855);
-        (B -=> Y) = (29.892, 67.011);
+        (A -=> Y) = (33.749, 56.696);
+        (B -=> Y) = (34.059, 58.659);
     endspecify
 endmodule
 `endcelldefine

@@ -31,7 +31,8 @@ def build():
     nrow = geometry.mos_row("nmos", 1, n["w"], n["l"], 1, "co")
     prow = geometry.mos_row("pmos", 1, p["w"], p["l"], 1, "co")
     nmos = cell.mos(snap(GATE_X - nrow["gates"][0][0]), NMOS_Y, type="nmos", w=n["w"], l=n["l"], diffusion="co")
-    pmos = cell.mos(snap(GATE_X - prow["gates"][0][0]), PMOS_Y, type="pmos", w=p["w"], l=p["l"], diffusion="co")
+    pmos = cell.mos(snap(GATE_X - prow["gates"][0][0]), cell.pmos_y(prow, PMOS_Y), type="pmos", w=p["w"], l=p["l"],
+                    diffusion="co")
 
     # sources strapped in diffusion to the rail contacts
     strap = snap(nmos["gates"][0][1] + FLARE_GATE)

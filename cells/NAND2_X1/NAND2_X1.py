@@ -7,6 +7,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
 
 from erva import layers, spice  # noqa: E402
 from erva.cell import Cell, main  # noqa: E402
+from erva.pcells import geometry  # noqa: E402
 from erva.pcells.geometry import CONT, ENDCAP, FLARE_GATE, snap  # noqa: E402
 
 SCHEMATIC = Path(__file__).with_suffix(".spice")
@@ -36,7 +37,8 @@ def build():
 
     # series NMOS VSS-B-n1-A-Y, parallel PMOS VDD-B-Y-A-VDD
     nmos = cell.mos(ROW_X, NMOS_Y, type="nmos", fingers=2, w=n["w"], l=n["l"], diffusion="ooc")
-    pmos = cell.mos(ROW_X, PMOS_Y, type="pmos", fingers=2, w=p["w"], l=p["l"], diffusion="oco")
+    prow = geometry.mos_row("pmos", 2, p["w"], p["l"], 1, "oco")
+    pmos = cell.mos(ROW_X, cell.pmos_y(prow, PMOS_Y), type="pmos", fingers=2, w=p["w"], l=p["l"], diffusion="oco")
 
     # sources strapped in diffusion to the rail contacts
     strap = snap(nmos["gates"][0][0] - FLARE_GATE - CONT)

@@ -1,0 +1,1 @@
+"""Design studies whose runs and plots go into doc/study."""

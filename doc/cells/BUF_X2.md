@@ -12,7 +12,7 @@ BUF_X2 is drawn with sg13_lv_nmos and sg13_lv_pmos only. Besides its signal pins
 
 | pin | direction | typ_0p40V_25C (fF) | slow_0p36V_m40C (fF) | typ_1p20V_25C (fF) |
 |---|---|---|---|---|
-| A | input | 1.535 | 1.490 | 1.916 |
+| A | input | 1.535 | 1.489 | 1.916 |
 | Y | output | n/a | n/a | n/a |
 
 The capacitance of an input is taken from the charge on the pin over the full swing.
@@ -33,9 +33,9 @@ Delay, transition and energy are read at a fanout of 4 at each corner. The load 
 
 | corner | VDD (V) | VNW (V) | temperature (C) | load (fF) | input slew (ns) |
 |---|---|---|---|---|---|
-| typ_0p40V_25C | 0.4 | 0.4 | 25 | 5.541 | 19.00 |
-| slow_0p36V_m40C | 0.36 | 0.36 | -40 | 5.367 | 7485 |
-| typ_1p20V_25C | 1.2 | 1.2 | 25 | 7.064 | 0.2372 |
+| typ_0p40V_25C | 0.4 | 0.4 | 25 | 4.780 | 16.57 |
+| slow_0p36V_m40C | 0.36 | 0.36 | -40 | 4.665 | 6572 |
+| typ_1p20V_25C | 1.2 | 1.2 | 25 | 5.849 | 0.2772 |
 
 ## Timing, energy and leakage
 
@@ -45,7 +45,7 @@ Delays run from 50% of the input to 50% of the output, and transitions from 20% 
 
 | arc | delay rise (ns) | delay fall (ns) | transition rise (ns) | transition fall (ns) | internal energy rise (fJ) | internal energy fall (fJ) | energy per transition (fJ) |
 |---|---|---|---|---|---|---|---|
-| A to Y | 32.98 | 30.19 | 7.707 | 11.14 | 0.3044 | 0.5265 | 0.8587 |
+| A to Y | 30.78 | 27.77 | 7.062 | 10.00 | 0.3050 | 0.5270 | 0.7984 |
 
 | state (when) | leakage (pW) |
 |---|---|
@@ -59,7 +59,7 @@ The kit ships no Liberty at 0.4 V, so no kit figure is given here.
 
 | arc | delay rise (ns) | delay fall (ns) | transition rise (ns) | transition fall (ns) | internal energy rise (fJ) | internal energy fall (fJ) | energy per transition (fJ) |
 |---|---|---|---|---|---|---|---|
-| A to Y | 11550 | 9139 | 1406 | 4050 | 0.2378 | 0.4115 | 0.6724 |
+| A to Y | 10830 | 8230 | 1358 | 3622 | 0.2381 | 0.4120 | 0.6274 |
 
 | state (when) | leakage (pW) |
 |---|---|
@@ -73,7 +73,7 @@ The kit ships no Liberty at 0.36 V, so no kit figure is given here.
 
 | arc | delay rise (ns) | delay fall (ns) | transition rise (ns) | transition fall (ns) | internal energy rise (fJ) | internal energy fall (fJ) | energy per transition (fJ) |
 |---|---|---|---|---|---|---|---|
-| A to Y | 0.2334 | 0.2827 | 0.1251 | 0.06050 | 3.149 | 5.478 | 9.399 |
+| A to Y | 0.2307 | 0.2938 | 0.1086 | 0.05621 | 3.127 | 5.450 | 8.499 |
 
 | state (when) | leakage (pW) |
 |---|---|
@@ -85,20 +85,20 @@ Beside BUF_X2, sg13g2_buf_2 is read from the kit's sg13g2_stdcell_typ_1p20V_25C 
 
 | figure | BUF_X2 | sg13g2_buf_2 | ratio |
 |---|---|---|---|
-| A to Y delay, rise (ns) | 0.2334 | 0.1418 | 1.65 |
-| A to Y delay, fall (ns) | 0.2827 | 0.1437 | 1.97 |
-| A to Y transition, rise (ns) | 0.1251 | 0.03630 | 3.45 |
-| A to Y transition, fall (ns) | 0.06050 | 0.03339 | 1.81 |
-| A to Y internal energy, rise (fJ) | 3.149 | 9.728 | 0.324 |
-| A to Y internal energy, fall (fJ) | 5.478 | 9.588 | 0.571 |
-| A to Y energy per transition, load included (fJ) | 9.399 | 14.74 | 0.638 |
+| A to Y delay, rise (ns) | 0.2307 | 0.1490 | 1.55 |
+| A to Y delay, fall (ns) | 0.2938 | 0.1507 | 1.95 |
+| A to Y transition, rise (ns) | 0.1086 | 0.03588 | 3.03 |
+| A to Y transition, fall (ns) | 0.05621 | 0.03360 | 1.67 |
+| A to Y internal energy, rise (fJ) | 3.127 | 9.816 | 0.319 |
+| A to Y internal energy, fall (fJ) | 5.450 | 9.688 | 0.563 |
+| A to Y energy per transition, load included (fJ) | 8.499 | 13.96 | 0.609 |
 | A capacitance (fF) | 1.916 | 2.619 | 0.731 |
 | mean leakage (pW) | 29.77 | 181.5 | 0.164 |
 | area (um2) | 10.08 | 9.072 | 1.11 |
 
 ## Leakage with VNW bias
 
-The leakage is taken at a DC operating point for every input state, with VNW at VDD and with VNW raised for standby, and counts the power through the cell's VDD and VNW pins. The input gate current, which the driving cell supplies, is left out. The cut is the nominal leakage over the reverse-biased one, given for the states with the output at 0, where the PMOS are off. Figures from doc/cells/figures.json, written by `python -m erva.cellfigures INV_X1 NAND2_X1 BUF_X2 --out doc/cells/figures.json` at commit daaf01f with uncommitted changes.
+The leakage is taken at a DC operating point for every input state, with VNW at VDD and with VNW raised for standby, and counts the power through the cell's VDD and VNW pins. The input gate current, which the driving cell supplies, is left out. The cut is the nominal leakage over the reverse-biased one, given for the states with the output at 0, where the PMOS are off. Figures from doc/cells/figures.json, written by `python -m erva.cellfigures INV_X1 NAND2_X1 BUF_X2 --out doc/cells/figures.json` at commit 05f5000 with uncommitted changes.
 
 | corner | VNW at standby (V) | mean, VNW at VDD (pW) | mean, standby (pW) | least cut, PMOS off | VNW current, standby (pA) |
 |---|---|---|---|---|---|
@@ -114,4 +114,4 @@ Vmin is the lowest supply at which every output ends within 10% of its rail for 
 | corner | Vmin (V) |
 |---|---|
 | typ_0p40V_25C | 0.077 |
-| slow_0p36V_m40C | 0.121 |
+| slow_0p36V_m40C | 0.115 |

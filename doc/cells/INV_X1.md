@@ -12,7 +12,7 @@ INV_X1 is drawn with sg13_lv_nmos and sg13_lv_pmos only. Besides its signal pins
 
 | pin | direction | typ_0p40V_25C (fF) | slow_0p36V_m40C (fF) | typ_1p20V_25C (fF) |
 |---|---|---|---|---|
-| A | input | 1.385 | 1.342 | 1.766 |
+| A | input | 1.195 | 1.166 | 1.462 |
 | Y | output | n/a | n/a | n/a |
 
 The capacitance of an input is taken from the charge on the pin over the full swing.
@@ -33,9 +33,9 @@ Delay, transition and energy are read at a fanout of 4 at each corner. The load 
 
 | corner | VDD (V) | VNW (V) | temperature (C) | load (fF) | input slew (ns) |
 |---|---|---|---|---|---|
-| typ_0p40V_25C | 0.4 | 0.4 | 25 | 5.541 | 19.00 |
-| slow_0p36V_m40C | 0.36 | 0.36 | -40 | 5.367 | 7485 |
-| typ_1p20V_25C | 1.2 | 1.2 | 25 | 7.064 | 0.2372 |
+| typ_0p40V_25C | 0.4 | 0.4 | 25 | 4.780 | 16.57 |
+| slow_0p36V_m40C | 0.36 | 0.36 | -40 | 4.665 | 6572 |
+| typ_1p20V_25C | 1.2 | 1.2 | 25 | 5.849 | 0.2772 |
 
 ## Timing, energy and leakage
 
@@ -45,13 +45,13 @@ Delays run from 50% of the input to 50% of the output, and transitions from 20% 
 
 | arc | delay rise (ns) | delay fall (ns) | transition rise (ns) | transition fall (ns) | internal energy rise (fJ) | internal energy fall (fJ) | energy per transition (fJ) |
 |---|---|---|---|---|---|---|---|
-| A to Y | 22.41 | 27.18 | 11.36 | 19.00 | 0.2028 | -0.03816 | 0.5256 |
+| A to Y | 24.90 | 23.71 | 15.81 | 16.57 | 0.1726 | -0.02005 | 0.4587 |
 
 | state (when) | leakage (pW) |
 |---|---|
-| `!A` | 0.8858 |
-| `A` | 0.9459 |
-| mean | 0.9158 |
+| `!A` | 0.8702 |
+| `A` | 0.6913 |
+| mean | 0.7807 |
 
 The kit ships no Liberty at 0.4 V, so no kit figure is given here.
 
@@ -59,13 +59,13 @@ The kit ships no Liberty at 0.4 V, so no kit figure is given here.
 
 | arc | delay rise (ns) | delay fall (ns) | transition rise (ns) | transition fall (ns) | internal energy rise (fJ) | internal energy fall (fJ) | energy per transition (fJ) |
 |---|---|---|---|---|---|---|---|
-| A to Y | 6026 | 10940 | 1339 | 7485 | 0.1598 | -0.02980 | 0.4127 |
+| A to Y | 6165 | 9626 | 1802 | 6572 | 0.1373 | -0.01549 | 0.3632 |
 
 | state (when) | leakage (pW) |
 |---|---|
-| `!A` | 0.003771 |
-| `A` | 0.002116 |
-| mean | 0.002943 |
+| `!A` | 0.002510 |
+| `A` | 0.001413 |
+| mean | 0.001961 |
 
 The kit ships no Liberty at 0.36 V, so no kit figure is given here.
 
@@ -73,39 +73,39 @@ The kit ships no Liberty at 0.36 V, so no kit figure is given here.
 
 | arc | delay rise (ns) | delay fall (ns) | transition rise (ns) | transition fall (ns) | internal energy rise (fJ) | internal energy fall (fJ) | energy per transition (fJ) |
 |---|---|---|---|---|---|---|---|
-| A to Y | 0.2824 | 0.1507 | 0.2372 | 0.09885 | 2.195 | -0.6329 | 5.867 |
+| A to Y | 0.3328 | 0.1487 | 0.2771 | 0.1002 | 1.758 | -0.3770 | 4.902 |
 
 | state (when) | leakage (pW) |
 |---|---|
-| `!A` | 12.38 |
-| `A` | 7.469 |
-| mean | 9.924 |
+| `!A` | 8.979 |
+| `A` | 6.564 |
+| mean | 7.771 |
 
 Beside INV_X1, sg13g2_inv_1 is read from the kit's sg13g2_stdcell_typ_1p20V_25C Liberty at the same load and slew. The ratio is ours over the kit's.
 
 | figure | INV_X1 | sg13g2_inv_1 | ratio |
 |---|---|---|---|
-| A to Y delay, rise (ns) | 0.2824 | 0.08894 | 3.18 |
-| A to Y delay, fall (ns) | 0.1507 | 0.08751 | 1.72 |
-| A to Y transition, rise (ns) | 0.2372 | 0.07394 | 3.21 |
-| A to Y transition, fall (ns) | 0.09885 | 0.06469 | 1.53 |
-| A to Y internal energy, rise (fJ) | 2.195 | 1.854 | 1.18 |
-| A to Y internal energy, fall (fJ) | -0.6329 | 1.763 | -0.359 |
-| A to Y energy per transition, load included (fJ) | 5.867 | 6.894 | 0.851 |
-| A capacitance (fF) | 1.766 | 2.867 | 0.616 |
-| mean leakage (pW) | 9.924 | 63.00 | 0.158 |
+| A to Y delay, rise (ns) | 0.3328 | 0.08733 | 3.81 |
+| A to Y delay, fall (ns) | 0.1487 | 0.08675 | 1.71 |
+| A to Y transition, rise (ns) | 0.2771 | 0.07452 | 3.72 |
+| A to Y transition, fall (ns) | 0.1002 | 0.06576 | 1.52 |
+| A to Y internal energy, rise (fJ) | 1.758 | 1.973 | 0.891 |
+| A to Y internal energy, fall (fJ) | -0.3770 | 1.859 | -0.203 |
+| A to Y energy per transition, load included (fJ) | 4.902 | 6.127 | 0.800 |
+| A capacitance (fF) | 1.462 | 2.867 | 0.510 |
+| mean leakage (pW) | 7.771 | 63.00 | 0.123 |
 | area (um2) | 6.048 | 5.443 | 1.11 |
 
 ## Leakage with VNW bias
 
-The leakage is taken at a DC operating point for every input state, with VNW at VDD and with VNW raised for standby, and counts the power through the cell's VDD and VNW pins. The input gate current, which the driving cell supplies, is left out. The cut is the nominal leakage over the reverse-biased one, given for the states with the output at 0, where the PMOS are off. Figures from doc/cells/figures.json, written by `python -m erva.cellfigures INV_X1 NAND2_X1 BUF_X2 --out doc/cells/figures.json` at commit daaf01f with uncommitted changes.
+The leakage is taken at a DC operating point for every input state, with VNW at VDD and with VNW raised for standby, and counts the power through the cell's VDD and VNW pins. The input gate current, which the driving cell supplies, is left out. The cut is the nominal leakage over the reverse-biased one, given for the states with the output at 0, where the PMOS are off. Figures from doc/cells/figures.json, written by `python -m erva.cellfigures INV_X1 NAND2_X1 BUF_X2 --out doc/cells/figures.json` at commit 05f5000 with uncommitted changes.
 
 | corner | VNW at standby (V) | mean, VNW at VDD (pW) | mean, standby (pW) | least cut, PMOS off | VNW current, standby (pA) |
 |---|---|---|---|---|---|
-| typ_0p40V_25C | 1.200 | 0.9102 | 0.4535 | 41.46 | 0.008814 |
-| slow_0p36V_m40C | 1.200 | 0.002338 | 0.001929 | 6.749 | 0.000001301 |
-| typ_1p20V_25C | 1.500 | 7.716 | 6.430 | 5.320 | 0.03774 |
-| slow_1p08V_125C | 1.500 | 57.52 | 55.14 | 1.208 | 49.55 |
+| typ_0p40V_25C | 1.200 | 0.7768 | 0.4436 | 41.93 | 0.005574 |
+| slow_0p36V_m40C | 1.200 | 0.001555 | 0.001314 | 4.534 | 0.0000008674 |
+| typ_1p20V_25C | 1.500 | 5.597 | 4.671 | 5.288 | 0.02378 |
+| slow_1p08V_125C | 1.500 | 40.45 | 40.04 | 1.159 | 31.20 |
 
 ## Minimum supply
 
@@ -113,5 +113,5 @@ Vmin is the lowest supply at which every output ends within 10% of its rail for 
 
 | corner | Vmin (V) |
 |---|---|
-| typ_0p40V_25C | 0.074 |
-| slow_0p36V_m40C | 0.133 |
+| typ_0p40V_25C | 0.065 |
+| slow_0p36V_m40C | 0.120 |

@@ -12,8 +12,8 @@ NAND2_X1 is drawn with sg13_lv_nmos and sg13_lv_pmos only. Besides its signal pi
 
 | pin | direction | typ_0p40V_25C (fF) | slow_0p36V_m40C (fF) | typ_1p20V_25C (fF) |
 |---|---|---|---|---|
-| A | input | 1.509 | 1.465 | 1.889 |
-| B | input | 1.337 | 1.284 | 1.721 |
+| A | input | 1.329 | 1.300 | 1.596 |
+| B | input | 1.161 | 1.124 | 1.434 |
 | Y | output | n/a | n/a | n/a |
 
 The capacitance of an input is taken from the charge on the pin over the full swing.
@@ -34,9 +34,9 @@ Delay, transition and energy are read at a fanout of 4 at each corner. The load 
 
 | corner | VDD (V) | VNW (V) | temperature (C) | load (fF) | input slew (ns) |
 |---|---|---|---|---|---|
-| typ_0p40V_25C | 0.4 | 0.4 | 25 | 5.541 | 19.00 |
-| slow_0p36V_m40C | 0.36 | 0.36 | -40 | 5.367 | 7485 |
-| typ_1p20V_25C | 1.2 | 1.2 | 25 | 7.064 | 0.2372 |
+| typ_0p40V_25C | 0.4 | 0.4 | 25 | 4.780 | 16.57 |
+| slow_0p36V_m40C | 0.36 | 0.36 | -40 | 4.665 | 6572 |
+| typ_1p20V_25C | 1.2 | 1.2 | 25 | 5.849 | 0.2772 |
 
 ## Timing, energy and leakage
 
@@ -46,16 +46,16 @@ Delays run from 50% of the input to 50% of the output, and transitions from 20% 
 
 | arc | delay rise (ns) | delay fall (ns) | transition rise (ns) | transition fall (ns) | internal energy rise (fJ) | internal energy fall (fJ) | energy per transition (fJ) |
 |---|---|---|---|---|---|---|---|
-| A to Y | 22.74 | 47.80 | 11.67 | 43.86 | 0.2333 | -0.03473 | 0.5425 |
-| B to Y | 22.89 | 49.65 | 11.84 | 43.86 | 0.2628 | -0.02895 | 0.5602 |
+| A to Y | 25.42 | 41.83 | 16.31 | 38.28 | 0.2006 | -0.01635 | 0.4745 |
+| B to Y | 25.70 | 43.50 | 16.62 | 38.28 | 0.2302 | -0.01163 | 0.4917 |
 
 | state (when) | leakage (pW) |
 |---|---|
-| `!A&!B` | 0.4032 |
-| `!A&B` | 0.8877 |
-| `A&!B` | 0.8120 |
-| `A&B` | 1.892 |
-| mean | 0.9987 |
+| `!A&!B` | 0.3719 |
+| `!A&B` | 0.8721 |
+| `A&!B` | 0.7964 |
+| `A&B` | 1.383 |
+| mean | 0.8557 |
 
 The kit ships no Liberty at 0.4 V, so no kit figure is given here.
 
@@ -63,16 +63,16 @@ The kit ships no Liberty at 0.4 V, so no kit figure is given here.
 
 | arc | delay rise (ns) | delay fall (ns) | transition rise (ns) | transition fall (ns) | internal energy rise (fJ) | internal energy fall (fJ) | energy per transition (fJ) |
 |---|---|---|---|---|---|---|---|
-| A to Y | 6067 | 19350 | 1349 | 17450 | 0.1839 | -0.02830 | 0.4255 |
-| B to Y | 6075 | 20040 | 1353 | 17450 | 0.2034 | -0.02228 | 0.4383 |
+| A to Y | 6224 | 17070 | 1841 | 15340 | 0.1595 | -0.01330 | 0.3754 |
+| B to Y | 6239 | 17690 | 1857 | 15340 | 0.1792 | -0.008445 | 0.3877 |
 
 | state (when) | leakage (pW) |
 |---|---|
-| `!A&!B` | 0.006992 |
-| `!A&B` | 0.003904 |
-| `A&!B` | 0.003658 |
-| `A&B` | 0.004237 |
-| mean | 0.004698 |
+| `!A&!B` | 0.004469 |
+| `!A&B` | 0.002643 |
+| `A&!B` | 0.002397 |
+| `A&B` | 0.002826 |
+| mean | 0.003084 |
 
 The kit ships no Liberty at 0.36 V, so no kit figure is given here.
 
@@ -80,50 +80,50 @@ The kit ships no Liberty at 0.36 V, so no kit figure is given here.
 
 | arc | delay rise (ns) | delay fall (ns) | transition rise (ns) | transition fall (ns) | internal energy rise (fJ) | internal energy fall (fJ) | energy per transition (fJ) |
 |---|---|---|---|---|---|---|---|
-| A to Y | 0.2875 | 0.1958 | 0.2418 | 0.1478 | 2.482 | -0.6223 | 6.015 |
-| B to Y | 0.2945 | 0.1947 | 0.2481 | 0.1421 | 2.839 | -0.5925 | 6.209 |
+| A to Y | 0.3394 | 0.1892 | 0.2831 | 0.1388 | 2.012 | -0.3615 | 5.036 |
+| B to Y | 0.3497 | 0.1879 | 0.2920 | 0.1301 | 2.382 | -0.3332 | 5.236 |
 
 | state (when) | leakage (pW) |
 |---|---|
-| `!A&!B` | 16.47 |
-| `!A&B` | 16.61 |
-| `A&!B` | 11.87 |
-| `A&B` | 14.94 |
-| mean | 14.97 |
+| `!A&!B` | 9.669 |
+| `!A&B` | 13.21 |
+| `A&!B` | 8.468 |
+| `A&B` | 13.13 |
+| mean | 11.12 |
 
 Beside NAND2_X1, sg13g2_nand2_1 is read from the kit's sg13g2_stdcell_typ_1p20V_25C Liberty at the same load and slew. The ratio is ours over the kit's.
 
 | figure | NAND2_X1 | sg13g2_nand2_1 | ratio |
 |---|---|---|---|
-| A to Y delay, rise (ns) | 0.2875 | 0.09338 | 3.08 |
-| A to Y delay, fall (ns) | 0.1958 | 0.1138 | 1.72 |
-| A to Y transition, rise (ns) | 0.2418 | 0.07729 | 3.13 |
-| A to Y transition, fall (ns) | 0.1478 | 0.08796 | 1.68 |
-| A to Y internal energy, rise (fJ) | 2.482 | 1.846 | 1.34 |
-| A to Y internal energy, fall (fJ) | -0.6223 | 2.455 | -0.254 |
-| A to Y energy per transition, load included (fJ) | 6.015 | 7.236 | 0.831 |
-| B to Y delay, rise (ns) | 0.2945 | 0.1049 | 2.81 |
-| B to Y delay, fall (ns) | 0.1947 | 0.1182 | 1.65 |
-| B to Y transition, rise (ns) | 0.2481 | 0.08075 | 3.07 |
-| B to Y transition, fall (ns) | 0.1421 | 0.07792 | 1.82 |
-| B to Y internal energy, rise (fJ) | 2.839 | 2.011 | 1.41 |
-| B to Y internal energy, fall (fJ) | -0.5925 | 3.928 | -0.151 |
-| B to Y energy per transition, load included (fJ) | 6.209 | 8.055 | 0.771 |
-| A capacitance (fF) | 1.889 | 2.886 | 0.655 |
-| B capacitance (fF) | 1.721 | 2.978 | 0.578 |
-| mean leakage (pW) | 14.97 | 81.25 | 0.184 |
+| A to Y delay, rise (ns) | 0.3394 | 0.09217 | 3.68 |
+| A to Y delay, fall (ns) | 0.1892 | 0.1123 | 1.69 |
+| A to Y transition, rise (ns) | 0.2831 | 0.07836 | 3.61 |
+| A to Y transition, fall (ns) | 0.1388 | 0.08720 | 1.59 |
+| A to Y internal energy, rise (fJ) | 2.012 | 1.945 | 1.03 |
+| A to Y internal energy, fall (fJ) | -0.3615 | 2.539 | -0.142 |
+| A to Y energy per transition, load included (fJ) | 5.036 | 6.453 | 0.780 |
+| B to Y delay, rise (ns) | 0.3497 | 0.1053 | 3.32 |
+| B to Y delay, fall (ns) | 0.1879 | 0.1174 | 1.60 |
+| B to Y transition, rise (ns) | 0.2920 | 0.08196 | 3.56 |
+| B to Y transition, fall (ns) | 0.1301 | 0.07661 | 1.70 |
+| B to Y internal energy, rise (fJ) | 2.382 | 2.104 | 1.13 |
+| B to Y internal energy, fall (fJ) | -0.3332 | 3.946 | -0.0844 |
+| B to Y energy per transition, load included (fJ) | 5.236 | 7.236 | 0.724 |
+| A capacitance (fF) | 1.596 | 2.886 | 0.553 |
+| B capacitance (fF) | 1.434 | 2.978 | 0.482 |
+| mean leakage (pW) | 11.12 | 81.25 | 0.137 |
 | area (um2) | 8.064 | 7.258 | 1.11 |
 
 ## Leakage with VNW bias
 
-The leakage is taken at a DC operating point for every input state, with VNW at VDD and with VNW raised for standby, and counts the power through the cell's VDD and VNW pins. The input gate current, which the driving cell supplies, is left out. The cut is the nominal leakage over the reverse-biased one, given for the states with the output at 0, where the PMOS are off. Figures from doc/cells/figures.json, written by `python -m erva.cellfigures INV_X1 NAND2_X1 BUF_X2 --out doc/cells/figures.json` at commit daaf01f with uncommitted changes.
+The leakage is taken at a DC operating point for every input state, with VNW at VDD and with VNW raised for standby, and counts the power through the cell's VDD and VNW pins. The input gate current, which the driving cell supplies, is left out. The cut is the nominal leakage over the reverse-biased one, given for the states with the output at 0, where the PMOS are off. Figures from doc/cells/figures.json, written by `python -m erva.cellfigures INV_X1 NAND2_X1 BUF_X2 --out doc/cells/figures.json` at commit 05f5000 with uncommitted changes.
 
 | corner | VNW at standby (V) | mean, VNW at VDD (pW) | mean, standby (pW) | least cut, PMOS off | VNW current, standby (pA) |
 |---|---|---|---|---|---|
-| typ_0p40V_25C | 1.200 | 0.9925 | 0.5380 | 41.48 | 0.01761 |
-| slow_0p36V_m40C | 1.200 | 0.004056 | 0.003624 | 6.776 | 0.000002168 |
-| typ_1p20V_25C | 1.500 | 11.70 | 10.37 | 5.320 | 0.07545 |
-| slow_1p08V_125C | 1.500 | 60.20 | 67.37 | 1.208 | 99.09 |
+| typ_0p40V_25C | 1.200 | 0.8513 | 0.5203 | 41.95 | 0.01113 |
+| slow_0p36V_m40C | 1.200 | 0.002643 | 0.002396 | 4.538 | 0.000001518 |
+| typ_1p20V_25C | 1.500 | 7.887 | 6.933 | 5.288 | 0.04753 |
+| slow_1p08V_125C | 1.500 | 42.66 | 48.26 | 1.159 | 62.40 |
 
 ## Minimum supply
 
@@ -131,5 +131,5 @@ Vmin is the lowest supply at which every output ends within 10% of its rail for 
 
 | corner | Vmin (V) |
 |---|---|
-| typ_0p40V_25C | 0.115 |
-| slow_0p36V_m40C | 0.158 |
+| typ_0p40V_25C | 0.105 |
+| slow_0p36V_m40C | 0.146 |
