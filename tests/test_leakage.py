@@ -1,4 +1,4 @@
-"""The Liberty leakage check and the VNW bias tables of erva.leakage, on hand-written cases and extracted netlists."""
+"""The Liberty leakage check and the VNW bias tables of erva.leakage, on written cases and extracted netlists."""
 
 import contextlib
 import io

@@ -1,4 +1,4 @@
-/* hand-written 3 by 3 tables for tests/test_datasheet.py, in ns, fF, fJ and pW; not a characterisation */
+/* 3 by 3 tables written for tests/test_datasheet.py, in ns, fF, fJ and pW; not a characterisation */
 library (small_ff) {
   delay_model : table_lookup;
   time_unit : "1ns";

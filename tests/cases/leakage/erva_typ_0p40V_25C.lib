@@ -1,4 +1,4 @@
-/* Leakage case for tests/test_leakage.py, written by hand; the tests set the values from a DC run */
+/* Leakage case for tests/test_leakage.py, written for the test; the tests set the values from a DC run */
 library (erva_typ_0p40V_25C) {
   delay_model : table_lookup;
   time_unit : "1ns";

@@ -1,4 +1,4 @@
-/* Leakage case for tests/test_leakage.py at 1.2 V, written by hand; the tests set the values from a DC run */
+/* Leakage case for tests/test_leakage.py at 1.2 V, written for the test; the tests set the values from a DC run */
 library (erva_typ_1p20V_25C) {
   delay_model : table_lookup;
   time_unit : "1ns";

@@ -1,4 +1,4 @@
-/* Leakage case cut off inside a cell group, written by hand for tests/test_leakage.py */
+/* Leakage case cut off inside a cell group, written for tests/test_leakage.py */
 library (erva_typ_0p40V_25C) {
   delay_model : table_lookup;
   time_unit : "1ns";
