@@ -224,9 +224,9 @@ Second review of the plan
 -------------------------
 
 A second review read the plan and found five cases, none of them simulated by the
-reviewer. Every one concerns a part that is not built yet (DFF_PG, LSUP,
-``erva vmin``, ``erva retention`` and the block's timing), so none could be run
-against the design. We entered each as a rule for that part and as a row of
+reviewer. They concern DFF_PG, LSUP, ``erva retention``, the sequential part of
+``erva vmin`` and mismatch, none of which is built, so none could be run against
+the design. We entered each as a rule for that part and as a row of
 ``signoff/pending`` (``plan:review2:*``), which stays until the part is built and
 the case is run.
 
@@ -256,14 +256,16 @@ the case is run.
      - Vmin, retention, delay and hold also run with the kit's MOS mismatch models
        (``sg13g2_moslv_mod_mismatch.lib``) at fixed seeds and a stated sigma limit,
        and OpenSTA gets the early and late derates that follow.
-     - not built yet (``plan:review2:mismatch``)
+     - still open: ``erva vmin`` and the characteriser now exist but run at global
+       corners only (``plan:review2:mismatch``)
    * - R3
      - The Vmin sequence changes D only on the falling clock edge, so D is steady
        while the master should hold. A transparent master (a plain latch) then reads
        correctly at every sample and passes as a flip-flop.
      - ``erva vmin`` also changes D while CK is high, after the hold time, for both
        stored values, and reads Q at the end of both clock phases.
-     - not built yet (``plan:review2:vmin_master``)
+     - not built yet: ``erva vmin`` drives combinational cells only, and the rule
+       joins it with the flip-flops (``plan:review2:vmin_master``)
    * - R4
      - DFF_PG writes a 0 into its master through a PMOS pass gate whose drive falls
        steeply near the trip point. An estimate from the plan's figures gives about
