@@ -600,11 +600,12 @@ def run_ngspice(folder, label):
 
 def simulate(job):
     """One operating point: the leakage power in W, the supply currents and the voltages read back."""
-    folder, condition, cell, state, netlist, ports, models, osdi = job
+    folder, condition, cell, state, netlist, ports, models, osdi, *rest = job
+    header = rest[0] if rest else None
     label = f"{condition.corner.name} {cell.name} {state_text(cell.inputs, state)}"
     if condition.reverse:
         label += f" VNW {condition.vnw:g} V"
-    write_run(folder, condition, cell, state, netlist, ports, models, osdi, os.environ.get("SIGNOFF_HEADER"))
+    write_run(folder, condition, cell, state, netlist, ports, models, osdi, header)
     values, log = run_ngspice(folder, label)
     read = {f"erva_output_{output.lower()}": output for output in cell.outputs}
     read.update({f"erva_stored_{node.lower()}": node for node in cell.stored})
@@ -1027,7 +1028,7 @@ class Figure:
         return float("inf") if self.nominal.cell_power > 0 else float("nan")
 
 
-def run_tables(entries, corners, work, jobs=None):
+def run_tables(entries, corners, work, jobs=None, header=None):
     """Every state of every (cell, netlist, reverse) entry at each corner; figures and tool errors."""
     models, osdi = kit_paths()
     jobs_by_key = {}
@@ -1040,7 +1041,7 @@ def run_tables(entries, corners, work, jobs=None):
                 for state in cell.states:
                     folder = Path(work) / corner.name / cell.name / folder_name(cell.inputs, state) / condition.bias
                     jobs_by_key[(cell.name, condition, state)] = (folder, condition, cell, state, netlist.path,
-                                                                  netlist.ports, models, osdi)
+                                                                  netlist.ports, models, osdi, header)
     results, errors = run_all(jobs_by_key, jobs)
 
     figures = []
@@ -1058,15 +1059,23 @@ def run_tables(entries, corners, work, jobs=None):
 
 # judging the tables
 
+def read_back_misses(figure):
+    """The outputs and stored nodes of one state, nominal and reverse-biased, against the function."""
+    cell, corner = figure.cell, figure.corner
+    misses = read_back(f"{figure.where} nominal", corner, cell, figure.state, figure.nominal.voltages)
+    if figure.reverse is not None:
+        misses += read_back(f"{figure.where} reverse", corner, cell, figure.state, figure.reverse.voltages)
+    return misses
+
+
 def judge(figures):
     """Misses and notes: the state read back, the cut at typ and the VNW current at reverse bias."""
     misses, notes, judged = [], [], set()
     for figure in figures:
         cell, corner = figure.cell, figure.corner
-        misses += read_back(f"{figure.where} nominal", corner, cell, figure.state, figure.nominal.voltages)
+        misses += read_back_misses(figure)
         if figure.reverse is None:
             continue
-        misses += read_back(f"{figure.where} reverse", corner, cell, figure.state, figure.reverse.voltages)
 
         current = figure.reverse.vnw_current
         if abs(current) > VNW_CURRENT_MAX:
@@ -1284,7 +1293,7 @@ def bench_main(args):
         cell = table_cell(netlist, description["functions"], description["stored"])
         body_misses = well_misses(netlist)
         figures, errors = run_tables([(cell, netlist, True)], [corner], Path(environment["SIGNOFF_DIR"]) / "leakage",
-                                     args.jobs)
+                                     args.jobs, environment.get("SIGNOFF_HEADER"))
     except (CheckError, ValueError) as error:
         print(f"leakage: error: {error}")
         return 2
@@ -1293,10 +1302,7 @@ def bench_main(args):
             print(f"leakage: error: {error}")
         return 2
 
-    state_misses = []
-    for figure in figures:
-        state_misses += read_back(f"{figure.where} nominal", corner, cell, figure.state, figure.nominal.voltages)
-        state_misses += read_back(f"{figure.where} reverse", corner, cell, figure.state, figure.reverse.voltages)
+    state_misses = [miss for figure in figures for miss in read_back_misses(figure)]
     for miss in body_misses + state_misses:
         print(f"leakage: {miss}")
     print(state_table(figures))

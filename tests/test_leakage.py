@@ -763,3 +763,40 @@ def test_central_set_cut_at_high_supply(tmp_path):
 def test_buffer_cut_at_low_supply(tmp_path):
     code, lines = tables(tmp_path, ["BUF_X2"], tables_netlists(tmp_path, BUF_X2="BUF_X2.spice"))
     assert code == 0, "\n".join(lines)
+
+
+# the bench that signoff runs for the leakage rows
+
+def bench(monkeypatch, tmp_path, netlist, vdd="0.4"):
+    environment = dict(SIGNOFF_CORNER="typ_0p40V_25C", SIGNOFF_PROCESS="tt", SIGNOFF_VDD=vdd, SIGNOFF_TEMP="25",
+                       SIGNOFF_NETLIST=str(netlist), SIGNOFF_DIR=str(tmp_path))
+    for name, value in environment.items():
+        monkeypatch.setenv(name, value)
+    monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
+    output = io.StringIO()
+    with contextlib.redirect_stdout(output):
+        code = leakage.main(["--bench", "INV_X1"])
+    return code, dict(re.findall(r"^(\w+) = (\S+)$", output.getvalue(), re.M)), output.getvalue()
+
+
+def test_bench_prints_the_row_figures(monkeypatch, tmp_path):
+    code, figures, text = bench(monkeypatch, tmp_path, NETLISTS / "INV_X1.spice")
+    assert code == 0, text
+    assert float(figures["cut_min"]) > 3
+    assert 0 < float(figures["vnw_current_pa"]) < 1e6
+    assert float(figures["leakage_reverse_pw"]) < float(figures["leakage_pw"])
+    assert figures["state_misses"] == "0" and figures["vnw_body_misses"] == "0"
+
+
+def test_bench_sees_the_body_on_vdd(monkeypatch, tmp_path):
+    code, figures, text = bench(monkeypatch, tmp_path, CASES / "INV_X1_body_on_vdd.spice")
+    assert code == 0, text
+    assert float(figures["cut_min"]) < 3
+    assert figures["vnw_body_misses"] == "1"
+
+
+def test_bench_without_signoff_or_with_a_garbled_netlist(monkeypatch, tmp_path):
+    monkeypatch.delenv("SIGNOFF_NETLIST", raising=False)
+    assert leakage.main(["--bench", "INV_X1"]) == 2
+    code, _, text = bench(monkeypatch, tmp_path, CASES / "INV_X1_garbled.spice")
+    assert code == 2 and "error" in text
