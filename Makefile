@@ -1,6 +1,7 @@
 # Erva: make builds every view into build/, make check runs the tests and the sign-off
 SHELL := /bin/bash
 PYTHON_EXE ?= /opt/eda/bin/python
+PYTHON ?= python3.11
 VENV := build/venv
 PY := $(VENV)/bin/python
 export PYTHONPATH := $(CURDIR)
@@ -20,6 +21,8 @@ CHAR_SOURCES := $(wildcard erva/char/*.py) corners.toml $(foreach cell,$(CELLS),
 
 .PHONY: all gds lef sweep extract lib verilog corners corners-leakage docs update check setup clean block block-place study
 .SECONDEXPANSION:
+# a target whose recipe failed, a gate among them, is never left behind to pass the next run
+.DELETE_ON_ERROR:
 
 all: gds lef sweep lib verilog block
 
@@ -27,7 +30,9 @@ setup: $(VENV)/.done
 
 $(VENV)/.done: pyproject.toml
 	bash .ci/install
-	python3 -m venv $(VENV)
+	@version=$$($(PYTHON) -c 'import sys; print("%d.%d" % sys.version_info[:2])' 2>/dev/null); \
+		[ "$$version" = 3.11 ] || { echo "setup: Erva needs Python 3.11, and $(PYTHON) is $${version:-not found}; run make PYTHON=/path/to/python3.11"; exit 1; }
+	$(PYTHON) -m venv $(VENV)
 	$(PY) -m pip install --quiet --upgrade pip
 	$(PY) -m pip install --quiet -e '.[test]'
 	touch $@
@@ -46,7 +51,7 @@ sweep: $(SWEEP)
 $(SWEEP) &: $(SOURCES) | $(VENV)/.done
 	$(PY) -m erva.pcells.sweep --gds build/sweep/PCELL_SWEEP.gds --spice build/sweep/PCELL_SWEEP.spice --bench build/sweep/PCELL_SWEEP_dc.sp
 
-build/lef/%.lef: build/gds/%.gds cells/$$*/$$*.spice scripts/lef.tcl erva/lef.py | $(VENV)/.done
+build/lef/%.lef: build/gds/%.gds cells/$$*/$$*.spice cells/$$*/$$*.toml scripts/lef.tcl erva/lef.py | $(VENV)/.done
 	$(PY) -m erva.lef $* --out $@
 
 build/lef/erva_site.lef: template.toml erva/lef.py | $(VENV)/.done
@@ -76,39 +81,44 @@ build/verilog/%.v: build/lib/erva_typ_0p40V_25C.lib cells/$$*/$$*.toml erva/veri
 
 CELL_DOCS := $(LOGIC:%=doc/cells/%.md)
 
-# the routed block, on our ORFS platform
+# the routed block, synthesised from RTL by ORFS on our platform
 BLOCK := wake4
 BLOCK_WORK := build/block
 BLOCK_RESULTS := $(BLOCK_WORK)/results/erva/$(BLOCK)/base
+BLOCK_LOGS := $(BLOCK_WORK)/logs/erva/$(BLOCK)/base
 ORFS = $(MAKE) -f $(FLOW_HOME)/Makefile DESIGN_CONFIG=$(CURDIR)/block/$(BLOCK)/config.mk \
 	WORK_HOME=$(CURDIR)/$(BLOCK_WORK) ERVA_ROOT=$(CURDIR) NUM_CORES=$(shell nproc)
-BLOCK_INPUTS := $(BLOCK_WORK)/$(BLOCK)/$(BLOCK).netlist.v $(GDS) $(CELLS:%=lef/%.lef) lef/erva_site.lef \
-	lib/erva_typ_0p40V_25C.lib $(wildcard platform/erva/*) $(wildcard block/$(BLOCK)/*)
+BLOCK_INPUTS := $(GDS) $(CELLS:%=lef/%.lef) lef/erva_site.lef $(CI_CORNERS:%=lib/erva_%.lib) \
+	$(wildcard platform/erva/*) $(wildcard block/$(BLOCK)/*)
+BLOCK_DENSITY = $(shell $(ORFS) --no-print-directory print-PLACE_DENSITY | sed -n 's/^PLACE_DENSITY: //p')
 
-block: $(BLOCK_RESULTS)/6_final.gds
-
-# cells are instantiated by name; yosys only elaborates and flattens, since ABC is not run on this library
-$(BLOCK_WORK)/$(BLOCK)/$(BLOCK).netlist.v: block/$(BLOCK)/$(BLOCK).v lib/erva_typ_0p40V_25C.lib
-	mkdir -p $(dir $@)
-	yosys -q -p "read_liberty -lib lib/erva_typ_0p40V_25C.lib; read_verilog $<; hierarchy -check -top $(BLOCK); proc; flatten; opt_clean -purge; write_verilog -noattr -noexpr $@.raw"
-	sed -E 's/\\bit_stage\[([0-9]+)\]\.([A-Za-z_0-9]+) /stage\1_\2/g' $@.raw > $@
+block: $(BLOCK_WORK)/gates.ok
 
 block-place: $(BLOCK_WORK)/placed.def
 
 $(BLOCK_WORK)/placed.def: $(BLOCK_INPUTS)
 	bash .ci/stage block-place $(ORFS) place
+	grep -q -- "-density $(BLOCK_DENSITY) " $(BLOCK_LOGS)/3_3_place_gp.log || \
+		{ echo "block: global placement did not run at the design's PLACE_DENSITY $(BLOCK_DENSITY)"; exit 1; }
 	echo "read_db $(BLOCK_RESULTS)/3_place.odb; write_def $@" > $(BLOCK_WORK)/write_def.tcl
 	openroad -no_init -exit $(BLOCK_WORK)/write_def.tcl
 	bash .ci/stage block-placed-check $(PY) -m erva blockcheck --stage placed --def $@
 
 $(BLOCK_RESULTS)/6_final.gds: $(BLOCK_WORK)/placed.def
 	bash .ci/stage block-route $(ORFS)
+
+# the routed block's checks, slack at every Liberty corner gated at the slow one, and antennas
+$(BLOCK_WORK)/gates.ok: $(BLOCK_RESULTS)/6_final.gds
 	bash .ci/stage block-routed-check $(PY) -m erva blockcheck --stage routed --def $(BLOCK_RESULTS)/6_final.def
 	for corner in $(CI_CORNERS); do \
-		CORNER=$$corner RESULTS=$(BLOCK_RESULTS) ERVA_ROOT=$(CURDIR) sta -no_init -exit block/$(BLOCK)/sta.tcl \
-			> $(BLOCK_WORK)/sta_$$corner.log || exit 1; \
-		grep "^worst path" $(BLOCK_WORK)/sta_$$corner.log || exit 1; \
+		CORNER=$$corner RESULTS=$(BLOCK_RESULTS) ERVA_ROOT=$(CURDIR) DESIGN_NAME=$(BLOCK) \
+			sta -no_init -exit platform/erva/sta.tcl > $(BLOCK_WORK)/sta_$$corner.log || exit 1; \
 	done
+	ODB=$(BLOCK_RESULTS)/6_final.odb REPORT=$(BLOCK_WORK)/antennas.rpt \
+		openroad -no_init -exit platform/erva/antenna.tcl > $(BLOCK_WORK)/antennas.log
+	$(PY) -m erva blocksta --gate slow_0p36V_m40C --antennas $(BLOCK_WORK)/antennas.log \
+		$(foreach corner,$(CI_CORNERS),--sta $(corner)=$(BLOCK_WORK)/sta_$(corner).log)
+	touch $@
 
 docs: doc/template.md $(CELL_DOCS) doc/leakage.md doc/compare.md
 

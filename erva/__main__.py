@@ -3,7 +3,8 @@
 import importlib
 import sys
 
-TOOLS = {"leakage": "erva.leakage", "blockcheck": "erva.blockcheck", "vmin": "erva.vmin", "compare": "erva.compare"}
+TOOLS = {"leakage": "erva.leakage", "blockcheck": "erva.blockcheck", "vmin": "erva.vmin", "compare": "erva.compare",
+         "blocksta": "erva.blocksta"}
 
 
 def main(argv=None):

@@ -5,12 +5,14 @@ import os
 import shutil
 import subprocess
 import sys
+import tomllib
 from pathlib import Path
 
 from erva import kit, spice, template
 
 ROOT = template.ROOT
 POWER = {"VDD": "power", "VNW": "power", "VDDH": "power", "VSS": "ground"}
+CLASSES = {"filler": "CORE SPACER", "tap": "CORE WELLTAP"}
 
 
 def site_lef(table=None):
@@ -48,6 +50,14 @@ def pins(schematic, cell):
     return settings
 
 
+def macro_class(cell):
+    """LEF class from the kind in cells/CELL/CELL.toml: fillers and taps are physical-only."""
+    path = ROOT / f"cells/{cell}/{cell}.toml"
+    with open(path, "rb") as stream:
+        kind = tomllib.load(stream).get("kind")
+    return CLASSES.get(kind, "CORE")
+
+
 def cell_lef(cell, gds, out, schematic):
     magic = shutil.which("magic")
     if magic is None:
@@ -61,7 +71,7 @@ def cell_lef(cell, gds, out, schematic):
     out.parent.mkdir(parents=True, exist_ok=True)
     raw = out.with_suffix(".magic.lef")
     env = dict(os.environ, ERVA_CELL=cell, ERVA_GDS=str(Path(gds).resolve()), ERVA_LEF=str(raw),
-               ERVA_SITE=template.load()["site"]["name"], ERVA_PINS=" ".join(pins(schematic, cell)))
+               ERVA_SITE=template.load()["site"]["name"], ERVA_CLASS=macro_class(cell), ERVA_PINS=" ".join(pins(schematic, cell)))
     work = out.parent / f".magic.{cell}"
     work.mkdir(exist_ok=True)
     result = subprocess.run([magic, "-dnull", "-noconsole", "-rcfile", str(rcfile), str(ROOT / "scripts/lef.tcl")],

@@ -10,7 +10,7 @@ gds read $gds
 load $cell
 select top cell
 
-property LEFclass CORE
+property LEFclass $::env(ERVA_CLASS)
 property LEFsite $site
 property LEFsymmetry "X Y"
 

@@ -287,3 +287,16 @@ def test_pins_of_cells(name, expected):
 def test_pins_of_missing_schematic():
     with pytest.raises(spice.SchematicError, match="no such schematic"):
         erva_lef.pins(CASES / "spice" / "absent.spice", "PORTS")
+
+
+@pytest.mark.parametrize("name, expected", [("INV_X1", "CORE"), ("NAND2_X1", "CORE"), ("BUF_X2", "CORE"),
+                                            ("TAP_VNW", "CORE WELLTAP"), ("FILL", "CORE SPACER")])
+def test_macro_class(name, expected):
+    assert erva_lef.macro_class(name) == expected
+    text = (ROOT / "lef" / f"{name}.lef").read_text()
+    assert re.findall(r"^\s*CLASS (.*?) ;", text, re.M) == [expected]
+
+
+def test_macro_class_needs_the_cell_table():
+    with pytest.raises(OSError):
+        erva_lef.macro_class("NOCELL")

@@ -1,4 +1,6 @@
+import os
 import re
+import subprocess
 from pathlib import Path
 
 import pytest
@@ -88,3 +90,56 @@ def test_routed_vnw_wires_on_the_rails():
                 for row in range(len(set(rows)))}
     assert {round(y, 4) for y in ys} <= expected
     assert len({round((y - bottom) % (2 * height), 4) for y in ys}) == 2
+
+
+# a design's own values win over the platform's
+
+ASSIGNMENT = re.compile(r"^\s*(?:export\s+)?([A-Z][A-Z0-9_]*)\s*(\?=|\+=|:=|::=|!=|=)")
+
+
+def assignments(config):
+    return [match.groups() for match in map(ASSIGNMENT.match, config.read_text().splitlines()) if match]
+
+
+def not_giving_way(config, tmp_path):
+    """Variables whose design value the platform's config.mk replaces, read back through make."""
+    names = sorted({name for name, _ in assignments(config)})
+    lines = [f"export {name} = design_{name}" for name in names]
+    lines += [f"include {config}", "", "show:"]
+    lines += [f"\t@echo '{name}=$({name})'" for name in names]
+    makefile = tmp_path / "design.mk"
+    makefile.write_text("\n".join(lines) + "\n")
+    result = subprocess.run(["make", "--no-print-directory", "-f", str(makefile), "show"], cwd=tmp_path,
+                            capture_output=True, text=True, timeout=60)
+    assert result.returncode == 0, result.stderr
+    values = dict(line.split("=", 1) for line in result.stdout.splitlines())
+    assert set(values) == set(names), result.stdout
+    return sorted(name for name in names if not values[name].startswith(f"design_{name}"))
+
+
+def test_platform_values_are_defaults(tmp_path):
+    config = ROOT / "platform/erva/config.mk"
+    assert assignments(config)
+    assert not_giving_way(config, tmp_path) == []
+    assert {operator for _, operator in assignments(config)} <= {"?=", "+="}
+
+
+def test_plain_assignment_is_caught(tmp_path):
+    text = (ROOT / "platform/erva/config.mk").read_text()
+    assert "export PLACE_DENSITY ?= " in text
+    config = tmp_path / "config.mk"
+    config.write_text(text.replace("export PLACE_DENSITY ?= ", "export PLACE_DENSITY = "))
+    assert not_giving_way(config, tmp_path) == ["PLACE_DENSITY"]
+    config.write_text(text.replace("export DONT_USE_CELLS ?= ", "export DONT_USE_CELLS := "))
+    assert not_giving_way(config, tmp_path) == ["DONT_USE_CELLS"]
+
+
+def test_design_density_reaches_orfs(tmp_path):
+    flow = os.environ.get("FLOW_HOME")
+    assert flow and Path(flow, "Makefile").is_file(), "FLOW_HOME must point at OpenROAD-flow-scripts"
+    result = subprocess.run(["make", "--no-print-directory", "-f", f"{flow}/Makefile",
+                             f"DESIGN_CONFIG={ROOT}/tests/cases/platform/config.mk", f"ERVA_ROOT={ROOT}",
+                             f"WORK_HOME={tmp_path}", "print-PLACE_DENSITY"],
+                            cwd=ROOT, capture_output=True, text=True, timeout=120)
+    assert result.returncode == 0, result.stderr
+    assert "PLACE_DENSITY: 0.37" in result.stdout.splitlines()

@@ -11,5 +11,5 @@ export DIE_AREA = 0 0 38.4 33.6
 export CORE_AREA = 4.8 4.2 33.6 29.4
 export PLACE_DENSITY = 0.45
 export TNS_END_PERCENT = 100
-export SYNTH_NETLIST_FILES = $(ERVA_ROOT)/build/block/wake4/wake4.netlist.v
-export POST_PDN_TCL = $(ERVA_ROOT)/block/wake4/dont_touch.tcl
+
+export ERVA_KEEP_INSTANCES = u_wake

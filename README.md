@@ -13,7 +13,7 @@ make          # builds every view into build/
 make check    # runs the tests and the sign-off
 ```
 
-Each installs what it needs (Debian packages and a Python environment in `build/venv`), so nothing else is run first. `.ci/run` runs `make check` and prints the time of each stage and the open items.
+Each installs what it needs (Debian packages and a Python environment in `build/venv`), so nothing else is run first. The environment is made from `python3.11`, because `pyproject.toml` pins the package to Python 3.11, the version it is built and tested with; `make PYTHON=/path/to/python3.11` names another interpreter, and any other version stops the build with one line that says so. `.ci/run` runs `make check` and prints the time of each stage and the open items.
 
 ## Sign-off
 
@@ -46,7 +46,7 @@ Every cell has the ports VDD, VNW and VSS. VNW is labelled on its Metal1 rail an
 | OpenROAD-flow-scripts, OpenROAD, OpenSTA, Yosys | the routed block | the machine image (`$FLOW_HOME`) |
 | make, patch, git, rsync | the build, and the planted faults that signoff applies | Debian packages |
 
-Some packages named in the plan are not used. Parasitics come from Magic inside `signoff` rather than from klayout-pex, because signoff judges the netlist it extracts itself, and the characteriser reads that same netlist (`signoff extract`). OpenROAD-flow-scripts places and routes the block, Yosys only elaborates its netlist, and OpenSTA times it.
+Some packages named in the plan are not used. Parasitics come from Magic inside `signoff` rather than from klayout-pex, because signoff judges the netlist it extracts itself, and the characteriser reads that same netlist (`signoff extract`). OpenROAD-flow-scripts synthesises the block from RTL with Yosys and ABC, places and routes it, and OpenSTA times it.
 
 ## Views
 
@@ -71,12 +71,13 @@ The Verilog models put the power ports behind `USE_POWER_PINS`. TAP_VNW and FILL
 | `python -m erva vmin --cell CELL` | the minimum functional supply, by bisection in 12 steps from 0.02 to 0.60 V | the `vmin_*` rows of `signoff/erva.toml` (at most 0.25 V, stretch 0.15 V) |
 | `python -m erva compare` | the same leakage table for sg13g2_inv_1 and sg13g2_nand2_1, written to `doc/compare.md` | reported only |
 | `python -m erva blockcheck` | the routed block's taps, cell list and output drivers | its exit code in `make block` |
+| `python -m erva blocksta` | the routed block's worst path and slack at every Liberty corner, and its antenna violations | its exit code in `make block`: negative slack at slow_0p36V_m40C or any antenna violation fails |
 
 The leakage rows require reverse bias to cut the leakage of every state with the output at 0 by at least 3 times at the typical corners, and the VNW current at reverse bias to stay under 1 uA at every corner. The cut counts the power through the cell's own VDD and VNW pins. The gate current of an input at 1 is supplied by the driving cell, no well bias acts on it, and it is listed apart. `erva vmin --report build/signoff/erva/report.json` lists the cells above the 0.25 V target after a sign-off run. `make docs` also writes `doc/cells/figures.json` (leakage and Vmin for the datasheets, `python -m erva.cellfigures`).
 
 ## The ORFS platform and the routed block
 
-`platform/erva` is an OpenROAD-flow-scripts platform for the Erva cells. It reads the kit's technology LEF where the kit installs it, and our LEF, Liberty and GDS from this repository, and copies no kit file. Rows use the site `ErvaCore`, `make_tracks.tcl` and `pdn.tcl` are generated from `template.toml` (`python -m erva.platform platform/erva`), `tapcell.tcl` places a TAP_VNW every 28 um in each row (`tapcell -distance 14`, staggered) and at both ends of every row segment, and FILL is the only filler. The power grid has VDD and VSS on the cells' Metal1 rails, VNW on Metal1 stripes laid on the cells' VNW rails (one set for each row orientation), and a Metal2 strap of each net every 16.8 um with the block's supply pins. `DONT_BUFFER_PORTS = 1`, so no buffer is put after an output that a level shifter drives.
+`platform/erva` is an OpenROAD-flow-scripts platform for the Erva cells. It reads the kit's technology LEF where the kit installs it, and our LEF, Liberty and GDS from this repository, and copies no kit file. Every value in its `config.mk` is a default (`?=`), so a design's own `config.mk` wins. Rows use the site `ErvaCore`, `make_tracks.tcl` and `pdn.tcl` are generated from `template.toml` (`python -m erva.platform platform/erva`), `tapcell.tcl` places a TAP_VNW every 28 um in each row (`tapcell -distance 14`, staggered) and at both ends of every row segment, and FILL is the only filler. TAP_VNW is a `CORE WELLTAP` and FILL a `CORE SPACER` in their LEF, so ORFS counts neither as logic. The power grid has VDD and VSS on the cells' Metal1 rails, VNW on Metal1 stripes laid on the cells' VNW rails (one set for each row orientation), and a Metal2 strap of each net every 16.8 um with the block's supply pins. `DONT_BUFFER_PORTS = 1`, so no buffer is put after an output that a level shifter drives.
 
 To use it for another design, build the cells first (`make gds`), then point the design's `config.mk` at the platform:
 
@@ -84,11 +85,31 @@ To use it for another design, build the cells first (`make gds`), then point the
 export ERVA_ROOT = /path/to/erva
 export PLATFORM = erva
 export PLATFORM_DIR = $(ERVA_ROOT)/platform/erva
+export DESIGN_NAME = mydesign
+export VERILOG_FILES = mydesign.v
+export SDC_FILE = mydesign.sdc
 ```
 
-and run `make -f $FLOW_HOME/Makefile DESIGN_CONFIG=path/to/config.mk`. The platform times the design at typ_0p40V_25C (`ERVA_CORNER`). Yosys's ABC can't map onto a library this small, so a design instantiates the cells and gives ORFS the netlist in `SYNTH_NETLIST_FILES`, as `block/wake4` does. The Liberty capacitance unit is pF, as in the kit, so an SDC gives loads in pF.
+and run `make -f $FLOW_HOME/Makefile DESIGN_CONFIG=path/to/config.mk`. ORFS synthesises the RTL with Yosys and ABC onto our Liberty. The SDC gives times in ns and loads in pF, as the Liberty does.
 
-`block/wake4` is the first routed block: an always-on comparator that wakes the chip when a 4-bit sensor code reaches a threshold. It uses every row cell. `make block` places and routes it, checks the placed and the routed block with `python -m erva blockcheck`, and reports its worst path at each of the three Liberty corners with OpenSTA. signoff's `routed` check judges its GDS by DRC and LVS, comparing every transistor's body, which is where TAP_VNW's well ties are judged.
+| variable | default | what it does |
+|---|---|---|
+| `ERVA_CORNER` | `slow_0p36V_m40C` | the Liberty corner that synthesis, repair and the flow's timing use; setup binds at 0.36 V and -40 C |
+| `ERVA_KEEP_INSTANCES` | empty | instance names (patterns allowed) that keep their cell through the flow |
+| `PLACE_DENSITY` | 0.55 | as in ORFS; a design's own value wins |
+
+The flow removes buffers, in the floorplan step and in timing-driven global placement, and the repairs may resize or remove any cell. A cell that a design instantiates on purpose (a buffer that drives an output, later a level shifter or a tie cell) must be named in `ERVA_KEEP_INSTANCES`. The platform's `keep.tcl` runs as `PRE_FLOORPLAN_TCL` and marks those instances dont_touch before the first buffer removal, and the flow stops if a name matches no instance. Yosys removes an instance whose output reaches no port before the floorplan is made, so such a cell also needs `(* keep *)` on its instance in the RTL. A design that sets a `PRE_FLOORPLAN_TCL` of its own must source `$(PLATFORM_DIR)/keep.tcl` from it, and the platform's `tapcell.tcl` stops the flow when a named instance is not kept.
+
+Two scripts of the platform report on a routed design:
+
+| script | run as | reports |
+|---|---|---|
+| `sta.tcl` | `sta -no_init -exit platform/erva/sta.tcl`, with `ERVA_ROOT`, `DESIGN_NAME`, `CORNER` and `RESULTS` (the folder of `6_final.v`, `.sdc` and `.spef`) set | the worst path and its slack at one Liberty corner |
+| `antenna.tcl` | `openroad -no_init -exit platform/erva/antenna.tcl`, with `ODB` and `REPORT` set | OpenROAD's `check_antennas` on the routed database |
+
+The library has no antenna diode cell yet, so the router warns (GRT-0246) and can't repair an antenna violation. A design must check its antennas with `antenna.tcl`.
+
+`block/wake4` is our own routed block: an always-on comparator that wakes the chip when a 4-bit sensor code reaches a threshold. Its RTL is a single comparison, which ORFS maps onto INV_X1 and NAND2_X1, and one instantiated BUF_X2 that drives the output and is kept with `ERVA_KEEP_INSTANCES`. `make block` places and routes it, fails unless global placement ran at the block's own `PLACE_DENSITY`, checks the placed and the routed block with `python -m erva blockcheck`, and runs `sta.tcl` at the three Liberty corners and `antenna.tcl`. `python -m erva blocksta` then prints the worst path and slack at every corner and fails when the slack at slow_0p36V_m40C is negative or when there is any antenna violation. signoff's `routed` check judges the block's GDS by DRC and LVS, comparing every transistor's body, which is where TAP_VNW's well ties are judged.
 
 ## The PCells in KLayout
 
@@ -110,7 +131,7 @@ The library then shows in the library browser, and its PCells can be placed with
 | `lef/`, `lib/`, `verilog/` | committed LEF, Liberty and Verilog views, equal to the rebuilt ones |
 | `corners.toml` | the Liberty corners |
 | `scripts/lef.tcl` | Magic script for the LEF abstracts |
-| `platform/erva/`, `block/wake4/` | the ORFS platform and the routed block |
+| `platform/erva/`, `block/wake4/` | the ORFS platform with its keep, timing and antenna scripts, and the routed block |
 | `signoff/` | sign-off configurations, the locked limits copy, `pending` |
 | `doc/` | template, design review |
 | `tests/` | pytest; `cases/` for our inputs, `faults/` for planted faults |
