@@ -161,8 +161,9 @@ def compare(path, drawn, cell, pins):
     if macro is None:
         return [f"{path}: no MACRO {cell}"]
     problems = []
-    if macro.get("CLASS") != ["CORE"]:
-        problems.append(f"{cell}: CLASS {macro.get('CLASS')}, not CORE")
+    expected = erva_lef.macro_class(cell).split()
+    if macro.get("CLASS") != expected:
+        problems.append(f"{cell}: CLASS {macro.get('CLASS')}, not {' '.join(expected)}")
     if macro.get("SITE") != [TABLE["site"]["name"]]:
         problems.append(f"{cell}: SITE {macro.get('SITE')}, not {TABLE['site']['name']}")
     outline = drawn.outline()
