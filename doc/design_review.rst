@@ -7,11 +7,13 @@ its severity, the fix (or why there is none) and what covers the case now. Figur
 in the failing cases come from the reviewers' runs on the kit's models, except
 where a row names another run.
 
-Only the central set is drawn so far (INV_X1, NAND2_X1, TAP_VNW and FILL), and it
-passes the drc, abutment, lvs, pex, lef and original checks of ``signoff run
-signoff/erva.toml``. There is no Liberty, no routed block, no ``erva leakage``,
-``erva vmin`` or ``erva retention`` yet, and DFF_PG and LSUP are not drawn, so most
-rows name the part that will cover them.
+The library has INV_X1, NAND2_X1, BUF_X2, TAP_VNW and FILL, with Liberty at the
+three CI corners, Verilog models, datasheets, ``erva leakage`` and ``erva vmin``,
+and the routed block wake4, which ORFS synthesises from RTL on our platform. All of
+it passes the drc, abutment, lvs, pex, lef, original, rebuilt, liberty, arcs, logic
+and routed checks of ``signoff run signoff/erva.toml``. DFF_PG, LSUP and the other
+row cells are not drawn, and ``erva retention`` is not built, so the rows about them
+name the part that will cover them.
 
 Review of the plan
 ------------------
@@ -106,7 +108,10 @@ Review of the plan
        counter takes 40 to 70 us at slow_0p36V_m40C.
      - medium
      - The block is clocked at 8.192 kHz.
-     - Not built yet. OpenSTA slack of the routed block at each Liberty corner.
+     - wake4 runs on an 8.192 kHz virtual clock (122.07 us). ``make block`` prints
+       its worst path and slack at the three Liberty corners and fails on negative
+       slack at slow_0p36V_m40C (row U6). The register paths of counter8 wait for
+       the flip-flops.
    * - B5
      - The goal of a tenth of the kit cell's leakage holds (6 to 7%) only with NMOS
        of 0.15 um at L = 0.13 um. At 0.30 um NAND2 reaches 10.3%, a longer NMOS leaks
@@ -117,7 +122,9 @@ Review of the plan
        to balance. The nearest kit cell is named for every cell except TAP_VNW, FILL
        and LSUP, which have none.
      - ``doc/leakage.md`` and ``doc/compare.md``: at typ_0p40V_25C with reverse bias
-       the mean leakage of INV_X1 is 0.078 and of NAND2_X1 0.089 of the kit cell's.
+       the mean leakage of INV_X1 is 0.0766 and of NAND2_X1 0.0862 of the kit
+       cell's (``erva compare`` at commit f59114f, after the sizing study moved both
+       PMOS to W = 0.20 um, L = 0.30 um).
    * - L1
      - DFF_PG with the clock parked low holds a 0 in its slave through a PMOS
        feedback pass gate. With VNW at 1.2 V that gate is too weak to hold, and Q
@@ -219,6 +226,161 @@ Findings while building
        signoff's re-simulation does. BUF_X2's cut stays a miss.
      - ``erva:spec:leak_cut_BUF_X2`` in ``signoff/pending``, and the strict xfail
        ``test_buffer_cut_at_low_supply``.
+
+The platform as a user meets it
+-------------------------------
+
+A small always-on design of another shape was taken through ``platform/erva``
+following only the README, and showed eight faults of the platform (U1 to U8).
+Each is fixed at its cause. The figures are from ``make block`` at commit c81bf1f
+(the CI run of that commit, 8 cores).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 38 8 30 24
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - U1
+     - The README said that Yosys's ABC can't map onto the library, but ABC maps a
+       4-bit adder onto INV_X1 and NAND2_X1, and ORFS's own synthesis does too.
+     - medium
+     - wake4 is RTL (``code >= threshold``) that ORFS synthesises on our Liberty at
+       slow_0p36V_m40C. Only its output BUF_X2, which synthesis would not choose,
+       is instantiated. The README describes that flow.
+     - ``make block``: ORFS mapped wake4 onto 7 INV_X1 and 13 NAND2_X1 beside the
+       kept BUF_X2, and ``erva blockcheck`` requires every row cell in the placed
+       and the routed block.
+   * - U2
+     - ``export PLACE_DENSITY = 0.55`` in the platform replaced a design's own value,
+       so wake4 was placed at 0.55 although it asks for 0.45.
+     - medium
+     - Every value of ``platform/erva/config.mk`` is a default (``?=``), except
+       ``ADDITIONAL_LEFS``, which appends to the design's list.
+     - ``tests/test_platform.py`` sets every variable of the platform to a design
+       value and reads it back through make, with a planted plain assignment that
+       must be caught, and reads ORFS's ``print-PLACE_DENSITY`` for a design that
+       asks for 0.37. ``make block`` fails unless the global placement log shows
+       ``-density 0.45`` for wake4.
+   * - U3
+     - The flow removed buffers that a design instantiated on purpose (RSZ-0026 in
+       timing-driven global placement), and only wake4's own ``POST_PDN_TCL`` kept
+       its cells.
+     - high
+     - The platform variable ``ERVA_KEEP_INSTANCES`` names the instances to keep.
+       ``keep.tcl`` runs as ``PRE_FLOORPLAN_TCL`` and marks them dont_touch before the
+       first buffer removal, and the flag is saved in the odb. ``pdn.tcl`` releases
+       them around ``global_connect``, which skips dont_touch instances and had left
+       u_wake's VNW pin unconnected (PSM-0069 in the final report).
+     - wake4's BUF_X2 survives (``RSZ-0026 Removed 0 buffers``, and ``erva
+       blockcheck`` requires a BUF_X2). The flow stops when a name matches nothing
+       (FLW-9001) or when a named instance is not kept (FLW-9002, in
+       ``tapcell.tcl``).
+   * - U4
+     - ``block/wake4/sta.tcl`` named wake4, so it could not time another design.
+     - low
+     - ``platform/erva/sta.tcl`` takes ``DESIGN_NAME``, ``RESULTS`` and ``CORNER``.
+     - ``make block`` runs it at the three corners for wake4.
+   * - U5
+     - FILL and TAP_VNW were ``CLASS CORE``, and ORFS reported the routed core as
+       726 um2 and 100% utilised, with taps and fillers counted as logic.
+     - low
+     - FILL is ``CORE SPACER`` and TAP_VNW ``CORE WELLTAP``, from the kind in each
+       cell's table.
+     - ``tests/test_lef.py`` and signoff's lef check. ORFS now lists 246 fill cells
+       and 18 tap cells apart and gives a design area of 230 um2 (32%), which still
+       counts the taps, as OpenROAD counts every well tap.
+   * - U6
+     - The platform timed and repaired at typ_0p40V_25C only, and a design with a
+       buffer on each output missed the 8.192 kHz clock by 1.56 us at
+       slow_0p36V_m40C unseen.
+     - high
+     - ``ERVA_CORNER`` defaults to slow_0p36V_m40C, so synthesis, repair and the
+       flow's timing run where setup binds. ``erva blocksta`` prints the worst path
+       at every Liberty corner and fails on negative slack at slow_0p36V_m40C.
+     - ``make block``. wake4's worst path (code[0] to wake, 12 stages) arrives at
+       83.05 us at slow_0p36V_m40C, a slack of +39.02 us against 122.07 us, and at
+       261.9 ns and 1.424 ns at typ_0p40V_25C and typ_1p20V_25C. Tests in
+       ``tests/test_blocksta.py``.
+   * - U7
+     - There is no antenna diode cell, so the router can't repair an antenna
+       (GRT-0246), and nothing checked the routed block's antennas.
+     - medium
+     - ``platform/erva/antenna.tcl`` runs OpenROAD's ``check_antennas`` on the routed
+       odb, with the gate areas that Magic writes into our LEF, and ``erva
+       blocksta`` fails on any net or pin violation.
+     - ``make block`` (wake4 has 0 net and 0 pin violations). The missing diode
+       cell is ``plan:cell:ANTENNA`` in ``signoff/pending``.
+   * - U8
+     - ``make`` built its Python environment with whatever ``python3`` came first,
+       and on a machine whose ``python3`` is 3.13 the install stopped with
+       "requires a different Python".
+     - low
+     - The environment is made from ``python3.11`` (``make PYTHON=...`` names
+       another), and any other version stops with one line that names the
+       interpreter and its version.
+     - Run with ``PYTHON=/usr/bin/python3`` (3.13) and with a missing interpreter,
+       each stopping with that line.
+
+Review of the platform repair
+-----------------------------
+
+One reviewer who had no part in the repair read the issue and the plan, and ran
+short ORFS stages on wake4 and three small test designs. The findings and what
+was done:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 40 8 44
+
+   * - id
+     - failing case
+     - severity
+     - fix
+   * - G1
+     - The slack and antenna gates ran inside the recipe of ``6_final.gds``, which
+       ORFS had already written, so a second ``make block`` after a failed gate did
+       nothing and passed.
+     - high
+     - The gates have a target of their own (``build/block/gates.ok``), and the
+       Makefile has ``.DELETE_ON_ERROR``.
+   * - G2
+     - Yosys drops an instantiated cell whose output reaches no port before
+       ``keep.tcl`` runs, so such a cell can't be kept by name alone.
+     - medium
+     - The README asks for ``(* keep *)`` on such an instance. The flow stops on a
+       name that matches nothing.
+   * - G3
+     - ``ERVA_ROOT ?= $(abspath $(dir $(lastword $(MAKEFILE_LIST)))...)`` in wake4's
+       config is expanded late, against ORFS's own makefile.
+     - medium
+     - wake4 keeps the immediate ``:= $(or ...)`` form.
+   * - G4
+     - The plan said the new classes leave taps out of utilisation, but OpenROAD's
+       design area still counts them.
+     - medium
+     - Row U5 says what the classes change and what they don't.
+   * - G5
+     - ``check_antennas -report_file`` leaves the report empty when there is no
+       violation, so only its log carries the counts.
+     - low
+     - ``erva blocksta`` reads the log and fails when either count is missing.
+   * - G6
+     - The plan gave a wrong reason for Python 3.11.
+     - low
+     - The README names the pin in ``pyproject.toml``.
+   * - G7
+     - A cell's LEF did not depend on its table, which now sets its class.
+     - low
+     - The LEF rule lists ``cells/CELL/CELL.toml``.
+   * - G8
+     - A design with its own ``PRE_FLOORPLAN_TCL`` would lose ``keep.tcl``
+       silently.
+     - low
+     - ``tapcell.tcl`` stops the flow when a named instance is not dont_touch.
 
 Second review of the plan
 -------------------------
