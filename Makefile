@@ -62,7 +62,7 @@ extract: $(EXTRACTED)
 build/extracted/%.spice: build/gds/%.gds cells/$$*/$$*.spice
 	signoff extract signoff/erva.toml $*
 
-KIT_EXTRACTED := build/extracted/sg13g2_inv_1.spice build/extracted/sg13g2_nand2_1.spice
+KIT_EXTRACTED := build/extracted/sg13g2_inv_1.spice build/extracted/sg13g2_nand2_1.spice build/extracted/sg13g2_buf_2.spice
 
 build/extracted/sg13g2_%.spice: signoff/kit.toml
 	signoff extract signoff/kit.toml sg13g2_$*
@@ -107,8 +107,8 @@ $(BLOCK_WORK)/placed.def: $(BLOCK_INPUTS)
 $(BLOCK_RESULTS)/6_final.gds: $(BLOCK_WORK)/placed.def
 	bash .ci/stage block-route $(ORFS)
 
-# the routed block's checks, slack at every Liberty corner gated at the slow one, and antennas
-$(BLOCK_WORK)/gates.ok: $(BLOCK_RESULTS)/6_final.gds
+# the routed block's checks: slack at every Liberty corner gated at the slow one, and antennas
+$(BLOCK_WORK)/gates.ok: $(BLOCK_RESULTS)/6_final.gds erva/blocksta.py
 	bash .ci/stage block-routed-check $(PY) -m erva blockcheck --stage routed --def $(BLOCK_RESULTS)/6_final.def
 	for corner in $(CI_CORNERS); do \
 		CORNER=$$corner RESULTS=$(BLOCK_RESULTS) ERVA_ROOT=$(CURDIR) DESIGN_NAME=$(BLOCK) \
@@ -128,8 +128,8 @@ LEAKAGE_TABLES = $(PY) -m erva leakage --tables --netlists build/extracted --cel
 doc/leakage.md: $(EXTRACTED) corners.toml erva/leakage.py | $(VENV)/.done
 	$(LEAKAGE_TABLES) --out $@; test $$? -ne 2
 
-doc/compare.md: $(EXTRACTED) $(KIT_EXTRACTED) corners.toml erva/leakage.py erva/compare.py | $(VENV)/.done
-	$(PY) -m erva compare --cells INV_X1 NAND2_X1 --out $@
+doc/compare.md: $(EXTRACTED) $(KIT_EXTRACTED) $(CI_CORNERS:%=lib/erva_%.lib) doc/compare.json corners.toml erva/leakage.py erva/compare.py erva/datasheet.py | $(VENV)/.done
+	$(PY) -m erva compare --cells $(LOGIC) --out $@
 
 corners-leakage: $(EXTRACTED) | $(VENV)/.done
 	$(LEAKAGE_TABLES) --fast; test $$? -ne 2
@@ -137,8 +137,20 @@ corners-leakage: $(EXTRACTED) | $(VENV)/.done
 doc/cells/figures.json: $(EXTRACTED) corners.toml erva/leakage.py erva/vmin.py erva/cellfigures.py | $(VENV)/.done
 	$(PY) -m erva.cellfigures $(LOGIC) --out $@
 
-doc/cells/%.md doc/cells/%.png: $(CI_CORNERS:%=lib/erva_%.lib) lef/$$*.lef cells/$$*/$$*.toml build/gds/$$*.gds erva/datasheet.py doc/cells/figures.json | $(VENV)/.done
+doc/cells/%.md doc/cells/%.png: $(CI_CORNERS:%=lib/erva_%.lib) lef/$$*.lef cells/$$*/$$*.toml build/gds/$$*.gds erva/datasheet.py doc/cells/figures.json doc/compare.json | $(VENV)/.done
 	$(PY) -m erva.datasheet $* --out doc/cells
+
+# the kit cells characterised as ours at the CI corners, outside check (about 8 core-minutes), for doc/compare.json
+.PHONY: compare
+KIT_CELLS := sg13g2_inv_1 sg13g2_nand2_1 sg13g2_buf_2
+KIT_LIBS := $(CI_CORNERS:%=build/compare/lib/kit_%.lib)
+
+compare: $(KIT_LIBS) | $(VENV)/.done
+	$(PY) -m erva compare --cells $(LOGIC) --kit-libs build/compare/lib --kit-figures doc/compare.json
+	$(MAKE) doc/compare.md $(CELL_DOCS)
+
+build/compare/lib/kit_%.lib: $(EXTRACTED) $(KIT_EXTRACTED) $(CHAR_SOURCES) signoff/kit.toml | $(VENV)/.done
+	$(PY) -m erva.char --corner $* --out $@ --work build/compare/char/$* --workers 3 INV_X1 $(KIT_CELLS)
 
 doc/template.md: template.toml erva/template.py erva/templatedoc.py | $(VENV)/.done
 	$(PY) -m erva.templatedoc $@

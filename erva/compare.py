@@ -1,18 +1,27 @@
-"""Leakage of our cells beside the nearest kit cell at the same corners, reported and never gated."""
+"""Our cells beside the nearest kit cell: fanout-of-4 delay and energy, and leakage; reported and never gated."""
 
 import argparse
+import json
 import os
 import re
 import sys
+from dataclasses import dataclass
 from pathlib import Path
 
-from erva import leakage
+from erva import corners as corner_table
+from erva import datasheet, kit, leakage, template
+from erva.char import cells
+from erva.datasheet import DatasheetError, arc_name
 from erva.leakage import CheckError, shown, state_text
 
 GOAL = 0.1
 GOAL_CORNER = "typ_0p40V_25C"
 KIT_WRITER = "signoff extract signoff/kit.toml"
 NOT_BIASED = "n/a (body on VDD)"
+KIT_LIBERTY = "kit_{corner}.lib"
+SHIPPED_CORNER = "typ_1p20V_25C"
+SHIPPED_LIBERTY = "libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib"
+UNITS = {"time": "ns", "capacitance": "fF", "energy": "fJ", "leakage": "pW", "voltage": "V", "area": "um2"}
 
 
 def renamed(text, pins):
@@ -84,14 +93,175 @@ def state_lines(table):
     return leakage.columns(lines)
 
 
-def page(command, commit, corners, pairs, figures):
+# fanout of 4, from the Liberty of both
+
+def kit_pairs(names):
+    """Our cells that name a kit cell, each with that kit cell as the characteriser loads it."""
+    pairs = []
+    for name in names:
+        try:
+            ours = cells.load(name)
+            if ours.kit:
+                pairs.append((ours, cells.load(ours.kit)))
+        except cells.CellError as error:
+            raise DatasheetError(str(error))
+    if not pairs:
+        raise DatasheetError("no cell with a kit counterpart")
+    return pairs
+
+
+def cell_arcs(cell):
+    return [(pin, output) for pin, output, _, _ in cell.arcs()]
+
+
+def kit_figures(names, kit_libs, command):
+    """The kit cells' fanout-of-4 figures from our characterisation of them, with the reference cell of the same run."""
+    pairs = kit_pairs(names)
+    data = {"generated_by": command, "commit": leakage.git_commit(), "units": UNITS, "liberties": {}, "cells": {}}
+    for corner in datasheet.CORNERS:
+        path = Path(kit_libs) / KIT_LIBERTY.format(corner=corner)
+        library = datasheet.Library(path)
+        vdd = library.voltage("VDD")
+        expected = corner_table.get(corner).vdd
+        if abs(vdd - expected) > 1e-6:
+            raise DatasheetError(f"{path}: VDD is {vdd:g} V, and {corner} runs at {expected:g} V")
+        data["liberties"][corner] = {"path": datasheet.shown(path), "header": library.first_line}
+        arcs = {datasheet.REFERENCE: datasheet.reference_arcs(library)}
+        arcs.update((theirs.name, cell_arcs(theirs)) for _, theirs in pairs)
+        for name, found in arcs.items():
+            data["cells"].setdefault(name, {})[corner] = {"vdd": vdd, **datasheet.cell_figures(library, name, found, vdd)}
+
+    # the kit's own Liberty, read by the same method, shows how far our characterisation of its cells lies from IHP's
+    shipped = datasheet.Library(kit.root() / SHIPPED_LIBERTY)
+    vdd = datasheet.number(shipped.group.get("nom_voltage"), f"{shipped.path} nom_voltage")
+    data["kit_liberty"] = {"path": datasheet.shown(shipped.path), "corner": SHIPPED_CORNER,
+                           "cells": {theirs.name: {"vdd": vdd, **datasheet.cell_figures(shipped, theirs.name,
+                                                                                        cell_arcs(theirs), vdd)}
+                                     for _, theirs in pairs}}
+    return data
+
+
+@dataclass
+class FanoutRow:
+    corner: str
+    ours: str
+    kit: str
+    arc: str
+    kit_arc: str
+    mine: dict
+    theirs: dict
+    my_leakage: float
+    kit_leakage: float
+
+
+def fanout_rows(names, lib_dir, kit_path):
+    """Our cells from lib/ and the kit cells from the kit figures, arc by arc at every CI corner."""
+    data = datasheet.read_kit_figures(kit_path)
+    libraries = {corner: datasheet.Library(Path(lib_dir) / f"erva_{corner}.lib") for corner in datasheet.CORNERS}
+    datasheet.check_reference(data, kit_path, libraries)
+    rows = []
+    for corner, library in libraries.items():
+        vdd = library.voltage("VDD")
+        for ours, theirs in kit_pairs(names):
+            mine = datasheet.cell_figures(library, ours.name, cell_arcs(ours), vdd)
+            kept = datasheet.kit_entry(data, kit_path, theirs.name, corner)
+            if abs(kept["vdd"] - vdd) > 1e-6:
+                raise DatasheetError(f"{kit_path}: {theirs.name} at {corner} runs at {kept['vdd']:g} V, "
+                                     f"ours at {vdd:g} V")
+            for pin, output in cell_arcs(ours):
+                name = arc_name(ours.kit_pins.get(pin, pin), ours.kit_pins.get(output, output))
+                if name not in kept["arcs"]:
+                    raise DatasheetError(f"{kit_path}: {theirs.name} has no arc {name} at {corner}")
+                rows.append(FanoutRow(corner, ours.name, theirs.name, arc_name(pin, output), name,
+                                      mine["arcs"][arc_name(pin, output)], kept["arcs"][name],
+                                      mine["leakage"], kept["leakage"]))
+    return data, rows
+
+
+def fanout_figures(figures, leakage_pw):
+    """Delay rise, fall and mean, energy per transition, mean leakage and leakage-delay product."""
+    return [figures["cell_rise"], figures["cell_fall"], figures["delay"], figures["cycle"], leakage_pw,
+            leakage_pw * figures["delay"]]
+
+
+FANOUT_HEADER = ("delay rise (ns)", "delay fall (ns)", "delay mean (ns)", "energy per transition (fJ)",
+                 "mean leakage (pW)", "leakage x delay (pW ns)")
+
+
+def fanout_lines(data, kit_path, rows):
+    lines = ["## Fanout-of-4 delay and energy", "",
+             "Each arc is read from the Liberty at its own cell's fanout-of-4 point, as the datasheets in doc/cells "
+             "describe: the load is four of the arc's input pins and each edge has the slew that the cell gives "
+             "itself in a chain. Our cells are read from lib/. The kit cells are characterised by the same "
+             "characteriser (python -m erva.char) from their netlists of `signoff extract signoff/kit.toml`, "
+             f"with the PMOS bodies on VDD as the kit draws them, and their figures are kept in "
+             f"{datasheet.shown(kit_path)}, written by `{data['generated_by']}` at commit "
+             f"{data.get('commit', 'unknown')}.",
+             "",
+             "The mean delay is that of the rise and the fall. The energy per transition is the internal energy of "
+             "both edges plus the load's C VDD^2, halved. The leakage is the Liberty's cell_leakage_power, the mean "
+             "over the input states with VNW at VDD, and the leakage-delay product is that leakage times the mean "
+             "delay. The ratio is ours over the kit's.", ""]
+    for corner in datasheet.CORNERS:
+        lines += [f"### {corner}", "", "| cell | arc | " + " | ".join(FANOUT_HEADER) + " |",
+                  "|---|---|" + "---|" * len(FANOUT_HEADER)]
+        for row in rows:
+            if row.corner != corner:
+                continue
+            mine = fanout_figures(row.mine, row.my_leakage)
+            theirs = fanout_figures(row.theirs, row.kit_leakage)
+            lines.append(f"| {row.ours} | {row.arc} | " + " | ".join(shown(value) for value in mine) + " |")
+            lines.append(f"| {row.kit} | {row.kit_arc} | " + " | ".join(shown(value) for value in theirs) + " |")
+            lines.append("| ratio | | " + " | ".join(shown(ratio(a, b)) for a, b in zip(mine, theirs)) + " |")
+        lines.append("")
+
+    shipped = data.get("kit_liberty")
+    if shipped:
+        lines += ["### The kit cells against the kit's own Liberty", "",
+                  f"At {shipped['corner']} the kit ships its own Liberty ({shipped['path']}). Read by the same method "
+                  "at its own fanout-of-4 point, it sets our characterisation of each kit cell against IHP's. "
+                  "The ratio is ours over IHP's.", "",
+                  "| kit cell | arc | figure | python -m erva.char | kit Liberty | ratio |", "|---|---|---|---|---|---|"]
+        for kit_cell, entry in shipped["cells"].items():
+            ours = datasheet.kit_entry(data, kit_path, kit_cell, shipped["corner"])
+            for name, arc in entry["arcs"].items():
+                mine = ours["arcs"].get(name)
+                if mine is None:
+                    raise DatasheetError(f"{kit_path}: {kit_cell} has no arc {name} at {shipped['corner']}")
+                for key, label in (("load", "load (fF)"), ("cell_rise", "delay rise (ns)"),
+                                   ("cell_fall", "delay fall (ns)"), ("cycle", "energy per transition (fJ)")):
+                    lines.append(f"| {kit_cell} | {name} | {label} | {shown(mine[key])} | {shown(arc[key])} | "
+                                 f"{shown(ratio(mine[key], arc[key]))} |")
+        lines.append("")
+    return lines
+
+
+def fanout_table(rows):
+    lines = [("cell", "arc", "corner") + FANOUT_HEADER]
+    for row in rows:
+        for name, arc, figures, leakage_pw in ((row.ours, row.arc, row.mine, row.my_leakage),
+                                               (row.kit, row.kit_arc, row.theirs, row.kit_leakage)):
+            lines.append((name, arc, row.corner) + tuple(shown(value) for value in fanout_figures(figures, leakage_pw)))
+    return leakage.columns(lines)
+
+
+# leakage, simulated
+
+def page(command, commit, corners, pairs, figures, fanout=()):
     lines = [
         f"<!-- generated by {command} at commit {commit}; do not edit -->",
         "",
-        "# Leakage beside the kit's cells",
+        "# Our cells beside the kit's",
         "",
-        "Each cell is run through the leakage bench of `erva leakage --tables` next to the nearest sg13g2_stdcell "
-        "cell, extracted the same way by signoff. The kit's PMOS bodies are on VDD, so reverse bias does not apply "
+        "Each of our logic cells is set beside the nearest sg13g2_stdcell cell, which signoff extracts from the "
+        "kit's layout as it extracts ours. Delay and energy are compared at a fanout of 4 at the CI corners, and "
+        "leakage at those corners and at slow_1p08V_125C. Nothing here is gated.",
+        "",
+        *fanout,
+        "## Leakage",
+        "",
+        "Each cell is run through the leakage bench of `erva leakage --tables` next to its kit cell. "
+        "The kit's PMOS bodies are on VDD, so reverse bias does not apply "
         "to them, and both of our figures are set against the kit cell's nominal leakage. The figures are means over "
         "the input states, in pW.",
         "",
@@ -110,7 +280,7 @@ def page(command, commit, corners, pairs, figures):
         lines.append(f"| {ours.name} | {theirs.name} | {shown(mine * 1e12)} | {shown(kit * 1e12)} | {shown(value)} | "
                      f"{'yes' if value <= GOAL else 'no'} |")
 
-    lines += ["", "## Every corner", "",
+    lines += ["", "### Every corner", "",
               "| cell | corner | ours, nominal (pW) | ours, reverse (pW) | kit (pW) | nominal/kit | reverse/kit |",
               "|---|---|---|---|---|---|---|"]
     for ours, theirs, _ in pairs:
@@ -134,7 +304,7 @@ def compare(args, command):
         for corner in corners:
             leakage.reverse_vnw(corner)
     except CheckError as error:
-        return [], [], notes, [str(error)]
+        return [], [], notes, [str(error)], []
 
     pairs, entries = [], []
     for name in args.cells:
@@ -150,27 +320,34 @@ def compare(args, command):
         pairs.append((ours, theirs, pins))
         entries += [(ours, netlist, True), (theirs, kit_netlist, False)]
     if not entries:
-        return [], pairs, notes, errors or ["no cell with a kit counterpart to run"]
+        return [], pairs, notes, errors or ["no cell with a kit counterpart to run"], []
+
+    fanout, section = [], []
+    try:
+        data, fanout = fanout_rows([ours.name for ours, _, _ in pairs], args.lib_dir, args.kit_figures)
+        section = fanout_lines(data, args.kit_figures, fanout)
+    except DatasheetError as error:
+        errors.append(str(error))
 
     try:
         figures, run_errors = leakage.run_tables(entries, corners, args.work, args.jobs)
     except CheckError as error:
-        return [], pairs, notes, errors + [str(error)]
+        return [], pairs, notes, errors + [str(error)], fanout
     errors += run_errors
 
     if args.out and not errors:
         try:
-            text = page(command, leakage.git_commit(), corners, pairs, figures)
+            text = page(command, leakage.git_commit(), corners, pairs, figures, section)
         except CheckError as error:
-            return figures, pairs, notes, errors + [str(error)]
+            return figures, pairs, notes, errors + [str(error)], fanout
         Path(args.out).parent.mkdir(parents=True, exist_ok=True)
         Path(args.out).write_text(text)
-    return figures, pairs, notes, errors
+    return figures, pairs, notes, errors, fanout
 
 
 def argument_parser():
     parser = argparse.ArgumentParser(prog="erva compare",
-                                     description="Leakage of each cell beside the nearest kit cell; never gated.")
+                                     description="Each cell beside the nearest kit cell; never gated.")
     parser.add_argument("--cells", nargs="+", required=True, help="our cells; each CELL.toml names its kit cell")
     parser.add_argument("--corners", nargs="+", help=f"corners (default: {' '.join(leakage.TABLE_CORNERS)})")
     parser.add_argument("--fast", action="store_true", help=f"add {' and '.join(leakage.FAST_CORNERS)}")
@@ -180,14 +357,36 @@ def argument_parser():
     parser.add_argument("--work", default="build/compare", help="folder for the ngspice runs")
     parser.add_argument("--out", help="Markdown page of the comparison")
     parser.add_argument("--jobs", type=int, default=os.cpu_count(), help="parallel ngspice runs")
+    parser.add_argument("--lib-dir", default=str(template.ROOT / "lib"), help="folder of our erva_CORNER.lib")
+    parser.add_argument("--kit-figures", default=str(template.ROOT / datasheet.KIT_FIGURES),
+                        help="the kit cells' fanout-of-4 figures, which --kit-libs writes")
+    parser.add_argument("--kit-libs", help="folder of kit_CORNER.lib from python -m erva.char; write --kit-figures "
+                                           "from it and run nothing else")
     return parser
+
+
+def write_kit_figures(args, command):
+    try:
+        data = kit_figures(args.cells, args.kit_libs, command)
+    except (DatasheetError, CheckError) as error:
+        print(f"compare: error: {error}")
+        return 2
+    out = Path(args.kit_figures)
+    out.parent.mkdir(parents=True, exist_ok=True)
+    out.write_text(json.dumps(data, indent=1) + "\n")
+    print(f"compare: wrote {out}")
+    return 0
 
 
 def main(argv=None):
     command = "python -m erva compare" if argv is not None else "python -m erva.compare"
     argv = sys.argv[1:] if argv is None else list(argv)
     args = argument_parser().parse_args(argv)
-    figures, pairs, notes, errors = compare(args, " ".join([command, *argv]))
+    if args.kit_libs:
+        return write_kit_figures(args, " ".join([command, *argv]))
+    figures, pairs, notes, errors, fanout = compare(args, " ".join([command, *argv]))
+    if fanout:
+        print(fanout_table(fanout))
     table = rows(pairs, figures)
     if table:
         print(state_lines(table))

@@ -17,20 +17,22 @@ from erva import kit, template
 from erva.char import cells
 
 CORNERS = ("typ_0p40V_25C", "slow_0p36V_m40C", "typ_1p20V_25C")
-KIT_CORNER = "typ_1p20V_25C"
-KIT_LIBERTY = "libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib"
+KIT_FIGURES = "doc/compare.json"
 KIT_LAYERS = "libs.tech/klayout/tech/sg13g2.lyp"
 
 REFERENCE = "INV_X1"
 FANOUT = 4
-SLEW_STEPS = 3
+SLEW_STEPS = 60
+SETTLED = 1e-6
+REFERENCE_TOLERANCE = 0.005
+FEEDS = {"negative_unate": {"rise": "fall", "fall": "rise"}, "positive_unate": {"rise": "rise", "fall": "fall"}}
 PICTURE_WIDTH = 300
 
 SLEW_VARIABLES = ("input_net_transition", "input_transition_time")
 LOAD_VARIABLES = ("total_output_net_capacitance",)
 PREFIXES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "": 1.0}
 EDGES = ("rise", "fall")
-FIGURES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition", "rise_power", "fall_power")
+FIGURES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition", "rise_power", "fall_power", "cycle")
 
 
 class DatasheetError(Exception):
@@ -157,16 +159,22 @@ def read_table(group, templates, units, scale, what):
                  values=[[value * scale for value in row] for row in values])
 
 
-def _bracket(axis, point, what):
+def _bracket(axis, point, what, below=False):
+    if below and 0 < point < axis[0]:
+        return 0, (point - axis[0]) / (axis[1] - axis[0])
     if not axis[0] <= point <= axis[-1]:
         raise DatasheetError(f"{what} {point:.6g} lies outside the index {axis[0]:.6g} to {axis[-1]:.6g}")
     low = min(bisect.bisect_right(axis, point) - 1, len(axis) - 2)
     return low, (point - axis[low]) / (axis[low + 1] - axis[low])
 
 
-def interpolate(table, slew, load):
-    """Bilinear in linear slew and load, as STA does; never extrapolates."""
-    row, across = _bracket(table.slews, slew, f"{table.name}: slew")
+def interpolate(table, slew, load, below=False):
+    """Bilinear in linear slew and load, as STA does.
+
+    With below, a slew under the first index is extrapolated linearly from the first two rows, as OpenSTA
+    reads it; a strong kit cell's fanout-of-4 slew can lie there. Nothing else is extrapolated.
+    """
+    row, across = _bracket(table.slews, slew, f"{table.name}: slew", below)
     column, up = _bracket(table.loads, load, f"{table.name}: load")
     values = table.values
     return ((1 - across) * (1 - up) * values[row][column] + across * (1 - up) * values[row + 1][column]
@@ -240,6 +248,12 @@ class Library:
             raise DatasheetError(f"{where}: {len(groups)} {kind} groups, expected one")
         return groups[0], where
 
+    def sense(self, cell_name, pin, output):
+        timing, where = self._related(cell_name, output, "timing", pin)
+        if "timing_sense" not in timing:
+            raise DatasheetError(f"{where}: no timing_sense")
+        return text(timing.get("timing_sense"))
+
     def arc(self, cell_name, pin, output):
         """Delay, transition and internal energy tables of one arc, in ns and fJ."""
         timing, where = self._related(cell_name, output, "timing", pin)
@@ -277,36 +291,121 @@ class Library:
 
 @dataclass
 class Point:
+    """A fanout-of-4 load, and for each output edge the slew of the input edge that makes it."""
     load: float
-    slew: float
+    slews: dict
 
 
-def fanout_point(library, reference=REFERENCE):
-    """Load of four reference inputs, and the slew the reference gives at that load."""
-    pins = library.pins(reference)
-    inputs = [name for name, pin in pins.items() if text(pin.get("direction", "")) == "input"]
-    outputs = [name for name, pin in pins.items() if text(pin.get("direction", "")) == "output"]
-    if len(inputs) != 1 or len(outputs) != 1:
-        raise DatasheetError(f"{library.path}: {reference} must have one input and one output to set the load")
-    load = FANOUT * library.capacitance(reference, inputs[0])
-    tables = library.arc(reference, inputs[0], outputs[0])
-    transitions = [tables[f"{edge}_transition"] for edge in EDGES]
+def fanout_point(library, cell_name, pin, output):
+    """The load of four of the arc's own input pins, and the slews of a long chain of that arc.
 
-    # start in the middle of the slew index and follow the slower output edge
-    slews = transitions[0].slews
-    slew = slews[len(slews) // 2]
-    for _ in range(SLEW_STEPS):
-        slew = max(interpolate(table, slew, load) for table in transitions)
-    return Point(load=load, slew=slew)
-
-
-def arc_figures(library, cell_name, pin, output, point, vdd):
+    In a chain of inverting stages the input that makes an output rise is a falling edge from the stage before,
+    so each output edge is read at the slew of the other one; in a chain of buffers at its own. We iterate from
+    the middle of the slew index to the fixed point.
+    """
+    where = f"{library.path}: {cell_name} {pin} to {output}"
+    sense = library.sense(cell_name, pin, output)
+    if sense not in FEEDS:
+        raise DatasheetError(f"{where}: a {sense} arc makes no fanout-of-4 chain")
+    feeds = FEEDS[sense]
+    load = FANOUT * library.capacitance(cell_name, pin)
     tables = library.arc(cell_name, pin, output)
-    found = {name: interpolate(table, point.slew, point.load) for name, table in tables.items()}
+    transitions = {edge: tables[f"{edge}_transition"] for edge in EDGES}
+    axis = transitions["rise"].slews
+    slews = {edge: axis[len(axis) // 2] for edge in EDGES}
+    change = math.inf
+    for step in range(1, SLEW_STEPS + 1):
+        try:
+            following = {edge: interpolate(transitions[edge], slews[feeds[edge]], load, below=True) for edge in EDGES}
+        except DatasheetError as error:
+            raise DatasheetError(f"{where}: the fanout-of-4 chain leaves the table at step {step}: {error}")
+        if min(following.values()) <= 0:
+            raise DatasheetError(f"{where}: a transition of {min(following.values()):.6g} ns at step {step}")
+        change = max(abs(following[edge] - slews[edge]) / following[edge] for edge in EDGES)
+        slews = following
+        if change <= SETTLED:
+            return Point(load=load, slews={edge: slews[feeds[edge]] for edge in EDGES})
+    raise DatasheetError(f"{where}: the fanout-of-4 slews did not settle in {SLEW_STEPS} steps "
+                         f"(last change {change:.2g}, limit {SETTLED:g})")
+
+
+def arc_figures(library, cell_name, pin, output, vdd, point=None):
+    point = point or fanout_point(library, cell_name, pin, output)
+    tables = library.arc(cell_name, pin, output)
+    found = {"load": point.load, "slew_rise": point.slews["rise"], "slew_fall": point.slews["fall"]}
+    for edge in EDGES:
+        for name in (f"cell_{edge}", f"{edge}_transition", f"{edge}_power"):
+            found[name] = interpolate(tables[name], point.slews[edge], point.load, below=True)
+    found["delay"] = (found["cell_rise"] + found["cell_fall"]) / 2
 
     # internal energy leaves out the load, which takes C VDD^2 from the supply over a rise and fall
     found["cycle"] = (found["rise_power"] + found["fall_power"] + point.load * vdd * vdd) / 2
     return found
+
+
+def cell_figures(library, cell_name, arcs, vdd):
+    """Fanout-of-4 figures of every arc, input capacitances, mean leakage and area, as the kit file keeps them."""
+    inputs = list(dict.fromkeys(pin for pin, _ in arcs))
+    return {"vdd": vdd,
+            "area": library.area(cell_name),
+            "leakage": library.leakage(cell_name)[0],
+            "capacitance": {pin: library.capacitance(cell_name, pin) for pin in inputs},
+            "arcs": {arc_name(pin, output): arc_figures(library, cell_name, pin, output, vdd)
+                     for pin, output in arcs}}
+
+
+def arc_name(pin, output):
+    return f"{pin} to {output}"
+
+
+# kit figures, from python -m erva compare --kit-libs
+
+def read_kit_figures(path):
+    try:
+        data = json.loads(Path(path).read_text())
+    except FileNotFoundError:
+        raise DatasheetError(f"{path}: no kit figures; make compare writes them")
+    except json.JSONDecodeError as error:
+        raise DatasheetError(f"{path}: cannot parse: {error}")
+    if not isinstance(data, dict) or not isinstance(data.get("cells"), dict) or "generated_by" not in data:
+        raise DatasheetError(f"{path}: not a kit figures file")
+    return data
+
+
+def kit_entry(data, path, cell_name, corner):
+    entry = data["cells"].get(cell_name)
+    entry = entry.get(corner) if isinstance(entry, dict) else None
+    if not isinstance(entry, dict):
+        raise DatasheetError(f"{path}: no figures for {cell_name} at {corner}; make compare writes them")
+    missing = [key for key in ("vdd", "area", "leakage", "capacitance", "arcs") if key not in entry]
+    if missing:
+        raise DatasheetError(f"{path}: {cell_name} at {corner} has no {missing[0]}")
+    return entry
+
+
+def check_reference(data, path, libraries):
+    """The reference cell is characterised in the kit run too, so a kit file made apart from lib/ shows here."""
+    for corner, library in libraries.items():
+        ours = cell_figures(library, REFERENCE, reference_arcs(library), library.voltage("VDD"))
+        theirs = kit_entry(data, path, REFERENCE, corner)
+        for name, figures in ours["arcs"].items():
+            kept = theirs["arcs"].get(name)
+            if kept is None:
+                raise DatasheetError(f"{path}: no {REFERENCE} {name} at {corner}")
+            for key, value in figures.items():
+                if not isinstance(kept.get(key), (int, float)) or not math.isclose(
+                        kept[key], value, rel_tol=REFERENCE_TOLERANCE, abs_tol=1e-9):
+                    raise DatasheetError(
+                        f"{path}: {REFERENCE} {name} {key} at {corner} is {kept.get(key)} there and {value:.6g} in "
+                        f"{shown(library.path)}, so the kit cells were characterised apart from our Liberty; "
+                        f"run make compare")
+
+
+def reference_arcs(library):
+    pins = library.pins(REFERENCE)
+    inputs = [name for name, pin in pins.items() if text(pin.get("direction", "")) == "input"]
+    outputs = [name for name, pin in pins.items() if text(pin.get("direction", "")) == "output"]
+    return [(pin, output) for output in outputs for pin in inputs]
 
 
 # cell description and layout
@@ -314,7 +413,7 @@ def arc_figures(library, cell_name, pin, output, point, vdd):
 @dataclass
 class Sources:
     liberties: dict
-    kit_liberty: Path
+    kit_figures: Path
     lef: Path
     root: Path = template.ROOT
 
@@ -416,12 +515,12 @@ def header(command, sources, description, libraries):
     if all("generated by python -m erva.char" in libraries[corner].first_line for corner in CORNERS):
         libs += " (written by python -m erva.char)"
     return (f"<!-- generated by {command} from {libs}, {shown(description)}, {shown(sources.lef)} "
-            f"and the kit's {shown(sources.kit_liberty)}; do not edit -->")
+            f"and the kit figures in {shown(sources.kit_figures)}; do not edit -->")
 
 
-def render(cell_name, sources, command, libraries=None, kit_library=None):
+def render(cell_name, sources, command, libraries=None, kit_data=None):
     libraries = libraries or {corner: Library(sources.liberties[corner]) for corner in CORNERS}
-    kit_library = kit_library or Library(sources.kit_liberty)
+    kit_data = kit_data or read_kit_figures(sources.kit_figures)
     try:
         cell = cells.load(cell_name, sources.root)
     except cells.CellError as error:
@@ -444,21 +543,20 @@ def render(cell_name, sources, command, libraries=None, kit_library=None):
             if text(pins[name].get("direction", "")) != direction:
                 raise DatasheetError(f"{library.path}: {cell_name} pin {name} is not an {direction}")
 
-    kit_library.cell(kit_cell)
+    check_reference(kit_data, sources.kit_figures, libraries)
     arcs = [(pin, output) for pin, output, _, _ in cell.arcs()]
-    points = {corner: fanout_point(library) for corner, library in libraries.items()}
     supplies = {corner: library.voltage("VDD") for corner, library in libraries.items()}
-    figures = {corner: {arc: arc_figures(libraries[corner], cell_name, *arc, points[corner], supplies[corner])
-                        for arc in arcs} for corner in CORNERS}
-    kit_vdd = kit_library.group.get("nom_voltage")
-    if kit_vdd is None:
-        raise DatasheetError(f"{kit_library.path}: no nom_voltage")
-    kit_vdd = number(kit_vdd, f"{kit_library.path} nom_voltage")
-    if abs(kit_vdd - supplies[KIT_CORNER]) > 1e-6:
-        raise DatasheetError(f"{kit_library.path}: the kit runs at {kit_vdd} V, ours at {KIT_CORNER} at "
-                             f"{supplies[KIT_CORNER]} V")
-    kit_figures = {arc: arc_figures(kit_library, kit_cell, *(cell.kit_pins.get(name, name) for name in arc),
-                                    points[KIT_CORNER], kit_vdd) for arc in arcs}
+    figures = {corner: cell_figures(libraries[corner], cell_name, arcs, supplies[corner]) for corner in CORNERS}
+    kit_figures = {}
+    for corner in CORNERS:
+        entry = kit_entry(kit_data, sources.kit_figures, kit_cell, corner)
+        if abs(entry["vdd"] - supplies[corner]) > 1e-6:
+            raise DatasheetError(f"{sources.kit_figures}: {kit_cell} at {corner} runs at {entry['vdd']:g} V, "
+                                 f"ours at {supplies[corner]:g} V")
+        kit_figures[corner] = entry
+    kit_name = {arc_name(pin, output): arc_name(*(cell.kit_pins.get(name, name) for name in (pin, output)))
+                for pin, output in arcs}
+    kit_area = kit_figures[CORNERS[0]]["area"]
 
     lines = [header(command, sources, description, libraries), "", f"# {cell_name}", ""]
 
@@ -485,11 +583,10 @@ def render(cell_name, sources, command, libraries=None, kit_library=None):
     lines += ["The capacitance of an input is taken from the charge on the pin over the full swing.", ""]
 
     # size
-    kit_area = kit_library.area(kit_cell)
     lines += ["## Size", ""]
     lines += [f"{cell_name} is {sites} sites wide, {width:.2f} um by {height:.2f} um, an area of {fmt(area)} um2 "
               f"(lef/{cell_name}.lef). "
-              f"The nearest kit cell, {kit_cell}, has an area of {fmt(kit_area)} um2 in the kit's Liberty, "
+              f"The nearest kit cell, {kit_cell}, has an area of {fmt(kit_area)} um2 in the kit's LEF, "
               f"so {cell_name} takes {ratio(area, kit_area)} times its area.", ""]
 
     # layout
@@ -499,19 +596,30 @@ def render(cell_name, sources, command, libraries=None, kit_library=None):
 
     # operating point
     lines += ["## Operating point", ""]
-    lines += [f"Delay, transition and energy are read at a fanout of {FANOUT} at each corner. "
-              f"The load is {FANOUT} times the input capacitance of {REFERENCE} at that corner, with no wire. "
-              f"The input slew is the output transition of {REFERENCE} at that load, the slower of rise and fall, "
-              f"found by starting in the middle of the slew index and repeating the lookup {SLEW_STEPS} times. "
+    lines += [f"Every arc is read where it would sit in a long chain of {cell_name}, each stage driving {FANOUT} "
+              f"copies of the arc's own input pin with no wire. "
+              f"The load is {FANOUT} times that pin's capacitance at the corner. "
+              "Each output edge is read at the slew of the input edge that makes it, which in the chain is the "
+              "output transition of the stage before: the other output edge for an inverting arc, the same edge "
+              "for a buffer. "
+              f"The two slews are found together by iteration from the middle of the slew index, at most "
+              f"{SLEW_STEPS} steps until neither changes by more than {SETTLED * 1e6:g} ppm. "
               "Every figure is interpolated bilinearly, linear in slew and in load, between the four nearest "
               "points of the Liberty table, as STA does. "
               "A point outside a table's index is an error and is never extrapolated.", ""]
     rows = []
     for corner in CORNERS:
         library = libraries[corner]
-        rows.append([corner, f"{supplies[corner]:g}", f"{library.voltage('VNW'):g}",
-                     f"{library.temperature():g}", fmt(points[corner].load), fmt(points[corner].slew)])
-    lines += grid(["corner", "VDD (V)", "VNW (V)", "temperature (C)", "load (fF)", "input slew (ns)"], rows)
+        rows.append([corner, f"{supplies[corner]:g}", f"{library.voltage('VNW'):g}", f"{library.temperature():g}"])
+    lines += grid(["corner", "VDD (V)", "VNW (V)", "temperature (C)"], rows)
+    rows = []
+    for corner in CORNERS:
+        for pin, output in arcs:
+            found = figures[corner]["arcs"][arc_name(pin, output)]
+            rows.append([corner, arc_name(pin, output), fmt(found["load"]), fmt(found["slew_rise"]),
+                         fmt(found["slew_fall"])])
+    lines += grid(["corner", "arc", "load (fF)", "input slew, output rise (ns)", "input slew, output fall (ns)"],
+                  rows)
 
     # corners
     lines += ["## Timing, energy and leakage", ""]
@@ -522,42 +630,48 @@ def render(cell_name, sources, command, libraries=None, kit_library=None):
               "It is (rise + fall + C VDD^2) / 2 with C the load, the mean energy that a rise and a fall draw "
               "from the supplies, leakage aside. "
               "Leakage is given for every input state and as the mean over the states (cell_leakage_power).", ""]
+    lines += [f"Beside {cell_name} at every corner stands {kit_cell}, characterised by the same characteriser "
+              f"(python -m erva.char) from its netlist of `signoff extract signoff/kit.toml {kit_cell}`, with its "
+              f"PMOS bodies on VDD as the kit draws them, and read by the same method at its own fanout-of-4 point. "
+              f"Its figures are kept in {shown(sources.kit_figures)}, written by `{kit_data['generated_by']}` at "
+              f"commit {kit_data.get('commit', 'unknown')}. The ratio is ours over the kit's.", ""]
     for corner in CORNERS:
         lines += [f"### {corner}", ""]
         rows = []
         for pin, output in arcs:
-            found = figures[corner][(pin, output)]
-            rows.append([f"{pin} to {output}"] + [fmt(found[key]) for key in FIGURES] + [fmt(found["cycle"])])
+            found = figures[corner]["arcs"][arc_name(pin, output)]
+            rows.append([arc_name(pin, output)] + [fmt(found[key]) for key in FIGURES])
         lines += grid(["arc", "delay rise (ns)", "delay fall (ns)", "transition rise (ns)", "transition fall (ns)",
                        "internal energy rise (fJ)", "internal energy fall (fJ)", "energy per transition (fJ)"], rows)
         mean, states = libraries[corner].leakage(cell_name)
         rows = [[f"`{when}`" if when else "any", fmt(value)] for when, value in states]
         rows.append(["mean", fmt(mean)])
         lines += grid(["state (when)", "leakage (pW)"], rows)
-        if corner != KIT_CORNER:
-            lines += [f"The kit ships no Liberty at {supplies[corner]:g} V, so no kit figure is given here.", ""]
-            continue
 
-        lines += [f"Beside {cell_name}, {kit_cell} is read from the kit's {kit_library.name} Liberty at the same "
-                  f"load and slew. The ratio is ours over the kit's.", ""]
+        kit = kit_figures[corner]
         rows = []
         for pin, output in arcs:
-            ours, theirs = figures[corner][(pin, output)], kit_figures[(pin, output)]
+            ours = figures[corner]["arcs"][arc_name(pin, output)]
+            theirs = kit["arcs"].get(kit_name[arc_name(pin, output)])
+            if theirs is None:
+                raise DatasheetError(f"{sources.kit_figures}: {kit_cell} has no arc {kit_name[arc_name(pin, output)]} "
+                                     f"at {corner}")
             for key, label in (("cell_rise", "delay, rise (ns)"), ("cell_fall", "delay, fall (ns)"),
                                ("rise_transition", "transition, rise (ns)"),
                                ("fall_transition", "transition, fall (ns)"),
                                ("rise_power", "internal energy, rise (fJ)"),
                                ("fall_power", "internal energy, fall (fJ)"),
                                ("cycle", "energy per transition, load included (fJ)")):
-                rows.append([f"{pin} to {output} {label}", fmt(ours[key]), fmt(theirs[key]),
+                rows.append([f"{arc_name(pin, output)} {label}", fmt(ours[key]), fmt(theirs[key]),
                              ratio(ours[key], theirs[key])])
         for name in cell.inputs:
-            ours = libraries[corner].capacitance(cell_name, name)
-            theirs = kit_library.capacitance(kit_cell, cell.kit_pins.get(name, name))
+            ours = figures[corner]["capacitance"][name]
+            theirs = kit["capacitance"].get(cell.kit_pins.get(name, name))
+            if theirs is None:
+                raise DatasheetError(f"{sources.kit_figures}: {kit_cell} has no input capacitance of "
+                                     f"{cell.kit_pins.get(name, name)} at {corner}")
             rows.append([f"{name} capacitance (fF)", fmt(ours), fmt(theirs), ratio(ours, theirs)])
-        ours, theirs = mean, kit_library.leakage(kit_cell)[0]
-        rows.append(["mean leakage (pW)", fmt(ours), fmt(theirs), ratio(ours, theirs)])
-        rows.append(["area (um2)", fmt(area), fmt(kit_area), ratio(area, kit_area)])
+        rows.append(["mean leakage (pW)", fmt(mean), fmt(kit["leakage"]), ratio(mean, kit["leakage"])])
         lines += grid(["figure", cell_name, kit_cell, "ratio"], rows)
 
     return "\n".join(lines).rstrip("\n") + "\n"
@@ -618,12 +732,12 @@ def bias_and_vmin(cell_name, data, path):
 
 # command line
 
-def command(cell_name, out, lib_dir, kit_liberty):
+def command(cell_name, out, lib_dir, kit_figures):
     line = f"python -m erva.datasheet {cell_name} --out {shown(out)}"
     if lib_dir:
         line += f" --lib-dir {shown(lib_dir)}"
-    if kit_liberty:
-        line += f" --kit-lib {shown(kit_liberty)}"
+    if kit_figures:
+        line += f" --kit-figures {shown(kit_figures)}"
     return line
 
 
@@ -632,7 +746,7 @@ def main(argv=None):
     parser.add_argument("cells", nargs="+", help="cells, for example INV_X1 NAND2_X1")
     parser.add_argument("--out", required=True, help="folder of the datasheets, normally doc/cells")
     parser.add_argument("--lib-dir", help="folder of erva_CORNER.lib (default: lib)")
-    parser.add_argument("--kit-lib", help="the kit's typ_1p20V_25C Liberty (default: from $PDK_ROOT)")
+    parser.add_argument("--kit-figures", help=f"the kit cells' figures of make compare (default: {KIT_FIGURES})")
     parser.add_argument("--gds-dir", help="folder of CELL.gds for the pictures (default: build/gds)")
     parser.add_argument("--figures", help="leakage and Vmin of python -m erva.cellfigures (default: doc/cells/figures.json)")
     parser.add_argument("--check", action="store_true",
@@ -642,19 +756,19 @@ def main(argv=None):
     try:
         root = template.ROOT
         lib_dir = Path(args.lib_dir) if args.lib_dir else root / "lib"
-        kit_liberty = Path(args.kit_lib) if args.kit_lib else kit.root() / KIT_LIBERTY
+        kit_figures = Path(args.kit_figures) if args.kit_figures else root / KIT_FIGURES
         liberties = {corner: lib_dir / f"erva_{corner}.lib" for corner in CORNERS}
         libraries = {corner: Library(path) for corner, path in liberties.items()}
-        kit_library = Library(kit_liberty)
+        kit_data = read_kit_figures(kit_figures)
         gds_dir = Path(args.gds_dir) if args.gds_dir else root / "build" / "gds"
         out = Path(args.out)
         figures_path = Path(args.figures) if args.figures else root / "doc" / "cells" / "figures.json"
         figures = read_figures(figures_path)
         stale = []
         for cell_name in args.cells:
-            sources = Sources(liberties=liberties, kit_liberty=kit_liberty, lef=root / "lef" / f"{cell_name}.lef")
-            line = command(cell_name, out, args.lib_dir, args.kit_lib)
-            page = render(cell_name, sources, line, libraries, kit_library)
+            sources = Sources(liberties=liberties, kit_figures=kit_figures, lef=root / "lef" / f"{cell_name}.lef")
+            line = command(cell_name, out, args.lib_dir, args.kit_figures)
+            page = render(cell_name, sources, line, libraries, kit_data)
             page += bias_and_vmin(cell_name, figures, figures_path)
             path = out / f"{cell_name}.md"
             if args.check:

@@ -2,6 +2,8 @@
 
 import bisect
 import itertools
+import shutil
+import subprocess
 from functools import lru_cache
 from pathlib import Path
 
@@ -10,9 +12,11 @@ import pytest
 from liberty.parser import parse_liberty
 
 from erva import corners
-from erva.char import cells, measure, ngspice, run
+from erva.char import cells, measure, ngspice, run, waveform
+from erva.char import liberty as writer
 from erva.char.cells import Cell, CellError
 from erva.char.ngspice import SimulationError
+from erva.char.waveform import Shape, WaveformError
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = Path(__file__).parent / "cases" / "char"
@@ -77,6 +81,32 @@ def deck(title, corner, netlist, *lines):
                       ".option reltol=1e-4 abstol=1e-15 vntol=1e-7",
                       f"VVDD VDD 0 {corner.vdd}", f"VVNW VNW 0 {corner.vdd}", "VVSS VSS 0 0",
                       *lines, ".end"]) + "\n"
+
+
+def driver_waveform(corner_name, edge):
+    """(shares, times in slews from share 0) of the waveform INV_X1 names for an edge, scaled as signoff scales it."""
+    library = liberty(corner_name)
+    name = text(library.get_group("cell", "INV_X1")[f"driver_waveform_{edge}"])
+    for group in library.get_groups("normalized_driver_waveform"):
+        if text(group["driver_waveform_name"]) == name:
+            _, shares = axes(group)
+            times = numpy.array(group.get_array("values")[-1], float)
+            low, high = numpy.interp([measure.SLEW_LOW, measure.SLEW_HIGH], shares, times)
+            return numpy.array(shares), (times - times[0]) / (high - low)
+    raise KeyError(f"{corner_name}: no normalized_driver_waveform {name}")
+
+
+def input_edges(corner_name, vdd, rise_at, rise_slew, fall_at, fall_slew, ramp=False):
+    """PWL of an input that rises and then falls, by the Liberty's own waveforms or by straight ramps."""
+    points = [(0.0, 0.0)]
+    for edge, start, slew in (("rise", rise_at, rise_slew), ("fall", fall_at, fall_slew)):
+        if ramp:
+            shares, times = numpy.array([0.0, 1.0]), numpy.array([0.0, 1 / measure.RAMP])
+        else:
+            shares, times = driver_waveform(corner_name, edge)
+        levels = shares if edge == "rise" else 1 - shares
+        points += [(start + time * slew, level * vdd) for time, level in zip(times, levels)]
+    return "PWL(" + " ".join(f"{time:.9e} {volts:.9g}" for time, volts in points) + ")"
 
 
 @pytest.fixture(scope="module")
@@ -252,7 +282,7 @@ def test_edge_pair_positive_unate(tmp_path, fast):
     load = 20 * FF
     switched = load * fast.vdd ** 2
     result = measure.edge_pair(buffer, fast, CASES / "buffer.spice", tmp_path, "A", "Y", "positive_unate", {},
-                               0.1 * NS, load, 2 * NS)
+                               0.1 * NS, load, 2 * NS, waveform.ramp())
     rise, fall = result["input_rise"], result["input_fall"]
     assert (rise["output"], fall["output"]) == ("rise", "fall")
     assert 0 < rise["delay"] < 0.2 * result["window"] and 0 < fall["delay"] < 0.2 * result["window"]
@@ -268,7 +298,31 @@ def test_edge_pair_wrong_sense_fails(tmp_path, fast):
     buffer = logic("BUF_X1", ["A"], "A")
     with pytest.raises(SimulationError, match="not settled"):
         measure.edge_pair(buffer, fast, CASES / "buffer.spice", tmp_path, "A", "Y", "negative_unate", {},
-                          0.1 * NS, 20 * FF, 2 * NS)
+                          0.1 * NS, 20 * FF, 2 * NS, waveform.ramp())
+
+
+def test_edge_pair_drives_the_shape(tmp_path, fast):
+    """The input source holds the shape's own points, each edge stretched to the slew."""
+    buffer = logic("BUF_X1", ["A"], "A")
+    shape = Shape((0.0, 0.2, 0.5, 0.8, 1.0), (0.0, 0.5, 0.8, 1.5, 4.0), (0.0, 0.25, 0.7, 1.25, 2.0))
+    slew, half = 0.1 * NS, 2 * NS
+    measure.edge_pair(buffer, fast, CASES / "buffer.spice", tmp_path, "A", "Y", "positive_unate", {},
+                      slew, 20 * FF, half, shape)
+    deck_text = (tmp_path / "deck.sp").read_text()
+    source = deck_text[deck_text.index("VIN A 0 PWL("):].split(")")[0]
+    found = [tuple(map(float, line.split()[1:])) for line in source.splitlines()[1:]]
+    start = max(shape.duration * slew, half / 20)
+    wanted = [(0.0, 0.0), *shape.pwl("rise", start, slew, fast.vdd), *shape.pwl("fall", start + half, slew, fast.vdd)]
+    assert found == [pytest.approx(point, rel=1e-6, abs=1e-18) for point in wanted]
+    assert found[5] == pytest.approx((start + 4.0 * slew, fast.vdd))
+    assert found[-1] == pytest.approx((start + half + 2.0 * slew, 0.0), abs=1e-18)
+
+
+def test_edge_pair_refuses_an_edge_longer_than_the_half_period(tmp_path, fast):
+    shape = Shape((0.0, 0.2, 0.8, 1.0), (0.0, 1.0, 2.0, 20.0), (0.0, 1.0, 2.0, 3.0))
+    with pytest.raises(measure.NotSettled, match="outlasts the half period"):
+        measure.edge_pair(logic("BUF_X1", ["A"], "A"), fast, CASES / "buffer.spice", tmp_path, "A", "Y",
+                          "positive_unate", {}, 0.1 * NS, 20 * FF, 2 * NS, shape)
 
 
 def test_leakage_wrong_function_fails(tmp_path, fast, inverter):
@@ -293,15 +347,18 @@ def test_leakage_against_dc(tmp_path, fast, inverter):
         assert library[other] != near(found[when], 0.03), when
 
 
-def test_inverter_chain_against_liberty(tmp_path, fast, inverter):
-    """Three INV_X1 in a row: the first is driven by a ramp, the second by the first's real output."""
+@pytest.fixture(scope="module")
+def three_inverters(tmp_path_factory, fast, inverter):
+    """Three INV_X1 in a row: the first is driven by the Liberty's waveform, the second by the first's real output.
+
+    Returns, for each table, (measured, input slew, load) of the first stage and of the second.
+    """
     arc = timing("INV_X1", "A", "Y")
     pin = float(liberty(FAST).get_group("cell", "INV_X1").get_group("pin", "A")["capacitance"])
     slews, loads = axes(arc.get_group("cell_rise"))
     slew, first_load, second_load = slews[2] * NS, loads[1], loads[2]
     farads = capacitance_unit(FAST)
     vdd = fast.vdd
-    ramp = slew / measure.RAMP
     start, turn, end = 0.2 * NS, 3.2 * NS, 6.2 * NS
     low, middle, high = 0.2 * vdd, 0.5 * vdd, 0.8 * vdd
 
@@ -310,7 +367,7 @@ def test_inverter_chain_against_liberty(tmp_path, fast, inverter):
 
     bench = deck(
         "three INV_X1", fast, inverter,
-        f"VIN in 0 PWL(0 0 {start} 0 {start + ramp} {vdd} {turn} {vdd} {turn + ramp} 0)",
+        f"VIN in 0 {input_edges(FAST, vdd, start, slew, turn, slew)}",
         "X1 in n1 VDD VNW VSS INV_X1", "X2 n1 n2 VDD VNW VSS INV_X1", "X3 n2 n3 VDD VNW VSS INV_X1",
         f"CW1 n1 0 {(first_load - pin) * farads}", f"CW2 n2 0 {(second_load - pin) * farads}",
         f"CL3 n3 0 {second_load * farads}",
@@ -322,62 +379,80 @@ def test_inverter_chain_against_liberty(tmp_path, fast, inverter):
         f".meas tran n1_rise trig v(n1) val={low} rise=1 targ v(n1) val={high} rise=1",
         f".meas tran n1_fall trig v(n1) val={high} fall=1 targ v(n1) val={low} fall=1",
     )
-    values = ngspice.run(tmp_path, bench, expect=["first_rise", "first_fall", "second_rise", "second_fall",
-                                                  "n1_rise", "n1_fall"])
-
-    # (measured, input slew, load) for each table
-    points = {
-        "cell_rise": [(values["first_rise"], slew, first_load), (values["second_rise"], values["n1_fall"], second_load)],
-        "cell_fall": [(values["first_fall"], slew, first_load), (values["second_fall"], values["n1_rise"], second_load)],
-        "rise_transition": [(values["n1_rise"], slew, first_load)],
-        "fall_transition": [(values["n1_fall"], slew, first_load)],
+    values = ngspice.run(tmp_path_factory.mktemp("three_inverters"), bench,
+                         expect=["first_rise", "first_fall", "second_rise", "second_fall", "n1_rise", "n1_fall"])
+    return {
+        "first": {
+            "cell_rise": (values["first_rise"], slew, first_load),
+            "cell_fall": (values["first_fall"], slew, first_load),
+            "rise_transition": (values["n1_rise"], slew, first_load),
+            "fall_transition": (values["n1_fall"], slew, first_load),
+        },
+        "second": {
+            "cell_rise": (values["second_rise"], values["n1_fall"], second_load),
+            "cell_fall": (values["second_fall"], values["n1_rise"], second_load),
+        },
     }
-    swapped = {"cell_rise": "cell_fall", "cell_fall": "cell_rise",
-               "rise_transition": "fall_transition", "fall_transition": "rise_transition"}
-    for table, found in points.items():
-        for measured, input_slew, load in found:
-            expected = interpolate(arc.get_group(table), input_slew / NS, load) * NS
-            other = interpolate(arc.get_group(swapped[table]), input_slew / NS, load) * NS
-            assert measured == near(expected, 0.10), table
-            assert measured != near(other, 0.10), table
 
 
-def test_pin_capacitance_against_ac(tmp_path, fast, inverter):
-    """Small-signal input capacitance of INV_X1.A against the Liberty value.
+SWAPPED = {"cell_rise": "cell_fall", "cell_fall": "cell_rise",
+           "rise_transition": "fall_transition", "fall_transition": "rise_transition"}
 
-    The definitions differ. Liberty takes the charge drawn over a full input edge, divided by VDD, while the
-    AC run gives dQ/dV at one DC level. Averaged along the static transfer curve, the AC values add up to the
-    same charge as long as the gate charge is a state function and the edge is slow against the output, so we
-    sample finely enough to catch the Miller peak at the switching point.
+
+@pytest.mark.parametrize("stage", ["first", "second"])
+def test_inverter_chain_against_liberty(three_inverters, stage):
+    arc = timing("INV_X1", "A", "Y")
+    for table, (measured, input_slew, load) in three_inverters[stage].items():
+        expected = interpolate(arc.get_group(table), input_slew / NS, load) * NS
+        other = interpolate(arc.get_group(SWAPPED[table]), input_slew / NS, load) * NS
+        assert measured == near(expected, 0.10), table
+        assert measured != near(other, 0.10), table
+
+
+@pytest.mark.parametrize("corner_name", CI_CORNERS)
+def test_pin_capacitance_against_a_chain(tmp_path, corner_name):
+    """Liberty's pin capacitance of INV_X1.A against the charge that four receivers draw in a chain.
+
+    The Liberty takes the charge up to the input's 50% point over half the swing. Here the same charge is
+    measured in a fanout-of-4 chain, behind zero-volt sources on the four receivers of one stage, up to the
+    50% crossing of the net that drives them. The full-swing charge is about a third larger, so a factor of
+    2, or a rise and fall exchanged where they differ, would show.
     """
-    steps, frequency = 120, 1e3
-    loop = [
-        ".control",
-        f"let caps = vector({steps + 1})",
-        "let index = 0",
-        f"while index <= {steps}",
-        f"  alter VIN dc = {fast.vdd} * index / {steps}",
-        f"  ac lin 1 {frequency} {frequency}",
-        f"  let caps[index] = -imag(i(VIN)) / (2 * pi * {frequency})",
-        "  destroy",
-        "  let index = index + 1",
-        "end",
-        "let mean = 0",
-        "let index = 0",
-        f"while index < {steps}",
-        f"  let mean = mean + 0.5 * (caps[index] + caps[index + 1]) / {steps}",
-        "  let index = index + 1",
-        "end",
-        "print mean",
-        ".endc",
-    ]
-    load = axes(timing("INV_X1", "A", "Y").get_group("cell_rise"))[1][2]
-    bench = deck("INV_X1 input capacitance", fast, inverter, "VIN A 0 DC 0 AC 1", "XDUT A Y VDD VNW VSS INV_X1",
-                 f"CL Y 0 {load * capacitance_unit(FAST)}", *loop)
-    small_signal = ngspice.run(tmp_path, bench, expect=["mean"])["mean"]
-    pin = liberty(FAST).get_group("cell", "INV_X1").get_group("pin", "A")
-    for name in ("capacitance", "rise_capacitance", "fall_capacitance"):
-        assert float(pin[name]) * capacitance_unit(FAST) == near(small_signal, 0.15), name
+    corner = corners.get(corner_name)
+    vdd = corner.vdd
+    inverter = EXTRACTED / "INV_X1.spice"
+    pin = liberty(corner_name).get_group("cell", "INV_X1").get_group("pin", "A")
+    rise = timing("INV_X1", "A", "Y", corner_name=corner_name).get_group("cell_rise")
+    slews, loads = axes(rise)
+    half = 50 * interpolate(rise, slews[2], loads[2]) * NS
+    lines = [f"VIN n0 0 PWL(0 0 {half / 10:.6e} 0 {half / 10 + half / 50:.6e} {vdd} {half:.6e} {vdd} "
+             f"{half + half / 50:.6e} 0)"]
+    for stage in range(5):
+        driven = f"n{stage + 1}"
+        if stage == 3:
+            lines.append(f"XS{stage} p0 {driven} VDD VNW VSS INV_X1")
+        else:
+            lines.append(f"XS{stage} n{stage} {driven} VDD VNW VSS INV_X1")
+        for load in range(3):
+            node = f"p{load + 1}" if stage == 2 else f"n{stage + 1}"
+            lines.append(f"XL{stage}_{load} {node} side{stage}_{load} VDD VNW VSS INV_X1")
+            lines.append(f"CL{stage}_{load} side{stage}_{load} 0 {4 * float(pin['capacitance']) * capacitance_unit(corner_name):.6e}")
+    lines += [f"VP{index} n3 p{index} 0" for index in range(4)]
+    step = half / 4000
+    lines += [".control", f"tran {step:.6e} {2 * half:.6e} 0 {step:.6e}",
+              "let drawn = -(i(VP0) + i(VP1) + i(VP2) + i(VP3))"]
+    for edge, start in (("rise", 0.005), ("fall", 0.995)):
+        lines += [f"meas tran {edge}_start when v(n3)={start * vdd:.9g} {edge}=1",
+                  f"meas tran {edge}_middle when v(n3)={0.5 * vdd:.9g} {edge}=1",
+                  f"meas tran {edge}_charge integ drawn from=$&{edge}_start to=$&{edge}_middle"]
+    lines.append(".endc")
+    bench = deck("INV_X1 pin charge in a chain", corner, inverter, *lines)
+    values = ngspice.run(tmp_path, bench, expect=["rise_charge", "fall_charge"])
+    for edge in ("rise", "fall"):
+        charge = abs(values[f"{edge}_charge"]) / 4
+        chain = charge / (0.5 * vdd)
+        stated = float(pin[f"{edge}_capacitance"]) * capacitance_unit(corner_name)
+        assert stated == near(chain, 0.08), edge
 
 
 def test_energy_against_full_cycle(tmp_path, fast, inverter):
@@ -392,11 +467,10 @@ def test_energy_against_full_cycle(tmp_path, fast, inverter):
     switched = load * vdd ** 2
 
     # both halves long enough for the output to settle to 0.01% of VDD
-    ramp = slew / measure.RAMP
     start, turn, end = 0.5 * NS, 20.5 * NS, 40.5 * NS
     charge = "par('-i(VVDD)-i(VVNW)')"
     bench = deck("INV_X1 supply energy", fast, inverter,
-                 f"VIN A 0 PWL(0 0 {start} 0 {start + ramp} {vdd} {turn} {vdd} {turn + ramp} 0)",
+                 f"VIN A 0 {input_edges(FAST, vdd, start, slew, turn, slew)}",
                  "XDUT A Y VDD VNW VSS INV_X1", f"CL Y 0 {load}",
                  f".tran 10p {end}",
                  f".meas tran falling integ {charge} from=0 to={turn}",
@@ -436,7 +510,7 @@ def test_characterise_needs_the_reference(tmp_path, fast):
 
 def test_grid_garbled_netlist(tmp_path, fast):
     with pytest.raises(SimulationError, match="ngspice failed"):
-        run.grid(fast, cells.load("INV_X1"), CASES / "garbled.spice", tmp_path)
+        run.timescale(fast, cells.load("INV_X1"), CASES / "garbled.spice", tmp_path)
 
 
 # characterise with the benches stubbed out, to check how the tables are put together
@@ -461,11 +535,26 @@ def stub_leakage_power(state):
     return PW * (1 + stub_code(state))
 
 
-def stub_grid(corner, reference, netlist, work):
+STUB_SHAPE = Shape((0.0, 0.2, 0.5, 0.8, 1.0), (0.0, 0.4, 0.9, 1.4, 3.0), (0.0, 0.3, 0.6, 1.3, 2.5))
+
+
+def stub_timescale(corner, reference, netlist, work):
+    return PROBE_HALF, None
+
+
+def stub_driver_edge(corner, netlist, folder, start):
+    assert start == 16 * PROBE_HALF
+    return STUB_SHAPE
+
+
+def stub_grid(corner, reference, netlist, work, shape, scale):
+    assert shape is STUB_SHAPE and scale[0] == PROBE_HALF
     return dict(loads=LOADS, slews=SLEWS, reference_capacitance=2 * FF)
 
 
-def stub_edge_pair(cell, corner, netlist, folder, pin, output, sense, side, slew, load, half):
+def stub_edge_pair(cell, corner, netlist, folder, pin, output, sense, side, slew, load, half, shape):
+    if shape != STUB_SHAPE:
+        raise SimulationError(f"{cell.name}: driven by {shape}, not by the measured edge")
     rises = cell.evaluate(output, {**side, pin: 1})
     if (sense == "positive_unate") != bool(rises):
         raise SimulationError(f"{cell.name} {pin}->{output}: output not settled within 10% in {folder}")
@@ -473,12 +562,14 @@ def stub_edge_pair(cell, corner, netlist, folder, pin, output, sense, side, slew
     result = dict(window=half)
     for edge, output_edge, charge in (("input_rise", first, 2.1), ("input_fall", second, 1.9)):
         result[edge] = dict(delay=stub_delay(side, edge, slew, load), slew=2 * slew, output=output_edge,
-                            energy=FJ * (1 + stub_code(side)), charge=charge * FF * corner.vdd)
+                            energy=FJ * (1 + stub_code(side)), charge=charge * FF * corner.vdd,
+                            half_charge=0.5 * charge * FF * corner.vdd)
     return result
 
 
-def stub_probe(cell, corner, netlist, folder, pin, output, sense, side, slew, load, start):
-    return PROBE_HALF, stub_edge_pair(cell, corner, netlist, folder, pin, output, sense, side, slew, load, start)
+def stub_probe(cell, corner, netlist, folder, pin, output, sense, side, slew, load, start, shape):
+    assert start == 4 * SLEWS[-1] * STUB_SHAPE.duration
+    return PROBE_HALF, stub_edge_pair(cell, corner, netlist, folder, pin, output, sense, side, slew, load, start, shape)
 
 
 def stub_leakage(cell, corner, netlist, folder, state):
@@ -488,6 +579,8 @@ def stub_leakage(cell, corner, netlist, folder, state):
 @pytest.fixture
 def stubbed(monkeypatch, tmp_path):
     """Characterise with stand-in benches; the worker pool forks, so the stand-ins reach the workers."""
+    monkeypatch.setattr(run, "timescale", stub_timescale)
+    monkeypatch.setattr(waveform, "driver_edge", stub_driver_edge)
     monkeypatch.setattr(run, "grid", stub_grid)
     monkeypatch.setattr(measure, "probe", stub_probe)
     monkeypatch.setattr(measure, "edge_pair", stub_edge_pair)
@@ -536,6 +629,126 @@ def test_characterise_non_unate(stubbed):
         assert "rise" in arc and "fall" in arc
 
 
+# driver waveform
+
+SHARES = (0.0, 0.2, 0.5, 0.8, 1.0)
+TIMES = (0.0, 0.5, 0.9, 1.5, 3.0)
+
+
+def test_shape_scales_to_a_slew():
+    shape = Shape(SHARES, TIMES, (0.0, 0.2, 0.6, 1.2, 2.0))
+    assert shape.duration == 3.0
+    assert shape.times("fall", 2 * NS) == pytest.approx([0.0, 0.4 * NS, 1.2 * NS, 2.4 * NS, 4.0 * NS])
+    points = shape.pwl("fall", 1 * NS, 2 * NS, 0.4)
+    assert [volts for _, volts in points] == pytest.approx([0.4, 0.32, 0.2, 0.08, 0.0])
+    assert [volts for _, volts in shape.pwl("rise", 0, NS, 0.4)] == pytest.approx([0.0, 0.08, 0.2, 0.32, 0.4])
+
+
+def test_straight_ramp_shape():
+    shape = waveform.ramp()
+    assert waveform.span(shape.shares, shape.rise) == pytest.approx(1)
+    assert shape.duration == pytest.approx(1 / measure.RAMP)
+
+
+def test_normalise_a_sampled_edge():
+    """A straight edge sampled at 10 ns from share 0 to 1 over 50 ns: its 20-80% span is 30 ns."""
+    times = [10e-9 + 50e-9 * share for share in SHARES]
+    assert waveform.normalise(SHARES, times) == pytest.approx([share / 0.6 for share in SHARES])
+
+
+@pytest.mark.parametrize("shares, times, message", [
+    (SHARES, (0.0, 0.5, 1.6, 1.5, 3.0), "times are not rising"),
+    (SHARES, (0.0, 0.5, 0.5, 1.5, 3.0), "times are not rising"),
+    ((0.0, 0.5, 0.2, 0.8, 1.0), TIMES, "shares are not rising"),
+    ((0.0, 0.25, 0.5, 0.8, 1.0), TIMES, "no point at share 0.2"),
+    ((0.0, 0.2, 0.5, 0.75, 1.0), TIMES, "no point at share 0.8"),
+    ((0.1, 0.2, 0.5, 0.8, 1.0), TIMES, "not from 0 to 1"),
+    ((0.0, 0.2, 0.5, 0.8, 0.99), TIMES, "not from 0 to 1"),
+    (SHARES, (0.0, 0.5, 0.9, 1.5 + 2e-4, 3.0), "span is 1.0002"),
+    (SHARES, (0.0, 0.5, 0.9, 1.5 - 2e-4, 3.0), "span is 0.9998"),
+    (SHARES, (2e-4, 0.5, 0.9, 1.5, 3.0), "not at 0"),
+    (SHARES, (0.0, 0.5, 0.9, 1.5), "5 shares against 4 times"),
+    (SHARES, (0.0, 0.5, float("nan"), 1.5, 3.0), "not a finite number"),
+], ids=["time goes back", "time stands", "share goes back", "no 20%", "no 80%", "no 0", "no 1",
+        "span long", "span short", "late start", "short", "nan"])
+def test_garbled_shape_refused(shares, times, message):
+    with pytest.raises(WaveformError, match=message):
+        Shape(shares, times, TIMES)
+    with pytest.raises(WaveformError, match=message):
+        Shape(shares, TIMES if len(times) == len(shares) else times, times)
+
+
+def test_shape_just_inside_the_span_tolerance():
+    Shape(SHARES, (0.0, 0.5, 0.9, 1.5 + 5e-5, 3.0), (0.0, 0.5, 0.9, 1.5 - 5e-5, 3.0))
+
+
+@pytest.mark.parametrize("times, message", [
+    ((1e-9, 2e-9, 1.5e-9, 3e-9, 4e-9), "times are not rising"),
+    ((1e-9, 2e-9, 3e-9, 4e-9), "5 shares against 4 times"),
+])
+def test_normalise_refuses_a_garbled_edge(times, message):
+    with pytest.raises(WaveformError, match=message):
+        waveform.normalise(SHARES, times)
+
+
+def test_normalise_needs_the_slew_points():
+    with pytest.raises(WaveformError, match="no point at share 0.2"):
+        waveform.normalise((0.0, 0.25, 0.5, 0.8, 1.0), (1e-9, 2e-9, 3e-9, 4e-9, 5e-9))
+
+
+@pytest.mark.parametrize("name, message", [
+    ("erva_rise", "times are not rising"),
+    ("erva_fall", "no point at share 0.8"),
+    ("erva_short", "5 shares against 4 times"),
+    ("erva_level", "shares are not rising"),
+    ("erva_absent", "no normalized_driver_waveform named erva_absent"),
+])
+def test_garbled_liberty_waveform_refused(name, message):
+    library = parse_liberty((CASES / "waveform_garbled.lib").read_text())
+    with pytest.raises(WaveformError, match=message):
+        waveform.from_liberty(library, name)
+
+
+def test_liberty_waveform_read_back(stubbed):
+    library = parse_liberty(str(writer.library(stubbed([cells.load("INV_X1")]), "test")))
+    for edge, name in writer.WAVEFORMS.items():
+        shares, times = waveform.from_liberty(library, name)
+        assert shares == list(STUB_SHAPE.shares)
+        assert times == pytest.approx(getattr(STUB_SHAPE, edge), rel=1e-5)
+
+
+def test_chain_never_settled_fails(tmp_path, fast, inverter, monkeypatch):
+    monkeypatch.setattr(waveform, "TRIES", 1)
+    with pytest.raises(SimulationError, match="never settled"):
+        waveform.driver_edge(fast, inverter, tmp_path, start=1e-10)
+
+
+def test_chain_garbled_netlist_fails(tmp_path, fast):
+    with pytest.raises(SimulationError, match="ngspice failed"):
+        waveform.driver_edge(fast, CASES / "garbled.spice", tmp_path)
+
+
+def test_liberty_writer_names_the_waveforms(stubbed):
+    """Both groups at library level, scaled to every table slew, and named by every cell."""
+    data = stubbed([cells.load("INV_X1"), cells.load("NAND2_X1"), cells.load("TAP_VNW"), cells.load("FILL")])
+    library = parse_liberty(str(writer.library(data, "test")))
+    template = library.get_group("lu_table_template", writer.WAVEFORM_TEMPLATE)
+    assert (str(template["variable_1"]), str(template["variable_2"])) == ("input_net_transition", "normalized_voltage")
+    groups = {text(group["driver_waveform_name"]): group for group in library.get_groups("normalized_driver_waveform")}
+    assert sorted(groups) == ["erva_fall", "erva_rise"]
+    for edge, name in (("rise", "erva_rise"), ("fall", "erva_fall")):
+        group = groups[name]
+        assert group.args[0] == writer.WAVEFORM_TEMPLATE
+        slews, shares = axes(group)
+        assert slews == pytest.approx([slew / NS for slew in SLEWS]) and shares == list(STUB_SHAPE.shares)
+        values = group.get_array("values")
+        for slew, row in zip(SLEWS, values):
+            assert list(row) == pytest.approx([time * slew / NS for time in getattr(STUB_SHAPE, edge)])
+    for cell in library.get_groups("cell"):
+        assert (text(cell["driver_waveform_rise"]), text(cell["driver_waveform_fall"])) == ("erva_rise", "erva_fall")
+    assert len(library.get_groups("cell")) == 4
+
+
 # committed Liberty
 
 def logic_cells(library):
@@ -578,7 +791,8 @@ def test_liberty_leakage_states(corner_name):
 def test_liberty_tables(corner_name):
     library = liberty(corner_name)
     templates = {group.args[0]: axes(group)
-                 for kind in ("lu_table_template", "power_lut_template") for group in library.get_groups(kind)}
+                 for kind in ("lu_table_template", "power_lut_template") for group in library.get_groups(kind)
+                 if group.args[0] != writer.WAVEFORM_TEMPLATE}
     assert all(len(slews) == 5 and len(loads) == 5 for slews, loads in templates.values())
     for group in logic_cells(library):
         name = group.args[0]
@@ -605,3 +819,204 @@ def test_liberty_senses_follow_the_functions(corner_name):
         found = {(text(arc["related_pin"]), pin.args[0]): str(arc["timing_sense"])
                  for pin in group.get_groups("pin") for arc in pin.get_groups("timing")}
         assert found == senses, cell.name
+
+
+@pytest.mark.parametrize("corner_name", CI_CORNERS)
+def test_liberty_driver_waveforms(corner_name):
+    library = liberty(corner_name)
+    template = library.get_group("lu_table_template", writer.WAVEFORM_TEMPLATE)
+    assert (str(template["variable_1"]), str(template["variable_2"])) == ("input_net_transition", "normalized_voltage")
+    groups = {text(group["driver_waveform_name"]): group for group in library.get_groups("normalized_driver_waveform")}
+    assert sorted(groups) == ["erva_fall", "erva_rise"]
+    table_slews = axes(timing("INV_X1", "A", "Y", corner_name=corner_name).get_group("cell_rise"))[0]
+    shapes = []
+    for name, group in groups.items():
+        slews, shares = axes(group)
+        assert slews == table_slews, name
+        assert shares[0] == 0 and shares[-1] == 1 and (numpy.diff(shares) > 0).all(), name
+        values = group.get_array("values")
+        assert values.shape == (len(slews), len(shares)), name
+        for slew, row in zip(slews, values):
+            assert row[0] == 0 and (numpy.diff(row) > 0).all(), (name, slew)
+            low, high = numpy.interp([measure.SLEW_LOW, measure.SLEW_HIGH], shares, row)
+            assert high - low == near(slew, 1e-4), (name, slew)
+        shapes.append(values[-1] / slews[-1])
+    assert not numpy.allclose(*shapes, rtol=0.01), "rise and fall should keep their own shapes"
+    for cell in library.get_groups("cell"):
+        assert (text(cell["driver_waveform_rise"]), text(cell["driver_waveform_fall"])) == ("erva_rise", "erva_fall")
+
+
+@pytest.mark.parametrize("corner_name", CI_CORNERS)
+def test_liberty_read_without_warning(tmp_path, corner_name):
+    path = ROOT / "lib" / f"erva_{corner_name}.lib"
+    for tool in ("sta", "yosys"):
+        if shutil.which(tool) is None:
+            pytest.fail(f"{tool} is not on PATH", pytrace=False)
+    script = tmp_path / "read.tcl"
+    script.write_text(f"read_liberty {path}\nexit\n")
+    runs = [["sta", "-no_init", "-no_splash", "-exit", str(script)], ["yosys", "-p", f"read_liberty -lib {path}"]]
+    for command in runs:
+        done = subprocess.run(command, capture_output=True, text=True, stdin=subprocess.DEVNULL, timeout=300)
+        log = done.stdout + done.stderr
+        assert done.returncode == 0, (command[0], log[-2000:])
+        assert "warning" not in log.lower() and "error" not in log.lower(), (command[0], log[-2000:])
+
+
+# fanout-of-4 chain against the committed Liberty
+
+CHAIN = 5
+CHAIN_STEPS = 4000
+CHAIN_LIMIT = 0.05
+
+
+def fanout_loads(corner_name):
+    """Four INV_X1 inputs, in the Liberty's unit, for an output that rises and one that falls."""
+    pin = liberty(corner_name).get_group("cell", "INV_X1").get_group("pin", "A")
+    return {"rise": 4 * float(pin["rise_capacitance"]), "fall": 4 * float(pin["fall_capacitance"])}
+
+
+def settled_slews(corner_name):
+    """Rise and fall slew (ns) of a long fanout-of-4 chain by the tables, each edge made by the other."""
+    arc = timing("INV_X1", "A", "Y", corner_name=corner_name)
+    loads = fanout_loads(corner_name)
+    rise = fall = axes(arc.get_group("rise_transition"))[0][2]
+    for _ in range(40):
+        fall = interpolate(arc.get_group("fall_transition"), rise, loads["fall"])
+        rise, last = interpolate(arc.get_group("rise_transition"), fall, loads["rise"]), rise
+    assert rise == near(last, 1e-6)
+    return {"rise": rise, "fall": fall}
+
+
+def fanout_chain(folder, corner_name, netlist, slews, ramp):
+    """Five INV_X1, each loaded by the next and three more (the last by four), every side stage by four of its
+    own; the input edges have these slews (ns)."""
+    vdd = corners.get(corner_name).vdd
+    arc = timing("INV_X1", "A", "Y", corner_name=corner_name)
+    loads = fanout_loads(corner_name)
+    stage = max(interpolate(arc.get_group("cell_rise"), slews["fall"], loads["rise"]),
+                interpolate(arc.get_group("cell_fall"), slews["rise"], loads["fall"]))
+    half = 4 * CHAIN * (stage + max(slews.values())) * NS
+    start, turn, end = half / 20, half / 20 + half, half / 20 + 2 * half
+    step = end / CHAIN_STEPS
+    edges = input_edges(corner_name, vdd, start, slews["rise"] * NS, turn, slews["fall"] * NS, ramp=ramp)
+    lines = [f"VIN n0 0 {edges}"]
+    for index in range(1, CHAIN + 1):
+        lines.append(f"X{index} n{index - 1} n{index} VDD VNW VSS INV_X1")
+        for side in range(3 if index < CHAIN else 4):
+            lines.append(f"XS{index}_{side} n{index} s{index}_{side} VDD VNW VSS INV_X1")
+            lines += [f"XF{index}_{side}_{far} s{index}_{side} f{index}_{side}_{far} VDD VNW VSS INV_X1"
+                      for far in range(4)]
+    lines.append(f".tran {step:.6e} {end:.6e} 0 {step:.6e}")
+    low, middle, high = 0.2 * vdd, 0.5 * vdd, 0.8 * vdd
+    for index in range(1, CHAIN + 1):
+        node, before = f"n{index}", f"n{index - 1}"
+        lines += [
+            f".meas tran delay_{index}_rise trig v({before}) val={middle} fall=1 targ v({node}) val={middle} rise=1",
+            f".meas tran delay_{index}_fall trig v({before}) val={middle} rise=1 targ v({node}) val={middle} fall=1",
+            f".meas tran slew_{index}_rise trig v({node}) val={low} rise=1 targ v({node}) val={high} rise=1",
+            f".meas tran slew_{index}_fall trig v({node}) val={high} fall=1 targ v({node}) val={low} fall=1",
+            f".meas tran first_{index} find v({node}) at={turn:.6e}",
+            f".meas tran second_{index} find v({node}) at={end - step:.6e}",
+        ]
+    names = [f"{kind}_{index}_{edge}" for index in range(1, CHAIN + 1) for kind in ("delay", "slew") for edge in ("rise", "fall")]
+    names += [f"{kind}_{index}" for index in range(1, CHAIN + 1) for kind in ("first", "second")]
+    values = ngspice.run(folder, deck(f"fanout-of-4 chain of {CHAIN} INV_X1", corners.get(corner_name), netlist, *lines),
+                         expect=names)
+    for index in range(1, CHAIN + 1):
+        first = vdd if index % 2 == 0 else 0.0
+        assert values[f"first_{index}"] == pytest.approx(first, abs=0.01 * vdd), index
+        assert values[f"second_{index}"] == pytest.approx(vdd - first, abs=0.01 * vdd), index
+    return values
+
+
+class Chains:
+    """Three runs of the chain a corner, made once: started at the tables' settled slews, then at the chain's
+    own fanout-of-4 slews (those of its fourth stage) by the Liberty's waveform, and by straight ramps."""
+
+    def __init__(self, folder):
+        self.folder, self.found = folder, {}
+
+    def __call__(self, corner_name):
+        if corner_name not in self.found:
+            netlist = EXTRACTED / "INV_X1.spice"
+            if not netlist.is_file():
+                pytest.fail(f"{netlist} is missing; run make extract first", pytrace=False)
+            folder = self.folder / corner_name
+            started = fanout_chain(folder / "started", corner_name, netlist, settled_slews(corner_name), ramp=False)
+            own = {edge: started[f"slew_4_{edge}"] / NS for edge in ("rise", "fall")}
+            self.found[corner_name] = dict(
+                own=own, shaped=fanout_chain(folder / "shaped", corner_name, netlist, own, ramp=False),
+                ramped=fanout_chain(folder / "ramped", corner_name, netlist, own, ramp=True))
+        return self.found[corner_name]
+
+
+@pytest.fixture(scope="module")
+def chains(tmp_path_factory):
+    return Chains(tmp_path_factory.mktemp("chains"))
+
+
+def chain_against_tables(corner_name, values, own):
+    """(stage, edge, measured delay, table delay) for every stage, the table read at the stage's own input slew."""
+    arc = timing("INV_X1", "A", "Y", corner_name=corner_name)
+    loads = fanout_loads(corner_name)
+    found = []
+    for index in range(1, CHAIN + 1):
+        for edge, before in (("rise", "fall"), ("fall", "rise")):
+            input_slew = own[before] if index == 1 else values[f"slew_{index - 1}_{before}"] / NS
+            table = interpolate(arc.get_group(f"cell_{edge}"), input_slew, loads[edge]) * NS
+            found.append((index, edge, values[f"delay_{index}_{edge}"], table))
+    return found
+
+
+@pytest.mark.parametrize("corner_name", [
+    pytest.param("typ_0p40V_25C", marks=pytest.mark.xfail(strict=True, reason=(
+        "the first stage is driven by an ideal source, which takes back none of the Miller current that a chain's own "
+        "node does, so its rise delay is 28.3 ns against 27.4 ns at the fourth stage (+3.5%)"))),
+    pytest.param("slow_0p36V_m40C", marks=pytest.mark.xfail(strict=True, reason=(
+        "the first stage is driven by an ideal source, which takes back none of the Miller current that a chain's own "
+        "node does, so its rise delay is 7.38 us against 6.96 us at the fourth stage (+6.1%)"))),
+    "typ_1p20V_25C",
+])
+def test_fanout_chain_keeps_its_own_slews(chains, corner_name):
+    """Started by the Liberty's waveform at the chain's own slews, every later stage gives those slews back."""
+    found = chains(corner_name)
+    for index in range(2, CHAIN + 1):
+        for edge in ("rise", "fall"):
+            assert found["shaped"][f"slew_{index}_{edge}"] == near(found["own"][edge] * NS, 0.03), (index, edge)
+    for edge in ("rise", "fall"):
+        assert found["shaped"][f"delay_1_{edge}"] == near(found["shaped"][f"delay_4_{edge}"], 0.03), edge
+
+
+@pytest.mark.parametrize("corner_name", [
+    pytest.param("typ_0p40V_25C", marks=pytest.mark.xfail(strict=True, reason=(
+        "the first stage's rise slew is 16.40 ns against the chain's own 15.74 ns (+4.2%), for the reason below"))),
+    pytest.param("slow_0p36V_m40C", marks=pytest.mark.xfail(strict=True, reason=(
+        "the first stage's rise slew is 5% over the chain's own: an ideal source takes back none of the stage's "
+        "Miller current, which the chain's own node does, and the characteriser drives every cell the same way"))),
+    "typ_1p20V_25C",
+])
+def test_fanout_chain_first_stage_slews(chains, corner_name):
+    found = chains(corner_name)
+    for edge in ("rise", "fall"):
+        assert found["shaped"][f"slew_1_{edge}"] == near(found["own"][edge] * NS, 0.03), edge
+
+
+@pytest.mark.parametrize("corner_name", CI_CORNERS)
+def test_fanout_chain_straight_ramp_is_faster(chains, corner_name):
+    """A straight ramp of the same 20-80% slew lacks the tail, so the first stage switches sooner."""
+    found = chains(corner_name)
+    for edge in ("rise", "fall"):
+        assert found["ramped"][f"delay_1_{edge}"] < 0.99 * found["shaped"][f"delay_1_{edge}"], edge
+
+
+@pytest.mark.parametrize("corner_name", [
+    "typ_0p40V_25C",
+    pytest.param("slow_0p36V_m40C", marks=pytest.mark.xfail(strict=True, reason=(
+        "the second stage's fall takes 6.43 us against 6.80 us in the table (STA 5.8% slow); that stage's input "
+        "comes from the ideal-source first stage, whose edge is 5% slower than the chain's own"))),
+    "typ_1p20V_25C",
+])
+def test_fanout_chain_against_liberty(chains, corner_name):
+    found = chains(corner_name)
+    for index, edge, measured, table in chain_against_tables(corner_name, found["shaped"], found["own"]):
+        assert measured == near(table, CHAIN_LIMIT), (index, edge, measured, table)

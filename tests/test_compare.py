@@ -1,7 +1,8 @@
-"""erva compare on copies of our extracted netlists and the kit's."""
+"""erva compare on copies of our extracted netlists and the kit's, and on small Liberty cases."""
 
 import contextlib
 import io
+import json
 import os
 import re
 import shutil
@@ -10,7 +11,9 @@ from pathlib import Path
 import pytest
 from liberty.parser import parse_liberty
 
-from erva import compare, leakage
+from erva import compare, corners, datasheet, leakage
+from erva.char import cells
+from erva.datasheet import DatasheetError
 from erva.leakage import CheckError
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -34,9 +37,33 @@ def netlists(folder, **cases):
     return target
 
 
-def arguments(tmp_path, cells, folder=None, corners=(TYP_HIGH,), cell_dir=ROOT / "cells", out=None):
+def liberty_folder(folder, prefix, case=KIT_CASES / "kit_small.lib"):
+    """The case under every CI corner's file name, at that corner's supply."""
+    folder.mkdir(parents=True, exist_ok=True)
+    text = case.read_text()
+    for corner in datasheet.CORNERS:
+        vdd = corners.get(corner).vdd
+        (folder / f"{prefix}_{corner}.lib").write_text(text.replace("VDD, 1.2", f"VDD, {vdd}")
+                                                       .replace("VNW, 1.2", f"VNW, {vdd}"))
+    return folder
+
+
+@pytest.fixture(scope="module")
+def fanout(tmp_path_factory):
+    """Our Liberty folder and the kit figures that --kit-libs writes from the cases."""
+    folder = tmp_path_factory.mktemp("fanout")
+    ours = liberty_folder(folder / "lib", "erva")
+    kits = liberty_folder(folder / "kit", "kit")
+    path = folder / "compare.json"
+    assert compare.main(["--cells", "INV_X1", "--kit-libs", str(kits), "--kit-figures", str(path)]) == 0
+    return ours, path
+
+
+def arguments(tmp_path, cells, fanout, folder=None, corners=(TYP_HIGH,), cell_dir=ROOT / "cells", out=None):
+    ours, kit_figures = fanout
     argv = ["--cells", *cells, "--corners", *corners, "--corners-file", str(ROOT / "corners.toml"), "--cell-dir",
-            str(cell_dir), "--netlists", str(folder or netlists(tmp_path)), "--work", str(tmp_path / "work")]
+            str(cell_dir), "--netlists", str(folder or netlists(tmp_path)), "--work", str(tmp_path / "work"),
+            "--lib-dir", str(ours), "--kit-figures", str(kit_figures), "--jobs", "3"]
     return argv + (["--out", str(out)] if out else [])
 
 
@@ -48,12 +75,12 @@ def run(argv):
 
 
 @pytest.fixture(scope="module")
-def inverter(tmp_path_factory):
+def inverter(tmp_path_factory, fanout):
     """INV_X1 beside sg13g2_inv_1 at typ_1p20V_25C, with its page."""
     folder = tmp_path_factory.mktemp("compare")
-    argv = arguments(folder, ["INV_X1", "TAP_VNW"], out=folder / "compare.md")
+    argv = arguments(folder, ["INV_X1", "TAP_VNW"], fanout, out=folder / "compare.md")
     args = compare.argument_parser().parse_args(argv)
-    figures, _, notes, errors = compare.compare(args, "python -m erva compare")
+    figures, _, notes, errors, _ = compare.compare(args, "python -m erva compare")
     code, lines = run(argv)
     return figures, notes, errors, code, lines, (folder / "compare.md").read_text()
 
@@ -123,9 +150,9 @@ def test_goal_just_either_side(ratio, met):
     assert f"| INV_X1 | sg13g2_inv_1 | {leakage.shown(ratio * 10)} | 10.0 | {leakage.shown(ratio)} | {met} |" in page
 
 
-def test_never_gated(tmp_path):
+def test_never_gated(tmp_path, fanout):
     folder = netlists(tmp_path, INV_X1=LEAKAGE_CASES / "INV_X1_body_on_vdd.spice")
-    code, lines = run(arguments(tmp_path, ["INV_X1"], folder, corners=("typ_0p40V_25C",)))
+    code, lines = run(arguments(tmp_path, ["INV_X1"], fanout, folder, corners=("typ_0p40V_25C",)))
     assert code == 0, "\n".join(lines)
     assert re.fullmatch(r"compare: INV_X1: mean leakage at typ_0p40V_25C with reverse bias is \S+ of sg13g2_inv_1's "
                         r"\(goal at most 0\.1, reported only\)", lines[-1])
@@ -150,32 +177,129 @@ def test_kit_pins_are_renamed(tmp_path):
 
 # inputs and runs that fail
 
-def test_missing_kit_netlist(tmp_path):
-    code, lines = run(arguments(tmp_path, ["INV_X1"], netlists(tmp_path, sg13g2_inv_1=None)))
+def test_missing_kit_netlist(tmp_path, fanout):
+    code, lines = run(arguments(tmp_path, ["INV_X1"], fanout, netlists(tmp_path, sg13g2_inv_1=None)))
     assert code == 2
     assert lines[0].endswith("sg13g2_inv_1.spice: no extracted netlist; signoff extract signoff/kit.toml sg13g2_inv_1 "
                              "writes it")
 
 
-def test_garbled_kit_netlist(tmp_path):
+def test_garbled_kit_netlist(tmp_path, fanout):
     folder = netlists(tmp_path)
     text = (folder / "sg13g2_inv_1.spice").read_text()
     (folder / "sg13g2_inv_1.spice").write_text(text.replace("Cw1 A VSS 1.7806e-16", "Cw1 A VSS"))
-    code, lines = run(arguments(tmp_path, ["INV_X1"], folder))
+    code, lines = run(arguments(tmp_path, ["INV_X1"], fanout, folder))
     assert code == 2
     assert lines[0].endswith("cannot read 'Cw1 A VSS' in .subckt sg13g2_inv_1 (too few fields)")
 
 
-def test_failed_run(tmp_path):
+def test_failed_run(tmp_path, fanout):
     folder = netlists(tmp_path, INV_X1=LEAKAGE_CASES / "INV_X1_source_loop.spice")
-    code, lines = run(arguments(tmp_path, ["INV_X1"], folder, out=tmp_path / "compare.md"))
+    code, lines = run(arguments(tmp_path, ["INV_X1"], fanout, folder, out=tmp_path / "compare.md"))
     assert code == 2
     assert sum(1 for line in lines if line.startswith("compare: error:") and "timestep too small" in line.lower()) == 4
     assert not (tmp_path / "compare.md").exists()
 
 
-def test_only_cells_without_counterpart(tmp_path):
-    code, lines = run(arguments(tmp_path, ["TAP_VNW"]))
+def test_only_cells_without_counterpart(tmp_path, fanout):
+    code, lines = run(arguments(tmp_path, ["TAP_VNW"], fanout))
     assert code == 2
     assert lines == ["compare: note: TAP_VNW: the kit has no counterpart",
                      "compare: error: no cell with a kit counterpart to run"]
+
+
+# fanout of 4, from Liberty
+
+def test_kit_figures_of_every_corner(fanout):
+    _, path = fanout
+    data = json.loads(path.read_text())
+    assert data["generated_by"].startswith("python -m erva compare --cells INV_X1 --kit-libs ")
+    assert sorted(data["cells"]) == ["INV_X1", "sg13g2_inv_1"]
+    for corner in datasheet.CORNERS:
+        ours, theirs = data["cells"]["INV_X1"][corner]["arcs"]["A to Y"], data["cells"]["sg13g2_inv_1"][corner]["arcs"]["A to Y"]
+        assert data["cells"]["sg13g2_inv_1"][corner]["vdd"] == corners.get(corner).vdd
+        assert theirs["cell_rise"] == pytest.approx(2 * ours["cell_rise"])
+        assert theirs["slew_rise"] == pytest.approx(ours["slew_rise"])
+
+    # the kit's own Liberty is read for its own cell, at the kit cell's own load
+    shipped = data["kit_liberty"]["cells"]["sg13g2_inv_1"]
+    assert shipped["arcs"]["A to Y"]["load"] == pytest.approx(4 * shipped["capacitance"]["A"])
+    assert 0.03 < shipped["arcs"]["A to Y"]["cell_rise"] < 0.2
+
+
+def test_fanout_rows_and_page(tmp_path, fanout):
+    ours, path = fanout
+    data, rows = compare.fanout_rows(["INV_X1", "TAP_VNW"], ours, path)
+    assert [(row.corner, row.ours, row.kit, row.arc) for row in rows] == [
+        (corner, "INV_X1", "sg13g2_inv_1", "A to Y") for corner in datasheet.CORNERS]
+    text = "\n".join(compare.fanout_lines(data, path, rows))
+
+    # the kit's delays are doubled, its energy and leakage the same: delay and product ratios 0.5, the others 1
+    assert "| ratio | | 0.500 | 0.500 | 0.500 | 1.00 | 1.00 | 0.500 |" in text
+    mine = compare.fanout_figures(rows[0].mine, rows[0].my_leakage)
+    assert mine[5] == pytest.approx(1.5 * (rows[0].mine["cell_rise"] + rows[0].mine["cell_fall"]) / 2)
+
+
+@pytest.mark.parametrize("rise, fall", [(3.0, 1.0), (1.0, 3.0)])
+def test_mean_delay_and_product_in_either_order(rise, fall):
+    figures = {"cell_rise": rise, "cell_fall": fall, "delay": (rise + fall) / 2, "cycle": 0.5}
+    assert compare.fanout_figures(figures, 2.0) == pytest.approx([rise, fall, 2.0, 0.5, 2.0, 4.0])
+
+
+def test_kit_figures_made_apart_fail(tmp_path, fanout):
+    _, path = fanout
+    apart = liberty_folder(tmp_path / "lib", "erva", CASES / "datasheet" / "fall_greater.lib")
+    with pytest.raises(DatasheetError, match="characterised apart from our Liberty"):
+        compare.fanout_rows(["INV_X1"], apart, path)
+    folder = netlists(tmp_path)
+    code, lines = run(arguments(tmp_path, ["INV_X1"], (apart, path), folder))
+    assert code == 2 and any("characterised apart" in line for line in lines)
+
+
+def test_kit_libs_missing_garbled_or_at_another_supply(tmp_path):
+    out = tmp_path / "compare.json"
+    argv = ["--cells", "INV_X1", "--kit-figures", str(out), "--kit-libs"]
+    code, lines = run(argv + [str(tmp_path / "none")])
+    assert code == 2 and "no such Liberty" in lines[0] and not out.exists()
+
+    garbled = liberty_folder(tmp_path / "garbled", "kit")
+    (garbled / "kit_typ_1p20V_25C.lib").write_text((CASES / "datasheet" / "garbled.lib").read_text())
+    code, lines = run(argv + [str(garbled)])
+    assert code == 2 and "cannot parse" in lines[0]
+
+    flat = liberty_folder(tmp_path / "flat", "kit")
+    (flat / "kit_typ_0p40V_25C.lib").write_text((KIT_CASES / "kit_small.lib").read_text())
+    code, lines = run(argv + [str(flat)])
+    assert code == 2 and lines[0].endswith("VDD is 1.2 V, and typ_0p40V_25C runs at 0.4 V")
+
+
+def test_kit_figures_without_the_kit_cell(tmp_path, fanout):
+    ours, path = fanout
+    data = json.loads(path.read_text())
+    del data["cells"]["sg13g2_inv_1"]
+    broken = tmp_path / "compare.json"
+    broken.write_text(json.dumps(data))
+    with pytest.raises(DatasheetError, match="no figures for sg13g2_inv_1 at typ_0p40V_25C"):
+        compare.fanout_rows(["INV_X1"], ours, broken)
+
+
+# kit cells for the characteriser
+
+def test_kit_cell_loads_with_the_kit_ports_and_our_function():
+    cell = cells.load("sg13g2_buf_2")
+    assert cell.ports == ["X", "A", "VDD", "VSS"] and cell.functions == {"X": "A"} and cell.inputs == ["A"]
+    assert cell.area == pytest.approx(9.072)
+    assert [(pin, output, sense) for pin, output, sense, _ in cell.arcs()] == [("A", "X", "positive_unate")]
+    with pytest.raises(cells.CellError, match="sg13g2_nokit_1: 0 cell descriptions name it"):
+        cells.load("sg13g2_nokit_1")
+
+
+def test_kit_cell_that_signoff_does_not_extract(tmp_path):
+    for path in ("cells/INV_X1/INV_X1.toml", "cells/INV_X1/INV_X1.spice", "lef/INV_X1.lef", "signoff/kit.toml"):
+        (tmp_path / path).parent.mkdir(parents=True, exist_ok=True)
+        shutil.copy(ROOT / path, tmp_path / path)
+    cells.load("sg13g2_inv_1", root=tmp_path)
+    kit_config = tmp_path / "signoff" / "kit.toml"
+    kit_config.write_text(kit_config.read_text().replace('"sg13g2_inv_1", ', ""))
+    with pytest.raises(cells.CellError, match="sg13g2_inv_1 is not among the kit cells that signoff extracts"):
+        cells.load("sg13g2_inv_1", root=tmp_path)

@@ -17,7 +17,7 @@ module BUF_X2 (
     assign Y = A;
 
     specify
-        (A +=> Y) = (35.448, 33.132);
+        (A +=> Y) = (39.994, 35.466);
     endspecify
 endmodule
 `endcelldefine

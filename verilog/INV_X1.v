@@ -17,7 +17,7 @@ module INV_X1 (
     assign Y = ~A;
 
     specify
-        (A -=> Y) = (33.229, 31.611);
+        (A -=> Y) = (35.436, 33.318);
     endspecify
 endmodule
 `endcelldefine

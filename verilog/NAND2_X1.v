@@ -19,8 +19,8 @@ module NAND2_X1 (
     assign Y = ~(A & B);
 
     specify
-        (A -=> Y) = (33.749, 56.696);
-        (B -=> Y) = (34.059, 58.659);
+        (A -=> Y) = (36.104, 50.659);
+        (B -=> Y) = (36.520, 54.249);
     endspecify
 endmodule
 `endcelldefine

@@ -1,15 +1,18 @@
 """Cell descriptions for characterisation: ports, function, arcs and area."""
 
 import itertools
+import os
 import re
 import tomllib
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from erva import spice, template
+from erva import kit, spice, template
 
 ROOT = template.ROOT
 SUPPLIES = ("VDD", "VNW", "VSS")
+KIT_CELLS = "signoff/kit.toml"
+KIT_LEF = "libs.ref/sg13g2_stdcell/lef/sg13g2_stdcell.lef"
 
 
 class CellError(ValueError):
@@ -155,6 +158,8 @@ def load(name, root=ROOT):
     folder = Path(root) / "cells" / name
     description = folder / f"{name}.toml"
     if not description.is_file():
+        if name.startswith("sg13g2_"):
+            return load_kit(name, root)
         raise CellError(f"{description}: no such cell description")
     with open(description, "rb") as handle:
         table = tomllib.load(handle)
@@ -173,4 +178,39 @@ def load(name, root=ROOT):
             raise CellError(f"{description}: a logic cell needs a [function] table")
         for output in cell.outputs:
             cell.evaluate(output, dict.fromkeys(cell.inputs, 0))
+    return cell
+
+
+def renamed(expression, pins):
+    return re.sub(r"[A-Za-z_][A-Za-z0-9_]*", lambda match: pins.get(match.group(0), match.group(0)), expression)
+
+
+def load_kit(name, root=ROOT):
+    """A kit cell named by one of our cells: its ports from the kit's schematic, our function under kit_pins."""
+    owners = []
+    for path in sorted(Path(root).glob("cells/*/*.toml")):
+        with open(path, "rb") as handle:
+            if tomllib.load(handle).get("kit") == name:
+                owners.append(path.stem)
+    if len(owners) != 1:
+        raise CellError(f"{name}: {len(owners)} cell descriptions name it as their kit cell, expected one")
+    ours = load(owners[0], root)
+
+    config = Path(root) / KIT_CELLS
+    with open(config, "rb") as handle:
+        library = tomllib.load(handle).get("library", {})
+    if name not in library.get("cells", []):
+        raise CellError(f"{config}: {name} is not among the kit cells that signoff extracts")
+    try:
+        ports, _ = spice.subckt(os.path.expandvars(library["schematic"]), name)
+    except (KeyError, spice.SchematicError) as error:
+        raise CellError(f"{config}: cannot read the ports of {name}: {error}")
+
+    functions = {ours.kit_pins.get(output, output): renamed(text, ours.kit_pins)
+                 for output, text in ours.functions.items()}
+    width, height = lef_size(kit.root() / KIT_LEF, name)
+    cell = Cell(name=name, ports=ports, functions=functions, area=round(width * height, 4))
+    wanted = sorted(ours.kit_pins.get(pin, pin) for pin in ours.inputs)
+    if sorted(cell.inputs) != wanted or not set(functions) <= set(ports):
+        raise CellError(f"{name}: ports {' '.join(ports)} do not match {ours.name} under its kit_pins")
     return cell

@@ -8,6 +8,8 @@ ENERGY = 1e-12       # pF * V^2 = pJ
 LEAKAGE = 1e-12      # pW
 DELAY_TEMPLATE = "delay_template_5x5"
 ENERGY_TEMPLATE = "energy_template_5x5"
+WAVEFORM_TEMPLATE = "driver_waveform_template"
+WAVEFORMS = {"rise": "erva_rise", "fall": "erva_fall"}
 
 
 def _numbers(values, scale, digits=6):
@@ -74,9 +76,32 @@ def library(data, command):
         template.attributes.append(Attribute("index_1", [EscapedString(_numbers(slews, TIME))]))
         template.attributes.append(Attribute("index_2", [EscapedString(_loads(loads))]))
         lib.groups.append(template)
+    lib.groups.extend(waveforms(data["shape"], slews))
     for name in sorted(data["cells"]):
         lib.groups.append(cell_group(data["cells"][name], slews, loads))
     return lib
+
+
+def waveforms(shape, slews):
+    """The input edge of every table, for each slew; a falling edge's share is 1 - v/vdd, as Liberty mirrors it.
+
+    The template is an lu_table_template, as OpenSTA reads it; a group of another kind draws its warning.
+    """
+    template = Group("lu_table_template", [WAVEFORM_TEMPLATE])
+    template.attributes.append(Attribute("variable_1", "input_net_transition"))
+    template.attributes.append(Attribute("variable_2", "normalized_voltage"))
+    template.attributes.append(Attribute("index_1", [EscapedString(_numbers(slews, TIME))]))
+    template.attributes.append(Attribute("index_2", [EscapedString(_numbers(shape.shares, 1))]))
+    groups = [template]
+    for edge, name in WAVEFORMS.items():
+        group = Group("normalized_driver_waveform", [WAVEFORM_TEMPLATE])
+        group.attributes.append(Attribute("driver_waveform_name", EscapedString(name)))
+        group.attributes.append(Attribute("index_1", [EscapedString(_numbers(slews, TIME))]))
+        group.attributes.append(Attribute("index_2", [EscapedString(_numbers(shape.shares, 1))]))
+        rows = [shape.times(edge, slew) for slew in slews]
+        group.attributes.append(Attribute("values", [EscapedString(_numbers(row, TIME)) for row in rows]))
+        groups.append(group)
+    return groups
 
 
 def _pg_pins(group):
@@ -92,6 +117,8 @@ def cell_group(entry, slews, loads):
     group = Group("cell", [cell.name])
     group.attributes.append(Attribute("area", cell.area))
     group.attributes.append(Attribute("cell_footprint", EscapedString(cell.name.split("_")[0].lower())))
+    for edge, name in WAVEFORMS.items():
+        group.attributes.append(Attribute(f"driver_waveform_{edge}", EscapedString(name)))
     if cell.kind != "logic":
         leakage = 0
         group.attributes.append(Attribute("cell_leakage_power", leakage))

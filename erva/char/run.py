@@ -5,7 +5,7 @@ import os
 from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
 
-from erva.char import measure
+from erva.char import measure, waveform
 
 LOAD_STEPS = (0.5, 2.0, 6.0, 16.0, 40.0)
 GRID = 5
@@ -35,6 +35,15 @@ def side_sense(cell, pin, output, side):
     return "positive_unate" if cell.evaluate(output, {**side, pin: 1}) else "negative_unate"
 
 
+def pin_capacitance(edge, vdd):
+    """Charge into the pin up to the input's 50% point, over half the swing.
+
+    A receiver's Miller charge comes mostly after its input has passed the trip point, so the charge
+    over the whole swing overstates the load that the driver sees up to its own 50% delay.
+    """
+    return edge["half_charge"] / (0.5 * vdd)
+
+
 def _probe(job):
     return measure.probe(*job)
 
@@ -47,20 +56,26 @@ def _leak(job):
     return measure.leakage(*job)
 
 
-def grid(corner, reference, netlist, work):
+def timescale(corner, reference, netlist, work):
+    """Half period in which the reference inverter settles with a light load and a sharp edge, and its result."""
+    return measure.probe(reference, corner, netlist, Path(work) / "grid" / "scale", "A", "Y", "negative_unate", {},
+                         1e-12, 1e-15, 1e-10, waveform.ramp())
+
+
+def grid(corner, reference, netlist, work, shape, scale):
     """Loads from the reference inverter's input capacitance, slews from its own output slews."""
     folder = Path(work) / "grid"
-    half, first = measure.probe(reference, corner, netlist, folder / "scale", "A", "Y", "negative_unate", {},
-                                1e-12, 1e-15, 1e-10)
+    half, first = scale
     slew = max(first["input_rise"]["slew"], first["input_fall"]["slew"])
     _, second = measure.probe(reference, corner, netlist, folder / "cap", "A", "Y", "negative_unate", {},
-                              slew, 1e-15, half)
-    capacitance = 0.5 * (second["input_rise"]["charge"] + second["input_fall"]["charge"]) / corner.vdd
+                              slew, 1e-15, half, shape)
+    capacitance = 0.5 * (pin_capacitance(second["input_rise"], corner.vdd)
+                         + pin_capacitance(second["input_fall"], corner.vdd))
     loads = [significant(capacitance / 1e-15 * step) for step in LOAD_STEPS]
     ends = []
     for name, load in (("light", loads[0]), ("heavy", loads[-1])):
         _, result = measure.probe(reference, corner, netlist, folder / name, "A", "Y", "negative_unate", {},
-                                  slew, load * 1e-15, half * max(1.0, load))
+                                  slew, load * 1e-15, half * max(1.0, load), shape)
         ends.append(max(result["input_rise"]["slew"], result["input_fall"]["slew"]))
     slews = geometric(ends[0] / 2, ends[1] * 1.5, GRID)
     return dict(loads=loads, slews=slews, reference_capacitance=capacitance)
@@ -76,7 +91,10 @@ def characterise(corner, cells, netlists, work, workers=None):
     for cell in cells:
         if cell.kind == "logic" and not netlist[cell.name].is_file():
             raise SystemExit(f"char: no extracted netlist {netlist[cell.name]}; run signoff extract first")
-    table = grid(corner, reference, netlist[REFERENCE], work)
+    scale = timescale(corner, reference, netlist[REFERENCE], work)
+    # a chain of six stages, each loaded fourfold, settles in roughly 16 times the light-load half period
+    shape = waveform.driver_edge(corner, netlist[REFERENCE], work / "waveform", start=16 * scale[0])
+    table = grid(corner, reference, netlist[REFERENCE], work, shape, scale)
     slews, loads = table["slews"], table["loads"]
 
     # one probe per arc and side state at the slowest grid point sets its half period
@@ -85,7 +103,7 @@ def characterise(corner, cells, netlists, work, workers=None):
             for pin, output, sense, sides in cell.arcs()
             for index, side in enumerate(sides)]
     probes = [(cell, corner, netlist[cell.name], work / cell.name / f"{pin}_{output}_{index}" / "probe", pin, output,
-               side_sense(cell, pin, output, side), side, slews[-1], loads[-1] * 1e-15, 4 * slews[-1] / measure.RAMP)
+               side_sense(cell, pin, output, side), side, slews[-1], loads[-1] * 1e-15, 4 * slews[-1] * shape.duration, shape)
               for cell, pin, output, sense, index, side in arcs]
     with ProcessPoolExecutor(max_workers=workers) as pool:
         halves = [half * 1.5 for half, _ in pool.map(_probe, probes)]
@@ -95,7 +113,7 @@ def characterise(corner, cells, netlists, work, workers=None):
                 for j, load in enumerate(loads):
                     folder = work / cell.name / f"{pin}_{output}_{index}" / f"s{i}_l{j}"
                     jobs.append((cell, corner, netlist[cell.name], folder, pin, output, side_sense(cell, pin, output, side),
-                                 side, slew, load * 1e-15, half))
+                                 side, slew, load * 1e-15, half, shape))
                     keys.append((cell.name, pin, output, index, i, j))
         edges = dict(zip(keys, pool.map(_edge, jobs)))
         states = [(cell, state) for cell in cells if cell.kind == "logic" for state in cell.states()]
@@ -134,10 +152,10 @@ def characterise(corner, cells, netlists, work, workers=None):
             entry["arcs"].append(arc)
             if pin not in entry["pins"]:
                 middle = edges[(cell.name, pin, output, 0, GRID // 2, GRID // 2)]
-                entry["pins"][pin] = dict(rise=middle["input_rise"]["charge"] / corner.vdd,
-                                          fall=middle["input_fall"]["charge"] / corner.vdd)
+                entry["pins"][pin] = dict(rise=pin_capacitance(middle["input_rise"], corner.vdd),
+                                          fall=pin_capacitance(middle["input_fall"], corner.vdd))
         for (owner, state), power in zip(states, powers):
             if owner is cell:
                 entry["leakage"].append((state, power))
         results[cell.name] = entry
-    return dict(corner=corner, slews=slews, loads=loads, cells=results)
+    return dict(corner=corner, slews=slews, loads=loads, shape=shape, cells=results)

@@ -1,0 +1,71 @@
+/* small_ff.lib as a buffer whose rise transition settles too slowly and whose fall is fixed, for tests/test_datasheet.py */
+library (buffer_slow_rise) {
+  delay_model : table_lookup;
+  time_unit : "1ns";
+  voltage_unit : "1V";
+  leakage_power_unit : "1pW";
+  capacitive_load_unit (1, ff);
+  nom_voltage : 1.2;
+  nom_temperature : 25.0;
+  voltage_map (VDD, 1.2);
+  voltage_map (VNW, 1.2);
+  voltage_map (VSS, 0.0);
+  lu_table_template (delay_3x3) {
+    variable_1 : input_net_transition;
+    variable_2 : total_output_net_capacitance;
+    index_1 ("0.1, 0.2, 0.4");
+    index_2 ("1, 2, 4");
+  }
+  power_lut_template (energy_3x3) {
+    variable_1 : input_transition_time;
+    variable_2 : total_output_net_capacitance;
+    index_1 ("0.1, 0.2, 0.4");
+    index_2 ("1, 2, 4");
+  }
+  cell (INV_X1) {
+    area : 6.048;
+    cell_leakage_power : 1.5;
+    leakage_power () {
+      when : "!A";
+      value : 1.0;
+    }
+    leakage_power () {
+      when : "A";
+      value : 2.0;
+    }
+    pin (A) {
+      direction : input;
+      capacitance : 0.5;
+    }
+    pin (Y) {
+      direction : output;
+      function : "A";
+      timing () {
+        related_pin : "A";
+        timing_sense : positive_unate;
+        timing_type : combinational;
+        cell_rise (delay_3x3) {
+          values ("1, 2, 4", "2, 3, 6", "4, 7, 10");
+        }
+        rise_transition (delay_3x3) {
+          values ("0.102, 0.102, 0.102", "0.201, 0.201, 0.201", "0.399, 0.399, 0.399");
+        }
+        cell_fall (delay_3x3) {
+          values ("1.5, 2.5, 4.5", "2.5, 3.5, 6.5", "4.5, 7.5, 10.5");
+        }
+        fall_transition (delay_3x3) {
+          values ("0.15, 0.15, 0.15", "0.15, 0.15, 0.15", "0.15, 0.15, 0.15");
+        }
+      }
+      internal_power () {
+        related_pin : "A";
+        rise_power (energy_3x3) {
+          values ("0.2, 0.22, 0.26", "0.21, 0.23, 0.27", "0.23, 0.25, 0.29");
+        }
+        fall_power (energy_3x3) {
+          values ("-0.03, -0.02, -0.01", "-0.04, -0.03, -0.02", "-0.05, -0.04, -0.03");
+        }
+      }
+    }
+  }
+}

@@ -58,7 +58,7 @@ Some packages named in the plan are not used. Parasitics come from Magic inside 
 | Liberty | `lib/erva_CORNER.lib` | `python -m erva.char --corner CORNER`, from the extracted netlists |
 | Verilog | `verilog/CELL.v` | `python -m erva.verilog CELL`, delays from `lib/erva_typ_0p40V_25C.lib` |
 
-The Liberty corners are listed in `corners.toml`. `make` characterises the three CI corners (typ_0p40V_25C, slow_0p36V_m40C and typ_1p20V_25C), and `make corners` writes the other three (slow_1p08V_125C, fast_0p44V_125C and fast_1p32V_m40C) into `build/lib/`. Liberty is characterised with VNW equal to VDD. Delays are taken at 50% and slews from 20% to 80% of the swing, with a straight-ramp driver. Leakage is the power from every source at DC, the input drivers included, one `leakage_power` group for each input state, and `cell_leakage_power` is their mean. Internal energy counts the current from VDD and VNW, less leakage and less the load's C V squared where the output rises. Pin capacitance is the charge drawn from the driver over the swing.
+The Liberty corners are listed in `corners.toml`. `make` characterises the three CI corners (typ_0p40V_25C, slow_0p36V_m40C and typ_1p20V_25C), and `make corners` writes the other three (slow_1p08V_125C, fast_0p44V_125C and fast_1p32V_m40C) into `build/lib/`. Liberty is characterised with VNW equal to VDD. Delays are taken at 50% and slews from 20% to 80% of the swing. Every input edge has the shape of the output edge of the fourth INV_X1 in a fanout-of-4 chain at that corner (each side stage carrying a fanout of 4 of its own), stretched to the table's slew, and each Liberty carries its own rise and fall shapes as `normalized_driver_waveform` groups (`erva_rise`, `erva_fall`) that every cell names. Leakage is the power from every source at DC, the input drivers included, one `leakage_power` group for each input state, and `cell_leakage_power` is their mean. Internal energy counts the current from VDD and VNW, less leakage and less the load's C V squared where the output rises. Pin capacitance is the charge drawn from the driver up to the input's 50% point, over half the swing, for the rising and the falling input apart. A receiver draws most of its Miller charge after its input has passed the trip point, so this is the load that a driver sees up to its own 50% delay, and it is 0.70 to 0.90 of the charge over the whole swing. signoff's arcs check takes the whole swing and allows a factor of 1.35, so INV_X1's fall and BUF_X2's input stand open as a `tool:` row of `signoff/pending`.
 
 The Verilog models put the power ports behind `USE_POWER_PINS`. TAP_VNW and FILL have no logic, so their models and Liberty cells hold only the power ports.
 
@@ -69,9 +69,10 @@ The Verilog models put the power ports behind `USE_POWER_PINS`. TAP_VNW and FILL
 | `python -m erva leakage --liberty lib/*.lib` | every Liberty `leakage_power` entry against a DC operating point of separate code, within 2% | its exit code in `make check`, and the planted fault `liberty_leakage_half` |
 | `python -m erva leakage --tables --cells ...` | the leakage of every state with VNW at VDD and reverse-biased (1.20 V at the low supply, 1.50 V at 1.2 V), at typ_0p40V_25C, slow_0p36V_m40C, typ_1p20V_25C and slow_1p08V_125C, written to `doc/leakage.md` | the `leak_*` rows of `signoff/erva.toml`, through `--bench` |
 | `python -m erva vmin --cell CELL` | the minimum functional supply, by bisection in 12 steps from 0.02 to 0.60 V | the `vmin_*` rows of `signoff/erva.toml` (at most 0.25 V, stretch 0.15 V) |
-| `python -m erva compare` | the same leakage table for sg13g2_inv_1 and sg13g2_nand2_1, written to `doc/compare.md` | reported only |
+| `python -m erva compare` | the same leakage table for sg13g2_inv_1, sg13g2_nand2_1 and sg13g2_buf_2, and at each CI corner their fanout-of-4 delay, energy per transition and leakage-delay product beside ours, written to `doc/compare.md`; `make compare` characterises the kit cells with our characteriser into `doc/compare.json`, outside CI | reported only |
 | `python -m erva blockcheck` | the routed block's taps, cell list and output drivers | its exit code in `make block` |
 | `python -m erva blocksta` | the routed block's worst path and slack at every Liberty corner, and its antenna violations | its exit code in `make block`: negative slack at slow_0p36V_m40C or any antenna violation fails |
+| `python -m erva pathcheck` | the routed block's worst path at every CI corner rebuilt in ngspice from the extracted cells and the block's SPEF, its arrival against OpenSTA's | the `path_wake4_error` row of `signoff/erva.toml` (within 5% either way at every CI corner), through `--bench` |
 
 The leakage rows require reverse bias to cut the leakage of every state with the output at 0 by at least 3 times at the typical corners, and the VNW current at reverse bias to stay under 1 uA at every corner. The cut counts the power through the cell's own VDD and VNW pins. The gate current of an input at 1 is supplied by the driving cell, no well bias acts on it, and it is listed apart. `erva vmin --report build/signoff/erva/report.json` lists the cells above the 0.25 V target after a sign-off run. `make docs` also writes `doc/cells/figures.json` (leakage and Vmin for the datasheets, `python -m erva.cellfigures`).
 
@@ -109,7 +110,7 @@ Two scripts of the platform report on a routed design:
 
 The library has no antenna diode cell yet, so the router warns (GRT-0246) and can't repair an antenna violation. A design must check its antennas with `antenna.tcl`.
 
-`block/wake4` is our own routed block: an always-on comparator that wakes the chip when a 4-bit sensor code reaches a threshold. Its RTL is a single comparison, which ORFS maps onto INV_X1 and NAND2_X1, and one instantiated BUF_X2 that drives the output and is kept with `ERVA_KEEP_INSTANCES`. `make block` places and routes it, fails unless global placement ran at the block's own `PLACE_DENSITY`, checks the placed and the routed block with `python -m erva blockcheck`, and runs `sta.tcl` at the three Liberty corners and `antenna.tcl`. `python -m erva blocksta` then prints the worst path and slack at every corner and fails when the slack at slow_0p36V_m40C is negative or when there is any antenna violation. signoff's `routed` check judges the block's GDS by DRC and LVS, comparing every transistor's body, which is where TAP_VNW's well ties are judged.
+`block/wake4` is our own routed block: an always-on comparator that wakes the chip when a 4-bit sensor code reaches a threshold. Its RTL is a single comparison, which ORFS maps onto INV_X1 and NAND2_X1, and one instantiated BUF_X2 that drives the output and is kept with `ERVA_KEEP_INSTANCES`. `make block` places and routes it, fails unless global placement ran at the block's own `PLACE_DENSITY`, checks the placed and the routed block with `python -m erva blockcheck`, and runs `sta.tcl` at the three Liberty corners and `antenna.tcl`. `python -m erva blocksta` then prints the worst path and slack at every corner and fails when the slack at slow_0p36V_m40C is negative or when there is any antenna violation. signoff's `path_wake4_error` row rebuilds the worst path in ngspice at each CI corner and holds OpenSTA's arrival within 5% of it. signoff's `routed` check judges the block's GDS by DRC and LVS, comparing every transistor's body, which is where TAP_VNW's well ties are judged.
 
 ## The PCells in KLayout
 
