@@ -382,6 +382,167 @@ was done:
      - low
      - ``tapcell.tcl`` stops the flow when a named instance is not dont_touch.
 
+Delays near threshold
+---------------------
+
+A second simulation, written apart from the project's code, found that a chain of
+our cells was slower than STA on our Liberty at the same slews and loads: INV_X1
+by 10% at typ_0p40V_25C and by up to 29% on the rise at slow_0p36V_m40C, NAND2_X1
+by 16% and 24%. The datasheets also read every edge at one slew and at INV_X1's
+load, and gave no kit figure at 0.40 V. Rows V1 to V5 are those findings, and the
+figures are from the runs named in each row.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 38 8 30 24
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - V1
+     - A straight-ramp driver lacks the long tail of a real edge near threshold, so
+       the tables were fast against a chain. Measured at the chain's own slews and
+       4 times the pin capacitance, the fourth INV_X1 of a fanout-of-4 chain was
+       20% (rise) and 14% (fall) slower than the old tables at typ_0p40V_25C and
+       56% slower on the rise at slow_0p36V_m40C.
+     - high
+     - Every input edge has the shape of the fourth stage's output in a fanout-of-4
+       chain of INV_X1 at that corner, whose side stages carry a fanout of their own
+       (``erva/char/waveform.py``), and each corner's Liberty carries its shapes as
+       ``normalized_driver_waveform`` groups. The edge alone left the tables 8 to
+       17% slow, because 4 times the whole-swing pin charge overstates the load
+       that a driver sees up to its own 50% point (review W1). Pin capacitance is
+       now the charge up to the input's 50% point, over half the swing.
+     - ``tests/test_char.py``: ``test_fanout_chain_against_liberty`` holds every
+       stage of the chain within 5% of the tables at typ_0p40V_25C and
+       typ_1p20V_25C. At slow_0p36V_m40C the second stage's fall is 6.43 us
+       against 6.80 us in the table, a strict xfail with that figure, because its
+       input comes from a first stage driven by an ideal source.
+       ``test_pin_capacitance_against_a_chain`` holds the pin capacitance within 8%
+       of the charge drawn by four receivers in a chain at every CI corner. signoff's
+       arcs check passes every delay and slew with the library's own waveform, and
+       its pin-capacitance items for INV_X1's fall and BUF_X2's input stand open as
+       the ``tool:`` row ``erva:arcs:*/capacitance/A``.
+   * - V2
+     - The datasheets read both edges at one slew and every cell at INV_X1's load,
+       and set sg13g2_inv_1's table value at INV_X1's point beside ours.
+     - medium
+     - Each edge is read at the slew that the cell gives itself in a fanout-of-4
+       chain of that cell (the other edge for an inverting arc, the same edge for a
+       buffer), at four of its own input pins, by a fixed-point iteration that
+       fails when it leaves the table above or does not settle.
+     - ``test_fanout_figures_match_a_chain`` in ``tests/test_datasheet.py`` holds
+       INV_X1's datasheet figures within 5% of a transistor-level chain at
+       typ_0p40V_25C (+1.0% rise, +3.8% fall) and slow_0p36V_m40C (-1.1%, -0.7%). At
+       typ_1p20V_25C they are -9.6% and -11.4%, a strict xfail with those figures,
+       because the tables' slews at that load fall short of the chain's.
+   * - V3
+     - The kit has no 0.40 V Liberty, and the datasheets gave no kit figure there.
+     - medium
+     - ``make compare`` characterises sg13g2_inv_1, sg13g2_nand2_1 and sg13g2_buf_2
+       with our characteriser from their ``signoff extract signoff/kit.toml``
+       netlists at the three CI corners, on our grid and beside INV_X1, into
+       ``doc/compare.json``. A kit cell's fanout-of-4 slew may lie under the grid's
+       first slew (sg13g2_buf_2 at typ_1p20V_25C), where the reading extrapolates
+       linearly as OpenSTA does.
+     - The datasheets and ``doc/compare.md`` read those figures, and stop when the
+       INV_X1 of that run differs from ``lib/`` by more than 0.5%. At 1.2 V our
+       characterisation of the kit cells is within -3% to +9% of IHP's own
+       Liberty in delay.
+   * - V4
+     - Nothing compared STA on the routed block with a simulation of its path.
+     - high
+     - ``python -m erva pathcheck`` rebuilds wake4's worst path in ngspice from the
+       extracted cells and the block's SPEF (coupling grounded, as OpenSTA reads
+       it), with side inputs at their non-controlling rails and the first input an
+       ideal step, as STA takes an input port. Run as signoff's bench
+       ``path_wake4``, its row ``path_wake4_error`` holds OpenSTA within 5% either
+       way at every CI corner.
+     - The CI run of commit 289c23c gives OpenSTA +6.5% at typ_0p40V_25C, +5.9% at
+       slow_0p36V_m40C and -2.7% at typ_1p20V_25C on wake4's worst path (code[0] to
+       wake, 11 cells), so the row stands open in ``signoff/pending``. A NAND2_X1
+       edge into a light load has less tail than the INV_X1 fanout-of-4 edge that
+       the Liberty carries (review W2). Tests in ``tests/test_pathcheck.py``,
+       among them the closed-form RC line and a NAND2 case with its edges
+       inverted.
+   * - V5
+     - ``erva compare`` gave leakage only.
+     - low
+     - ``doc/compare.md`` also gives, at each CI corner, the fanout-of-4 delay,
+       energy per transition and leakage-delay product of our cells and the kit's.
+     - ``tests/test_compare.py``. At typ_0p40V_25C INV_X1 is 1.91 times slower
+       than sg13g2_inv_1, with 0.44 of its energy per transition and 0.26 of its
+       leakage-delay product (``make compare`` at commit 3693285 with this change).
+   * - C5
+     - ``[models] waveform`` would force one edge on every corner, while the tail
+       matters 10% at typ, 29% at slow and little at 1.2 V.
+     - medium
+     - Each corner's Liberty carries its own normalised driver waveform and
+       ``[models] waveform`` stays unset in ``signoff/erva.toml``.
+     - signoff's arcs check re-simulates every delay and slew item with the
+       library's own waveform at each corner (worst 1.5%), and the path check runs
+       at all three CI corners.
+
+Review of the timing repair
+---------------------------
+
+One reviewer who had no part in the plan read the issue and the plan, and ran
+chains of INV_X1 and NAND2_X1, OpenSTA and Yosys on trial Liberty files.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 40 8 44
+
+   * - id
+     - failing case
+     - severity
+     - fix
+   * - W1
+     - With the measured edge but the whole-swing pin charge as the lumped load, an
+       INV_X1 stage came out 12 to 19% slower in STA than in its chain.
+     - high
+     - Pin capacitance is the charge up to the input's 50% point (row V1).
+   * - W2
+     - The edge shape depends on what drives the net. On wake4's path a NAND2 edge
+       gives 3 to 7% less delay than the INV_X1 fanout-of-4 edge at the same slew,
+       and unloaded side stages in the chain moved the slow rise's tail.
+     - medium
+     - The chain's side stages carry a fanout of 4 of their own. The NAND2 part
+       stands as the path check's miss (row V4).
+   * - W3
+     - A ``normalized_driver_waveform_template`` group makes OpenSTA warn (1256).
+     - medium
+     - The template is an ``lu_table_template`` with ``normalized_voltage``, which
+       OpenSTA and Yosys read with no warning.
+   * - W4
+     - OpenSTA grounds coupling capacitance at full value, and leaving it out moves
+       wake4's arrival by 5 to 6%.
+     - high
+     - The path check grounds every coupling capacitance of a path net at full
+       value and says so in its output.
+   * - W5
+     - Reading each edge at the opposite edge's slew is wrong for a buffer.
+     - medium
+     - A non-inverting arc reads each edge at its own edge's slew (row V2).
+   * - W6
+     - A single RC answers a rise and a fall alike, so the closed-form case can't
+       catch a swapped edge.
+     - medium
+     - A one-NAND2 case with STA's edges inverted must fail, and the RC case is read
+       through the SPEF parser in kohm and fF.
+   * - W7
+     - Tests only 5.1% either side would pass a check that always fails.
+     - low
+     - 4.9% either side must pass.
+   * - W8
+     - The kit's sg13g2_buf_2 was not extracted, and the kit cells' ports differ from
+       ours.
+     - low
+     - ``signoff/kit.toml`` lists sg13g2_buf_2, and ``erva/char/cells.py`` loads a
+       kit cell's ports from the kit's schematic.
+
 Second review of the plan
 -------------------------
 
