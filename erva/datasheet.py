@@ -360,16 +360,21 @@ def arc_name(pin, output):
 
 # kit figures, from python -m erva compare --kit-libs
 
-def read_kit_figures(path):
+def read_generated(path, what, maker):
+    """A figures file written by one of our commands: a JSON object with generated_by and cells."""
     try:
         data = json.loads(Path(path).read_text())
     except FileNotFoundError:
-        raise DatasheetError(f"{path}: no kit figures; make compare writes them")
+        raise DatasheetError(f"{path}: no {what}; {maker} writes them")
     except json.JSONDecodeError as error:
         raise DatasheetError(f"{path}: cannot parse: {error}")
     if not isinstance(data, dict) or not isinstance(data.get("cells"), dict) or "generated_by" not in data:
-        raise DatasheetError(f"{path}: not a kit figures file")
+        raise DatasheetError(f"{path}: not a {what} file")
     return data
+
+
+def read_kit_figures(path):
+    return read_generated(path, "kit figures", "make compare")
 
 
 def kit_entry(data, path, cell_name, corner):
@@ -680,15 +685,7 @@ def render(cell_name, sources, command, libraries=None, kit_data=None):
 # leakage with VNW bias and Vmin, from python -m erva.cellfigures
 
 def read_figures(path):
-    try:
-        data = json.loads(Path(path).read_text())
-    except FileNotFoundError:
-        raise DatasheetError(f"{path}: no cell figures; python -m erva.cellfigures writes them")
-    except json.JSONDecodeError as error:
-        raise DatasheetError(f"{path}: cannot parse: {error}")
-    if not isinstance(data, dict) or not isinstance(data.get("cells"), dict) or "generated_by" not in data:
-        raise DatasheetError(f"{path}: not a cell figures file")
-    return data
+    return read_generated(path, "cell figures", "python -m erva.cellfigures")
 
 
 def bias_and_vmin(cell_name, data, path):
