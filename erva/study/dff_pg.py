@@ -1,0 +1,1113 @@
+"""Flip-flop study for DFF_PG: pass-gate master-slave forms against a transmission-gate form, at schematic level."""
+
+import argparse
+import json
+import math
+import os
+import subprocess
+import sys
+import time
+from concurrent.futures import ProcessPoolExecutor
+from dataclasses import dataclass, replace
+from pathlib import Path
+
+import numpy
+
+from erva import spice
+from erva.char import ngspice
+from erva.study import sizing
+from erva.study.sizing import StudyError, read_curve, simulate
+
+COMMAND = "python -m erva.study.dff_pg"
+ROOT = Path(__file__).resolve().parent.parent.parent
+INVERTER = ROOT / "cells" / "INV_X1" / "INV_X1.spice"
+SCHEMATIC = ROOT / "cells" / "DFF_PG" / "DFF_PG.spice"
+PORTS = ("D", "CK", "Q", "VDD", "VNW", "VSS")
+MODELS = {"nmos": "sg13_lv_nmos", "pmos": "sg13_lv_pmos"}
+
+# the block's clock, 32.768 kHz divided by 4, and its phase
+CLOCK = 8192.0
+PHASE = 0.5 / CLOCK
+LEVEL = 0.10
+LOADS = 4
+CYCLES = (0, 1, 0, 1)
+
+VNW_STANDBY = 1.20
+HOLD = 1.0
+HOLD_STEP = 1e-3
+
+SAMPLES = 30
+SEED = 1101
+SAMPLE_PHASE = 1e-3
+SHORTEST_PHASE = 4e-6
+SEARCH_STEPS = 7
+
+ENERGY_PHASE = 1e-6
+ENERGY_CYCLES = (0, 1, 0, 1, 1, 1, 1, 0, 0, 0, 0)
+
+SITE = 0.48
+ROW = 4.20
+GATE_LENGTH = 0.30
+
+# Leakage runs in picoamperes, below ngspice's default abstol of 1 pA, and a stored node in standby moves
+# on currents of that size, so every run uses the sizing study's tolerances. With them, mismatch samples
+# stopped now and then on a timestep too small at a driver node, under the trapezoidal rule and under Gear
+# alike; Gear with trtol=1 (truncation error held 7 times tighter) ran every sample, at about twice the time.
+OPTIONS = sizing.OPTIONS + " method=gear trtol=1"
+
+
+class FormError(ValueError):
+    pass
+
+
+# forms
+
+@dataclass(frozen=True)
+class Device:
+    kind: str
+    drain: str
+    gate: str
+    source: str
+    width: float
+    length: float
+
+
+@dataclass(frozen=True)
+class Form:
+    key: str
+    title: str
+    devices: tuple
+
+    @property
+    def named(self):
+        """(name, device) in the order written, NMOS named XN0.. and PMOS XP0.."""
+        counts, found = {"nmos": 0, "pmos": 0}, []
+        for device in self.devices:
+            found.append((f"X{device.kind[0].upper()}{counts[device.kind]}", device))
+            counts[device.kind] += 1
+        return found
+
+    @property
+    def nodes(self):
+        inside = {node for device in self.devices for node in (device.drain, device.gate, device.source)}
+        return sorted(inside - set(PORTS))
+
+    def resized(self, name, width=None, length=None):
+        """A copy with one device, named as in the schematic, drawn at another size."""
+        names = [found for found, _ in self.named]
+        if name not in names:
+            raise FormError(f"{self.key} has no device {name}")
+        devices = list(self.devices)
+        index = names.index(name)
+        device = devices[index]
+        devices[index] = replace(device, width=width or device.width, length=length or device.length)
+        return replace(self, key=f"{self.key}_{name.lower()}", devices=tuple(devices))
+
+
+INV_N, INV_P = (0.25, 0.13), (0.20, 0.30)
+FEEDBACK_N, FEEDBACK_P = (0.15, 0.13), (0.15, 0.30)
+PASS = (0.25, 0.50)
+READER = ((0.20, 0.50), (0.40, 0.30))
+
+
+def inverter(source, output, nmos=INV_N, pmos=INV_P):
+    return [Device("nmos", output, source, "VSS", *nmos), Device("pmos", output, source, "VDD", *pmos)]
+
+
+def latch_loop(storage, output, feedback, forward=(INV_N, INV_P)):
+    """The latch's forward inverter, INV_X1 unless given, and its weaker feedback inverter."""
+    return inverter(storage, output, *forward) + inverter(output, feedback, FEEDBACK_N, FEEDBACK_P)
+
+
+def thesis():
+    return Form("thesis", "thesis form: PMOS pass gate into the master, NMOS into the slave, one clock phase", tuple(
+        [Device("pmos", "D", "CK", "m1", 0.30, 0.13)] + latch_loop("m1", "m2", "mf")
+        + [Device("nmos", "mf", "CK", "m1", 0.15, 0.13), Device("nmos", "m2", "CK", "s1", 0.30, 0.13)]
+        + latch_loop("s1", "Q", "sf") + [Device("pmos", "sf", "CK", "s1", 0.15, 0.13)]))
+
+
+def all_nmos(reader=READER, master=PASS, slave=PASS, feedback_gate=(0.25, 0.13)):
+    return Form("nmos", "all-NMOS pass gates, long pass devices, local clock inverter", tuple(
+        inverter("CK", "cn") + [Device("nmos", "D", "cn", "m1", *master)] + latch_loop("m1", "m2", "mf", reader)
+        + [Device("nmos", "mf", "CK", "m1", *feedback_gate), Device("nmos", "m2", "CK", "s1", *slave)]
+        + latch_loop("s1", "Q", "sf", reader) + [Device("nmos", "sf", "cn", "s1", *feedback_gate)]))
+
+
+def complementary(reader=READER, master=PASS, slave=PASS, feedback_gate=(0.25, 0.30)):
+    return Form("complementary", "complementary form: long NMOS pass gates, PMOS feedback gates, local clock inverter",
+                tuple(inverter("CK", "cn") + [Device("nmos", "D", "cn", "m1", *master)]
+                      + latch_loop("m1", "m2", "mf", reader)
+                      + [Device("pmos", "mf", "cn", "m1", *feedback_gate), Device("nmos", "m2", "CK", "s1", *slave)]
+                      + latch_loop("s1", "Q", "sf", reader) + [Device("pmos", "sf", "CK", "s1", *feedback_gate)]))
+
+
+def transmission():
+    def gate(a, b, nmos_gate, pmos_gate, nmos, pmos):
+        return [Device("nmos", a, nmos_gate, b, *nmos), Device("pmos", a, pmos_gate, b, *pmos)]
+
+    return Form("tgate", "transmission gates, local clock inverters", tuple(
+        inverter("CK", "cn") + inverter("cn", "cp") + gate("D", "m1", "cn", "cp", INV_N, INV_P)
+        + latch_loop("m1", "m2", "mf") + gate("mf", "m1", "cp", "cn", FEEDBACK_N, FEEDBACK_P)
+        + gate("m2", "s1", "cp", "cn", INV_N, INV_P) + latch_loop("s1", "Q", "sf")
+        + gate("sf", "s1", "cn", "cp", FEEDBACK_N, FEEDBACK_P)))
+
+
+FORMS = {form.key: form for form in (thesis(), all_nmos(), complementary(), transmission())}
+
+
+def subckt(form, name=None):
+    name = name or f"DFF_{form.key.upper()}"
+    lines = [f".subckt {name} {' '.join(PORTS)}"]
+    for instance, device in form.named:
+        body = "VNW" if device.kind == "pmos" else "VSS"
+        lines.append(f"{instance} {device.drain} {device.gate} {device.source} {body} {MODELS[device.kind]} "
+                     f"w={device.width:.2f}u l={device.length:.2f}u ng=1 m=1")
+    return lines + [f".ends {name}"]
+
+
+def schematic(form):
+    """The cell's schematic as cells/DFF_PG/DFF_PG.spice holds it."""
+    title = f"* DFF_PG: Q = D at the rising CK, the flip-flop study's {form.key} form, PMOS bodies on VNW"
+    return "\n".join([title] + subckt(form, "DFF_PG")) + "\n"
+
+
+def matches(path, form):
+    """Whether a schematic holds exactly the form's devices, connections and sizes."""
+    ports, devices = spice.subckt(path, "DFF_PG")
+    if ports != list(PORTS):
+        return False
+    wanted = {name: dict(model=MODELS[device.kind], drain=device.drain, gate=device.gate, source=device.source,
+                         body="VNW" if device.kind == "pmos" else "VSS", w=device.width, l=device.length, ng=1, m=1)
+              for name, device in form.named}
+    return devices == wanted
+
+
+def area(form):
+    """Sites on the 4.20 um row, counted as in INV_X1 (3), NAND2_X1 (4) and BUF_X2 (5).
+
+    Each NMOS stands under a PMOS in one gate column, two sites go to the ends, and a gate longer than
+    0.30 um widens its column by the extra length.
+    """
+    nmos = sorted((device.length for device in form.devices if device.kind == "nmos"), reverse=True)
+    pmos = sorted((device.length for device in form.devices if device.kind == "pmos"), reverse=True)
+    columns = max(len(nmos), len(pmos))
+    nmos += [0.0] * (columns - len(nmos))
+    pmos += [0.0] * (columns - len(pmos))
+    width = 2 * SITE + sum(SITE + max(0.0, max(pair) - GATE_LENGTH) for pair in zip(nmos, pmos))
+    sites = math.ceil(round(width / SITE, 6))
+    return sites, round(sites * SITE, 2), round(sites * SITE * ROW, 3)
+
+
+# corners and stored states
+
+@dataclass(frozen=True)
+class Corner:
+    name: str
+    process: str
+    temp: float
+    vdd: float
+    ramp: float
+
+
+def corner(process, temp, vdd, ramp, name=None):
+    label = f"{process}_{vdd:.2f}V_{temp:g}C".replace(".", "p").replace("-", "m")
+    return Corner(name or label, process, temp, vdd, ramp)
+
+
+# The ideal source's ramp is about one INV_X1 fanout-of-4 delay at the corner; two INV_X1 reshape it.
+TYPICAL = corner("tt", 25, 0.40, 20e-9, "typ_0p40V_25C")
+SLOW = corner("ss", -40, 0.36, 2e-6, "slow_0p36V_m40C")
+HIGH = corner("tt", 25, 1.20, 50e-12, "typ_1p20V_25C")
+CI_CORNERS = (TYPICAL, SLOW, HIGH)
+CAPTURE_CORNERS = CI_CORNERS + tuple(corner(process, temp, 0.36, ramp) for temp, ramp in ((-40, 2e-6), (125, 50e-9))
+                                     for process in ("sf", "fs"))
+RETENTION_CORNERS = (SLOW, corner("tt", 85, 0.40, 10e-9)) + tuple(corner(process, 125, 0.36, 50e-9)
+                                                                  for process in ("sf", "fs"))
+SAMPLE_CORNER = corner("ss_mismatch", -40, 0.36, 2e-6, "slow_0p36V_m40C mismatch")
+LEVELS = ("low", "high")
+
+
+def stored(master, output, clock):
+    """Node voltages, as fractions of VDD, of a flip-flop whose master holds master and whose Q is output."""
+    return dict(m1=master, m2=1 - master, mf=master, s1=1 - output, Q=output, sf=1 - output, cn=1 - clock, cp=clock)
+
+
+# benches
+
+def pwl(points):
+    """A PWL source, four points a line; times must not fall."""
+    times = [time for time, _ in points]
+    if any(later < earlier for earlier, later in zip(times, times[1:])):
+        raise StudyError("a PWL source's times fall")
+    pairs = [f"{time:.12g} {value:.6g}" for time, value in points]
+    return ["PWL("] + ["+ " + " ".join(pairs[index:index + 4]) for index in range(0, len(pairs), 4)] + ["+ )"]
+
+
+def clock_points(phase, cycles, vdd, ramp, tail=None):
+    """Low for a phase, then one rising edge each period; the last cycle stays high if tail is 'high'."""
+    points = [(0.0, 0.0)]
+    for cycle in range(cycles):
+        rise = (2 * cycle + 1) * phase
+        points += [(rise, 0.0), (rise + ramp, vdd)]
+        if cycle < cycles - 1 or tail != "high":
+            fall = rise + phase
+            points += [(fall, vdd), (fall + ramp, 0.0)]
+    return points
+
+
+def data_points(values, phase, vdd, ramp):
+    """values[k] is set up for rising edge k; it changes at the falling edge before it."""
+    points = [(0.0, values[0] * vdd)]
+    for cycle in range(1, len(values)):
+        if values[cycle] != values[cycle - 1]:
+            change = 2 * cycle * phase
+            points += [(change, values[cycle - 1] * vdd), (change + ramp, values[cycle] * vdd)]
+    return points
+
+
+def header(title, corner, seed=None):
+    lines = [f"* {title}", ngspice.models(corner.process), f".temp {corner.temp}", OPTIONS]
+    if seed is not None:
+        lines.append(f".option seed={seed}")
+    return lines + [f".include {INVERTER}"]
+
+
+def circuit(form, corner, clock, data, well=None, initial=None, nodeset=None):
+    """Drivers of two INV_X1 on CK and D, the flip-flop on its own supplies, four INV_X1 on Q.
+
+    clock, data and well are PWL point lists or a DC level; initial and nodeset map node names to volts.
+    """
+    def source(name, node, value):
+        if isinstance(value, list):
+            first, *rest = pwl(value)
+            return [f"{name} {node} 0 {first}"] + rest
+        return [f"{name} {node} 0 {value:.6g}"]
+
+    vdd = corner.vdd
+    well = vdd if well is None else well
+    lines = subckt(form, "DUT") + [f"VSUP VDD 0 {vdd}", "VGND VSS 0 0", f"VCELL vdd_cell 0 {vdd}"]
+    lines += source("VWELL", "VNW", well) + ["VCELLW vnw_cell VNW 0"]
+    lines += source("VCK", "ck0", clock) + source("VD", "d0", data)
+    lines += ["XCK1 ck0 ck1 VDD VNW VSS INV_X1", "XCK2 ck1 ck2 VDD VNW VSS INV_X1", "VCKPIN ck2 ck 0",
+              "XD1 d0 d1 VDD VNW VSS INV_X1", "XD2 d1 d2 VDD VNW VSS INV_X1", "VDPIN d2 d 0",
+              "XFF d ck q vdd_cell vnw_cell VSS DUT"]
+    lines += [f"XL{index} q z{index} VDD VNW VSS INV_X1" for index in range(LOADS)]
+    for card, values in ((".ic", initial), (".nodeset", nodeset)):
+        if values:
+            lines.append(card + " " + " ".join(f"v({node})={volts:.6g}" for node, volts in sorted(values.items())))
+    return lines
+
+
+def bench_nodes(form):
+    return ["ck0", "ck1", "ck", "d0", "d1", "d", "q"] + [f"z{index}" for index in range(LOADS)] + [
+        f"xff.{node}" for node in form.nodes]
+
+
+def cell_nodes(form, values, vdd):
+    """A stored() table as volts on the flip-flop's nodes in the bench."""
+    found = {}
+    for node, fraction in values.items():
+        if node == "Q":
+            found["q"] = fraction * vdd
+        elif node in form.nodes:
+            found[f"xff.{node}"] = fraction * vdd
+    return found
+
+
+def transient(lines, stop, step, vectors):
+    control = [".control", "set wr_singlescale", "set wr_vecnames", "option noinit",
+               f"tran {step / 10:.6g} {stop:.9g} 0 {step:.6g}", "wrdata curve.txt " + " ".join(
+                   f"v({vector})" for vector in vectors), ".endc", ".end"]
+    return "\n".join(lines + control) + "\n"
+
+
+def capture_deck(form, corner, phase, values=CYCLES, seed=None, title="capture"):
+    """The thesis's functional test: D changes at each falling edge, Q starts opposite the first value."""
+    vdd, ramp = corner.vdd, min(corner.ramp, phase / 20)
+    clock = clock_points(phase, len(values), vdd, ramp)
+    data = data_points(values, phase, vdd, ramp)
+    initial = cell_nodes(form, stored(values[0], 1 - values[0], 0), vdd)
+    lines = header(f"{form.key} {title} at {corner.name}, {phase * 1e6:.6g} us phases", corner, seed)
+    lines += circuit(form, corner, clock, data, initial=initial)
+    stop = (2 * len(values) + 1.05) * phase
+    return transient(lines, stop, phase / 20, ["ck", "d", "q", "xff.m1", "xff.s1"])
+
+
+def probes(values, phase):
+    """(time, expected Q): the end of every high phase and of the low phase after it."""
+    found = []
+    for cycle, value in enumerate(values):
+        rise = (2 * cycle + 1) * phase
+        found += [(rise + phase, value), (rise + 2 * phase, value)]
+    return found
+
+
+def judge(times, q, checks, vdd):
+    """Worst distance of Q from its expected rail over the probes, as a fraction of VDD."""
+    times, q = numpy.asarray(times, float), numpy.asarray(q, float)
+    if not checks:
+        raise StudyError("no probes to judge")
+    if times.size < 2 or times[0] > checks[0][0] or times[-1] < checks[-1][0] - 1e-12:
+        raise StudyError("the waveform does not cover every probe")
+    worst = 0.0
+    for when, value in checks:
+        level = float(numpy.interp(when, times, q))
+        worst = max(worst, abs(level - value * vdd) / vdd)
+    return worst
+
+
+def crossing(times, wave, level, start, rising):
+    """First time after start at which wave crosses level in the given direction; None if it never does
+    or is already past level at start."""
+    times, wave = numpy.asarray(times, float), numpy.asarray(wave, float)
+    index = int(numpy.searchsorted(times, start))
+    beyond = wave >= level if rising else wave <= level
+    if index >= times.size or beyond[index]:
+        return None
+    later = numpy.nonzero(beyond[index:])[0]
+    if not later.size:
+        return None
+    after = index + int(later[0])
+    t0, t1, v0, v1 = times[after - 1], times[after], wave[after - 1], wave[after]
+    return float(t0 + (level - v0) * (t1 - t0) / (v1 - v0))
+
+
+def clock_to_q(times, ck, q, values, phase, vdd):
+    """Clock-to-Q of every edge at which Q changes, from CK at the pin to Q, both at half the swing."""
+    rises, falls = [], []
+    for cycle in range(1, len(values)):
+        if values[cycle] == values[cycle - 1]:
+            continue
+        start = (2 * cycle + 1) * phase
+        clock = crossing(times, ck, vdd / 2, start, True)
+        output = crossing(times, q, vdd / 2, clock, values[cycle] == 1) if clock is not None else None
+        if output is None or output > start + phase:
+            return None
+        (rises if values[cycle] else falls).append(output - clock)
+    if not rises or not falls:
+        raise StudyError("the pattern has no rising and falling Q")
+    return max(rises), max(falls)
+
+
+def wave(folder, vectors):
+    return read_curve(Path(folder) / "curve.txt", vectors + 1)
+
+
+def capture_job(work, form, corner, phase=PHASE, values=CYCLES, seed=None, name=None):
+    folder = Path(work) / "capture" / (name or f"{form.key}_{corner.name}_{phase * 1e6:.6g}us")
+    simulate(folder, capture_deck(form, corner, phase, values, seed))
+    times, ck, _, q, _, _ = wave(folder, 5)
+    worst = judge(times, q, probes(values, phase), corner.vdd)
+    delay = clock_to_q(times, ck, q, values, phase, corner.vdd) if worst <= LEVEL else None
+    return dict(bench="capture", form=form.key, corner=corner.name, phase=phase, seed=seed, worst=worst,
+                captures=worst <= LEVEL, rise=delay[0] if delay else None, fall=delay[1] if delay else None,
+                runs=1)
+
+
+# retention
+
+def retention_deck(form, corner, value, level, hold=HOLD):
+    """Write value with 61 us phases, park CK, hold D opposite, raise VNW, and wait."""
+    vdd, ramp, phase = corner.vdd, corner.ramp, PHASE
+    clock = clock_points(phase, 1, vdd, ramp, tail=level)
+    change = 2.5 * phase
+    data = [(0.0, value * vdd), (change, value * vdd), (change + ramp, (1 - value) * vdd)]
+    well = [(0.0, vdd), (3 * phase, vdd), (4 * phase, VNW_STANDBY)]
+    initial = cell_nodes(form, stored(value, 1 - value, 0), vdd)
+    lines = header(f"{form.key} retention of {value} at {corner.name}, CK parked {level}", corner)
+    lines += circuit(form, corner, clock, data, well, initial=initial)
+    stop = 4 * phase + hold
+    control = [".control", "set wr_singlescale", "set wr_vecnames", "option noinit",
+               f"tran {phase / 200:.6g} {stop:.9g} 0 {min(HOLD_STEP, hold / 20):.6g}",
+               "wrdata curve.txt " + " ".join(f"v({node})" for node in bench_nodes(form)), ".endc", ".end"]
+    return "\n".join(lines + control) + "\n"
+
+
+def judge_deck(form, corner, value, level, final):
+    """The standby circuit at DC, started from the transient's final node voltages."""
+    vdd = corner.vdd
+    lines = header(f"{form.key} standby operating point from the final state, {value} at {corner.name}, "
+                   f"CK parked {level}", corner)
+    lines += circuit(form, corner, vdd if level == "high" else 0.0, (1 - value) * vdd, VNW_STANDBY, nodeset=final)
+    lines += [".control", "op", "let q_op = v(q)", "print q_op", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def retention_job(work, form, corner, value, level, hold=HOLD):
+    folder = Path(work) / "retention" / f"{form.key}_{corner.name}_{level}_{value}"
+    nodes = bench_nodes(form)
+    simulate(folder / "hold", retention_deck(form, corner, value, level, hold))
+    columns = wave(folder / "hold", len(nodes))
+    times, q = columns[0], columns[1 + nodes.index("q")]
+    vdd = corner.vdd
+    written = judge(times, q, [(3 * PHASE, value)], vdd)
+    final = {node: float(column[-1]) for node, column in zip(nodes, columns[1:])}
+    if abs(times[-1] - (4 * PHASE + hold)) > 1e-9:
+        raise StudyError(f"{folder}: the hold ends at {times[-1]} s")
+    if written > LEVEL:
+        return dict(bench="retention", form=form.key, corner=corner.name, value=value, level=level, hold=hold,
+                    written=False, q_end=final["q"], q_op=None, worst=1.0, holds=False, runs=1)
+    settled = simulate(folder / "op", judge_deck(form, corner, value, level, final), ["q_op"])["q_op"]
+    worst = max(abs(final["q"] - value * vdd), abs(settled - value * vdd)) / vdd
+    return dict(bench="retention", form=form.key, corner=corner.name, value=value, level=level, hold=hold,
+                written=True, q_end=final["q"], q_op=settled, worst=worst, holds=worst <= LEVEL, runs=2)
+
+
+# energy and leakage
+
+def energy_deck(form, corner=TYPICAL, phase=ENERGY_PHASE, values=ENERGY_CYCLES):
+    vdd, ramp = corner.vdd, min(corner.ramp, phase / 20)
+    clock = clock_points(phase, len(values), vdd, ramp)
+    data = data_points(values, phase, vdd, ramp)
+    initial = cell_nodes(form, stored(values[0], 1 - values[0], 0), vdd)
+    lines = header(f"{form.key} energy per cycle at {corner.name}, {phase * 1e6:.6g} us phases", corner)
+    lines += circuit(form, corner, clock, data, initial=initial)
+    stop = (2 * len(values) + 1.05) * phase
+
+    def rise(cycle):
+        return (2 * cycle + 1) * phase
+
+    windows = dict(toggle=(rise(1) - phase / 2, rise(3) - phase / 2), high=(rise(4) - phase / 2, rise(6) - phase / 2),
+                   low=(rise(8) - phase / 2, rise(10) - phase / 2))
+    control = [".control", "set wr_singlescale", "set wr_vecnames", "option noinit",
+               f"tran {phase / 200:.6g} {stop:.9g} 0 {phase / 20:.6g}",
+               "wrdata curve.txt v(ck) v(d) v(q)",
+               "let cell = -(v(vdd_cell) * i(VCELL) + v(VNW) * i(VCELLW))"]
+    for name, (start, end) in windows.items():
+        control.append(f"meas tran e_{name} integ cell from={start:.9g} to={end:.9g}")
+        for cycle in range(len(values)):
+            if start < rise(cycle) < end:
+                control.append(f"meas tran q_{name}_ck{cycle} integ i(VCKPIN) from={rise(cycle) - phase / 2:.9g} "
+                               f"to={rise(cycle) + phase / 2:.9g}")
+            change = 2 * cycle * phase
+            if cycle and values[cycle] > values[cycle - 1] and start < change < end:
+                control.append(f"meas tran q_{name}_d{cycle} integ i(VDPIN) from={change - phase / 2:.9g} "
+                               f"to={change + phase / 2:.9g}")
+    return "\n".join(lines + control + [".endc", ".end"]) + "\n", windows
+
+
+def energy_job(work, form, corner=TYPICAL, phase=ENERGY_PHASE):
+    folder = Path(work) / "energy" / form.key
+    deck, windows = energy_deck(form, corner, phase)
+    values = simulate(folder, deck, [f"e_{name}" for name in windows])
+    times, _, _, q = wave(folder, 3)
+    worst = judge(times, q, probes(ENERGY_CYCLES, phase), corner.vdd)
+    energy = {}
+    for name in windows:
+        pins = sum(value for key, value in values.items() if key.startswith(f"q_{name}_"))
+        energy[name] = (values[f"e_{name}"] + corner.vdd * pins) / 2
+    return dict(bench="energy", form=form.key, corner=corner.name, phase=phase, captures=worst <= LEVEL,
+                toggle=energy["toggle"], steady=(energy["high"] + energy["low"]) / 2, runs=1)
+
+
+LEAKAGE_SETTLE = 10e-3
+
+
+def leakage_deck(form, corner, vnw, level, final=None):
+    """One copy of the cell for each stored Q and D, pins at DC and Q open.
+
+    Without final, a transient from every node at its state lets weak nodes settle; with final, an
+    operating point started from those settled voltages gives the leakage.
+    """
+    vdd = corner.vdd
+    clock = vdd if level == "high" else 0.0
+    stage = "settling" if final is None else "operating point"
+    lines = header(f"{form.key} leakage at {corner.name}, VNW {vnw} V, CK {level}, {stage}", corner)
+    lines += subckt(form, "DUT") + ["VGND VSS 0 0"]
+    names, start = [], {}
+    for output in (0, 1):
+        for data in (0, 1):
+            name = f"q{output}d{data}"
+            names.append(name)
+            lines += [f"V{name}_VDD {name}_vdd 0 {vdd}", f"V{name}_VNW {name}_vnw 0 {vnw}",
+                      f"V{name}_D {name}_d 0 {data * vdd}", f"V{name}_CK {name}_ck 0 {clock}",
+                      f"X{name} {name}_d {name}_ck {name}_q {name}_vdd {name}_vnw VSS DUT"]
+            values = stored(output if level == "high" else data, output, 1 if level == "high" else 0)
+            start[f"{name}_q"] = output * vdd
+            start.update({f"x{name}.{node}": fraction * vdd for node, fraction in values.items() if node in form.nodes})
+    nodes = sorted(start)
+    if final is None:
+        lines.append(".ic " + " ".join(f"v({node})={volts:.6g}" for node, volts in sorted(start.items())))
+        control = ["set wr_singlescale", "set wr_vecnames", "option noinit",
+                   f"tran {LEAKAGE_SETTLE / 1000:.6g} {LEAKAGE_SETTLE:.6g} 0 {LEAKAGE_SETTLE / 50:.6g}",
+                   "wrdata curve.txt " + " ".join(f"v({node})" for node in nodes)]
+    else:
+        lines.append(".nodeset " + " ".join(f"v({node})={final[node]:.9g}" for node in nodes))
+        control = ["op"]
+        for name in names:
+            sources = [f"v({name}_{pin.lower()})*i(V{name}_{pin})" for pin in ("VDD", "VNW", "D", "CK")]
+            control += [f"let leak_{name} = -({' + '.join(sources)})", f"let out_{name} = v({name}_q)",
+                        f"print leak_{name} out_{name}"]
+    return "\n".join(lines + [".control"] + control + [".endc", ".end"]) + "\n", names, nodes
+
+
+def leakage_job(work, form, corner, vnw, level):
+    folder = Path(work) / "leakage" / f"{form.key}_{corner.name}_vnw{vnw:.2f}_{level}"
+    deck, names, nodes = leakage_deck(form, corner, vnw, level)
+    simulate(folder / "settle", deck)
+    columns = wave(folder / "settle", len(nodes))
+    final = {node: float(column[-1]) for node, column in zip(nodes, columns[1:])}
+    deck, names, nodes = leakage_deck(form, corner, vnw, level, final)
+    values = simulate(folder / "op", deck, [f"{kind}_{name}" for kind in ("leak", "out") for name in names])
+    # a state that the cell can't hold at DC has no leakage of its own, and is listed as lost
+    states, lost = {}, []
+    for output in (0, 1):
+        power = []
+        for data in (0, 1):
+            name = f"q{output}d{data}"
+            if values[f"leak_{name}"] <= 0:
+                raise StudyError(f"{folder}: {name} draws no power")
+            if abs(values[f"out_{name}"] - output * corner.vdd) > LEVEL * corner.vdd:
+                lost.append(name)
+            power.append(values[f"leak_{name}"])
+        states[str(output)] = None if any(name.startswith(f"q{output}") for name in lost) else sum(power) / 2
+    return dict(bench="leakage", form=form.key, corner=corner.name, vnw=vnw, level=level, states=states, lost=lost,
+                runs=2)
+
+
+JOBS = dict(capture=capture_job, retention=retention_job, energy=energy_job, leakage=leakage_job)
+
+
+def execute(job):
+    kind, arguments = job
+    return JOBS[kind](*arguments)
+
+
+# the run
+
+CANDIDATES = ("thesis", "nmos", "complementary")
+COMPARISON = "tgate"
+
+
+def sample_jobs(work, form, phase):
+    return [("capture", (work, form, SAMPLE_CORNER, phase, CYCLES, SEED + index,
+                         f"{form.key}_samples_{phase * 1e6:.4f}us/{index:02d}")) for index in range(SAMPLES)]
+
+
+def sample_round(pool, work, phases):
+    """Every sample of every form at its own phase; returns {form: samples that capture}."""
+    jobs = [job for key, phase in phases.items() for job in sample_jobs(work, FORMS[key], phase)]
+    records = list(pool.map(execute, jobs))
+    counts = {key: 0 for key in phases}
+    for record in records:
+        counts[record["form"]] += record["captures"]
+    return counts, records
+
+
+def search(pool, work, keys):
+    """Shortest phase at which all samples capture, by bisection on a log scale in SEARCH_STEPS halvings.
+
+    Every form starts from the 61 us and 1 ms points; the search runs between them, or below 61 us down
+    to SHORTEST_PHASE when 61 us already passes. A form that fails at 1 ms has no all-sample clock.
+    """
+    tried = {key: {} for key in keys}
+    records = []
+    counts, done = sample_round(pool, work, {key: SAMPLE_PHASE for key in keys})
+    records += done
+    for key in keys:
+        tried[key][SAMPLE_PHASE] = counts[key]
+    counts, done = sample_round(pool, work, {key: PHASE for key in keys})
+    records += done
+    for key in keys:
+        tried[key][PHASE] = counts[key]
+
+    bounds = {}
+    for key in keys:
+        if tried[key][SAMPLE_PHASE] < SAMPLES:
+            continue
+        bounds[key] = [SHORTEST_PHASE, PHASE] if tried[key][PHASE] == SAMPLES else [PHASE, SAMPLE_PHASE]
+    lowest = {key: low for key, (low, high) in bounds.items() if high == PHASE}
+    if lowest:
+        counts, done = sample_round(pool, work, lowest)
+        records += done
+        for key, low in lowest.items():
+            tried[key][low] = counts[key]
+            if counts[key] == SAMPLES:
+                bounds[key] = [low, low]
+    for _ in range(SEARCH_STEPS):
+        middles = {key: round(math.sqrt(low * high), 12) for key, (low, high) in bounds.items() if low < high}
+        if not middles:
+            break
+        counts, done = sample_round(pool, work, middles)
+        records += done
+        for key, middle in middles.items():
+            tried[key][middle] = counts[key]
+            bounds[key][1 if counts[key] == SAMPLES else 0] = middle
+    found = {}
+    for key in keys:
+        if key not in bounds:
+            found[key] = dict(phase=None, bound="none")
+        else:
+            low, high = bounds[key]
+            found[key] = dict(phase=high, bound="below" if low == high else "measured")
+        found[key]["tried"] = {f"{phase:.12g}": count for phase, count in sorted(tried[key].items())}
+    return found, records
+
+
+def plan(work):
+    jobs = []
+    for form in FORMS.values():
+        jobs += [("capture", (work, form, corner)) for corner in CAPTURE_CORNERS]
+        jobs += [("retention", (work, form, corner, value, level)) for corner in RETENTION_CORNERS
+                 for level in LEVELS for value in (0, 1)]
+        jobs.append(("energy", (work, form)))
+        jobs += [("leakage", (work, form, TYPICAL, vnw, level)) for vnw in (TYPICAL.vdd, VNW_STANDBY)
+                 for level in LEVELS]
+    return jobs
+
+
+def revision():
+    meta = sizing.revision()
+    done = subprocess.run(["git", "status", "--porcelain", "--", "erva/study/dff_pg.py", "cells/DFF_PG"],
+                          cwd=ROOT, capture_output=True, text=True)
+    meta["dirty"] = bool(done.stdout.strip()) if done.returncode == 0 else True
+    return meta
+
+
+def study(work, workers=3):
+    work = Path(work).resolve()
+    work.mkdir(parents=True, exist_ok=True)
+    meta = revision()
+    start = time.time()
+    with ProcessPoolExecutor(max_workers=workers) as pool:
+        try:
+            # the retention runs are the longest, so they go first
+            jobs = sorted(plan(work), key=lambda job: job[0] != "retention")
+            records = list(pool.map(execute, jobs))
+            found, samples = search(pool, work, list(FORMS))
+        except BaseException:
+            pool.shutdown(cancel_futures=True)
+            raise
+    meta.update(seconds=time.time() - start, workers=workers, cores=os.cpu_count(),
+                runs=sum(record["runs"] for record in records + samples))
+    results = dict(meta=meta, records=records, samples=[dict(form=record["form"], phase=record["phase"],
+                                                             seed=record["seed"], worst=record["worst"],
+                                                             captures=record["captures"]) for record in samples],
+                   search=found)
+    (work / "results.json").write_text(json.dumps(results, indent=1) + "\n")
+    return results
+
+
+# verdicts
+
+def index(results):
+    found = dict(capture={}, retention={}, energy={}, leakage={})
+    for record in results["records"]:
+        bench = record["bench"]
+        if bench == "capture":
+            found["capture"][(record["form"], record["corner"])] = record
+        elif bench == "retention":
+            found["retention"][(record["form"], record["corner"], record["level"], record["value"])] = record
+        elif bench == "energy":
+            found["energy"][record["form"]] = record
+        elif bench == "leakage":
+            found["leakage"][(record["form"], round(record["vnw"], 3), record["level"])] = record
+        else:
+            raise StudyError(f"results hold an unknown bench {bench!r}")
+    return found
+
+
+def mean_leakage(record):
+    values = list(record["states"].values())
+    return math.inf if None in values else sum(values) / len(values)
+
+
+def retention_text(record, vdd):
+    if not record["written"]:
+        return "not written"
+    return (f"Q {record['q_end']:.3f} V after {record['hold']:g} s and {record['q_op']:.3f} V at DC, "
+            f"rail {vdd * record['value']:.2f} V")
+
+
+def verdicts(results):
+    """Each form's standby level, its misses with their figures, and whether it is accepted."""
+    data = index(results)
+    search_found = results["search"]
+    found = {}
+    for key, form in FORMS.items():
+        def lost(level):
+            return [(corner, value) for corner in RETENTION_CORNERS for value in (0, 1)
+                    if not data["retention"][(key, corner.name, level, value)]["holds"]]
+
+        standby = min(LEVELS, key=lambda level: (len(lost(level)), mean_leakage(
+            data["leakage"][(key, VNW_STANDBY, level)]), level != "high"))
+        misses = []
+        for corner in CAPTURE_CORNERS:
+            record = data["capture"][(key, corner.name)]
+            if not record["captures"]:
+                misses.append((f"capture at {corner.name}", f"Q {record['worst'] * 100:.0f}% of VDD off its rail"))
+        for corner, value in lost(standby):
+            record = data["retention"][(key, corner.name, standby, value)]
+            misses.append((f"retention of {value} at {corner.name}, CK {standby}", retention_text(record, corner.vdd)))
+        passing = search_found[key]["tried"][f"{SAMPLE_PHASE:.12g}"]
+        if passing < SAMPLES:
+            misses.append(("mismatch capture with 1 ms phases", f"{passing} of {SAMPLES} samples capture"))
+        sites, width, _ = area(form)
+        found[key] = dict(standby=standby, misses=misses, accepted=not misses, sites=sites, width=width,
+                          devices=len(form.devices), lost={level: len(lost(level)) for level in LEVELS})
+    return found
+
+
+def choose(found):
+    """The smallest accepted pass-gate form, else the one that misses least; the TG form is only compared."""
+    accepted = [key for key in CANDIDATES if found[key]["accepted"]]
+    if accepted:
+        return min(accepted, key=lambda key: (found[key]["sites"], found[key]["devices"])), True
+    return min(CANDIDATES, key=lambda key: (len(found[key]["misses"]), found[key]["sites"])), False
+
+
+def clock_of(phase):
+    return 0.5 / phase
+
+
+
+# the document
+
+UNITS = {TYPICAL.name: (1e-9, "ns"), SLOW.name: (1e-6, "us"), HIGH.name: (1e-12, "ps")}
+NAMES = dict(thesis="thesis", nmos="all-NMOS", complementary="complementary", tgate="transmission gate")
+
+
+def run_name(meta):
+    text = f"`{COMMAND} --work build/study_dff --out doc/study` at commit {meta['commit']}"
+    return text + " (study files not yet committed)" if meta["dirty"] else text
+
+
+def run_line(meta):
+    return (f"{run_name(meta)}, {meta['runs']:,} ngspice runs in {meta['seconds'] / 60:.1f} minutes "
+            f"on {meta['workers']} workers of a machine with {meta['cores']} cores")
+
+
+def markdown(header, rows):
+    return sizing.markdown(header, rows)
+
+
+def significant(value):
+    """Three significant digits, without an exponent."""
+    return f"{value:.0f}" if abs(value) >= 100 else f"{value:.3g}"
+
+
+def mark(passed):
+    return "yes" if passed else "**no**"
+
+
+def picowatts(value):
+    return "lost" if value is None else f"{value * 1e12:.1f}"
+
+
+def clock_text(found):
+    if found["phase"] is None:
+        return "none"
+    text = f"{clock_of(found['phase']) / 1e3:.2f} kHz"
+    return f"above {text}" if found["bound"] == "below" else text
+
+
+def device_rows(form):
+    rows = []
+    for name, device in form.named:
+        rows.append([name, device.kind.upper(), device.drain, device.gate, device.source,
+                     f"{device.width:.2f} / {device.length:.2f}"])
+    return rows
+
+
+def document(results, schematic_path=SCHEMATIC):
+    meta = results["meta"]
+    data = index(results)
+    found = verdicts(results)
+    choice, accepted = choose(found)
+    chosen = FORMS[choice]
+    searched = results["search"]
+    level = found[choice]["standby"]
+    all_sample = searched[choice]
+    lines = [f"<!-- made by {run_name(meta)}; edit the study, not this file -->", "# DFF_PG flip-flop study", ""]
+
+    lines += [
+        "DFF_PG is the library's positive-edge flip-flop, in which Q takes D at the rising edge of CK. It is a "
+        "master-slave pair of static latches, the master open while CK is low and the slave open while CK is "
+        "high, and each latch is entered through a single-transistor pass gate, as in the pass-gate flip-flop "
+        "(cell 9) of the low-voltage thesis (Even Låte, doctoral thesis, Article A, sections 2.1 and 2.2). The "
+        "thesis's own form uses one clock phase, a PMOS pass gate into the master and an NMOS pass gate into the "
+        "slave. On SG13G2 at 0.36 V and -40 C a single transistor passes one of the two levels only weakly, so "
+        "this study tries the thesis's form against forms that suit this process, and records what each costs "
+        "beside a transmission-gate flip-flop.",
+        "",
+        f"The study chose the **{NAMES[choice]} form** for DFF_PG"
+        + ((", the smallest pass-gate form that met every acceptance row." if sum(
+            found[key]["accepted"] for key in CANDIDATES) > 1 else ", the only pass-gate form that met every "
+            "acceptance row.") if accepted else ". No pass-gate form met every acceptance row, and this one misses "
+           "least.")
+        + f" Its clock is parked **{level}** in standby. With mismatch, all {SAMPLES} samples at "
+        f"slow_0p36V_m40C capture up to {clock_text(all_sample)}.",
+        "",
+    ]
+
+    # forms
+    lines += ["## Forms", "",
+              "Every form has the ports D, CK, Q, VDD, VNW and VSS, and every PMOS body is on VNW. The inverters "
+              "that read a latch node are called readers, and each latch closes through a weaker feedback inverter "
+              "and a feedback gate. Sizes are W / L in um.", ""]
+    rows = []
+    for key, form in FORMS.items():
+        sites, width, _ = area(form)
+        rows.append([NAMES[key], form.title.split(": ", 1)[-1], len(form.devices), f"{sites} ({width:.2f} um)"])
+    lines += [markdown(["form", "pass and feedback gates", "devices", "sites (width)"], rows), ""]
+    lines += [
+        "Every form's feedback inverters are 0.15 / 0.13 (NMOS) and 0.15 / 0.30 (PMOS). The thesis's form "
+        "is drawn with INV_X1 readers, 0.30 / 0.13 pass gates and 0.15 / 0.13 feedback gates. The all-NMOS and "
+        "complementary forms pass through NMOS of 0.25 / 0.50. At ss and -40 C a 0.50 um NMOS drives about "
+        "120 times more than a 0.13 um one (the reverse short-channel effect), so the long NMOS is the "
+        "strongest pass device this process has. An NMOS still passes a 1 only up to a level that rises with "
+        "the logarithm of time, so the readers behind these gates carry a long NMOS (0.20 / 0.50) and a "
+        "0.40 / 0.30 PMOS, which sets their switching threshold below the weak 1. The feedback gates are "
+        "0.25 / 0.13 NMOS in the all-NMOS form and 0.25 / 0.30 PMOS in the complementary form. The "
+        "transmission-gate form uses INV_X1 sizes for its pass gates and readers.",
+        "",
+        "These sizes were picked in trial runs over the reader, pass-gate and feedback-gate sizes, which are "
+        "not part of the study's run. The slow corners want a low reader threshold and the hot fs corner in "
+        "standby wants a strong reader PMOS and a strong feedback gate, and the margin between them is narrow "
+        "(see the closest retention case under Choice).",
+        "",
+        "The area is an estimate in the manner of the drawn cells (INV_X1 has 3 sites, NAND2_X1 4 and BUF_X2 5): "
+        "every NMOS stands under a PMOS in one gate column of one site, two sites go to the cell's ends, and a "
+        "gate longer than 0.30 um widens its column by the extra length. A form with more NMOS than PMOS pays "
+        "for the empty PMOS places.",
+        "",
+        f"The chosen form's devices, as `cells/DFF_PG/DFF_PG.spice` holds them:",
+        "",
+        markdown(["device", "type", "drain", "gate", "source", "W / L (um)"], device_rows(chosen)),
+        "",
+    ]
+    if not schematic_path.is_file():
+        lines += [f"`{schematic_path.relative_to(ROOT)}` does not exist yet.", ""]
+    elif not matches(schematic_path, chosen):
+        lines += [f"**`{schematic_path.relative_to(ROOT)}` differs from the chosen form.**", ""]
+
+    # benches
+    lines += ["## Benches", "",
+              "The benches follow the thesis's test methods (Even Låte, doctoral thesis, Article A, section 2.3). "
+              "Two INV_X1 in series drive CK and D from ideal sources, four INV_X1 load Q, and D changes at every "
+              "falling edge of CK, so that each rising edge writes the value opposite the stored one. The cell has "
+              "its own VDD and VNW sources. Q is judged at the end of every high phase and of the low phase after "
+              "it, and it must lie within 10% of VDD of the right rail, a stricter level than the thesis's 25% "
+              "and 75%. Every run is at schematic level on `cornerMOSlv.lib`, with one ngspice thread per run, "
+              "Gear integration and an absolute current tolerance of 1 fA. A run whose log holds an error, or "
+              "whose operating point needed ngspice's pseudo-transient fallback, stops the study.",
+              "",
+              markdown(["bench", "what runs", "judged by"], [
+                  ["capture", "Q starts opposite the first value, then four rising edges write 0, 1, 0, 1 with "
+                   "61 us phases (8.192 kHz)", "Q at every probe"],
+                  ["retention", "a 1 or a 0 written with 61 us phases, CK parked low or high, D set to the "
+                   "opposite value, VNW raised from VDD to 1.20 V over 61 us, then 1 s of standby with steps of "
+                   "at most 1 ms", "Q at the end of the transient, and Q of an operating point started from the "
+                   "final node voltages"],
+                  ["mismatch", f"the capture bench on `mos_ss_mismatch` at -40 C and 0.36 V, {SAMPLES} samples "
+                   f"with seeds {SEED} to {SEED + SAMPLES - 1}, every device of the bench drawn anew",
+                   "every sample captures"],
+                  ["clock-to-Q", "the capture bench at the CI corners", "CK at the pin to Q, both at half VDD, "
+                   "the slower of the two edges of each direction"],
+                  ["energy", "at typ_0p40V_25C with 1 us phases, D toggling for two cycles, then steady at 1 and at "
+                   "0 for two cycles each", "energy from the cell's VDD and VNW, plus VDD times the charge the "
+                   "drivers put into CK and D on their rising edges, per cycle"],
+                  ["leakage", "four copies (stored Q at 0 and 1, D at 0 and 1) at DC, CK at the standby level, "
+                   "every node started at its state and settled by a 10 ms transient, then an operating point",
+                   "power from every source, the mean over D for each stored state"],
+              ]), "",
+              "The retention judgement has two parts because a weak node can drift for hundreds of milliseconds. "
+              "The operating point started from the final state finds the equilibrium that the drift is heading "
+              "to, and a state that has none near it ends on the other rail.",
+              ""]
+
+    # acceptance
+    header = ["form"] + [corner.name for corner in CAPTURE_CORNERS]
+    rows = []
+    for key in FORMS:
+        rows.append([NAMES[key]] + [mark(data["capture"][(key, corner.name)]["captures"])
+                                    for corner in CAPTURE_CORNERS])
+    lines += ["## Acceptance", "",
+              "A form is accepted when it captures both values at every corner below, keeps both states for 1 s "
+              "at every retention corner with CK at the level its datasheet names, and captures in all "
+              f"{SAMPLES} mismatch samples with 1 ms phases, so that function and not speed is judged.",
+              "", "### Capture with 61 us phases, driving four INV_X1", "", markdown(header, rows), ""]
+    header = ["form", "CK"] + [corner.name for corner in RETENTION_CORNERS]
+    rows = []
+    for key in FORMS:
+        for level in LEVELS:
+            row = [NAMES[key], level + (" (named)" if level == found[key]["standby"] else "")]
+            for corner in RETENTION_CORNERS:
+                held = [data["retention"][(key, corner.name, level, value)]["holds"] for value in (0, 1)]
+                row.append(" / ".join(mark(value) for value in held))
+            rows.append(row)
+    lines += ["### Retention for 1 s in standby, stored 0 / stored 1", "",
+              "VNW is 1.20 V, VDD is the corner's supply and D is held at the opposite value. The named level "
+              "is the one with fewer losses, and between equals the one with the lower standby leakage.",
+              "", markdown(header, rows), ""]
+
+    rows = []
+    for key in FORMS:
+        tried = searched[key]["tried"]
+        rows.append([NAMES[key], f"{tried[f'{SAMPLE_PHASE:.12g}']} of {SAMPLES}",
+                     f"{tried[f'{PHASE:.12g}']} of {SAMPLES}", clock_text(searched[key])])
+    lines += ["### Mismatch at slow_0p36V_m40C", "",
+              "The highest all-sample clock is found by bisection of the phase on a log scale, in "
+              f"{SEARCH_STEPS} halvings between 61 us and 1 ms, or between {SHORTEST_PHASE * 1e6:g} us and 61 us when "
+              "61 us already passes. It is the clock of the shortest phase at which every sample captured.", "",
+              markdown(["form", "capture, 1 ms phases", "capture, 61 us phases", "highest all-sample clock"], rows),
+              ""]
+
+    # figures
+    rows = []
+    for key, form in FORMS.items():
+        sites, width, _ = area(form)
+        row = [NAMES[key], len(form.devices), f"{sites} ({width:.2f})"]
+        for corner in CI_CORNERS:
+            record = data["capture"][(key, corner.name)]
+            scale = UNITS[corner.name][0]
+            row.append("-" if record["rise"] is None else
+                       f"{significant(record['rise'] / scale)} / {significant(record['fall'] / scale)}")
+        energy = data["energy"][key]
+        row.append(f"{energy['toggle'] * 1e15:.2f} / {energy['steady'] * 1e15:.2f}"
+                   + ("" if energy["captures"] else " (fails)"))
+        standby = found[key]["standby"]
+        for vnw in (TYPICAL.vdd, VNW_STANDBY):
+            states = data["leakage"][(key, round(vnw, 3), standby)]["states"]
+            row.append(f"{picowatts(states['0'])} / {picowatts(states['1'])}")
+        rows.append(row)
+    lines += ["## Figures", "",
+              "Clock-to-Q is given as Q rising / Q falling, energy per cycle as data toggling / data steady, and "
+              "leakage as stored 0 / stored 1 at typ_0p40V_25C with CK at the form's named level. A dash marks a "
+              "corner where the form does not capture, and a lost state is one the cell can't hold at DC. An "
+              "energy marked (fails) comes from a form that does not capture in the energy bench, so it is not "
+              "the energy of a working cycle.", "",
+              markdown(["form", "devices", "sites (um)"] + [f"clock-to-Q {corner.name} ({UNITS[corner.name][1]})"
+                                                          for corner in CI_CORNERS]
+                       + ["energy (fJ)", "leakage, VNW = VDD (pW)", "leakage, VNW = 1.20 V (pW)"], rows), ""]
+    lines += ["![Q and the slave's latch node at slow_0p36V_m40C](dff_pg_capture.png)", "",
+              f"*Q (solid) and the slave's latch node (dotted) of each form in the capture bench at "
+              f"slow_0p36V_m40C. Run: {run_name(meta)}.*", ""]
+
+    # choice
+    lines += ["## Choice", ""]
+    accepted_keys = [key for key in CANDIDATES if found[key]["accepted"]]
+    size = f"{found[choice]['sites']} sites ({found[choice]['width']:.2f} um) and {found[choice]['devices']} devices"
+    if accepted:
+        others = [NAMES[key] for key in accepted_keys if key != choice]
+        if others:
+            lines.append(f"The {NAMES[choice]} form is the smallest of the accepted pass-gate forms "
+                         f"({', '.join([NAMES[choice]] + others)}), at {size}, so DFF_PG takes it.")
+        else:
+            lines.append(f"The {NAMES[choice]} form is the only pass-gate form that is accepted, so DFF_PG takes "
+                         f"it, at {size}.")
+    else:
+        lines.append(f"No pass-gate form is accepted. DFF_PG takes the {NAMES[choice]} form, which misses "
+                     f"{len(found[choice]['misses'])} rows, and each miss below stays a row of `signoff/pending` "
+                     f"with its figure.")
+    if found[COMPARISON]["accepted"]:
+        lines.append(f"The transmission-gate form is accepted too, at {found[COMPARISON]['sites']} sites and "
+                     f"{found[COMPARISON]['devices']} devices, and stays the comparison row.")
+        ours = mean_leakage(data["leakage"][(choice, VNW_STANDBY, level)])
+        theirs = mean_leakage(data["leakage"][(COMPARISON, VNW_STANDBY, found[COMPARISON]["standby"])])
+        narrower = found[choice]["sites"] - found[COMPARISON]["sites"]
+        notes = []
+        if narrower >= 0:
+            notes.append(f"by the area estimate it is {narrower} site{'' if narrower == 1 else 's'} narrower than "
+                         "DFF_PG" if narrower else "by the area estimate it is as wide as DFF_PG")
+        if theirs < ours:
+            notes.append(f"DFF_PG leaks {ours / theirs:.1f} times as much in standby (VNW at 1.20 V, mean of the "
+                         "stored states)")
+        if notes:
+            lines.append("Note that " + ", and that ".join(notes) + ", so on this process the single-transistor "
+                         "gates save devices but " + ("neither area nor leakage." if len(notes) == 2 else
+                                                      "not " + ("area." if narrower >= 0 else "leakage.")))
+    worst = max((data["retention"][(choice, corner.name, level, value)] for corner in RETENTION_CORNERS
+                 for value in (0, 1)), key=lambda record: record["worst"])
+    lines += ["", f"The closest retention case of DFF_PG with CK {level} is a stored {worst['value']} at "
+              f"{worst['corner']}, where Q ends {worst['worst'] * 100:.1f}% of VDD off its rail against the "
+              f"{LEVEL * 100:.0f}% allowed.", ""]
+    lines += [f"The datasheet names CK **{level}** in standby. "
+              + ("Both levels keep every state at every retention corner, and this one leaks less."
+                 if found[choice]["lost"]["low"] == found[choice]["lost"]["high"] == 0 else
+                 f"With CK {level} the form loses {found[choice]['lost'][level]} of the "
+                 f"{2 * len(RETENTION_CORNERS)} states, against "
+                 f"{found[choice]['lost']['low' if level == 'high' else 'high']} the other way."), ""]
+    if all_sample["phase"] is not None and clock_of(all_sample["phase"]) >= CLOCK:
+        lines += [f"Every sample captures at 8.192 kHz, so the block's clock stays at 8.192 kHz.", ""]
+    elif all_sample["phase"] is not None and clock_of(all_sample["phase"]) >= CLOCK / 2:
+        lines += [f"Not every sample captures at 8.192 kHz ({searched[choice]['tried'][f'{PHASE:.12g}']} of "
+                  f"{SAMPLES} with 61 us phases), while all do up to {clock_text(all_sample)}. The block's clock "
+                  "is therefore 4.096 kHz, because a slow sample needs more than one 61 us phase to pass a weak "
+                  "level through its pass gate.", ""]
+    else:
+        lines += [f"The all-sample clock is {clock_text(all_sample)}, below even 4.096 kHz.", ""]
+    rows = [[NAMES[key], row, figure] for key in CANDIDATES + (COMPARISON,) for row, figure in found[key]["misses"]]
+    lines += ["### Misses", "", markdown(["form", "row", "figure"], rows) if rows else "No form misses a row.", ""]
+
+    lines += ["## Cross-checks", "",
+              "Each figure kind is checked once against a second estimate in `tests/test_study_dff.py`. The "
+              "chosen form's clock-to-Q at typ_0p40V_25C, the mean of its rising and falling Q, must lie within "
+              "a factor of two of two INV_X1 fanout-of-4 stages (its pass gate and its reader). Its retention "
+              "bench at tt, 85 C, shortened to 20 ms, must end within 1% of VDD of the same standby circuit "
+              "started at the ideal stored state. And the chosen form with its master pass gate made 0.15 / 0.13, "
+              "like the thesis's form, must fail to capture at slow_0p36V_m40C.", "",
+              "## Not studied", "",
+              "- Layout. There are no parasitics, so the chosen form is run again on its extracted netlist by "
+              "the characteriser.",
+              "- Setup and hold times, which the characteriser measures.",
+              "- Mismatch at the retention corners, and at any corner other than slow_0p36V_m40C.",
+              "- The kit's sg13g2_dfrbpq_1, which `doc/compare.md` runs through the same energy bench.", "",
+              "## Run", "", f"Every figure here comes from one run: {run_line(meta)}. The work folder "
+              "`build/study_dff/` holds every deck and log and `results.json`, and "
+              f"`{COMMAND} --reuse` writes this page again from it.", ""]
+    return "\n".join(lines)
+
+
+def plot(results, work, out):
+    import matplotlib
+    matplotlib.use("Agg")
+    from matplotlib import pyplot
+    meta = results["meta"]
+    pyplot.rcParams.update({"font.size": 7, "axes.titlesize": 7, "legend.fontsize": 6})
+    fig, axes = pyplot.subplots(1, len(FORMS), figsize=(2.0 * len(FORMS), 2.2), sharey=True)
+    for axis, (key, form) in zip(axes, FORMS.items()):
+        folder = Path(work) / "capture" / f"{key}_{SLOW.name}_{PHASE * 1e6:.6g}us"
+        times, _, _, q, _, slave = wave(folder, 5)
+        axis.plot(times * 1e6, q, "-", color="black", linewidth=0.8, label="Q")
+        axis.plot(times * 1e6, slave, ":", color="tab:blue", linewidth=0.8, label="slave node")
+        axis.set_title(NAMES[key])
+        axis.set_xlabel("time (us)")
+    axes[0].set_ylabel("V")
+    axes[0].legend()
+    fig.text(0.01, 0.01, run_name(meta).replace("`", ""), fontsize=5, color="dimgray")
+    fig.tight_layout(rect=(0, 0.05, 1, 1))
+    fig.savefig(Path(out) / "dff_pg_capture.png", dpi=100, metadata={"Software": run_name(meta).replace("`", "")})
+    pyplot.close(fig)
+
+
+def write(results, work, out):
+    out = Path(out)
+    out.mkdir(parents=True, exist_ok=True)
+    (out / "dff_pg.md").write_text(document(results))
+    plot(results, work, out)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog=COMMAND)
+    parser.add_argument("--work", type=Path, default=Path("build/study_dff"))
+    parser.add_argument("--out", type=Path, default=Path("doc/study"))
+    parser.add_argument("--workers", type=int, default=3)
+    parser.add_argument("--reuse", action="store_true", help="write the document from the last results.json again")
+    args = parser.parse_args(argv)
+    if args.reuse:
+        path = args.work / "results.json"
+        if not path.is_file():
+            print(f"{COMMAND}: no {path}; run without --reuse first", file=sys.stderr)
+            return 2
+        results = json.loads(path.read_text())
+    else:
+        results = study(args.work, args.workers)
+    meta = results["meta"]
+    write(results, args.work, args.out)
+    print(f"study: {meta['runs']} ngspice runs on {meta['workers']} workers in {meta['seconds']:.0f} s")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,359 @@
+"""Flip-flop study: forms, judging, search and choice on made-up data, and a few short real runs."""
+
+import json
+import re
+import tomllib
+from pathlib import Path
+
+import numpy
+import pytest
+
+from erva import spice
+from erva.char import ngspice
+from erva.study import dff_pg, sizing
+from erva.study.dff_pg import CAPTURE_CORNERS, FORMS, LEVELS, RETENTION_CORNERS, SAMPLES, StudyError
+
+ROOT = Path(__file__).resolve().parent.parent
+CASES = Path(__file__).parent / "cases" / "study_dff"
+CELL = ROOT / "cells" / "DFF_PG"
+VDD = 0.40
+
+
+def chosen_key():
+    """The form that the committed study page names, which the committed schematic must hold."""
+    text = (ROOT / "doc" / "study" / "dff_pg.md").read_text()
+    match = re.search(r"The study chose the \*\*(.+?) form\*\*", text)
+    assert match, "doc/study/dff_pg.md names no chosen form"
+    names = {name: key for key, name in dff_pg.NAMES.items()}
+    return names[match.group(1)]
+
+
+# forms
+
+def test_device_counts_and_bodies():
+    assert {key: len(form.devices) for key, form in FORMS.items()} == dict(
+        thesis=12, nmos=14, complementary=14, tgate=20)
+    for form in FORMS.values():
+        for line in dff_pg.subckt(form)[1:-1]:
+            words = line.split()
+            assert words[4] == ("VNW" if words[5] == "sg13_lv_pmos" else "VSS"), line
+
+
+def test_the_thesis_form_has_one_clock_phase():
+    form = FORMS["thesis"]
+    assert {device.gate for device in form.devices} - set(form.nodes) == {"CK", "Q"}
+    assert not {"cn", "cp"} & set(form.nodes)
+
+
+def test_area_in_the_manner_of_the_drawn_cells():
+    def form(nmos, pmos):
+        devices = [dff_pg.Device("nmos", "a", "b", "VSS", 0.25, length) for length in nmos]
+        devices += [dff_pg.Device("pmos", "a", "b", "VDD", 0.20, length) for length in pmos]
+        return dff_pg.Form("made_up", "", tuple(devices))
+
+    assert dff_pg.area(form([0.13], [0.30]))[0] == 3
+    assert dff_pg.area(form([0.13] * 2, [0.30] * 2))[0] == 4
+    assert dff_pg.area(form([0.13] * 3, [0.30] * 3))[0] == 5
+    # a 0.50 um gate widens its column by 0.20 um; two of them cost one site more
+    assert dff_pg.area(form([0.50], [0.30]))[0] == 4
+    assert dff_pg.area(form([0.50, 0.50], [0.30, 0.30]))[0] == 5
+    assert dff_pg.area(form([0.13] * 3, [0.30]))[0] == 5
+
+
+def test_resized_copy_and_unknown_device():
+    form = FORMS["nmos"].resized("XN1", 0.15, 0.13)
+    assert dict(form.named)["XN1"].width == 0.15 and dict(form.named)["XN1"].length == 0.13
+    assert dict(FORMS["nmos"].named)["XN1"].length == 0.50
+    with pytest.raises(dff_pg.FormError):
+        FORMS["nmos"].resized("XN99", 0.15)
+
+
+# the committed cell
+
+def test_schematic_holds_the_chosen_form():
+    key = chosen_key()
+    path = CELL / "DFF_PG.spice"
+    ports, devices = spice.subckt(path, "DFF_PG")
+    assert ports == ["D", "CK", "Q", "VDD", "VNW", "VSS"]
+    for name, device in devices.items():
+        assert device["body"] == ("VNW" if device["model"] == "sg13_lv_pmos" else "VSS"), name
+        assert device["ng"] == 1 and device["m"] == 1
+    assert dff_pg.matches(path, FORMS[key])
+    assert path.read_text() == dff_pg.schematic(FORMS[key])
+
+
+def test_schematic_check_refuses_a_changed_cell():
+    assert not dff_pg.matches(CASES / "DFF_PG_resized.spice", FORMS["nmos"])
+    assert not dff_pg.matches(CASES / "DFF_PG_ports.spice", FORMS["nmos"])
+    with pytest.raises(spice.SchematicError):
+        dff_pg.matches(CASES / "missing.spice", FORMS["nmos"])
+
+
+def test_cell_table():
+    with open(CELL / "DFF_PG.toml", "rb") as handle:
+        table = tomllib.load(handle)
+    assert table["kind"] == "flipflop"
+    assert table["kit"] == "sg13g2_dfrbpq_1"
+    assert table["ff"] == dict(state="IQ", next_state="D", clocked_on="CK")
+    assert table["function"] == dict(Q="IQ")
+
+
+# stimuli
+
+def test_clock_and_data_points():
+    phase, ramp = 1.0, 0.01
+    clock = dff_pg.clock_points(phase, 2, VDD, ramp)
+    assert clock == [(0.0, 0.0), (1.0, 0.0), (1.01, VDD), (2.0, VDD), (2.01, 0.0), (3.0, 0.0), (3.01, VDD),
+                     (4.0, VDD), (4.01, 0.0)]
+    assert dff_pg.clock_points(phase, 1, VDD, ramp, tail="high") == [(0.0, 0.0), (1.0, 0.0), (1.01, VDD)]
+    # D is set up for each rising edge and changes at the falling edge before it
+    assert dff_pg.data_points([0, 1, 1, 0], phase, VDD, ramp) == [(0.0, 0.0), (2.0, 0.0), (2.01, VDD),
+                                                                    (6.0, VDD), (6.01, 0.0)]
+
+
+def test_pwl_refuses_falling_times():
+    with pytest.raises(StudyError):
+        dff_pg.pwl([(0.0, 0.0), (2.0, 0.4), (1.0, 0.0)])
+
+
+# judging
+
+def test_judge_at_the_limit():
+    times = numpy.array([0.0, 1.0, 2.0])
+    limit = dff_pg.LEVEL * VDD
+    inside = numpy.array([0.0, VDD - limit + 1e-6, limit - 1e-6])
+    outside = numpy.array([0.0, VDD - limit - 1e-6, limit - 1e-6])
+    checks = [(1.0, 1), (2.0, 0)]
+    assert dff_pg.judge(times, inside, checks, VDD) <= dff_pg.LEVEL
+    assert dff_pg.judge(times, outside, checks, VDD) > dff_pg.LEVEL
+
+
+def test_judge_takes_the_worst_probe_in_either_order():
+    times = numpy.array([0.0, 1.0, 2.0])
+    for q in ([0.0, 0.30, 0.05], [0.0, 0.35, 0.10]):
+        for checks in ([(1.0, 1), (2.0, 0)], [(2.0, 0), (1.0, 1)]):
+            assert dff_pg.judge(times, numpy.array(q), checks, VDD) == pytest.approx(0.25)
+
+
+def test_judge_refuses_missing_probes():
+    times = numpy.array([0.0, 1.0])
+    with pytest.raises(StudyError):
+        dff_pg.judge(times, numpy.zeros(2), [], VDD)
+    with pytest.raises(StudyError):
+        dff_pg.judge(times, numpy.zeros(2), [(2.0, 0)], VDD)
+
+
+def synthetic_capture(delay_rise, delay_fall, values=(0, 1, 0, 1), phase=1.0, driver=0.05):
+    """CK at the pin, a driver delay after the ideal edges, and an ideal flip-flop's Q on a fine grid,
+    Q moving by a step after its delay."""
+    times = numpy.linspace(0, (2 * len(values) + 1) * phase, 90001)
+    ck = numpy.where((((times - driver) // phase) % 2) == 1, VDD, 0.0)
+    q = numpy.full(times.shape, VDD * (1 - values[0]))
+    for cycle, value in enumerate(values):
+        edge = (2 * cycle + 1) * phase + driver + (delay_rise if value else delay_fall)
+        q[times >= edge] = value * VDD
+    return times, ck, q
+
+
+def test_clock_to_q_of_a_synthetic_flip_flop():
+    times, ck, q = synthetic_capture(0.10, 0.20)
+    rise, fall = dff_pg.clock_to_q(times, ck, q, (0, 1, 0, 1), 1.0, VDD)
+    assert rise == pytest.approx(0.10, abs=2e-3)
+    assert fall == pytest.approx(0.20, abs=2e-3)
+
+
+def test_clock_to_q_without_a_q_edge_is_none():
+    times, ck, _ = synthetic_capture(0.10, 0.20)
+    assert dff_pg.clock_to_q(times, ck, numpy.zeros(times.shape), (0, 1, 0, 1), 1.0, VDD) is None
+
+
+def test_clock_to_q_needs_both_directions():
+    times, ck, q = synthetic_capture(0.10, 0.20, (0, 0, 0))
+    with pytest.raises(StudyError):
+        dff_pg.clock_to_q(times, ck, q, (0, 0, 0), 1.0, VDD)
+
+
+def test_a_garbled_waveform_is_refused(tmp_path):
+    (tmp_path / "curve.txt").write_text((CASES / "curve_garbled.txt").read_text())
+    with pytest.raises(StudyError):
+        dff_pg.wave(tmp_path, 5)
+    with pytest.raises(StudyError):
+        dff_pg.wave(tmp_path / "none", 5)
+
+
+# search and choice on made-up data
+
+def fake_rounds(monkeypatch, thresholds):
+    """Samples that all capture at or above a form's threshold phase, and one that fails below it."""
+    rounds = []
+
+    def sample_round(pool, work, phases):
+        rounds.append(dict(phases))
+        return {key: SAMPLES if phase >= thresholds[key] else SAMPLES - 1 for key, phase in phases.items()}, []
+
+    monkeypatch.setattr(dff_pg, "sample_round", sample_round)
+    return rounds
+
+
+def test_search_between_61_us_and_1_ms(monkeypatch):
+    rounds = fake_rounds(monkeypatch, dict(slow=80e-6))
+    found, _ = dff_pg.search(None, None, ["slow"])
+    ratio = (dff_pg.SAMPLE_PHASE / dff_pg.PHASE) ** (1 / 2 ** dff_pg.SEARCH_STEPS)
+    assert found["slow"]["bound"] == "measured"
+    assert 80e-6 <= found["slow"]["phase"] <= 80e-6 * ratio * 1.000001
+    assert len(rounds) == 2 + dff_pg.SEARCH_STEPS
+
+
+def test_search_below_61_us(monkeypatch):
+    fake_rounds(monkeypatch, dict(fast=20e-6))
+    found, _ = dff_pg.search(None, None, ["fast"])
+    assert found["fast"]["bound"] == "measured"
+    assert 20e-6 <= found["fast"]["phase"] < 21e-6
+    assert dff_pg.clock_of(found["fast"]["phase"]) > dff_pg.CLOCK
+
+
+def test_search_bounds_and_a_form_that_fails_at_1_ms(monkeypatch):
+    fake_rounds(monkeypatch, dict(fastest=1e-6, failing=2e-3))
+    found, _ = dff_pg.search(None, None, ["fastest", "failing"])
+    assert found["fastest"] == dict(phase=dff_pg.SHORTEST_PHASE, bound="below", tried=found["fastest"]["tried"])
+    assert found["failing"]["phase"] is None
+    assert dff_pg.clock_text(found["failing"]) == "none"
+
+
+def made_up_results(lost=(), failing=(), samples=None, leakage=None):
+    """Results in which every form passes, except the (form, corner, level, value) retentions in lost and
+    the (form, corner) captures in failing; samples maps a form to its 1 ms count."""
+    records = []
+    for key in FORMS:
+        for corner in CAPTURE_CORNERS:
+            captures = (key, corner.name) not in failing
+            records.append(dict(bench="capture", form=key, corner=corner.name, worst=0.0 if captures else 1.0,
+                                captures=captures, rise=1e-9, fall=1e-9))
+        for corner in RETENTION_CORNERS:
+            for level in LEVELS:
+                for value in (0, 1):
+                    holds = (key, corner.name, level, value) not in lost
+                    records.append(dict(bench="retention", form=key, corner=corner.name, level=level, value=value,
+                                        hold=1.0, written=True, q_end=value * corner.vdd if holds else 0.2,
+                                        q_op=value * corner.vdd if holds else 0.2, worst=0.0 if holds else 0.5,
+                                        holds=holds))
+        records.append(dict(bench="energy", form=key, toggle=1e-15, steady=5e-16, captures=True))
+        for vnw in (VDD, dff_pg.VNW_STANDBY):
+            for level in LEVELS:
+                power = (leakage or {}).get((key, level), 1e-11)
+                records.append(dict(bench="leakage", form=key, vnw=vnw, level=level, states={"0": power, "1": power}))
+    search = {key: dict(phase=1e-4, bound="measured", tried={f"{dff_pg.SAMPLE_PHASE:.12g}": (samples or {}).get(
+        key, SAMPLES), f"{dff_pg.PHASE:.12g}": SAMPLES - 1}) for key in FORMS}
+    meta = dict(commit="0000000", dirty=False, seconds=60.0, workers=3, cores=8, runs=1000)
+    return dict(meta=meta, records=records, samples=[], search=search)
+
+
+def test_choose_takes_the_smallest_accepted_form_in_either_order():
+    found = {key: dict(accepted=True, sites=10, devices=14, misses=[]) for key in FORMS}
+    found["thesis"].update(sites=8)
+    assert dff_pg.choose(found) == ("thesis", True)
+    found["thesis"].update(sites=12)
+    found["complementary"].update(sites=9)
+    assert dff_pg.choose(found) == ("complementary", True)
+
+
+def test_choose_never_takes_the_comparison_form():
+    found = {key: dict(accepted=False, sites=10, devices=14, misses=[("a", "b")] * 2) for key in FORMS}
+    found["tgate"].update(accepted=True, sites=5, misses=[])
+    found["nmos"].update(misses=[("a", "b")])
+    assert dff_pg.choose(found) == ("nmos", False)
+    found["thesis"].update(misses=[])
+    found["thesis"].update(accepted=True)
+    assert dff_pg.choose(found) == ("thesis", True)
+
+
+def test_verdicts_list_each_miss_with_its_figure():
+    slow = dff_pg.SLOW.name
+    results = made_up_results(lost=[("nmos", slow, "low", 1), ("nmos", slow, "high", 0), ("nmos", slow, "high", 1)],
+                              failing=[("thesis", slow)], samples=dict(complementary=29))
+    found = dff_pg.verdicts(results)
+    assert found["nmos"]["standby"] == "low"
+    assert [row for row, _ in found["nmos"]["misses"]] == [f"retention of 1 at {slow}, CK low"]
+    assert found["thesis"]["misses"] == [(f"capture at {slow}", "Q 100% of VDD off its rail")]
+    assert found["complementary"]["misses"] == [("mismatch capture with 1 ms phases", "29 of 30 samples capture")]
+    assert found["tgate"]["accepted"]
+
+
+def test_standby_level_follows_leakage_between_equals_in_either_order():
+    results = made_up_results(leakage={("nmos", "low"): 2e-11, ("nmos", "high"): 1e-11})
+    assert dff_pg.verdicts(results)["nmos"]["standby"] == "high"
+    results = made_up_results(leakage={("nmos", "low"): 1e-11, ("nmos", "high"): 2e-11})
+    assert dff_pg.verdicts(results)["nmos"]["standby"] == "low"
+
+
+def test_document_names_its_run_and_choice():
+    text = dff_pg.document(made_up_results(failing=[("nmos", dff_pg.SLOW.name)]))
+    assert text.splitlines()[0].startswith("<!-- made by `python -m erva.study.dff_pg")
+    assert "at commit 0000000" in text
+    assert "The study chose the **thesis form**" in text
+    assert "| all-NMOS | capture at slow_0p36V_m40C | Q 100% of VDD off its rail |" in text
+
+
+def test_garbled_results_are_refused():
+    results = made_up_results()
+    results["records"].append(dict(bench="nobench"))
+    with pytest.raises(StudyError):
+        dff_pg.verdicts(results)
+
+
+def test_reuse_without_results_fails(tmp_path):
+    assert dff_pg.main(["--reuse", "--work", str(tmp_path), "--out", str(tmp_path)]) == 2
+
+
+# real runs
+
+def test_a_failing_deck_raises(tmp_path):
+    with pytest.raises(ngspice.SimulationError):
+        dff_pg.capture_job(tmp_path, FORMS["tgate"], dff_pg.corner("nokit", 25, VDD, 20e-9), 1e-6)
+
+
+def test_capture_of_a_too_weak_pass_gate_fails(tmp_path):
+    """A 0.15 / 0.13 master pass gate is some 200 times weaker than 0.25 / 0.50 at the slow corner."""
+    form = FORMS[chosen_key()]
+    assert dff_pg.capture_job(tmp_path, form, dff_pg.SLOW)["captures"]
+    master = next(name for name, device in form.named if device.drain == "D" and device.source == "m1")
+    weak = form.resized(master, 0.15, 0.13)
+    assert not dff_pg.capture_job(tmp_path, weak, dff_pg.SLOW)["captures"]
+
+
+def test_the_thesis_form_fails_to_capture_at_the_slow_corner(tmp_path):
+    record = dff_pg.capture_job(tmp_path, FORMS["thesis"], dff_pg.SLOW)
+    assert not record["captures"]
+
+
+def test_clock_to_q_against_two_inverter_stages(tmp_path):
+    """The slave's pass gate and its reader are two stages, each about an INV_X1 at a fanout of four.
+
+    Q falls only after the slave's pass gate has lifted a weak 1 past the reader's threshold, so the two
+    edges differ several times over, and it is their mean that is compared.
+    """
+    record = dff_pg.capture_job(tmp_path, FORMS[chosen_key()], dff_pg.TYPICAL, 1e-6)
+    assert record["captures"]
+    inverter = sizing.delay_job(tmp_path, "INV_X1", sizing.Size(0.25, 0.20, 0.30), "tt", 25, VDD)
+    estimate = inverter["rise"] + inverter["fall"]
+    mean = (record["rise"] + record["fall"]) / 2
+    assert 0.5 * estimate < mean < 2.0 * estimate, (mean, estimate)
+    assert record["fall"] > record["rise"]
+
+
+def test_retention_against_a_second_simulation(tmp_path):
+    """Q after a 20 ms hold agrees with the same standby circuit started at the ideal stored state."""
+    form = FORMS[chosen_key()]
+    corner = RETENTION_CORNERS[1]
+    vdd = corner.vdd
+    for value in (0, 1):
+        record = dff_pg.retention_job(tmp_path, form, corner, value, "high", hold=0.02)
+        assert record["holds"]
+        ideal = dff_pg.cell_nodes(form, dff_pg.stored(value, value, 1), vdd)
+        lines = dff_pg.header(f"{form.key} standby from the ideal state", corner)
+        lines += dff_pg.circuit(form, corner, vdd, (1 - value) * vdd, dff_pg.VNW_STANDBY, initial=ideal)
+        folder = tmp_path / f"estimate_{value}"
+        sizing.simulate(folder, dff_pg.transient(lines, 0.02, 1e-3, ["q"]))
+        times, q = dff_pg.wave(folder, 1)
+        assert abs(record["q_end"] - q[-1]) < 0.01 * vdd
+        assert abs(record["q_op"] - q[-1]) < 0.01 * vdd
