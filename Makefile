@@ -7,8 +7,9 @@ PY := $(VENV)/bin/python
 export PYTHONPATH := $(CURDIR)
 export PDK_ROOT ?= /opt/pdk
 
-CELLS := INV_X1 NAND2_X1 BUF_X2 TAP_VNW FILL
+CELLS := INV_X1 NAND2_X1 BUF_X2 DFF_PG TAP_VNW FILL
 LOGIC := INV_X1 NAND2_X1 BUF_X2
+SEQUENTIAL := DFF_PG
 GDS := $(CELLS:%=build/gds/%.gds)
 LEF := $(CELLS:%=build/lef/%.lef) build/lef/erva_site.lef
 SOURCES := $(wildcard erva/*.py erva/pcells/*.py) template.toml
@@ -79,7 +80,7 @@ verilog: $(VERILOG)
 build/verilog/%.v: build/lib/erva_typ_0p40V_25C.lib cells/$$*/$$*.toml erva/verilog.py | $(VENV)/.done
 	$(PY) -m erva.verilog $* --liberty build/lib/erva_typ_0p40V_25C.lib
 
-CELL_DOCS := $(LOGIC:%=doc/cells/%.md)
+CELL_DOCS := $(LOGIC:%=doc/cells/%.md) doc/cells/DFF_PG.md
 
 # the routed block, synthesised from RTL by ORFS on our platform
 BLOCK := wake4
@@ -108,7 +109,7 @@ $(BLOCK_RESULTS)/6_final.gds: $(BLOCK_WORK)/placed.def
 	bash .ci/stage block-route $(ORFS)
 
 # the routed block's checks: slack at every Liberty corner gated at the slow one, and antennas
-$(BLOCK_WORK)/gates.ok: $(BLOCK_RESULTS)/6_final.gds erva/blocksta.py
+$(BLOCK_WORK)/gates.ok: $(BLOCK_RESULTS)/6_final.gds erva/blocksta.py signoff/pending
 	bash .ci/stage block-routed-check $(PY) -m erva blockcheck --stage routed --def $(BLOCK_RESULTS)/6_final.def
 	for corner in $(CI_CORNERS); do \
 		CORNER=$$corner RESULTS=$(BLOCK_RESULTS) ERVA_ROOT=$(CURDIR) DESIGN_NAME=$(BLOCK) \
@@ -116,20 +117,20 @@ $(BLOCK_WORK)/gates.ok: $(BLOCK_RESULTS)/6_final.gds erva/blocksta.py
 	done
 	ODB=$(BLOCK_RESULTS)/6_final.odb REPORT=$(BLOCK_WORK)/antennas.rpt \
 		openroad -no_init -exit platform/erva/antenna.tcl > $(BLOCK_WORK)/antennas.log
-	$(PY) -m erva blocksta --gate slow_0p36V_m40C --antennas $(BLOCK_WORK)/antennas.log \
+	$(PY) -m erva blocksta --gate slow_0p36V_m40C --antennas $(BLOCK_WORK)/antennas.log --design $(BLOCK) --pending signoff/pending \
 		$(foreach corner,$(CI_CORNERS),--sta $(corner)=$(BLOCK_WORK)/sta_$(corner).log)
 	touch $@
 
 docs: doc/template.md $(CELL_DOCS) doc/leakage.md doc/compare.md
 
 # the tables exit 1 on a miss, which signoff's spec rows gate with the pending list; 2 is a tool error
-LEAKAGE_TABLES = $(PY) -m erva leakage --tables --netlists build/extracted --cells $(CELLS) --work build/leakage
+LEAKAGE_TABLES = $(PY) -m erva leakage --tables --netlists build/extracted --cells $(filter-out $(SEQUENTIAL),$(CELLS)) --work build/leakage
 
 doc/leakage.md: $(EXTRACTED) corners.toml erva/leakage.py | $(VENV)/.done
 	$(LEAKAGE_TABLES) --out $@; test $$? -ne 2
 
 doc/compare.md: $(EXTRACTED) $(KIT_EXTRACTED) $(CI_CORNERS:%=lib/erva_%.lib) doc/compare.json corners.toml erva/leakage.py erva/compare.py erva/datasheet.py | $(VENV)/.done
-	$(PY) -m erva compare --cells $(LOGIC) --out $@
+	$(PY) -m erva compare --cells $(LOGIC) DFF_PG --out $@
 
 corners-leakage: $(EXTRACTED) | $(VENV)/.done
 	$(LEAKAGE_TABLES) --fast; test $$? -ne 2
@@ -145,8 +146,9 @@ doc/cells/%.md doc/cells/%.png: $(CI_CORNERS:%=lib/erva_%.lib) lef/$$*.lef cells
 KIT_CELLS := sg13g2_inv_1 sg13g2_nand2_1 sg13g2_buf_2
 KIT_LIBS := $(CI_CORNERS:%=build/compare/lib/kit_%.lib)
 
-compare: $(KIT_LIBS) | $(VENV)/.done
+compare: $(KIT_LIBS) build/extracted/DFF_PG.spice build/extracted/sg13g2_dfrbpq_1.spice | $(VENV)/.done
 	$(PY) -m erva compare --cells $(LOGIC) --kit-libs build/compare/lib --kit-figures doc/compare.json
+	$(PY) -m erva compare --cells DFF_PG --energy --kit-figures doc/compare.json
 	$(MAKE) doc/compare.md $(CELL_DOCS)
 
 build/compare/lib/kit_%.lib: $(EXTRACTED) $(KIT_EXTRACTED) $(CHAR_SOURCES) signoff/kit.toml | $(VENV)/.done
@@ -165,9 +167,9 @@ update: all
 check: all $(KIT_EXTRACTED)
 	bash .ci/stage docs $(PY) -m erva.templatedoc doc/template.md --check
 	bash .ci/stage platform $(PY) -m erva.platform platform/erva --check
-	bash .ci/stage docs-cells $(PY) -m erva.datasheet $(LOGIC) --out doc/cells --check
+	bash .ci/stage docs-cells $(PY) -m erva.datasheet $(LOGIC) DFF_PG --out doc/cells --check
 	bash .ci/stage pytest $(PY) -m pytest -q
-	bash .ci/stage leakage $(PY) -m erva leakage --liberty $(CI_CORNERS:%=lib/erva_%.lib) --netlists build/extracted --work build/leakage
+	bash .ci/stage leakage $(PY) -m erva leakage --liberty $(CI_CORNERS:%=lib/erva_%.lib) --netlists build/extracted --work build/leakage --checked-elsewhere $(SEQUENTIAL)
 	bash .ci/stage leakage-tables bash -c '$(LEAKAGE_TABLES); test $$? -ne 2'
 	bash .ci/stage compare $(PY) -m erva compare --cells INV_X1 NAND2_X1 --work build/compare
 	bash .ci/stage signoff-cells signoff run signoff/erva.toml
@@ -177,6 +179,7 @@ check: all $(KIT_EXTRACTED)
 study: | $(VENV)/.done
 	$(PY) -m pip install --quiet -e '.[study]'
 	$(PY) -m erva.study.sizing --work build/study --out doc/study
+	$(PY) -m erva.study.dff_pg --work build/study_dff --out doc/study
 
 clean:
 	rm -rf build

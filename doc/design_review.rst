@@ -543,6 +543,65 @@ chains of INV_X1 and NAND2_X1, OpenSTA and Yosys on trial Liberty files.
      - ``signoff/kit.toml`` lists sg13g2_buf_2, and ``erva/char/cells.py`` loads a
        kit cell's ports from the kit's schematic.
 
+The flip-flop
+-------------
+
+Probes at schematic level after the central set landed showed that the thesis's
+single-phase pass-gate flip-flop (Even Låte, doctoral thesis, Article A, cell 9)
+does not work on SG13G2 near threshold, so a study chooses DFF_PG's form
+(``doc/study/dff_pg.md``, ``make study``). The figures below are from the study's
+run at commit 13dc575 (1,088 ngspice runs in 8.1 minutes on 3 workers), at
+schematic level.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 38 8 30 24
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - F1
+     - The thesis's form (12 devices, a PMOS pass gate into the master open on CK
+       low, an NMOS pass gate into the slave) never captures a 0 at ss, -40 C,
+       0.36 V: the PMOS pass gate leaves the master node at the next inverter's
+       trip point. It also fails at sf and fs, -40 C.
+     - high
+     - DFF_PG takes the all-NMOS form: long NMOS pass gates (0.25 / 0.50 um) on a
+       local inverted clock, readers with a long NMOS and a 0.40 um PMOS, so that
+       their threshold lies below the weak 1 that an NMOS passes.
+     - The study's capture rows: the thesis's form fails at slow_0p36V_m40C,
+       sf_0p36V_m40C and fs_0p36V_m40C, and the all-NMOS form captures at every
+       corner with 61 us phases. Also ``plan:review2:dff_pg_write`` (row R4).
+   * - F2
+     - In standby (VNW 1.20 V, D held opposite) the thesis's form with CK parked
+       low loses a stored 1 within 0.3 s at ss, -40 C.
+     - high
+     - Every form is held 1 s in standby at both clock levels and judged by an
+       operating point started from the final state. DFF_PG keeps both states at
+       both levels, and its datasheet names CK parked high.
+     - The study's retention rows. The closest case is a stored 1 at
+       fs_0p36V_125C with CK high, which ends 4.8% of VDD off its rail.
+   * - F3
+     - Every one of 30 mismatch samples capturing at 61 us phases rejects even the
+       transmission-gate form in the probes (19 of 20), and the all-NMOS form
+       captures in 24 of 30 at 61 us.
+     - medium
+     - The 30-sample capture is judged with 1 ms phases, and the highest clock at
+       which all samples capture bounds the block's clock.
+     - The study's mismatch rows: DFF_PG captures in 30 of 30 samples with 1 ms
+       phases and in all up to 5.53 kHz, so wake4 is clocked at 4.096 kHz. This is
+       case C4 of the plan's review.
+   * - F4
+     - A form that passes standby at 0.40 V without mismatch could fail the
+       retention row at 0.36 V, where the holding device's on/off ratio is about
+       4 times lower at -40 C.
+     - medium
+     - The study's standby runs at the row's own corners: slow_0p36V_m40C, tt 85 C
+       at 0.40 V, and sf and fs at 125 C and 0.36 V.
+     - The study's retention rows (case C3 of the plan's review).
+
 Second review of the plan
 -------------------------
 
@@ -597,7 +656,9 @@ the case is run.
      - Before DFF_PG is laid out, both data values are simulated at that corner with
        61 us phases. If either write fails, the pass gates become transmission gates
        with a local clock inverter.
-     - not built yet (``plan:review2:dff_pg_write``)
+     - The flip-flop study simulates both data values at ss, -40 C and 0.36 V with
+       61 us phases: the thesis's form fails and DFF_PG's all-NMOS form captures
+       (rows F1 and F3).
    * - R5
      - LSUP's output side runs from VDDH, but power and leakage count only VDD and
        VNW. A level shifter whose internal node stops short of its rail can draw

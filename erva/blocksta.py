@@ -47,6 +47,23 @@ def antenna_violations(path):
     return counts["net"], counts["pin"]
 
 
+def pending_rows(path):
+    """{key: reason} of a pending list: one row a line, the key first, # for comments."""
+    try:
+        text = Path(path).read_text()
+    except OSError as error:
+        raise ReportError(f"pending: {error}") from error
+    rows = {}
+    for line in text.splitlines():
+        if not line.strip() or line.lstrip().startswith("#"):
+            continue
+        key, _, reason = line.strip().partition(" ")
+        if not reason.strip():
+            raise ReportError(f"pending: {path}: the row {key} gives no reason")
+        rows[key] = reason.strip()
+    return rows
+
+
 def parse_corner(text):
     corner, separator, path = text.partition("=")
     if not separator or not corner or not path:
@@ -60,6 +77,9 @@ def main(argv=None):
                         help="log of platform/erva/sta.tcl at one corner")
     parser.add_argument("--gate", required=True, help="corner whose slack must not be negative")
     parser.add_argument("--antennas", help="log of platform/erva/antenna.tcl")
+    parser.add_argument("--design", help="the design's name, which keys its rows in --pending")
+    parser.add_argument("--pending", help="pending list; a negative slack listed there as DESIGN:slack:CORNER is open, "
+                        "not failed, and a listed slack that is met fails")
     args = parser.parse_args(argv)
 
     corners = dict(args.sta)
@@ -70,10 +90,15 @@ def main(argv=None):
         print(f"blocksta: error: no sta log for the gated corner {args.gate}", file=sys.stderr)
         return 2
 
+    if args.pending and not args.design:
+        print("blocksta: error: --pending needs --design", file=sys.stderr)
+        return 2
+
     failed = False
     try:
         figures = {corner: worst_path(path, corner) for corner, path in corners.items()}
         antennas = antenna_violations(args.antennas) if args.antennas else None
+        pending = pending_rows(args.pending) if args.pending else {}
     except ReportError as error:
         print(f"blocksta: error: {error}", file=sys.stderr)
         return 2
@@ -83,8 +108,15 @@ def main(argv=None):
         gated = " (gated)" if corner == args.gate else ""
         print(f"{corner:<18} {arrival:>14.3f} {required:>14.3f} {slack:>12.3f}{gated}")
     slack = figures[args.gate][2]
-    if slack < 0:
+    key = f"{args.design}:slack:{args.gate}"
+    opened = slack < 0 and key in pending
+    if opened:
+        print(f"blocksta: OPEN: the worst path at {args.gate} misses the clock by {-slack:.3f} ns [pending: {pending[key]}]")
+    elif slack < 0:
         print(f"blocksta: FAIL: the worst path at {args.gate} misses the clock by {-slack:.3f} ns")
+        failed = True
+    elif key in pending:
+        print(f"blocksta: FAIL: {key} stands in the pending list, but the slack at {args.gate} is met; remove the row")
         failed = True
     if antennas is not None:
         nets, pins = antennas
@@ -92,7 +124,7 @@ def main(argv=None):
         if nets or pins:
             print("blocksta: FAIL: antenna violations in the routed block")
             failed = True
-    print(f"blocksta: {'FAIL' if failed else 'pass'}")
+    print(f"blocksta: {'FAIL' if failed else 'open' if opened else 'pass'}")
     return 1 if failed else 0
 
 

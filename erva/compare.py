@@ -1,16 +1,20 @@
 """Our cells beside the nearest kit cell: fanout-of-4 delay and energy, and leakage; reported and never gated."""
 
 import argparse
+import itertools
 import json
 import os
 import re
 import sys
+import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
 from erva import corners as corner_table
 from erva import datasheet, kit, leakage, template
-from erva.char import cells
+from erva.char import cells, ngspice
+from erva.study import dff_pg
+from erva.study.sizing import StudyError
 from erva.datasheet import DatasheetError, arc_name
 from erva.leakage import CheckError, shown, state_text
 
@@ -245,6 +249,148 @@ def fanout_table(rows):
     return leakage.columns(lines)
 
 
+# flip-flops: energy per cycle through the study's bench
+
+# the kit flip-flop's reset is held inactive, on the cell's own supply
+HELD = {"RESET_B": "VDD"}
+ENERGY_CORNER = dff_pg.TYPICAL
+
+
+def flipflops(names, cell_dir):
+    """The flip-flops among names, by the kind of their cell description."""
+    found = []
+    for name in names:
+        path = Path(cell_dir) / name / f"{name}.toml"
+        try:
+            table = tomllib.loads(path.read_text())
+        except FileNotFoundError:
+            raise CheckError(f"{path}: no such cell description")
+        except tomllib.TOMLDecodeError as error:
+            raise CheckError(f"{path}: cannot parse: {error}")
+        if table.get("kind") == "flipflop":
+            found.append(name)
+    return found
+
+
+def flipflop_pins(cell_dir, name):
+    """Our flip-flop's data, clock and output pins, and its kit cell with the kit's names for them."""
+    path = Path(cell_dir) / name / f"{name}.toml"
+    table = tomllib.loads(path.read_text())
+    description = leakage.read_description(cell_dir, name)
+    storage = table.get("ff", {})
+    data, clock = storage.get("next_state"), storage.get("clocked_on")
+    outputs = list(description["functions"])
+    if not data or not clock or len(outputs) != 1:
+        raise CheckError(f"{path}: a flip-flop needs [ff] next_state and clocked_on and one output in [function]")
+    if not description["kit"]:
+        raise CheckError(f"{path}: {name} names no kit cell")
+    roles = {data: "D", clock: "CK", outputs[0]: "Q"}
+    kit_roles = {description["kit_pins"].get(pin, pin): role for pin, role in roles.items()}
+    return roles, description["kit"], kit_roles
+
+
+def wrapper(netlist, roles, held=None):
+    """The bench's DUT (D CK Q VDD VNW VSS) around a netlist's cell, every port of which must be placed."""
+    held = held or {}
+    nodes = []
+    for port in netlist.ports:
+        if port in roles:
+            nodes.append(roles[port])
+        elif port in leakage.SUPPLIES:
+            nodes.append(port)
+        elif port in held:
+            nodes.append(held[port])
+        else:
+            raise CheckError(f"{netlist.path}: port {port} of {netlist.name} is neither a pin of the bench, "
+                             f"a supply nor held")
+    missing = sorted(set(roles.values()) - set(nodes))
+    if missing:
+        raise CheckError(f"{netlist.path}: {netlist.name} has no pin for the bench's {', '.join(missing)}")
+    return [f".include {Path(netlist.path).resolve()}", f".subckt DUT {' '.join(dff_pg.PORTS)}",
+            f"XCELL {' '.join(nodes)} {netlist.name}", ".ends DUT"]
+
+
+def energy_run(folder, netlist, roles, held=None, corner=ENERGY_CORNER):
+    """The study's energy bench on one netlist: energy per cycle with data toggling and steady, in fJ."""
+    form = dff_pg.Form(netlist.name, netlist.name, ())
+    deck, windows = dff_pg.energy_deck(form, corner)
+    empty = "\n".join(dff_pg.subckt(form, "DUT")) + "\n"
+    if deck.count(empty) != 1:
+        raise CheckError(f"the study's energy deck no longer holds its cell as {empty!r}")
+    deck = deck.replace(empty, "\n".join(wrapper(netlist, roles, held)) + "\n")
+    measures = re.findall(r"^meas tran (\S+) ", deck, re.M)
+    try:
+        values = dff_pg.simulate(folder, deck, measures)
+        times, _, _, q = dff_pg.wave(folder, 3)
+        worst = dff_pg.judge(times, q, dff_pg.probes(dff_pg.ENERGY_CYCLES, dff_pg.ENERGY_PHASE), corner.vdd)
+    except (ngspice.SimulationError, StudyError, OSError, ValueError) as error:
+        raise CheckError(f"{netlist.name}: the energy bench failed: {error}")
+    if worst > dff_pg.LEVEL:
+        raise CheckError(f"{netlist.name} does not capture in the energy bench (Q {worst * 100:.0f}% of VDD off its "
+                         f"rail), so its energy is not that of a working cycle")
+
+    # each window spans two cycles
+    energy = {}
+    for name in windows:
+        charge = sum(value for key, value in values.items() if key.startswith(f"q_{name}_"))
+        energy[name] = (values[f"e_{name}"] + corner.vdd * charge) / 2 * 1e15
+    text = Path(netlist.path).read_text().splitlines()
+    heading = list(itertools.takewhile(lambda line: line.startswith("*"), text))
+    return {"netlist": datasheet.shown(netlist.path), "first_line": text[0] if text else "",
+            "extracted": any("extracted by" in line for line in heading),
+            "toggle": energy["toggle"], "steady": (energy["high"] + energy["low"]) / 2, "high": energy["high"],
+            "low": energy["low"], "worst": worst}
+
+
+def flipflop_energy(names, cell_dir, netlists, work, command):
+    """Each flip-flop and its kit cell through the same bench, as the kit figures file keeps them."""
+    found = {}
+    for name in names:
+        roles, kit_cell, kit_roles = flipflop_pins(cell_dir, name)
+        ours = leakage.read_netlist(Path(netlists) / f"{name}.spice", name, "signoff extract signoff/erva.toml")
+        theirs = leakage.read_netlist(Path(netlists) / f"{kit_cell}.spice", kit_cell, KIT_WRITER)
+        folder = Path(work) / "energy"
+        found[name] = {"generated_by": command, "commit": leakage.git_commit(), "corner": ENERGY_CORNER.name,
+                       "vdd": ENERGY_CORNER.vdd, "phase_us": dff_pg.ENERGY_PHASE * 1e6, "kit": kit_cell,
+                       "held": {port: node for port, node in HELD.items() if port in theirs.ports},
+                       "cells": {name: energy_run(folder / name, ours, roles),
+                                 kit_cell: energy_run(folder / kit_cell, theirs, kit_roles, HELD)}}
+    return found
+
+
+def netlist_text(record):
+    kind = "extracted netlist" if record["extracted"] else "schematic, for want of an extracted netlist"
+    return f"{record['netlist']} ({kind})"
+
+
+def flipflop_lines(data, path, names):
+    lines = ["## Flip-flop energy per cycle", "",
+             "Each flip-flop and its kit cell run through the energy bench of the flip-flop study "
+             "(doc/study/dff_pg.md). Two INV_X1 in series drive CK and D, four INV_X1 load Q, and the cell has its "
+             "own VDD and VNW sources. The energy of a cycle is that drawn through the cell's VDD and VNW, plus VDD "
+             "times the charge that the drivers put into CK and D on their rising edges. D changes at every falling "
+             "edge of CK for two cycles (toggling), then holds at 1 and at 0 for two cycles each (steady, the mean "
+             "of the two). The kit cell's PMOS bodies are on VDD as the kit draws them. The ratio is ours over the "
+             "kit's.", ""]
+    for name in names:
+        entry = datasheet.flipflop_entry(data, path, name)
+        kit_cell = entry["kit"]
+        ours, theirs = entry["cells"][name], entry["cells"][kit_cell]
+        held = ", ".join(f"{port} tied to {node}" for port, node in entry.get("held", {}).items())
+        lines += [f"### {name} beside {kit_cell}", "",
+                  f"The bench runs at {entry['corner']} with {entry['phase_us']:g} us phases, {name} from "
+                  f"{netlist_text(ours)} and {kit_cell} from {netlist_text(theirs)}"
+                  + (f" with {held}" if held else "") + f". The figures were written by `{entry['generated_by']}` "
+                  f"at commit {entry['commit']}.", "",
+                  f"| figure | {name} | {kit_cell} | ratio |", "|---|---|---|---|"]
+        for key, label in (("toggle", "energy per cycle, data toggling (fJ)"),
+                           ("steady", "energy per cycle, data steady (fJ)")):
+            lines.append(f"| {label} | {shown(ours[key])} | {shown(theirs[key])} | "
+                         f"{shown(ratio(ours[key], theirs[key]))} |")
+        lines.append("")
+    return lines
+
+
 # leakage, simulated
 
 def page(command, commit, corners, pairs, figures, fanout=()):
@@ -306,8 +452,14 @@ def compare(args, command):
     except CheckError as error:
         return [], [], notes, [str(error)], []
 
+    try:
+        flips = flipflops(args.cells, args.cell_dir)
+    except CheckError as error:
+        return [], [], notes, [str(error)], []
     pairs, entries = [], []
     for name in args.cells:
+        if name in flips:
+            continue
         try:
             found = pair(name, args.cell_dir, args.netlists)
         except CheckError as error:
@@ -326,6 +478,8 @@ def compare(args, command):
     try:
         data, fanout = fanout_rows([ours.name for ours, _, _ in pairs], args.lib_dir, args.kit_figures)
         section = fanout_lines(data, args.kit_figures, fanout)
+        if flips:
+            section += flipflop_lines(data, args.kit_figures, flips)
     except DatasheetError as error:
         errors.append(str(error))
 
@@ -362,15 +516,37 @@ def argument_parser():
                         help="the kit cells' fanout-of-4 figures, which --kit-libs writes")
     parser.add_argument("--kit-libs", help="folder of kit_CORNER.lib from python -m erva.char; write --kit-figures "
                                            "from it and run nothing else")
+    parser.add_argument("--energy", action="store_true",
+                        help="run the flip-flops among --cells and their kit cells through the study's energy bench, "
+                             "keep the figures in --kit-figures and run nothing else")
     return parser
+
+
+def kept_flipflops(path):
+    """The flip-flop figures of an existing kit figures file, which a new kit run must not lose."""
+    path = Path(path)
+    if not path.exists():
+        return {}
+    try:
+        data = json.loads(path.read_text())
+        found = data.get("flipflops", {})
+        if not isinstance(found, dict):
+            raise ValueError("flipflops is not an object")
+    except (json.JSONDecodeError, AttributeError, ValueError) as error:
+        raise CheckError(f"{path}: cannot keep its flip-flop figures ({error}); remove the file to start afresh")
+    return found
 
 
 def write_kit_figures(args, command):
     try:
-        data = kit_figures(args.cells, args.kit_libs, command)
+        flips = flipflops(args.cells, args.cell_dir)
+        data = kit_figures([name for name in args.cells if name not in flips], args.kit_libs, command)
+        kept = kept_flipflops(args.kit_figures)
     except (DatasheetError, CheckError) as error:
         print(f"compare: error: {error}")
         return 2
+    if kept:
+        data["flipflops"] = kept
     out = Path(args.kit_figures)
     out.parent.mkdir(parents=True, exist_ok=True)
     out.write_text(json.dumps(data, indent=1) + "\n")
@@ -378,15 +554,53 @@ def write_kit_figures(args, command):
     return 0
 
 
+def flipflop_table(data, names):
+    lines = [("cell", "kit cell", "ours toggling fJ", "ours steady fJ", "kit toggling fJ", "kit steady fJ")]
+    for name in names:
+        entry = data["flipflops"][name]
+        ours, theirs = entry["cells"][name], entry["cells"][entry["kit"]]
+        lines.append((name, entry["kit"], shown(ours["toggle"]), shown(ours["steady"]), shown(theirs["toggle"]),
+                      shown(theirs["steady"])))
+    return leakage.columns(lines)
+
+
+def write_energy(args, command):
+    """The flip-flops' energy into the kit figures file, whose other figures stay as they are."""
+    path = Path(args.kit_figures)
+    try:
+        flips = flipflops(args.cells, args.cell_dir)
+        if not flips:
+            raise CheckError(f"--energy runs flip-flops, and none of {' '.join(args.cells)} is one")
+        data = datasheet.read_kit_figures(path)
+        kept = kept_flipflops(path)
+        kept.update(flipflop_energy(flips, args.cell_dir, args.netlists, args.work, command))
+    except (DatasheetError, CheckError) as error:
+        print(f"compare: error: {error}")
+        return 2
+    data["flipflops"] = kept
+    path.write_text(json.dumps(data, indent=1) + "\n")
+    print(flipflop_table(data, flips))
+    print(f"compare: wrote {path}")
+    return 0
+
+
 def main(argv=None):
     command = "python -m erva compare" if argv is not None else "python -m erva.compare"
     argv = sys.argv[1:] if argv is None else list(argv)
     args = argument_parser().parse_args(argv)
+    if args.kit_libs and args.energy:
+        print("compare: error: --kit-libs and --energy are separate runs")
+        return 2
     if args.kit_libs:
         return write_kit_figures(args, " ".join([command, *argv]))
+    if args.energy:
+        return write_energy(args, " ".join([command, *argv]))
     figures, pairs, notes, errors, fanout = compare(args, " ".join([command, *argv]))
     if fanout:
         print(fanout_table(fanout))
+    flips = flipflops(args.cells, args.cell_dir) if not errors else []
+    if flips:
+        print(flipflop_table(datasheet.read_kit_figures(args.kit_figures), flips))
     table = rows(pairs, figures)
     if table:
         print(state_lines(table))

@@ -8,6 +8,7 @@ import math
 import os
 import re
 import sys
+import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -526,12 +527,11 @@ def header(command, sources, description, libraries):
 def render(cell_name, sources, command, libraries=None, kit_data=None):
     libraries = libraries or {corner: Library(sources.liberties[corner]) for corner in CORNERS}
     kit_data = kit_data or read_kit_figures(sources.kit_figures)
-    try:
-        cell = cells.load(cell_name, sources.root)
-    except cells.CellError as error:
-        raise DatasheetError(str(error))
+    cell = describe(cell_name, sources.root)
     if not cell.kit:
         raise DatasheetError(f"cells/{cell_name}/{cell_name}.toml names no kit cell")
+    if cell.sequential:
+        return render_flipflop(cell, sources, command, libraries, kit_data)
     description = Path(sources.root) / "cells" / cell_name / f"{cell_name}.toml"
     sites, width, height = cell_size(cell_name, sources.lef)
     area = width * height
@@ -585,7 +585,8 @@ def render(cell_name, sources, command, libraries=None, kit_data=None):
                            else "n/a")
         rows.append(row)
     lines += grid(["pin", "direction"] + [f"{corner} (fF)" for corner in CORNERS], rows)
-    lines += ["The capacitance of an input is taken from the charge on the pin over the full swing.", ""]
+    lines += ["The capacitance of an input is the charge drawn into the pin up to its 50% point, over half the swing, "
+              "which is the load a driver sees up to its own delay.", ""]
 
     # size
     lines += ["## Size", ""]
@@ -727,6 +728,428 @@ def bias_and_vmin(cell_name, data, path):
     return "\n".join(lines).rstrip("\n") + "\n"
 
 
+# flip-flops
+
+STATE = cells.STATE[0]
+CONSTRAINED = "constrained_pin_transition"
+RELATED = "related_pin_transition"
+TRANSITIONS = (CONSTRAINED, RELATED, "input_transition_time", "input_net_transition")
+LEVELS = {"low": 0, "high": 1}
+ENERGY_KEYS = ("generated_by", "commit", "corner", "phase_us", "kit", "cells")
+RECORD_KEYS = ("netlist", "extracted", "toggle", "steady")
+
+
+def describe(cell_name, root=template.ROOT):
+    try:
+        return cells.load(cell_name, root)
+    except (cells.CellError, OSError) as error:
+        raise DatasheetError(str(error))
+
+
+@dataclass
+class Grid:
+    """A table over one or two transitions, such as a setup, pulse-width or pin energy table."""
+    name: str
+    variables: list
+    axes: list
+    values: list
+
+
+def read_grid(group, templates, units, scale, what):
+    name = text(group.args[0]) if group.args else ""
+    if name not in templates:
+        raise DatasheetError(f"{what}: no template {name!r} in the library")
+    shape = templates[name]
+    variables = [text(shape.get(f"variable_{number}")) for number in (1, 2) if f"variable_{number}" in shape]
+    if not variables or any(variable not in TRANSITIONS for variable in variables):
+        raise DatasheetError(f"{what}: template {name} is indexed by {variables}, not by transitions")
+    axes = []
+    for number, variable in enumerate(variables, 1):
+        key = f"index_{number}"
+        owner = group if key in group else shape
+        if key not in owner:
+            raise DatasheetError(f"{what}: no {key}")
+        axes.append(_axis([value * units.time for value in owner.get_array(key).flatten().tolist()],
+                          f"{what} {variable} index"))
+    if "values" not in group:
+        raise DatasheetError(f"{what}: no values")
+    values = group.get_array("values")
+    if len(axes) == 1:
+        if values.size != len(axes[0]):
+            raise DatasheetError(f"{what}: {values.size} values for an index of {len(axes[0])}")
+        values = [value * scale for value in values.flatten().tolist()]
+    else:
+        if values.shape != (len(axes[0]), len(axes[1])):
+            raise DatasheetError(f"{what}: values are {values.shape[0]} by {values.shape[1]}, "
+                                 f"the index is {len(axes[0])} by {len(axes[1])}")
+        values = [[value * scale for value in row] for row in values.tolist()]
+    return Grid(name=what, variables=variables, axes=axes, values=values)
+
+
+def look_up(grid, points):
+    """Linear in each transition; a transition under the first index is extrapolated as in interpolate."""
+    for variable in grid.variables:
+        if variable not in points:
+            raise DatasheetError(f"{grid.name}: no point given for {variable}")
+    row, across = _bracket(grid.axes[0], points[grid.variables[0]], f"{grid.name}: {grid.variables[0]}", below=True)
+    if len(grid.axes) == 1:
+        return (1 - across) * grid.values[row] + across * grid.values[row + 1]
+    column, up = _bracket(grid.axes[1], points[grid.variables[1]], f"{grid.name}: {grid.variables[1]}", below=True)
+    values = grid.values
+    return ((1 - across) * (1 - up) * values[row][column] + across * (1 - up) * values[row + 1][column]
+            + (1 - across) * up * values[row][column + 1] + across * up * values[row + 1][column + 1])
+
+
+def timing_group(library, cell_name, pin, related, kind):
+    where = f"{library.path}: {cell_name} {related} to {pin}"
+    found = [group for group in library.pin(cell_name, pin).get_groups("timing")
+             if text(group.get("related_pin", "")) == related and text(group.get("timing_type", "")) == kind]
+    if len(found) != 1:
+        raise DatasheetError(f"{where}: {len(found)} {kind} timing groups, expected one")
+    return found[0], where
+
+
+def one_table(owner, name, where):
+    found = owner.get_groups(name)
+    if len(found) != 1:
+        raise DatasheetError(f"{where}: {len(found)} {name} tables, expected one")
+    return found[0]
+
+
+def every_state(cell):
+    """Every data, clock and stored value, with IQN beside IQ for a when that names it."""
+    for data in (0, 1):
+        for clock in (0, 1):
+            for stored in (0, 1):
+                yield {cell.data: data, cell.clock: clock, STATE: stored, cells.STATE[1]: 1 - stored}
+
+
+def matching(entries, state, where):
+    """The one entry (when, value) whose when holds in state; an entry without when holds in every state."""
+    try:
+        found = [value for when, value in entries if not when or cells.evaluate(when, state)]
+    except cells.CellError as error:
+        raise DatasheetError(f"{where}: {error}")
+    if len(found) != 1:
+        shown_state = " ".join(f"{name}={value}" for name, value in state.items() if name != cells.STATE[1])
+        raise DatasheetError(f"{where}: {len(found)} when conditions hold at {shown_state}, expected one")
+    return found[0]
+
+
+def pin_energy(library, cell, pin, edge, slew, chosen):
+    """The pin's internal energy for one input edge, the mean over the states that chosen keeps."""
+    where = f"{library.path}: {cell.name} {pin} internal_power"
+    entries = []
+    for group in library.pin(cell.name, pin).get_groups("internal_power"):
+        table = read_grid(one_table(group, f"{edge}_power", where), library.templates, library.units,
+                          library.units.energy, f"{where} {edge}_power")
+        entries.append((text(group.get("when", "")), look_up(table, dict.fromkeys(table.variables, slew))))
+    if not entries:
+        raise DatasheetError(f"{where}: none")
+    states = [state for state in every_state(cell) if chosen(state)]
+    return sum(matching(entries, state, where) for state in states) / len(states)
+
+
+def stored_leakage(library, cell, level):
+    """Leakage of each stored value with the clock at level, the mean over D, and every state's entry."""
+    mean, entries = library.leakage(cell.name)
+    where = f"{library.path}: {cell.name} leakage_power"
+
+    # every state needs exactly one entry, the standby level's states and the others alike
+    values = [(state, matching(entries, state, where)) for state in every_state(cell)]
+    found = {}
+    for stored in (0, 1):
+        chosen = [value for state, value in values if state[STATE] == stored and state[cell.clock] == level]
+        found[stored] = sum(chosen) / len(chosen)
+    return found, mean, entries
+
+
+def flipflop_figures(library, cell, level):
+    """Setup, hold, clock-to-Q, pulse widths and energies at the flip-flop point, in ns, fF and fJ."""
+    output = cell.outputs[0]
+    vdd = library.voltage("VDD")
+    point = fanout_point(library, REFERENCE, "A", "Y")
+
+    # in the inverter chain the edge that makes an output fall is a rising edge, so its slew is the rise transition
+    slews = {"rise": point.slews["fall"], "fall": point.slews["rise"]}
+    found = {"vdd": vdd, "load": point.load, "slew_rise": slews["rise"], "slew_fall": slews["fall"]}
+    units = library.units
+
+    for kind in ("setup", "hold"):
+        group, where = timing_group(library, cell.name, cell.data, cell.clock, f"{kind}_rising")
+        for edge in EDGES:
+            grid = read_grid(one_table(group, f"{edge}_constraint", where), library.templates, units, units.time,
+                             f"{where} {kind} {edge}_constraint")
+            found[f"{kind}_{edge}"] = look_up(grid, {CONSTRAINED: slews[edge], RELATED: slews["rise"]})
+
+    group, where = timing_group(library, cell.name, output, cell.clock, "rising_edge")
+    for edge in EDGES:
+        for name in (f"cell_{edge}", f"{edge}_transition"):
+            table = read_table(one_table(group, name, where), library.templates, units, units.time, f"{where} {name}")
+            found[name] = interpolate(table, slews["rise"], point.load, below=True)
+    power = [group for group in library.pin(cell.name, output).get_groups("internal_power")
+             if text(group.get("related_pin", "")) == cell.clock]
+    if len(power) != 1:
+        raise DatasheetError(f"{where}: {len(power)} internal_power groups, expected one")
+    for edge in EDGES:
+        table = read_table(one_table(power[0], f"{edge}_power", where), library.templates, units, units.energy,
+                           f"{where} {edge}_power")
+        found[f"q_{edge}_power"] = interpolate(table, slews["rise"], point.load, below=True)
+
+    group, where = timing_group(library, cell.name, cell.clock, cell.clock, "min_pulse_width")
+    for edge, name in (("rise", "pulse_high"), ("fall", "pulse_low")):
+        grid = read_grid(one_table(group, f"{edge}_constraint", where), library.templates, units, units.time,
+                         f"{where} {edge}_constraint")
+        found[name] = look_up(grid, {RELATED: slews[edge]})
+
+    for edge in EDGES:
+        found[f"clock_{edge}_power"] = pin_energy(library, cell, cell.clock, edge, slews[edge],
+                                                  lambda state: state[cell.data] == state[STATE])
+        found[f"data_{edge}_power"] = pin_energy(library, cell, cell.data, edge, slews[edge],
+                                                 lambda state: state[cell.clock] == 0)
+    for pin in (cell.data, cell.clock):
+        found[f"{pin}_capacitance"] = library.capacitance(cell.name, pin)
+
+    # energy per cycle: D changes while CK is low, and when Q holds the clock's rise is its own pin's energy
+    square = vdd * vdd
+    clock = found[f"{cell.clock}_capacitance"] * square
+    found["steady"] = found["clock_rise_power"] + found["clock_fall_power"] + clock
+    found["toggle"] = ((found["q_rise_power"] + found["q_fall_power"]) / 2 + found["clock_fall_power"] + clock
+                       + (found["data_rise_power"] + found["data_fall_power"]) / 2
+                       + (found[f"{cell.data}_capacitance"] + point.load) * square / 2)
+    found["stored"], found["leakage"], found["states"] = stored_leakage(library, cell, LEVELS[level])
+    return found
+
+
+def study_figures(cell_name, root):
+    """The [datasheet] table of the cell description: the study figures that the datasheet shows."""
+    path = Path(root) / "cells" / cell_name / f"{cell_name}.toml"
+    table = tomllib.loads(path.read_text()).get("datasheet")
+    if not isinstance(table, dict):
+        raise DatasheetError(f"{path}: a flip-flop needs a [datasheet] table with the study's figures")
+    kinds = {"study": str, "run": str, "form": str, "standby_clock": str, "standby_vnw": (int, float),
+             "standby_leakage_pw": list, "retention_corners": list, "all_sample_clock_khz": (int, float),
+             "block_clock_khz": (int, float)}
+    for key, kind in kinds.items():
+        if not isinstance(table.get(key), kind):
+            raise DatasheetError(f"{path}: [datasheet] {key} is missing or not a {getattr(kind, '__name__', 'number')}")
+    if table["standby_clock"] not in LEVELS:
+        raise DatasheetError(f"{path}: [datasheet] standby_clock must be low or high, not {table['standby_clock']!r}")
+    if len(table["standby_leakage_pw"]) != 2 or not all(isinstance(value, (int, float))
+                                                         for value in table["standby_leakage_pw"]):
+        raise DatasheetError(f"{path}: [datasheet] standby_leakage_pw must be two numbers, stored 0 and stored 1")
+    if not (Path(root) / table["study"]).is_file():
+        raise DatasheetError(f"{path}: [datasheet] study names {table['study']}, which does not exist")
+    return table
+
+
+def flipflop_entry(data, path, name):
+    """One flip-flop's energy figures from the kit figures file; missing or garbled ones fail."""
+    found = data.get("flipflops")
+    entry = found.get(name) if isinstance(found, dict) else None
+    if entry is None:
+        raise DatasheetError(f"{path}: no energy figures for {name}; make compare writes them")
+    try:
+        missing = [key for key in ENERGY_KEYS if key not in entry]
+        for cell_name in (name, entry.get("kit")):
+            record = entry["cells"][cell_name]
+            missing += [f"{cell_name} {key}" for key in RECORD_KEYS if key not in record]
+            if not missing and not all(isinstance(record[key], (int, float)) and record[key] > 0
+                                       for key in ("toggle", "steady")):
+                raise ValueError(f"an energy of {cell_name} is not a positive number")
+        if missing:
+            raise KeyError(missing[0])
+    except (KeyError, TypeError, ValueError, AttributeError) as error:
+        raise DatasheetError(f"{path}: garbled energy figures for {name}: {error!r}")
+    return entry
+
+
+def render_flipflop(cell, sources, command, libraries, kit_data):
+    cell_name, kit_cell = cell.name, cell.kit
+    description = Path(sources.root) / "cells" / cell_name / f"{cell_name}.toml"
+    study = study_figures(cell_name, sources.root)
+    level = study["standby_clock"]
+    output = cell.outputs[0]
+    sites, width, height = cell_size(cell_name, sources.lef)
+    area = width * height
+    try:
+        kit_width, kit_height = cells.lef_size(kit.root() / cells.KIT_LEF, kit_cell)
+    except (OSError, cells.CellError) as error:
+        raise DatasheetError(str(error))
+    energy = flipflop_entry(kit_data, sources.kit_figures, cell_name)
+    if energy["kit"] != kit_cell:
+        raise DatasheetError(f"{sources.kit_figures}: the energy of {cell_name} stands beside {energy['kit']}, "
+                             f"and {shown(description)} names {kit_cell}")
+
+    # the Liberty must hold the flip-flop of the cell description
+    for corner, library in libraries.items():
+        pins = library.pins(cell_name)
+        for name in cell.inputs + cell.outputs:
+            direction = "input" if name in cell.inputs else "output"
+            if name not in pins or text(pins[name].get("direction", "")) != direction:
+                raise DatasheetError(f"{library.path}: {cell_name} has no {direction} pin {name}")
+        storage = library.cell(cell_name).get_groups("ff")
+        if len(storage) != 1 or text(storage[0].get("clocked_on", "")) != cell.clock or \
+                text(storage[0].get("next_state", "")) != cell.data:
+            raise DatasheetError(f"{library.path}: {cell_name} needs one ff group clocked on {cell.clock} "
+                                 f"with next_state {cell.data}")
+    figures = {corner: flipflop_figures(libraries[corner], cell, level) for corner in CORNERS}
+
+    first = (f"<!-- generated by {command} from {spoken(shown(sources.liberties[corner]) for corner in CORNERS)}, "
+             f"{shown(description)}, {shown(sources.lef)}, {study['study']} and the energy figures in "
+             f"{shown(sources.kit_figures)}; do not edit -->")
+    lines = [first, "", f"# {cell_name}", ""]
+    lines += grid(["output", "function"], [[output, f"`{cell.functions[output]}`"]])
+    lines += [f"{cell_name} is a positive-edge flip-flop: {output} takes {cell.data} at the rising edge of "
+              f"{cell.clock} and holds it until the next. "
+              f"It is drawn with sg13_lv_nmos and sg13_lv_pmos only. Besides its signal pins it has the supply pins "
+              "VDD and VSS and the NWell bias pin VNW, which every PMOS body is tied to. "
+              "The Liberty names the stored value IQ.", ""]
+
+    # study
+    study_link = os.path.relpath(Path(sources.root) / study["study"], Path(sources.root) / "doc" / "cells")
+    lines += ["## Design", ""]
+    lines += [f"The form of {cell_name} was chosen by the flip-flop study ([{study['study']}]({study_link})), which "
+              "ran the low-voltage thesis's single-phase pass-gate flip-flop, two pass-gate forms suited to SG13G2 "
+              "and a transmission-gate flip-flop through capture, retention in standby and mismatch benches. "
+              f"{cell_name} has {study['form']}. "
+              f"With mismatch at slow_0p36V_m40C every sample captures up to {study['all_sample_clock_khz']:g} kHz, "
+              f"so a block clocks it at {study['block_clock_khz']:g} kHz.", ""]
+    stored = study["standby_leakage_pw"]
+    lines += [f"In standby {cell.clock} must be parked **{level}**. With it parked {level}, VNW at "
+              f"{study['standby_vnw']:.2f} V and {cell.data} held at the opposite value, the study kept both stored "
+              f"values for 1 s at {spoken(study['retention_corners'])} at schematic level. There the cell leaks "
+              f"{stored[0]:.1f} pW with 0 stored and {stored[1]:.1f} pW with 1 stored (schematic, typ_0p40V_25C). "
+              f"These figures come from {study['run']}.", ""]
+    if study.get("extracted"):
+        lines += [study["extracted"], ""]
+
+    # pins
+    lines += ["## Pins", ""]
+    roles = {cell.data: "data input", cell.clock: "clock input", output: "output"}
+    rows = []
+    for name in (cell.data, cell.clock, output):
+        row = [name, roles[name]]
+        for corner in CORNERS:
+            if name == output:
+                row.append("n/a")
+                continue
+            pin = libraries[corner].pin(cell_name, name)
+            scale = libraries[corner].units.capacitance
+            edges = [number(pin.get(f"{edge}_capacitance"), f"{name} {edge}_capacitance") * scale
+                     if pin.get(f"{edge}_capacitance") is not None else None for edge in EDGES]
+            value = fmt(figures[corner][f"{name}_capacitance"])
+            row.append(value if None in edges else f"{value} ({fmt(edges[0])} / {fmt(edges[1])})")
+        rows.append(row)
+    lines += grid(["pin", "direction"] + [f"{corner} (fF)" for corner in CORNERS], rows)
+    lines += ["An input's capacitance is the charge drawn from its driver up to the input's 50% point, over half the "
+              "swing, given as the mean and as rising / falling input.", ""]
+
+    # size
+    kit_area = kit_width * kit_height
+    lines += ["## Size", ""]
+    lines += [f"{cell_name} is {sites} sites wide, {width:.2f} um by {height:.2f} um, an area of {fmt(area)} um2 "
+              f"(lef/{cell_name}.lef). The kit's {kit_cell} has an area of {fmt(kit_area)} um2 in the kit's LEF, "
+              f"so {cell_name} takes {ratio(area, kit_area)} times its area.", ""]
+    lines += ["## Layout", "", f"![{cell_name} layout]({cell_name}.png)", "",
+              f"The picture is rendered by KLayout from build/gds/{cell_name}.gds with the kit's layer colours, "
+              "except that NWell and pSD are drawn as outlines so the devices under them stay visible.", ""]
+
+    # operating point
+    lines += ["## Operating point", ""]
+    lines += [f"Every figure is read where {cell_name} would sit among the library's own gates. {cell.clock} and "
+              f"{cell.data} are driven by edges of the {REFERENCE} fanout-of-4 chain of the same Liberty: a rising "
+              f"edge has {REFERENCE}'s rise transition and a falling edge its fall transition, each at the chain's "
+              f"fixed point as the {REFERENCE} datasheet finds it. {output} drives {FANOUT} {REFERENCE} inputs "
+              "with no wire. Setup and hold are read at the data edge's own slew and the rising clock's slew, and "
+              "the high and low pulse widths at the slew of the clock edge that starts them. Tables are read "
+              "linearly in each slew and in load, and a slew under a table's first index is extrapolated from "
+              "its first two points.", ""]
+    rows = []
+    for corner in CORNERS:
+        library = libraries[corner]
+        found = figures[corner]
+        rows.append([corner, f"{found['vdd']:g}", f"{library.voltage('VNW'):g}", f"{library.temperature():g}",
+                     fmt(found["slew_rise"]), fmt(found["slew_fall"]), fmt(found["load"])])
+    lines += grid(["corner", "VDD (V)", "VNW (V)", "temperature (C)", "rising edge (ns)", "falling edge (ns)",
+                   f"{output} load (fF)"], rows)
+
+    # timing
+    lines += ["## Timing", ""]
+    lines += [f"Times run from 50% to 50% and transitions from 20% to 80%. Setup and hold are given for a rising and "
+              f"a falling {cell.data} against the rising {cell.clock}. A negative hold lets {cell.data} change "
+              f"before the clock edge. Clock-to-{output} is named by {output}'s edge.", ""]
+    timing_rows = (("setup_rise", f"setup, {cell.data} rising"), ("setup_fall", f"setup, {cell.data} falling"),
+                   ("hold_rise", f"hold, {cell.data} rising"), ("hold_fall", f"hold, {cell.data} falling"),
+                   ("cell_rise", f"clock-to-{output}, {output} rising"),
+                   ("cell_fall", f"clock-to-{output}, {output} falling"),
+                   ("rise_transition", f"{output} transition, rising"),
+                   ("fall_transition", f"{output} transition, falling"),
+                   ("pulse_high", f"minimum pulse width, {cell.clock} high"),
+                   ("pulse_low", f"minimum pulse width, {cell.clock} low"))
+    lines += grid(["figure (ns)"] + list(CORNERS),
+                  [[label] + [fmt(figures[corner][key]) for corner in CORNERS] for key, label in timing_rows])
+
+    # energy
+    lines += ["## Energy", ""]
+    lines += ["Internal energy is the Liberty's internal_power, which leaves out the load and the charge of the "
+              f"input pins. When {output} holds, a clock edge draws its own pin's energy, the mean over the stored "
+              f"values. When {output} changes, the rising clock's energy is in the arc to {output}. A {cell.data} "
+              f"edge is read with {cell.clock} low, the mean over the stored values.", ""]
+    lines += [f"The energy per cycle is an estimate from these tables. With {cell.data} steady it is the clock's "
+              f"rise and fall plus C VDD^2 of the {cell.clock} pin. With {cell.data} toggling, {output} rises in "
+              f"one cycle and falls in the next, so a cycle takes the mean of the two arcs, the clock's fall, "
+              f"C VDD^2 of the {cell.clock} pin, the mean of the two {cell.data} edges, and half of C VDD^2 of the "
+              f"{cell.data} pin and of the {output} load.", ""]
+    energy_rows = (("clock_rise_power", f"{cell.clock} rise, {output} holds"),
+                   ("clock_fall_power", f"{cell.clock} fall"),
+                   ("q_rise_power", f"{cell.clock} rise, {output} rises"),
+                   ("q_fall_power", f"{cell.clock} rise, {output} falls"),
+                   ("data_rise_power", f"{cell.data} rise"), ("data_fall_power", f"{cell.data} fall"),
+                   ("toggle", "energy per cycle, data toggling"), ("steady", "energy per cycle, data steady"))
+    lines += grid(["figure (fJ)"] + list(CORNERS),
+                  [[label] + [fmt(figures[corner][key]) for corner in CORNERS] for key, label in energy_rows])
+
+    ours, theirs = energy["cells"][cell_name], energy["cells"][kit_cell]
+    held = [f"{port} tied to {node}" for port, node in energy.get("held", {}).items()]
+    netlists = {name: ("extracted netlist" if record["extracted"] else "schematic")
+                for name, record in ((cell_name, ours), (kit_cell, theirs))}
+    lines += [f"Simulated at {energy['corner']} with {energy['phase_us']:g} us phases, in the study's energy bench, "
+              f"{cell_name} (its {netlists[cell_name]}) stands beside the kit's {kit_cell} (its "
+              f"{netlists[kit_cell]}, PMOS bodies on VDD" + (f", {', '.join(held)}" if held else "") + "). "
+              f"Two {REFERENCE} drive {cell.clock} and {cell.data} and four load {output}, and a cycle's energy "
+              "counts the cell's VDD and VNW and VDD times the charge that the drivers put into the pins on their "
+              "rising edges. The figures are "
+              f"kept in {shown(sources.kit_figures)}, written by `{energy['generated_by']}` at commit "
+              f"{energy['commit']}, and doc/compare.md shows them too. The ratio is ours over the kit's.", ""]
+    rows = []
+    estimate = figures[energy["corner"]] if energy["corner"] in figures else None
+    for key, label in (("toggle", "energy per cycle, data toggling (fJ)"),
+                       ("steady", "energy per cycle, data steady (fJ)")):
+        rows.append([label, fmt(ours[key]), fmt(estimate[key]) if estimate else "n/a", fmt(theirs[key]),
+                     ratio(ours[key], theirs[key])])
+    lines += grid(["figure", f"{cell_name}, simulated", f"{cell_name}, Liberty estimate", kit_cell, "ratio"], rows)
+
+    # leakage
+    lines += ["## Leakage", ""]
+    lines += [f"Leakage is given for every state of {cell.data}, {cell.clock} and the stored value, with VNW at VDD. "
+              f"The standby figures are the mean over {cell.data} with {cell.clock} parked {level}, and the mean "
+              "over every state is cell_leakage_power.", ""]
+    whens = [when for when, _ in figures[CORNERS[0]]["states"]]
+    for corner in CORNERS[1:]:
+        if [when for when, _ in figures[corner]["states"]] != whens:
+            raise DatasheetError(f"{libraries[corner].path}: {cell_name} lists other leakage states than "
+                                 f"{libraries[CORNERS[0]].path}")
+    rows = [[f"`{when}`" if when else "any"] + [fmt(figures[corner]["states"][index][1]) for corner in CORNERS]
+            for index, when in enumerate(whens)]
+    for stored in (0, 1):
+        rows.append([f"stored {stored}, {cell.clock} {level}"]
+                    + [fmt(figures[corner]["stored"][stored]) for corner in CORNERS])
+    rows.append(["mean"] + [fmt(figures[corner]["leakage"]) for corner in CORNERS])
+    lines += grid(["state (when)"] + [f"{corner} (pW)" for corner in CORNERS], rows)
+    return "\n".join(lines).rstrip("\n") + "\n"
+
+
 # command line
 
 def command(cell_name, out, lib_dir, kit_figures):
@@ -763,10 +1186,12 @@ def main(argv=None):
         figures = read_figures(figures_path)
         stale = []
         for cell_name in args.cells:
-            sources = Sources(liberties=liberties, kit_figures=kit_figures, lef=root / "lef" / f"{cell_name}.lef")
+            sources = Sources(liberties=liberties, kit_figures=kit_figures, lef=root / "lef" / f"{cell_name}.lef",
+                              root=root)
             line = command(cell_name, out, args.lib_dir, args.kit_figures)
             page = render(cell_name, sources, line, libraries, kit_data)
-            page += bias_and_vmin(cell_name, figures, figures_path)
+            if not describe(cell_name, root).sequential:
+                page += bias_and_vmin(cell_name, figures, figures_path)
             path = out / f"{cell_name}.md"
             if args.check:
                 current = path.read_text() if path.is_file() else ""

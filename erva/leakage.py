@@ -131,6 +131,7 @@ class Library:
     unit: str
     scale: float
     cells: list
+    passed_over: list = field(default_factory=list)
 
 
 @dataclass
@@ -314,7 +315,7 @@ def close(a, b):
     return abs(a - b) <= 1e-6 * max(1.0, abs(a), abs(b))
 
 
-def read_liberty(path, corners):
+def read_liberty(path, corners, elsewhere=()):
     """Reads one Liberty file. Returns the library and the misses found in its leakage groups."""
     path = Path(path)
     try:
@@ -352,12 +353,19 @@ def read_liberty(path, corners):
     library = Library(path, corner, re.sub(r"^1(?=[a-zA-Z])", "", unit.strip()), scale, [])
     misses = []
     for group in top.get_groups("cell"):
+        if str(group.args[0]) in elsewhere and sequential(group):
+            library.passed_over.append(str(group.args[0]))
+            continue
         cell, cell_misses = read_cell(path, corner.name, group)
         library.cells.append(cell)
         misses += cell_misses
     if not library.cells:
         raise CheckError(f"{path}: no cells")
     return library, misses
+
+
+def sequential(group):
+    return any(group.get_groups(kind) for kind in ("ff", "latch", "statetable", "ff_bank", "latch_bank"))
 
 
 def read_cell(path, label, group):
@@ -667,9 +675,9 @@ def run_all(jobs_by_key, jobs=None):
 
 # the Liberty check
 
-def check(liberty_paths, netlists, work, limits, jobs=None):
-    """Returns the table rows, the misses and the tool errors."""
-    rows, misses, errors = [], [], []
+def check(liberty_paths, netlists, work, limits, jobs=None, elsewhere=()):
+    """Returns the table rows, the misses, the tool errors and the notes."""
+    rows, misses, errors, notes = [], [], [], []
     try:
         corners = read_corners(limits)
     except CheckError as error:
@@ -689,17 +697,24 @@ def check(liberty_paths, netlists, work, limits, jobs=None):
     libraries = []
     for path in paths:
         try:
-            library, library_misses = read_liberty(path, corners)
+            library, library_misses = read_liberty(path, corners, elsewhere)
         except CheckError as error:
             errors.append(str(error))
             continue
         libraries.append(library)
         misses += library_misses
+        notes += [f"{path}: {name} is sequential and checked elsewhere" for name in library.passed_over]
+
+    # a cell named as checked elsewhere must be a sequential cell of every library
+    for name in elsewhere:
+        missing = [library.path for library in libraries if name not in library.passed_over]
+        if missing:
+            errors.append(f"{name} is named as checked elsewhere, but is no sequential cell of {', '.join(map(str, missing))}")
 
     try:
         models, osdi = kit_paths() if libraries else (None, None)
     except CheckError as error:
-        return rows, misses, errors + [str(error)]
+        return rows, misses, errors + [str(error)], notes
 
     # one run for each corner, cell and state, shared by Liberty files of the same corner
     jobs_by_key, ports_by_cell = {}, {}
@@ -770,7 +785,7 @@ def check(liberty_paths, netlists, work, limits, jobs=None):
             rows.append(row)
             if miss:
                 misses.append(miss)
-    return rows, misses, errors
+    return rows, misses, errors, notes
 
 
 def table(rows):
@@ -1361,6 +1376,8 @@ def main(argv=None):
     parser.add_argument("--tables", action="store_true", help="tabulate and check the leakage with VNW bias")
     parser.add_argument("--bench", metavar="CELL", help="one cell at signoff's corner, printing its spec figures")
     parser.add_argument("--cells", nargs="+", help="cells for the tables")
+    parser.add_argument("--checked-elsewhere", nargs="+", metavar="CELL",
+                        help="sequential cells whose Liberty leakage another check holds; each must be sequential")
     parser.add_argument("--corners", nargs="+", help=f"corners for the tables (default: {' '.join(TABLE_CORNERS)})")
     parser.add_argument("--fast", action="store_true", help=f"add {' and '.join(FAST_CORNERS)} to the tables")
     parser.add_argument("--corners-file", default="corners.toml", help="corner table for the tables")
@@ -1384,12 +1401,15 @@ def main(argv=None):
     if not args.liberty:
         parser.error("--liberty is required without --tables")
 
-    rows, misses, errors = check(args.liberty, args.netlists, args.work, args.limits, args.jobs)
+    rows, misses, errors, notes = check(args.liberty, args.netlists, args.work, args.limits, args.jobs,
+                                        args.checked_elsewhere or ())
     if rows:
         print(table(rows))
         largest = worst(rows)
         print(f"largest difference: {largest.corner} {largest.cell} {largest.entry}, "
               f"{percent(largest.difference)} against the {largest.against}")
+    for note in notes:
+        print(f"leakage: note: {note}")
     for miss in misses:
         print(f"leakage: {miss}")
     for error in errors:

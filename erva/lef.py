@@ -35,27 +35,33 @@ def site_lef(table=None):
     ])
 
 
-def pins(schematic, cell):
-    """Magic port settings: name, use and direction for each port of the schematic."""
-    ports, devices = spice.subckt(schematic, cell)
-    driven = {device[key] for device in devices.values() for key in ("drain", "source")}
+def pins(schematic, cell, table=None):
+    """Magic port settings: name, use and direction for each port of the schematic.
+
+    The outputs are the ports that the cell's table gives a function. A pass-gate flip-flop's D touches
+    a drain, so a port is never taken for an output only because it reaches diffusion.
+    """
+    ports, _ = spice.subckt(schematic, cell)
+    outputs = set(cell_table(cell, table).get("function", {}))
     settings = []
     for port in ports:
         if port in POWER:
             settings += [port, POWER[port], "inout"]
-        elif port in driven:
+        elif port in outputs:
             settings += [port, "signal", "output"]
         else:
             settings += [port, "signal", "input"]
     return settings
 
 
+def cell_table(cell, path=None):
+    with open(path or ROOT / f"cells/{cell}/{cell}.toml", "rb") as stream:
+        return tomllib.load(stream)
+
+
 def macro_class(cell):
     """LEF class from the kind in cells/CELL/CELL.toml: fillers and taps are physical-only."""
-    path = ROOT / f"cells/{cell}/{cell}.toml"
-    with open(path, "rb") as stream:
-        kind = tomllib.load(stream).get("kind")
-    return CLASSES.get(kind, "CORE")
+    return CLASSES.get(cell_table(cell).get("kind"), "CORE")
 
 
 def cell_lef(cell, gds, out, schematic):

@@ -27,10 +27,10 @@ MAX_JOBS = 3
 
 EDGES = {"^": "rise", "v": "fall"}
 UNITS = {"ohm": 1.0, "kohm": 1e3, "mohm": 1e6, "f": 1.0, "pf": 1e-12, "ff": 1e-15, "nf": 1e-9, "uf": 1e-6}
+SLEW_SPAN = 0.6
 NOTES = (
     "coupling capacitances to other nets are grounded, as OpenSTA's read_spef does without -keep_capacitive_coupling",
     "side inputs are tied to the rail of their non-controlling value, and side sinks are their Liberty pin capacitance",
-    f"the first input is a {STEP * 1e12:g} ps step, since STA gives an input port without a driving cell a slew of 0",
 )
 
 
@@ -229,6 +229,7 @@ class Stage:
     output_edge: str
     time: float = 0.0
     side: dict = field(default_factory=dict)
+    preset: dict = field(default_factory=dict)
 
 
 @dataclass
@@ -241,12 +242,23 @@ class TimingPath:
     nets: list
     stages: list
     loads: dict
+    launch: bool = False
+    capture_cell: str = ""
+    clock: str = ""
+    start_slew: float = None
+    start_shape: list = None
+    start_waveform: str = ""
+    slack: float = None
 
 
-POINT = re.compile(r"^\s*((?:-?\d+\.\d+\s+){2,3})([v^])\s+(\S+)\s+\(([^()]+)\)\s*$")
+POINT = re.compile(r"^\s*((?:-?\d+\.\d+\s+){2,4})([v^])\s+(\S+)\s+\(([^()]+)\)\s*$")
 NET_LINE = re.compile(r"^\s+(\S+)\s+\(net\)\s*$")
 ARRIVAL = re.compile(r"^\s*(-?\d+\.\d+)\s+data arrival time\s*$")
+SLACK = re.compile(r"^\s*(-?\d+\.\d+)\s+slack \((?:MET|VIOLATED)\)\s*$", re.M)
+HEADER = re.compile(r"^\s*((?:[A-Z]\w*\s+)*)Delay\s+Time\s+Description\s*$")
+NETWORK = re.compile(r"\sclock network delay \((ideal|propagated)\)\s*$")
 UNIT_LINE = re.compile(r"^\s*(time|capacitance)\s+(\S+)\s*$")
+FLIP_FLOP = re.compile(r"(?:rising|falling) edge-triggered flip-flop clocked by \S+")
 DONE = "pathcheck: report complete"
 
 
@@ -259,7 +271,7 @@ def sta_script(results, design, liberty):
         f"read_sdc {{{Path(results).resolve() / '6_final.sdc'}}}",
         f"read_spef {{{Path(results).resolve() / '6_final.spef'}}}",
         "report_units",
-        "report_checks -path_delay max -group_path_count 1 -format full -fields {cap input_pin net} -digits 6",
+        "report_checks -path_delay max -group_path_count 1 -format full -fields {slew cap input_pin net} -digits 6",
         f'puts "{DONE}"',
     ]) + "\n"
 
@@ -286,31 +298,71 @@ def run_sta(folder, results, design, liberty):
 
 
 def parse_report(text):
-    """The worst path of a report_checks -fields {cap input_pin net} report, times in ns and loads in pF."""
+    """The worst max path of a report_checks -fields {slew cap input_pin net} report, times in ns and loads in pF.
+
+    A report holds a path for each path group; the one of least slack is taken, the first of equals.
+    """
     units = dict(match.groups() for match in map(UNIT_LINE.match, text.splitlines()) if match)
     if units.get("time") != "1ns" or units.get("capacitance") != "1pF":
         raise PathCheckError(f"sta report: expected units of 1ns and 1pF, got {units or 'none'}")
     if DONE not in text:
         raise PathCheckError("sta report is cut short")
-    start = re.search(r"^Startpoint: (\S+) \((.*)\)$", text, re.M)
-    end = re.search(r"^Endpoint: (\S+) \((.*)\)$", text, re.M)
+    blocks = re.split(r"^(?=Startpoint: )", text, flags=re.M)[1:]
+    if not blocks:
+        raise PathCheckError("sta report has no Startpoint or Endpoint line")
+    slacks = []
+    for block in blocks:
+        match = SLACK.search(block)
+        if not match:
+            raise PathCheckError(f"sta report: the path of {block.splitlines()[0]!r} has no slack")
+        slacks.append(float(match.group(1)))
+    worst = slacks.index(min(slacks))
+    return parse_path(blocks[worst], slacks[worst])
+
+
+def parse_path(block, slack=None):
+    """One path of the report."""
+    start = re.search(r"^Startpoint: (\S+) \((.*)\)$", block, re.M)
+    end = re.search(r"^Endpoint: (\S+) \((.*)\)$", block, re.M)
     if not start or not end:
         raise PathCheckError("sta report has no Startpoint or Endpoint line")
-    if not start.group(2).startswith("input port") or not end.group(2).startswith("output port"):
+    launch, capture = FLIP_FLOP.fullmatch(start.group(2)), FLIP_FLOP.fullmatch(end.group(2))
+    from_port, to_port = start.group(2).startswith("input port"), end.group(2).startswith("output port")
+    if not (launch or from_port) or not (capture or to_port):
         raise PathCheckError(f"worst path runs from {start.group(1)} ({start.group(2)}) to {end.group(1)} "
-                             f"({end.group(2)}); only paths from an input port to an output port are rebuilt")
+                             f"({end.group(2)}); only paths from an input port or a flip-flop's clock to an output "
+                             f"port or a flip-flop's data pin are rebuilt")
+    if launch and capture:
+        raise PathCheckError(f"worst path runs from flip-flop {start.group(1)} to flip-flop {end.group(1)}; a path "
+                             f"between two flip-flops is not rebuilt")
 
-    points, nets, loads, arrival = [], [], {}, None
-    for line in text[start.start():].splitlines():
+    points, nets, loads, arrival, columns, clock = [], [], {}, None, None, ""
+    for line in block.splitlines():
         match = ARRIVAL.match(line)
         if match:
             arrival = float(match.group(1))
             break
+        match = HEADER.match(line)
+        if match:
+            columns = match.group(1).split()
+            if not set(columns) <= {"Cap", "Slew"}:
+                raise PathCheckError(f"sta report: cannot read the columns {' '.join(columns)}")
+            continue
+        match = NETWORK.search(line)
+        if match:
+            clock = clock or match.group(1)
+            continue
         match = POINT.match(line)
         if match:
+            if columns is None:
+                raise PathCheckError("sta report: a path point comes before the column header")
             numbers = [float(word) for word in match.group(1).split()]
+            given = 2 + ("Slew" in columns)
+            if len(numbers) not in (given, given + 1) or (len(numbers) > given and "Cap" not in columns):
+                raise PathCheckError(f"sta report: cannot read {line.strip()!r}")
             points.append(dict(edge=EDGES[match.group(2)], pin=match.group(3), kind=match.group(4),
-                               time=numbers[-1], cap=numbers[0] if len(numbers) == 3 else None))
+                               time=numbers[-1], cap=numbers[0] if len(numbers) > given else None,
+                               slew=numbers[-3] if "Slew" in columns else None))
             continue
         match = NET_LINE.match(line)
         if match:
@@ -321,12 +373,25 @@ def parse_report(text):
     if arrival is None:
         raise PathCheckError("sta report has no data arrival time")
 
-    if len(points) < 2 or points[0]["kind"] != "in" or points[-1]["kind"] != "out":
-        raise PathCheckError("sta report: the path does not run from an (in) point to an (out) point")
-    if points[0]["pin"] != start.group(1) or points[-1]["pin"] != end.group(1):
-        raise PathCheckError("sta report: the path's first and last points are not its start and end")
-    inner = points[1:-1]
-    if len(inner) % 2 or len(nets) != len(inner) // 2 + 1:
+    # the path's ends: a port by its name, a flip-flop by its instance
+    if len(points) < 2:
+        raise PathCheckError("sta report: the path has fewer than two points")
+    first, last = points[0], points[-1]
+    if launch:
+        if first["kind"] in ("in", "out") or first["pin"].rpartition("/")[0] != start.group(1):
+            raise PathCheckError(f"sta report: the path does not start at a pin of flip-flop {start.group(1)}")
+        if first["slew"] is None:
+            raise PathCheckError(f"sta report gives no slew at {first['pin']}; it needs the Slew column")
+    elif first["kind"] != "in" or first["pin"] != start.group(1):
+        raise PathCheckError(f"sta report: the path does not start at input port {start.group(1)}")
+    if capture:
+        if last["kind"] in ("in", "out") or last["pin"].rpartition("/")[0] != end.group(1):
+            raise PathCheckError(f"sta report: the path does not end at a pin of flip-flop {end.group(1)}")
+    elif last["kind"] != "out" or last["pin"] != end.group(1):
+        raise PathCheckError(f"sta report: the path does not end at output port {end.group(1)}")
+
+    inner = points[0 if launch else 1:-1]
+    if (launch and not inner) or len(inner) % 2 or len(nets) != len(inner) // 2 + (not launch):
         raise PathCheckError("sta report: the path's pins and nets do not pair up into cells")
     stages = []
     for sink, driver in zip(inner[0::2], inner[1::2]):
@@ -335,14 +400,24 @@ def parse_report(text):
         if not instance or instance != other or sink["kind"] != driver["kind"]:
             raise PathCheckError(f"sta report: {sink['pin']} and {driver['pin']} are not one cell's arc")
         stages.append(Stage(instance, sink["kind"], pin_in, pin_out, sink["edge"], driver["edge"],
-                            driver["time"] - points[0]["time"]))
-    if abs(points[-1]["time"] - arrival) > 1e-5:
+                            driver["time"] - first["time"]))
+    if abs(last["time"] - arrival) > 1e-5:
         raise PathCheckError("sta report: the last point's time is not the data arrival time")
-    return TimingPath(points[0]["pin"], points[-1]["pin"], points[0]["edge"], points[-1]["edge"],
-                      arrival - points[0]["time"], nets, stages, loads)
+    return TimingPath(first["pin"], last["pin"], first["edge"], last["edge"], arrival - first["time"], nets, stages,
+                      loads, launch=bool(launch), capture_cell=last["kind"] if capture else "", clock=clock,
+                      start_slew=first["slew"] if launch else None, slack=slack)
 
 
 # cells, pins and loads
+
+@dataclass
+class FlipFlop:
+    clock: str
+    data: str
+    edge: str
+    outputs: dict
+    problem: str = ""
+
 
 def choose_sides(stage, root=template.ROOT):
     """Side inputs at the state that passes the stage's edge, the non-controlling values."""
@@ -362,14 +437,50 @@ def choose_sides(stage, root=template.ROOT):
                          f"{stage.input_edge} make {stage.output} {stage.output_edge}")
 
 
-def pin_capacitances(liberty):
-    """{(cell, pin): {"rise": F, "fall": F}} of every input pin of a Liberty file."""
+def launch_levels(stage, flip_flops):
+    """D at the level that moves Q in the path's direction, and the other level for the clock edge before."""
+    flip_flop = flip_flops.get(stage.cell)
+    if flip_flop is None:
+        raise PathCheckError(f"{stage.instance} ({stage.cell}): the Liberty has no ff group for it")
+    if flip_flop.problem:
+        raise PathCheckError(f"{stage.instance} ({stage.cell}): {flip_flop.problem}")
+    if stage.input != flip_flop.clock or stage.input_edge != flip_flop.edge:
+        raise PathCheckError(f"{stage.instance} ({stage.cell}): the path starts at {stage.input} {stage.input_edge}, "
+                             f"but the flip-flop is clocked on {flip_flop.clock} {flip_flop.edge}")
+    if stage.output not in flip_flop.outputs:
+        raise PathCheckError(f"{stage.instance} ({stage.cell}): {stage.output} does not show the stored state")
+    value = int((stage.output_edge == "rise") == flip_flop.outputs[stage.output])
+    return {flip_flop.data: value}, {flip_flop.data: 1 - value}
+
+
+def check_capture(path, flip_flops):
+    """A path that ends at a flip-flop must end at its data pin."""
+    flip_flop = flip_flops.get(path.capture_cell)
+    if flip_flop is None:
+        raise PathCheckError(f"{path.end} ({path.capture_cell}): the Liberty has no ff group for it")
+    if flip_flop.problem:
+        raise PathCheckError(f"{path.end} ({path.capture_cell}): {flip_flop.problem}")
+    if path.end.rpartition("/")[2] != flip_flop.data:
+        raise PathCheckError(f"{path.end} ({path.capture_cell}): the path ends at a pin other than the data pin "
+                             f"{flip_flop.data}")
+
+
+def _library(liberty):
     try:
-        top = parse_liberty(Path(liberty).read_text())
+        return parse_liberty(Path(liberty).read_text())
     except OSError as error:
         raise PathCheckError(f"{liberty}: {error.strerror or error}")
     except Exception as error:
         raise PathCheckError(f"{liberty}: cannot parse the Liberty: {type(error).__name__}: {error}")
+
+
+def _text(value):
+    return str(getattr(value, "value", value)).strip().strip('"').strip()
+
+
+def pin_capacitances(liberty):
+    """{(cell, pin): {"rise": F, "fall": F}} of every input pin of a Liberty file."""
+    top = _library(liberty)
     unit = top["capacitive_load_unit"]
     if not isinstance(unit, list) or len(unit) != 2 or str(unit[1]).lower() not in UNITS:
         raise PathCheckError(f"{liberty}: cannot read capacitive_load_unit {unit!r}")
@@ -386,6 +497,72 @@ def pin_capacitances(liberty):
                 raise PathCheckError(f"{liberty}: {cell.args[0]}/{pin.args[0]} has no capacitance")
             found[(str(cell.args[0]), str(pin.args[0]))] = {edge: value * scale for edge, value in values.items()}
     return found
+
+
+def flip_flops(liberty):
+    """{cell: FlipFlop} of every cell with an ff group; one that is not rebuilt says why in its problem."""
+    found = {}
+    for cell in _library(liberty).get_groups("cell"):
+        groups = cell.get_groups("ff")
+        if not groups:
+            continue
+        name = str(cell.args[0])
+        if len(groups) > 1 or len(groups[0].args) != 2:
+            found[name] = FlipFlop("", "", "", {}, "the Liberty gives it more than one ff group or state pair")
+            continue
+        state, inverse = (str(arg) for arg in groups[0].args)
+        clock = re.fullmatch(r"(!?)\s*([A-Za-z_]\w*)\s*('?)", _text(groups[0]["clocked_on"] or ""))
+        data = re.fullmatch(r"[A-Za-z_]\w*", _text(groups[0]["next_state"] or ""))
+        if not clock or not data:
+            found[name] = FlipFlop("", "", "", {}, "its ff group's clocked_on and next_state do not each name one "
+                                                   "pin")
+            continue
+        outputs = {}
+        for pin in cell.get_groups("pin"):
+            function = _text(pin["function"]) if pin["function"] is not None else ""
+            if pin["direction"] == "output" and function in (state, inverse, f"!{state}", f"{state}'"):
+                outputs[str(pin.args[0])] = function == state
+        edge = "fall" if bool(clock.group(1)) != bool(clock.group(3)) else "rise"
+        found[name] = FlipFlop(clock.group(2), data.group(0), edge, outputs)
+    return found
+
+
+def driver_waveform(liberty, cell, edge, slew):
+    """The input edge that the Liberty characterised a cell with, at a slew in ns, as [(ns, part of the swing)].
+
+    Returns the waveform's name too. A Liberty without one gets a linear ramp whose 20 to 80% is the slew.
+    """
+    top = _library(liberty)
+    name = ""
+    for group in top.get_groups("cell"):
+        if str(group.args[0]) == cell and group[f"driver_waveform_{edge}"] is not None:
+            name = _text(group[f"driver_waveform_{edge}"])
+    tables = [group for group in top.get_groups("normalized_driver_waveform")
+              if _text(group["driver_waveform_name"] or "") == name]
+    if not tables:
+        if name:
+            raise PathCheckError(f"{liberty}: {cell} names the driver waveform {name}, which the Liberty lacks")
+        return [(0.0, 0.0), (slew / SLEW_SPAN, 1.0)], "a linear ramp"
+    try:
+        slews = [float(value) for value in tables[0].get_array("index_1")[0]]
+        parts = [float(value) for value in tables[0].get_array("index_2")[0]]
+        rows = [[float(value) for value in row] for row in tables[0].get_array("values")]
+    except Exception as error:
+        raise PathCheckError(f"{liberty}: cannot read the driver waveform {name or '(unnamed)'}: {error}")
+    rising = all(later > earlier for row in [slews, parts] + rows for earlier, later in zip(row, row[1:]))
+    if (not rising or len(rows) != len(slews) or any(len(row) != len(parts) for row in rows)
+            or parts[0] != 0 or parts[-1] != 1 or slews[0] <= 0):
+        raise PathCheckError(f"{liberty}: the driver waveform {name or '(unnamed)'} is not a table of rising times")
+
+    # between two slews the times are interpolated, as STA does; outside, the nearest edge is stretched
+    if slew <= slews[0] or slew >= slews[-1]:
+        index = 0 if slew <= slews[0] else -1
+        times = [time * slew / slews[index] for time in rows[index]]
+    else:
+        index = next(index for index in range(len(slews) - 1) if slews[index + 1] >= slew)
+        weight = (slew - slews[index]) / (slews[index + 1] - slews[index])
+        times = [low + weight * (high - low) for low, high in zip(rows[index], rows[index + 1])]
+    return [(time - times[0], part) for time, part in zip(times, parts)], name or "the unnamed driver waveform"
 
 
 # the deck
@@ -408,32 +585,30 @@ class Nodes:
         return self.names[node]
 
 
-def _net_edges(path):
-    return [path.start_edge] + [stage.output_edge for stage in path.stages]
+def pin_node(pin, delimiter):
+    instance, _, name = pin.rpartition("/")
+    return f"{instance}{delimiter}{name}"
 
 
-def _sink(path, index, delimiter):
-    if index < len(path.stages):
-        stage = path.stages[index]
-        return f"{stage.instance}{delimiter}{stage.input}"
-    return path.end
-
-
-def _driver(path, index, delimiter):
-    if index == 0:
-        return path.start
-    stage = path.stages[index - 1]
-    return f"{stage.instance}{delimiter}{stage.output}"
+def wires(path, delimiter):
+    """(driver, sink, edge) of every net of the path as SPEF nodes, the sink being the path's next pin."""
+    inputs = [f"{stage.instance}{delimiter}{stage.input}" for stage in path.stages]
+    outputs = [f"{stage.instance}{delimiter}{stage.output}" for stage in path.stages]
+    edges = [stage.output_edge for stage in path.stages]
+    end = pin_node(path.end, delimiter) if path.capture_cell else path.end
+    if path.launch:
+        return list(zip(outputs, inputs[1:] + [end], edges))
+    return list(zip([path.start] + outputs, inputs + [end], [path.start_edge] + edges))
 
 
 def net_loads(path, spef, pin_caps, port_loads):
     """For every net of the path: lumped side loads {node: F} and the total that STA should see."""
     found = []
-    for index, (name, edge) in enumerate(zip(path.nets, _net_edges(path))):
+    end = pin_node(path.end, spef.delimiter) if path.capture_cell else None
+    for name, (driver, sink, edge) in zip(path.nets, wires(path, spef.delimiter)):
         if name not in spef.nets:
             raise PathCheckError(f"the SPEF has no net {name}")
         net = spef.nets[name]
-        driver, sink = _driver(path, index, spef.delimiter), _sink(path, index, spef.delimiter)
         for node in (driver, sink):
             if node not in net.pins and node not in net.ports:
                 raise PathCheckError(f"SPEF net {name} does not connect {node}")
@@ -447,7 +622,8 @@ def net_loads(path, spef, pin_caps, port_loads):
             if cell is None or (cell, pin) not in pin_caps:
                 raise PathCheckError(f"SPEF net {name}: no Liberty input capacitance for {node} ({cell})")
             value = pin_caps[(cell, pin)][edge]
-            if node == sink:
+            # the capturing flip-flop is not simulated, so its data pin is loaded as a side sink
+            if node == sink and node != end:
                 own = value
             else:
                 side[node] = value
@@ -479,10 +655,36 @@ def deck(path, spef, corner, netlists, pin_caps, port_loads, edge=STEP, header=N
     """
     nodes = Nodes()
     vdd = corner.vdd
+    delimiter = spef.delimiter
+    span = path.arrival * 1e-9
+    lead = max(edge, span / 100)
     low, high = (0.0, vdd) if path.start_edge == "rise" else (vdd, 0.0)
-    lead = max(edge, path.arrival * 1e-9 / 100)
-    stop = lead + edge + WINDOW * path.arrival * 1e-9
-    step = stop / POINTS
+
+    # a path from a flip-flop gets two clock edges: the first stores the level opposite to the one that the
+    # path launches, and the second is timed
+    shape = [(0.0, 0.0), (edge, 1.0)]
+    if path.launch and path.start_shape:
+        shape = [(time * 1e-9, part) for time, part in path.start_shape]
+        edge = shape[-1][0]
+        lead = max(edge, span / 100)
+
+    def rising(at):
+        return [(at + time, low + part * (high - low)) for time, part in shape]
+
+    if path.launch:
+        start = pin_node(path.start, delimiter)
+        phase = WINDOW * span
+        release = lead + edge + phase
+        change = release + edge + phase / 2
+        timed = change + phase / 2
+        stimulus = rising(lead) + [(release, high), (release + edge, low)] + rising(timed)
+    else:
+        start, change, timed = path.start, None, lead
+        stimulus = rising(timed)
+    stop = timed + edge + WINDOW * span
+    step = (stop - timed + lead) / POINTS
+    since = timed - lead / 2
+    end = pin_node(path.end, delimiter) if path.capture_cell else path.end
 
     cell_names = sorted({stage.cell for stage in path.stages})
     lines = [f"* erva pathcheck {corner.name}: {path.start} {path.start_edge} to {path.end} {path.end_edge}"]
@@ -503,7 +705,7 @@ def deck(path, spef, corner, netlists, pin_caps, port_loads, edge=STEP, header=N
     # our tolerances stay under signoff's header too, because a cold stage at 0.36 V runs on a few tens of pA
     lines += [".option reltol=1e-4 abstol=1e-15 vntol=1e-7 chgtol=1e-16",
               measure.supplies(vdd),
-              f"VSTART {nodes[path.start]} 0 PWL(0 {low} {lead:.6e} {low} {lead + edge:.6e} {high})"]
+              f"VSTART {nodes[start]} 0 PWL(0 {low} {' '.join(f'{time:.9e} {level:.6g}' for time, level in stimulus)})"]
 
     # wires
     count = 0
@@ -525,9 +727,15 @@ def deck(path, spef, corner, netlists, pin_caps, port_loads, edge=STEP, header=N
     outputs = []
     for index, stage in enumerate(path.stages):
         wiring = {"VDD": "VDD", "VNW": "VNW", "VSS": "VSS",
-                  stage.input: nodes[_sink(path, index, spef.delimiter)],
-                  stage.output: nodes[_driver(path, index + 1, spef.delimiter)]}
-        wiring.update({pin: "VDD" if value else "VSS" for pin, value in stage.side.items()})
+                  stage.input: nodes[f"{stage.instance}{delimiter}{stage.input}"],
+                  stage.output: nodes[f"{stage.instance}{delimiter}{stage.output}"]}
+        for pin, value in stage.side.items():
+            wiring[pin] = "VDD" if value else "VSS"
+            if pin in stage.preset and change is not None:
+                wiring[pin] = nodes[f"{stage.instance}{delimiter}{pin}"]
+                before, after = (vdd if level else 0.0 for level in (stage.preset[pin], value))
+                lines.append(f"VSET_{index}_{pin} {wiring[pin]} 0 PWL(0 {before} {change:.9e} {before} "
+                             f"{change + STEP:.9e} {after})")
         missing = [port for port in ports[stage.cell] if port not in wiring]
         if missing:
             raise PathCheckError(f"{stage.instance} ({stage.cell}): port {missing[0]} of the netlist is not wired")
@@ -540,26 +748,58 @@ def deck(path, spef, corner, netlists, pin_caps, port_loads, edge=STEP, header=N
     # the settled level is read one step before the stop, because at the stop itself a rounded time can fall
     # just outside the run and ngspice fails the measure
     lines += [f".tran {step:.6e} {stop:.6e} 0 {step:.6e}",
-              f".meas tran start_cross when v({nodes[path.start]})={mid} {path.start_edge}=1",
-              f".meas tran end_cross when v({nodes[path.end]})={mid} {path.end_edge}=1",
-              f".meas tran end_before find v({nodes[path.end]}) at={lead / 2:.6e}",
-              f".meas tran end_after find v({nodes[path.end]}) at={stop - step:.6e}"]
+              f".meas tran start_cross when v({nodes[start]})={mid} {path.start_edge}=1 td={since:.9e}",
+              f".meas tran end_cross when v({nodes[end]})={mid} {path.end_edge}=1 td={since:.9e}",
+              f".meas tran end_before find v({nodes[end]}) at={since:.9e}",
+              f".meas tran end_after find v({nodes[end]}) at={stop - step:.9e}"]
+    if path.launch:
+        lines += [f".meas tran launch_before find v({outputs[0]}) at={since:.9e}",
+                  f".meas tran launch_after find v({outputs[0]}) at={stop - step:.9e}"]
+        names += ["launch_before", "launch_after"]
     for index, (stage, node) in enumerate(zip(path.stages, outputs)):
-        lines.append(f".meas tran stage_{index} when v({node})={mid} {stage.output_edge}=1")
+        lines.append(f".meas tran stage_{index} when v({node})={mid} {stage.output_edge}=1 td={since:.9e}")
         names.append(f"stage_{index}")
     lines.append(".end")
     return "\n".join(lines) + "\n", names
 
 
+def wrong_level(path, values, vdd):
+    """What is wrong with the launching flip-flop or the path's end before and after the timed edge, if anything."""
+    checks = []
+    if path.launch:
+        stage = path.stages[0]
+        pin = f"{stage.instance}/{stage.output}"
+        data = ", ".join(f"{name} at {level}" for name, level in stage.side.items())
+        checks += [("launch_before", pin, stage.output_edge, False,
+                    ", so the flip-flop did not start in the state opposite to the one it launches"),
+                   ("launch_after", pin, stage.output_edge, True,
+                    f", so the flip-flop did not take the launched level ({data}) at the timed clock edge")]
+    checks += [("end_before", path.end, path.end_edge, False, ""), ("end_after", path.end, path.end_edge, True, "")]
+    for key, pin, edge, after, reason in checks:
+        level = vdd if (edge == "rise") == after else 0.0
+        if key in values and abs(values[key] - level) > SETTLED * vdd:
+            return (f"{pin} is at {values[key]:.4g} V {'after' if after else 'before'} the timed edge, not at "
+                    f"{level:g} V{reason}")
+    return ""
+
+
 def simulate(folder, path, spef, corner, netlists, pin_caps, port_loads, edge=STEP, header=None):
     """Simulated arrival in ns, and the arrival at every stage output."""
     text, names = deck(path, spef, corner, netlists, pin_caps, port_loads, edge, header)
-    values = ngspice.run(folder, text, expect=names)
-    before, after = (0.0, corner.vdd) if path.end_edge == "rise" else (corner.vdd, 0.0)
-    for key, level in (("end_before", before), ("end_after", after)):
-        if abs(values[key] - level) > SETTLED * corner.vdd:
-            raise PathCheckError(f"{path.end} is at {values[key]:.4g} V {key.replace('end_', '')} the edge, "
-                                 f"not at {level:g} V, in {folder}")
+    try:
+        values = ngspice.run(folder, text, expect=names)
+    except ngspice.MeasureFailed as error:
+        # a level that is wrong says why the crossing failed
+        log = Path(folder) / "ngspice.log"
+        printed = dict((match.group(1).lower(), float(match.group(2)))
+                       for match in map(ngspice.VALUE.match, log.read_text().splitlines()) if match)
+        reason = wrong_level(path, printed, corner.vdd)
+        if reason:
+            raise PathCheckError(f"{error}: {reason}")
+        raise
+    reason = wrong_level(path, values, corner.vdd)
+    if reason:
+        raise PathCheckError(f"{reason}, in {folder}")
     start = values["start_cross"]
     stages = [(values[f"stage_{index}"] - start) * 1e9 for index in range(len(path.stages))]
     return (values["end_cross"] - start) * 1e9, stages
@@ -651,8 +891,17 @@ def check_corner(corner, setting, spef, port_loads, folder):
     if not liberty.is_file():
         raise PathCheckError(f"{liberty}: no such Liberty file")
     path = parse_report(run_sta(folder, setting.results, setting.design, liberty))
-    for stage in path.stages:
-        stage.side = choose_sides(stage)
+    storage = flip_flops(liberty) if path.launch or path.capture_cell else {}
+    for index, stage in enumerate(path.stages):
+        if index == 0 and path.launch:
+            stage.side, stage.preset = launch_levels(stage, storage)
+            if path.start_slew * 1e-9 / SLEW_SPAN > STEP:
+                path.start_shape, path.start_waveform = driver_waveform(liberty, stage.cell, stage.input_edge,
+                                                                        path.start_slew)
+        else:
+            stage.side = choose_sides(stage)
+    if path.capture_cell:
+        check_capture(path, storage)
     files = netlist_files(path, setting)
     pin_caps = pin_capacitances(liberty)
     check_loads(path, spef, pin_caps, port_loads)
@@ -665,6 +914,27 @@ def check_corner(corner, setting, spef, port_loads, folder):
         return dict(corner=corner.name, path=path, simulated=simulated, difference=difference, passed=passed,
                     stages=stages)
     return run
+
+
+def notes(path):
+    """What the deck takes for the path, beside what STA takes."""
+    found = list(NOTES)
+    if path.launch:
+        stage = path.stages[0]
+        clock = f"{stage.instance}/{stage.input}"
+        shape = (f"{path.start_waveform} at {path.start_slew:g} ns" if path.start_shape else
+                 f"a {STEP * 1e12:g} ps step")
+        held = ", ".join(f"{pin} at {value}" for pin, value in stage.side.items())
+        found += [f"{clock} is driven with {shape} for STA's slew of {path.start_slew:g} ns there on the "
+                  f"{path.clock or 'given'} clock, and the arrival counts from its edge",
+                  f"{stage.instance} is held with {held} and started in the other state by a clock edge before"]
+    else:
+        found.append(f"the first input is a {STEP * 1e12:g} ps step, since STA gives an input port without a driving "
+                     f"cell a slew of 0")
+    if path.capture_cell:
+        found.append(f"{path.end} is loaded with its Liberty pin capacitance, and the arrival is STA's data arrival "
+                     f"time there")
+    return found
 
 
 def write_stages(target, name, path, simulated):
@@ -741,7 +1011,7 @@ def bench_main(args, environment):
     print(f"pathcheck {args.design} at {bench.corner.name}{sample}: {path.start} {path.start_edge} to {path.end} "
           f"{path.end_edge} through {len(path.stages)} cells, arrival in ns from the start")
     print(stage_table(path, row["stages"]))
-    print("\n".join(f"note: {note}" for note in NOTES))
+    print("\n".join(f"note: {note}" for note in notes(path)))
     print(f"path_sta_ns = {path.arrival:.6g}")
     print(f"path_spice_ns = {row['simulated']:.6g}")
     print(f"path_error_pct = {row['difference']:.4f}")
@@ -813,7 +1083,7 @@ def main(argv=None, environment=None):
         route = f"{path.start} {path.start_edge} -> {path.end} {path.end_edge}"
         table.append(f"{row['corner']:<18} {route:<28} {len(path.stages):>5} {path.arrival:>12.4f} "
                      f"{row['simulated']:>13.4f} {row['difference']:>+10.2f}%{'' if row['passed'] else '  MISS'}")
-    table += [f"note: {note}" for note in NOTES]
+    table += [f"note: {note}" for note in dict.fromkeys(note for row in rows for note in notes(row["path"]))]
     print("\n".join(table))
     for error in errors:
         print(f"pathcheck: error: {error}", file=sys.stderr)

@@ -17,18 +17,49 @@ def expression(function):
     return cells.verilog(function)
 
 
+def _timing(library, cell, pin, related, kind=None):
+    pins = [found for group in library.get_groups("cell", cell) for found in group.get_groups("pin", pin)]
+    if len(pins) != 1:
+        raise SystemExit(f"verilog: the Liberty has {len(pins)} pins {pin} in {cell}, not one")
+    for timing in pins[0].get_groups("timing"):
+        if str(timing["related_pin"]).strip('"') == related and (kind is None or str(timing["timing_type"]) == kind):
+            return timing
+    raise SystemExit(f"verilog: the Liberty has no {kind or 'arc'} {related} -> {pin} in {cell}")
+
+
+def _middle(timing, table):
+    values = timing.get_group(table).get_array("values")
+    return float(values[len(values) // 2][len(values[0]) // 2])
+
+
 def middle_delays(library, cell, pin, output):
     """(rise, fall) delay in ns at the centre of the typical tables of one arc."""
-    group = library.get_group("cell", cell)
-    for timing in group.get_group("pin", output).get_groups("timing"):
-        if str(timing["related_pin"]).strip('"') != pin:
-            continue
-        found = []
-        for table in ("cell_rise", "cell_fall"):
-            values = timing.get_group(table).get_array("values")
-            found.append(float(values[len(values) // 2][len(values[0]) // 2]))
-        return tuple(found)
-    raise SystemExit(f"verilog: {TYPICAL} has no arc {pin} -> {output} in {cell}")
+    timing = _timing(library, cell, output, pin)
+    return tuple(_middle(timing, table) for table in ("cell_rise", "cell_fall"))
+
+
+def middle_limit(library, cell, data, clock, kind):
+    """The larger of the rising and falling data's limit in ns at the centre of the typical tables."""
+    timing = _timing(library, cell, data, clock, f"{kind}_rising")
+    return max(_middle(timing, table) for table in ("rise_constraint", "fall_constraint"))
+
+
+def flipflop_body(cell, library):
+    """A register that takes the data on the rising clock, and the specify block of the typical Liberty."""
+    (output,) = cell.outputs
+    clock, data = cell.clock, cell.data
+    rise, fall = middle_delays(library, cell.name, clock, output)
+    setup, hold = (middle_limit(library, cell.name, data, clock, kind) for kind in ("setup", "hold"))
+    function = cells.renamed(cell.functions[output], {cells.STATE[1]: f"!{cells.STATE[0]}"})
+    lines = [f"    reg {cells.STATE[0]};", f"    always @(posedge {clock}) {cells.STATE[0]} <= {data};",
+             f"    assign {output} = {expression(function)};", "", "    specify",
+             f"        (posedge {clock} => ({output} +: {data})) = ({rise:.3f}, {fall:.3f});"]
+    # $setup and $hold take no negative limit, which $setuphold does
+    if min(setup, hold) < 0:
+        lines.append(f"        $setuphold(posedge {clock}, {data}, {setup:.3f}, {hold:.3f});")
+    else:
+        lines += [f"        $setup({data}, posedge {clock}, {setup:.3f});", f"        $hold(posedge {clock}, {data}, {hold:.3f});"]
+    return lines + ["    endspecify"]
 
 
 def module(cell, library, command):
@@ -43,11 +74,13 @@ def module(cell, library, command):
     lines += [f"    input {name};" for name in cell.inputs]
     lines += [f"    output {name};" for name in cell.outputs]
     lines += ["`ifdef USE_POWER_PINS", f"    inout {', '.join(SUPPLIES)};", "`endif"]
-    if cell.kind != "logic":
+    if cell.sequential:
+        lines += flipflop_body(cell, library)
+    elif cell.kind != "logic":
         lines.append(f"    // {cell.kind} cell: no logic, only rails and wells")
-    for output in cell.outputs:
-        lines.append(f"    assign {output} = {expression(cell.functions[output])};")
-    if cell.kind == "logic":
+    else:
+        for output in cell.outputs:
+            lines.append(f"    assign {output} = {expression(cell.functions[output])};")
         lines += ["", "    specify"]
         for pin, output, sense, _ in cell.arcs():
             rise, fall = middle_delays(library, cell.name, pin, output)

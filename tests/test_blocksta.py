@@ -144,3 +144,57 @@ def test_garbled_antenna_log_is_an_error(capsys, tmp_path, text):
 def test_bad_corner_argument_is_refused(capsys):
     with pytest.raises(SystemExit):
         blocksta.main(["--gate", GATE, "--sta", "slow_0p36V_m40C"])
+
+
+# a negative slack listed in the pending list
+
+def pending_list(tmp_path, text):
+    path = tmp_path / "pending"
+    path.write_text(text)
+    return path
+
+
+def run_pending(capsys, logs, pending, design="wake4"):
+    argv = ["--gate", GATE, "--design", design, "--pending", str(pending)]
+    for corner, path in logs.items():
+        argv += ["--sta", f"{corner}={path}"]
+    code = blocksta.main(argv)
+    out, err = capsys.readouterr()
+    return code, out, err
+
+
+def test_listed_miss_is_open(capsys, tmp_path):
+    logs = committed(tmp_path)
+    logs[GATE] = sta_log(tmp_path, GATE, slack=-0.001)
+    pending = pending_list(tmp_path, f"# open items\nwake4:slack:{GATE}  setup of the flip-flop\n")
+    code, out, _ = run_pending(capsys, logs, pending)
+    assert code == 0, out
+    assert "blocksta: OPEN" in out and "setup of the flip-flop" in out
+
+
+def test_listed_row_of_another_design_does_not_open_a_miss(capsys, tmp_path):
+    logs = committed(tmp_path)
+    logs[GATE] = sta_log(tmp_path, GATE, slack=-0.001)
+    pending = pending_list(tmp_path, f"other:slack:{GATE}  not this block\n")
+    code, out, _ = run_pending(capsys, logs, pending)
+    assert code == 1
+
+
+def test_listed_row_that_is_met_fails(capsys, tmp_path):
+    pending = pending_list(tmp_path, f"wake4:slack:{GATE}  setup of the flip-flop\n")
+    code, out, _ = run_pending(capsys, committed(tmp_path), pending)
+    assert code == 1
+    assert "remove the row" in out
+
+
+@pytest.mark.parametrize("text", [f"wake4:slack:{GATE}\n", None])
+def test_garbled_or_missing_pending_list_is_an_error(capsys, tmp_path, text):
+    pending = pending_list(tmp_path, text) if text is not None else tmp_path / "absent"
+    code, _, err = run_pending(capsys, committed(tmp_path), pending)
+    assert code == 2, err
+
+
+def test_pending_needs_the_design(capsys, tmp_path):
+    code = blocksta.main(["--gate", GATE, "--pending", str(pending_list(tmp_path, "")),
+                          "--sta", f"{GATE}={sta_log(tmp_path, GATE)}"])
+    assert code == 2

@@ -752,8 +752,9 @@ def test_liberty_writer_names_the_waveforms(stubbed):
 # committed Liberty
 
 def logic_cells(library):
+    """The combinational cells of a Liberty: an output and no ff group."""
     for group in library.get_groups("cell"):
-        if any(pin["direction"] == "output" for pin in group.get_groups("pin")):
+        if any(pin["direction"] == "output" for pin in group.get_groups("pin")) and not group.get_groups("ff"):
             yield group
 
 
@@ -762,6 +763,8 @@ def test_every_logic_cell_is_in_every_liberty():
     assert names
     for corner_name in CI_CORNERS:
         assert sorted(group.args[0] for group in logic_cells(liberty(corner_name))) == names, corner_name
+        flops = [group.args[0] for group in liberty(corner_name).get_groups("cell") if group.get_groups("ff")]
+        assert flops == ["DFF_PG"], corner_name
 
 
 @pytest.mark.parametrize("corner_name", CI_CORNERS)
@@ -1020,3 +1023,486 @@ def test_fanout_chain_against_liberty(chains, corner_name):
     found = chains(corner_name)
     for index, edge, measured, table in chain_against_tables(corner_name, found["shaped"], found["own"]):
         assert measured == near(table, CHAIN_LIMIT), (index, edge, measured, table)
+
+
+# flip-flops
+
+FLIPFLOP = CASES / "dff_tg.spice"
+LATCH = CASES / "latch_tg.spice"
+FLIP_SLEW, FLIP_LOAD, FLIP_HALF = 30e-12, 2 * FF, 2 * NS
+# DFF_TG's nodes in each state: the local clocks, the master (open while CK is low), the slave
+DFF_NODES = ("cn", "cp", "m1", "m2", "mf", "s1", "s2", "sf")
+
+
+def flipflop(name="DFF_TG"):
+    return Cell(name=name, ports=["D", "CK", "Q", *RAILS], kind="flipflop", functions={"Q": "IQ"},
+                clock="CK", data="D", area=10.0)
+
+
+def dff_nodes(state):
+    clock, data, stored = state["CK"], state["D"], state["IQ"]
+    master = stored if clock else data
+    return dict(zip(DFF_NODES, (1 - clock, clock, master, 1 - master, master, 1 - stored, stored, 1 - stored)))
+
+
+def test_flipflop_states_name_the_stored_value():
+    cell = flipflop()
+    states = list(cell.states())
+    assert len(states) == 8 and all(list(state) == ["D", "CK", "IQ"] for state in states)
+    assert [cell.evaluate("Q", state) for state in states] == [state["IQ"] for state in states]
+    inverted = Cell(name="DFFN", ports=["D", "CK", "QN", *RAILS], kind="flipflop", functions={"QN": "IQN"}, clock="CK", data="D")
+    assert [inverted.evaluate("QN", state) for state in states] == [1 - state["IQ"] for state in states]
+    assert cell.arcs() == []
+    assert writer._when({"D": 0, "CK": 1, "IQ": 1}) == "!D&CK&IQ"
+
+
+def describe_flipflop(root, description):
+    folder = root / "cells" / "DFF_X1"
+    folder.mkdir(parents=True)
+    (folder / "DFF_X1.toml").write_text(description)
+    (folder / "DFF_X1.spice").write_text(FLIPFLOP.read_text().replace("DFF_TG", "DFF_X1"))
+    (root / "lef").mkdir()
+    (root / "lef" / "DFF_X1.lef").write_text((ROOT / "lef/INV_X1.lef").read_text().replace("INV_X1", "DFF_X1"))
+
+
+FLIPFLOP_DESCRIPTION = 'kind = "flipflop"\n\n[ff]\nclocked_on = "CK"\nnext_state = "D"\n\n[function]\nQ = "IQ"\n'
+
+
+def test_load_flipflop_description(tmp_path):
+    describe_flipflop(tmp_path, FLIPFLOP_DESCRIPTION)
+    cell = cells.load("DFF_X1", root=tmp_path)
+    assert (cell.kind, cell.clock, cell.data, cell.inputs, cell.outputs) == ("flipflop", "CK", "D", ["D", "CK"], ["Q"])
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ('clocked_on = "CK"\n', "", r"needs \[ff\] clocked_on"),
+    ('clocked_on = "CK"', 'clocked_on = "CLK"', "must name one input"),
+    ('next_state = "D"', 'next_state = "CK"', "exactly a clock and a data input"),
+    ('Q = "IQ"', 'Q = "D"', "no pin D"),
+    ('Q = "IQ"', 'Q = "IQ &"', "missing operand"),
+    ('[function]\nQ = "IQ"\n', "", r"needs a \[function\] table"),
+    ("[ff]\n", '[ff]\nstate = "Q1"\n', "state must be IQ"),
+])
+def test_load_flipflop_errors(tmp_path, old, new, message):
+    describe_flipflop(tmp_path, FLIPFLOP_DESCRIPTION.replace(old, new))
+    with pytest.raises(CellError, match=message):
+        cells.load("DFF_X1", root=tmp_path)
+
+
+def test_drive_places_the_shape_by_its_middle():
+    shape = STUB_SHAPE
+    slew, vdd = 1 * NS, 0.4
+    points = measure.drive(0, [("rise", 10 * NS, slew), ("fall", 20 * NS, 2 * slew)], vdd, shape)
+    rise = shape.pwl("rise", 10 * NS - shape.midpoint("rise") * slew, slew, vdd)
+    fall = shape.pwl("fall", 20 * NS - shape.midpoint("fall") * 2 * slew, 2 * slew, vdd)
+    assert points == [pytest.approx(point, abs=1e-12) for point in [(0.0, 0.0), *rise, *fall]]
+    times, volts = zip(*points)
+    assert numpy.interp(10 * NS, times, volts) == pytest.approx(vdd / 2)
+    assert numpy.interp(20 * NS, times, volts) == pytest.approx(vdd / 2)
+
+
+def test_drive_adds_edges_that_overlap():
+    """A pulse shorter than its own edges stays inside the rails and falls short of the far one."""
+    points = measure.drive(0, [("rise", 10 * NS, NS), ("fall", 10.5 * NS, NS)], 0.4, STUB_SHAPE)
+    volts = [value for _, value in points]
+    assert min(volts) >= -1e-12 and 0.04 < max(volts) < 0.36
+    assert volts[-1] == pytest.approx(0, abs=1e-12)
+
+
+@pytest.mark.parametrize("level, edges, message", [
+    (0, [("fall", 10 * NS, NS)], "a fall edge where the input is already low"),
+    (1, [("fall", 10 * NS, NS), ("fall", 20 * NS, NS)], "a fall edge where the input is already low"),
+    (0, [("rise", 0.1 * NS, NS)], "starts before time 0"),
+])
+def test_drive_refuses_garbled_edges(level, edges, message):
+    with pytest.raises(ValueError, match=message):
+        measure.drive(level, edges, 0.4, STUB_SHAPE)
+
+
+def test_energy_windows_run_from_each_edge_to_the_next():
+    plan = [("CK", "rise"), ("D", "fall"), ("CK", "fall")]
+    times = [10 * NS, 20 * NS, 30 * NS]
+    two = [time - (STUB_SHAPE.midpoint(edge) - 0.02 / 0.2 * getattr(STUB_SHAPE, edge)[1]) * NS for (_, edge), time in zip(plan, times)]
+    assert measure.windows(plan, times, NS, STUB_SHAPE, 40 * NS) == [pytest.approx(pair) for pair in zip(two, two[1:] + [40 * NS])]
+    assert measure.windows(plan, times, NS, STUB_SHAPE, 40 * NS, longest=3 * NS) == [pytest.approx((start, start + 3 * NS)) for start in two]
+
+
+def test_waves_crossings_and_integral():
+    time = numpy.array([0.0, 1.0, 2.0, 3.0, 4.0])
+    waves = measure.Waves(time, numpy.array([0.0, 0.4, 0.4, 0.0, 0.4]), numpy.array([1.0, 1.0, 3.0, 3.0, 1.0]), {})
+    assert waves.crossings(0.1) == [(0.25, 1), (2.75, -1), (3.25, 1)]
+    assert waves.crossings(0.1, after=3.0) == [(3.25, 1)]
+    assert waves.integral(waves.power, 0.5, 2.5) == pytest.approx(0.5 + 2.0 + 1.5)
+
+
+def thresholds(limits):
+    """A stand-in search: each offset passes from its own limit up."""
+    calls = []
+
+    def trial(asked):
+        calls.append(asked)
+        return [offset >= limits[index] for index, offset in asked]
+    return trial, calls
+
+
+def test_bisect_finds_each_limit_in_fixed_steps():
+    limits = [0.3, -0.8, 0.0, 0.999]
+    trial, calls = thresholds(limits)
+    found = run.bisect(trial, [(-1.0, 1.0)] * 4, steps=6)
+    resolution = 2.0 / 2 ** 6
+    for limit, value in zip(limits, found):
+        assert limit <= value < limit + resolution + 1e-12
+    # six rounds of four, then the one search whose steps never passed is tried at its high end
+    assert [len(asked) for asked in calls] == [4] * 6 + [1]
+
+
+def test_bisect_widens_both_ways():
+    trial, _ = thresholds([2.5, -2.5])
+    high, low = run.bisect(trial, [(-1.0, 1.0)] * 2, steps=6, widen=1)
+    assert 2.5 <= high < 2.5 + 2 / 64 and -2.5 <= low < -2.5 + 2 / 64
+
+
+def test_bisect_steps_outward_twice_as_far_each_time():
+    trial, calls = thresholds([40.0, 0.5])
+    far, near_limit = run.bisect(trial, [(-1.0, 1.0)] * 2, steps=6, widen=6)
+    # out from 1 by 2, 4, 8, 16 and 32: 3, 7, 15 and 31 fail and 63 passes, so 6 steps halve 32 down to 0.5
+    assert 40.0 <= far < 40.5 and 0.5 <= near_limit < 0.5 + 2 / 64
+    assert [len(asked) for asked in calls] == [2] * 6 + [1] * 6 + [1] * 6
+    assert [offset for asked in calls[7:12] for _, offset in asked] == [3.0, 7.0, 15.0, 31.0, 63.0]
+
+
+def test_bisect_gives_up_past_its_widening():
+    trial, _ = thresholds([5.0])
+    with pytest.raises(SimulationError, match="search 0 found no limit"):
+        run.bisect(trial, [(-1.0, 1.0)], steps=3, widen=1)
+
+
+def test_longest_in_both_orders():
+    assert run.longest([1e-9, 2e-9]) == 2e-9
+    assert run.longest([2e-9, 1e-9]) == 2e-9
+    with pytest.raises(ValueError, match="no limit"):
+        run.longest([])
+
+
+def second_cycle(folder, corner, slew, load, half, shape):
+    """DFF_TG captures 0, then 1, then 0, by a deck written here; CK-to-Q delays and Q slews by .meas.
+
+    Q may start at either level, so each measure starts after the first capture.
+    """
+    vdd = corner.vdd
+    clock = [(0.0, 0.0)]
+    lead = 2 * shape.duration * slew
+    for step, edge in enumerate(("rise", "fall", "rise", "fall", "rise")):
+        clock += shape.pwl(edge, lead + step * half - shape.midpoint(edge) * slew, slew, vdd)
+    data = [(0.0, 0.0), *shape.pwl("rise", lead + 1.5 * half - shape.midpoint("rise") * slew, slew, vdd),
+            *shape.pwl("fall", lead + 3.5 * half - shape.midpoint("fall") * slew, slew, vdd)]
+    step = half / 4000
+    middle, low, high = 0.5 * vdd, 0.2 * vdd, 0.8 * vdd
+    lines = [measure.source("VCK", "CK", clock), measure.source("VD", "D", data), "XDUT D CK Q VDD VNW VSS DFF_TG",
+             f"CL Q 0 {load}", f".tran {step:.6e} {lead + 5 * half:.6e} 0 {step:.6e}",
+             f".meas tran rise trig v(CK) val={middle} rise=2 targ v(Q) val={middle} td={lead + 1.5 * half:.6e} rise=1",
+             f".meas tran fall trig v(CK) val={middle} rise=3 targ v(Q) val={middle} td={lead + 3.5 * half:.6e} fall=1",
+             f".meas tran rise_slew trig v(Q) val={low} td={lead + 1.5 * half:.6e} rise=1 targ v(Q) val={high} td={lead + 1.5 * half:.6e} rise=1",
+             f".meas tran fall_slew trig v(Q) val={high} td={lead + 3.5 * half:.6e} fall=1 targ v(Q) val={low} td={lead + 3.5 * half:.6e} fall=1"]
+    return ngspice.run(folder, deck("DFF_TG capture", corner, FLIPFLOP, *lines), expect=["rise", "fall", "rise_slew", "fall_slew"])
+
+
+@pytest.mark.parametrize("corner_name", ["typ_0p40V_25C", FAST])
+def test_clock_to_output_against_a_second_run(tmp_path, corner_name):
+    corner = corners.get(corner_name)
+    slew, load, half = (FLIP_SLEW, FLIP_LOAD, FLIP_HALF) if corner_name == FAST else (5 * NS, FLIP_LOAD, 500 * NS)
+    shape = STUB_SHAPE
+    found = measure.cycle(flipflop(), corner, FLIPFLOP, tmp_path / "cycle", slew, [load], half, shape)[0]
+    second = second_cycle(tmp_path / "second", corner, slew, load, half, shape)
+    assert (found[1]["output"], found[0]["output"]) == ("rise", "fall")
+    assert found[1]["delay"] == near(second["rise"], 0.01) and found[0]["delay"] == near(second["fall"], 0.01)
+    assert found[1]["slew"] == near(second["rise_slew"], 0.02) and found[0]["slew"] == near(second["fall_slew"], 0.02)
+    if corner_name != FAST:
+        assert found[1]["delay"] != near(second["fall"], 0.05)
+
+
+def test_leakage_of_stored_states_against_an_operating_point(tmp_path, fast):
+    """Each state's power against a DC operating point set up here from DFF_TG's own nodes."""
+    cell, vdd = flipflop(), fast.vdd
+    states = list(cell.states())
+    found = measure.stored_leakage(cell, fast, FLIPFLOP, tmp_path / "held", states, FLIP_HALF, STUB_SHAPE)
+    for state, power in zip(states, found):
+        lines = [f"VD D 0 {state['D'] * vdd}", f"VCK CK 0 {state['CK'] * vdd}", "XDUT D CK Q VDD VNW VSS DFF_TG"]
+        lines += [f".nodeset v(xdut.{node})={level * vdd}" for node, level in dff_nodes(state).items()]
+        inputs = "".join(f" + {vdd}*(-i(V{pin}))" for pin in ("D", "CK") if state[pin])
+        lines += [".control", "op", f"let power = {vdd}*(-i(VVDD)-i(VVNW)){inputs}", "let level = v(Q)", "print power level", ".endc"]
+        values = ngspice.run(tmp_path / writer._when(state).replace("!", "n").replace("&", "_"),
+                             deck("DFF_TG held", fast, FLIPFLOP, *lines), expect=["power", "level"])
+        assert values["level"] == pytest.approx(state["IQ"] * vdd, abs=0.01 * vdd)
+        assert power == near(values["power"], 0.01), state
+    # the stored value shows, so a state taken with the wrong IQ would not pass
+    by_state = {tuple(state.values()): power for state, power in zip(states, found)}
+    assert by_state[0, 0, 1] != near(by_state[0, 0, 0], 0.05)
+
+
+def test_energy_of_a_whole_cycle_against_a_second_run(tmp_path, fast):
+    """The supply energy of one cycle that captures 1 and then 0 against the sum of the figures over it.
+
+    The second run's phases are 1.5 times the benches', so the leakage taken off each figure must be right too.
+    """
+    cell, vdd, shape = flipflop(), fast.vdd, STUB_SHAPE
+    slew, load, half = FLIP_SLEW, FLIP_LOAD, FLIP_HALF
+    captures = measure.cycle(cell, fast, FLIPFLOP, tmp_path / "cycle", slew, [load], half, shape)[0]
+    quiet = measure.quiet(cell, fast, FLIPFLOP, tmp_path / "quiet", [slew], load, half, shape)[0]["energy"]
+    states = list(cell.states())
+    static = {tuple(state.values()): power for state, power in
+              zip(states, measure.stored_leakage(cell, fast, FLIPFLOP, tmp_path / "held", states, half, shape))}
+
+    def leak(state):
+        return static[state["D"], state["CK"], state["IQ"]]
+
+    # D rises, CK captures 1 and falls, D falls, CK captures 0 and falls; each figure less its own leakage
+    figures = [quiet["D", "!CK", "rise"], captures[1], quiet["CK", "D&IQ", "fall"], quiet["D", "!CK", "fall"], captures[0],
+               quiet["CK", "!D&!IQ", "fall"]]
+    total = sum(found["energy"] - leak(found["state"]) * found["window"] for found in figures)
+    plan = [("D", "rise", {"D": 1, "CK": 0, "IQ": 0}), ("CK", "rise", {"D": 1, "CK": 1, "IQ": 1}),
+            ("CK", "fall", {"D": 1, "CK": 0, "IQ": 1}), ("D", "fall", {"D": 0, "CK": 0, "IQ": 1}),
+            ("CK", "rise", {"D": 0, "CK": 1, "IQ": 0}), ("CK", "fall", {"D": 0, "CK": 0, "IQ": 0})]
+    phase = 1.5 * half
+    start = 2 * phase
+    edges = {"CK": [("rise", phase / 2, slew), ("fall", phase, slew)], "D": []}
+    for step, (pin, edge, _) in enumerate(plan):
+        edges[pin].append((edge, start + step * phase, slew))
+    end = start + len(plan) * phase
+    lines = [measure.source(f"V{pin}", pin, measure.drive(0, found, vdd, shape)) for pin, found in edges.items()]
+    step = phase / 2000
+    lines += ["XDUT D CK Q VDD VNW VSS DFF_TG", f"CL Q 0 {load}", f".tran {step:.6e} {end:.6e} 0 {step:.6e}",
+              f".meas tran drawn integ par('-{vdd}*(i(VVDD)+i(VVNW))') from={start:.6e} to={end:.6e}",
+              f".meas tran level find v(Q) at={end:.6e}"]
+    values = ngspice.run(tmp_path / "second", deck("DFF_TG cycle energy", fast, FLIPFLOP, *lines), expect=["drawn", "level"])
+    assert values["level"] == pytest.approx(0, abs=0.01 * vdd)
+    expected = total + load * vdd ** 2 + sum(leak(state) for _, _, state in plan) * phase
+    assert values["drawn"] == near(expected, 0.03)
+    assert values["drawn"] != near(expected - load * vdd ** 2, 0.03)
+
+
+@pytest.mark.parametrize("kinds", [("setup", "hold"), ("high", "low")])
+def test_limits_found_by_bisection(tmp_path, fast, kinds):
+    """At each limit found, the capture holds with the data edge or pulse 10% longer, and fails 30% shorter.
+
+    Where the limit is near zero, shorter means two steps of the search below it, which the search's own
+    resolution allows.
+    """
+    cell, shape = flipflop(), STUB_SHAPE
+    captured = measure.cycle(cell, fast, FLIPFLOP, tmp_path / "cycle", FLIP_SLEW, [FLIP_LOAD], FLIP_HALF, shape)[0]
+    nominal = {value: captured[value]["delay"] for value in (0, 1)}
+    found = run.limits(cell, fast, FLIPFLOP, tmp_path / "search", kinds, FLIP_SLEW, FLIP_SLEW, nominal, FLIP_LOAD, FLIP_HALF, shape)
+    resolution = (2 if kinds[0] == "setup" else 2 - 1 / 32) * (max(nominal.values()) + 2 * FLIP_SLEW) / 2 ** run.STEPS
+    entries = []
+    for (kind, value), limit in sorted(found.items()):
+        for offset in (limit + 0.1 * abs(limit), limit - max(0.3 * abs(limit), 2 * resolution)):
+            entries.append(measure.Race(kind, value, offset, FLIP_SLEW, FLIP_SLEW, nominal[value]))
+    passed = measure.races(cell, fast, FLIPFLOP, tmp_path / "check", entries, FLIP_LOAD, FLIP_HALF, shape)
+    assert passed == [True, False] * len(found), list(zip(sorted(found.items()), passed[::2], passed[1::2]))
+
+
+def test_latch_is_caught(tmp_path, fast):
+    """A cell whose master is always open passes D to Q while CK is high, which the first run refuses at once."""
+    latch = flipflop("LATCH_TG")
+    with pytest.raises(measure.NotAFlipFlop, match="moved to .* after D (rose|fell) while CK was high"):
+        measure.settle_cycle(latch, fast, LATCH, tmp_path, FLIP_SLEW, [FLIP_LOAD], FLIP_HALF, STUB_SHAPE)
+    assert len(list(tmp_path.iterdir())) == 1
+
+
+def test_flipflop_garbled_netlist_fails(tmp_path, fast):
+    with pytest.raises(SimulationError, match="ngspice failed"):
+        measure.cycle(flipflop(), fast, CASES / "dff_garbled.spice", tmp_path, FLIP_SLEW, [FLIP_LOAD], FLIP_HALF, STUB_SHAPE)
+
+
+def test_characterise_missing_flipflop_netlist(tmp_path, fast, inverter):
+    (tmp_path / "netlists").mkdir()
+    (tmp_path / "netlists" / "INV_X1.spice").symlink_to(inverter)
+    with pytest.raises(SystemExit, match="no extracted netlist .*DFF_TG.spice"):
+        run.characterise(fast, [cells.load("INV_X1"), flipflop()], tmp_path / "netlists", tmp_path / "work")
+
+
+@pytest.mark.parametrize("entry, message", [
+    (measure.Race("recovery", 1, 1e-10, 1e-11, 1e-11, 1e-10), "races take"),
+    (measure.Race("high", 1, 0.0, 1e-11, 1e-11, 1e-10), "longer than zero"),
+    (measure.Race("hold", 1, -1.5 * FLIP_HALF, 1e-11, 1e-11, 1e-10), "reaches back past the clock's fall"),
+])
+def test_races_refuse_garbled_entries(tmp_path, fast, entry, message):
+    with pytest.raises(ValueError, match=message):
+        measure.races(flipflop(), fast, FLIPFLOP, tmp_path, [entry], FLIP_LOAD, FLIP_HALF, STUB_SHAPE)
+
+
+# flip-flop tables put together, with the benches stubbed out
+
+def stub_settle_cycle(cell, corner, netlist, folder, slew, loads, start, shape):
+    assert shape == STUB_SHAPE and slew == SLEWS[-1] and start == 4 * SLEWS[-1] * measure.span(STUB_SHAPE)
+    assert loads == [LOADS[0] * FF, LOADS[-1] * FF]
+    return PROBE_HALF, PROBE_HALF / 4, None
+
+
+def stub_capture(i, j, stored):
+    return 1e-9 * (1 + i + 10 * j + 100 * stored)
+
+
+def stub_cycle(cell, corner, netlist, folder, slew, loads, half, shape, window):
+    assert (half, window) == (1.5 * PROBE_HALF, 1.5 * PROBE_HALF / 4) and loads == [load * FF for load in LOADS]
+    i = SLEWS.index(slew)
+    return [{stored: dict(delay=stub_capture(i, j, stored), slew=2 * stub_capture(i, j, stored), output=edge,
+                          energy=FJ * (1 + i + j + stored), window=0.9 * half, state={"CK": 1, "D": stored, "IQ": stored})
+             for stored, edge in ((1, "rise"), (0, "fall"))} for j in range(len(loads))]
+
+
+QUIET_KEYS = [("CK", "!D&!IQ", "fall"), ("CK", "!D&!IQ", "rise"), ("D", "CK", "rise"), ("D", "CK", "fall"),
+              ("D", "!CK", "rise"), ("CK", "D&IQ", "fall"), ("CK", "D&IQ", "rise"), ("D", "!CK", "fall")]
+
+
+def stub_quiet(cell, corner, netlist, folder, slews, load, half, shape, window):
+    assert slews == SLEWS and load == LOADS[0] * FF and window == 1.5 * PROBE_HALF / 4
+    return [dict(energy={key: dict(energy=FJ * (2 + i + at), state={"CK": 1, "D": 0, "IQ": at % 2}, window=half)
+                         for at, key in enumerate(QUIET_KEYS)},
+                 half_charge={("CK", "rise"): 0.3 * FF * corner.vdd, ("CK", "fall"): 0.25 * FF * corner.vdd,
+                              ("D", "rise"): 0.5 * FF * corner.vdd, ("D", "fall"): 0.45 * FF * corner.vdd})
+            for i in range(len(slews))]
+
+
+def stub_stored_leakage(cell, corner, netlist, folder, states, half, shape):
+    return [stub_leakage_power(state) for state in states]
+
+
+def stub_limit(kind, value, i, j):
+    """Unequal limits for the two stored values, the longer one changing with the clock slew."""
+    return 1e-10 * (1 + i + 3 * j + 10 * ("setup", "hold", "high", "low").index(kind)) + 1e-11 * (value == j // 2 % 2)
+
+
+def stub_limits(cell, corner, netlist, folder, kinds, data_slew, clock_slew, nominal, load, half, shape):
+    i, j = SLEWS.index(data_slew), SLEWS.index(clock_slew)
+    assert nominal == {value: stub_capture(j, 0, value) for value in (0, 1)} and load == LOADS[0] * FF
+    return {(kind, value): stub_limit(kind, value, i, j) for kind in kinds for value in (0, 1)}
+
+
+@pytest.fixture
+def stubbed_flipflop(monkeypatch, stubbed):
+    monkeypatch.setattr(measure, "settle_cycle", stub_settle_cycle)
+    monkeypatch.setattr(measure, "cycle", stub_cycle)
+    monkeypatch.setattr(measure, "quiet", stub_quiet)
+    monkeypatch.setattr(measure, "stored_leakage", stub_stored_leakage)
+    monkeypatch.setattr(run, "limits", stub_limits)
+    return stubbed([cells.load("INV_X1"), flipflop()])
+
+
+def test_characterise_flipflop_tables(stubbed_flipflop):
+    entry, half = stubbed_flipflop["cells"]["DFF_TG"], 1.5 * PROBE_HALF
+    cell = entry["cell"]
+    static = {tuple(state.values()): stub_leakage_power(state) for state in cell.states()}
+    assert [power for _, power in entry["leakage"]] == list(static.values())
+
+    for edge, stored in (("rise", 1), ("fall", 0)):
+        tables = entry["clock_to_output"][edge]
+        for i, j in itertools.product(range(5), repeat=2):
+            assert tables["delay"][i][j] == stub_capture(i, j, stored)
+            assert tables["slew"][i][j] == 2 * stub_capture(i, j, stored)
+            leak = static[stored, 1, stored]
+            assert tables["energy"][i][j] == near(FJ * (1 + i + j + stored) - leak * 0.9 * half, 1e-12)
+    for at, (pin, when, edge) in enumerate(QUIET_KEYS):
+        leak = static[0, 1, at % 2]
+        assert entry["energies"][pin, when][edge] == [near(FJ * (2 + i + at) - leak * half, 1e-12) for i in range(5)]
+    assert entry["pins"] == {"CK": dict(rise=near(0.6 * FF, 1e-9), fall=near(0.5 * FF, 1e-9)),
+                             "D": dict(rise=near(1.0 * FF, 1e-9), fall=near(0.9 * FF, 1e-9))}
+
+    points = list(run.CONSTRAINT_POINTS)
+    assert entry["constraint_slews"] == [SLEWS[i] for i in points]
+    # rows go with the data slew and columns with the clock slew; a rising D is the setup of a 1 and the hold of a 0
+    for kind, rise, fall in (("setup", 1, 0), ("hold", 0, 1)):
+        for edge, value in (("rise", rise), ("fall", fall)):
+            assert entry["constraints"][kind][edge] == [[stub_limit(kind, value, i, j) for j in points] for i in points]
+    for kind in ("high", "low"):
+        assert entry["pulse"][kind] == [max(stub_limit(kind, 0, j, j), stub_limit(kind, 1, j, j)) for j in points]
+    worst = [stub_limit("high", 0, j, j) > stub_limit("high", 1, j, j) for j in points]
+    assert True in worst and False in worst, "the stub should move the longer pulse between the stored values"
+
+
+def test_flipflop_liberty(stubbed_flipflop, tmp_path):
+    path = tmp_path / "flipflop.lib"
+    path.write_text(str(writer.library(stubbed_flipflop, "test")) + "\n")
+    library = parse_liberty(path.read_text())
+    cell = library.get_group("cell", "DFF_TG")
+    storage = cell.get_groups("ff")
+    assert len(storage) == 1 and [str(name) for name in storage[0].args] == ["IQ", "IQN"]
+    assert (text(storage[0]["clocked_on"]), text(storage[0]["next_state"])) == ("CK", "D")
+    pins = {str(pin.args[0]): pin for pin in cell.get_groups("pin")}
+    assert list(pins) == ["D", "CK", "Q"]
+    assert str(pins["CK"]["clock"]) == "true" and text(pins["Q"]["function"]) == "IQ"
+
+    whens = [text(group["when"]) for group in cell.get_groups("leakage_power")]
+    assert whens == [writer._when(state) for state in flipflop().states()] and "!D&!CK&IQ" in whens
+    values = [float(group["value"]) for group in cell.get_groups("leakage_power")]
+    assert float(cell["cell_leakage_power"]) == pytest.approx(sum(values) / len(values))
+
+    kinds = {(name, str(group["timing_type"]), text(group["related_pin"])) for name, pin in pins.items() for group in pin.get_groups("timing")}
+    assert kinds == {("D", "setup_rising", "CK"), ("D", "hold_rising", "CK"), ("CK", "min_pulse_width", "CK"), ("Q", "rising_edge", "CK")}
+    template = library.get_group("lu_table_template", writer.CONSTRAINT_TEMPLATE)
+    assert (str(template["variable_1"]), str(template["variable_2"])) == ("constrained_pin_transition", "related_pin_transition")
+    setup = next(group for group in pins["D"].get_groups("timing") if str(group["timing_type"]) == "setup_rising")
+    rows = setup.get_group("rise_constraint").get_array("values")
+    assert float(rows[0][2]) == pytest.approx(stub_limit("setup", 1, 0, 4) / NS)
+    pulse = pins["CK"].get_groups("timing")[0]
+    assert [float(value) for value in pulse.get_group("rise_constraint").get_array("values")[0]] == pytest.approx(
+        [max(stub_limit("high", value, j, j) for value in (0, 1)) / NS for j in run.CONSTRAINT_POINTS])
+    powers = {text(group["when"]): group for group in pins["CK"].get_groups("internal_power")}
+    assert sorted(powers) == ["!D&!IQ", "D&IQ"]
+    assert [text(group["related_pin"]) for group in pins["Q"].get_groups("internal_power")] == ["CK"]
+
+    script = tmp_path / "read.tcl"
+    script.write_text(f"read_liberty {path}\nexit\n")
+    for command in (["sta", "-no_init", "-no_splash", "-exit", str(script)], ["yosys", "-p", f"read_liberty -lib {path}"]):
+        if shutil.which(command[0]) is None:
+            pytest.fail(f"{command[0]} is not on PATH", pytrace=False)
+        done = subprocess.run(command, capture_output=True, text=True, stdin=subprocess.DEVNULL, timeout=300)
+        log = done.stdout + done.stderr
+        assert done.returncode == 0, (command[0], log[-2000:])
+        assert "warning" not in log.lower() and "error" not in log.lower(), (command[0], log[-2000:])
+
+
+def test_flipflop_templates_only_with_a_flipflop(stubbed):
+    library = parse_liberty(str(writer.library(stubbed([cells.load("INV_X1")]), "test")))
+    names = [str(group.args[0]) for group in library.get_groups("lu_table_template") + library.get_groups("power_lut_template")]
+    assert not {writer.CONSTRAINT_TEMPLATE, writer.PULSE_TEMPLATE, writer.PASSIVE_TEMPLATE} & set(names) and names
+
+
+def creeping(delays):
+    """A stand-in cycle whose delay at each half period is looked up, or NotSettled where there is none."""
+    asked = []
+
+    def cycle(cell, corner, netlist, folder, slew, loads, half, shape):
+        asked.append(half)
+        if half not in delays:
+            raise measure.NotSettled(f"not settled at {half}")
+        return [{stored: dict(delay=delays[half] * (1 + stored)) for stored in (0, 1)} for _ in loads]
+    return cycle, asked
+
+
+def test_settle_cycle_waits_for_the_delay(monkeypatch):
+    cycle, asked = creeping({4.0: 15.0, 16.0: 10.0, 64.0: 9.5, 256.0: 9.45, 1024.0: 9.44})
+    monkeypatch.setattr(measure, "cycle", cycle)
+    half, first, _ = measure.settle_cycle(flipflop(), corners.get(FAST), FLIPFLOP, Path("unused"), 1e-9, [FF, 2 * FF], 1.0, STUB_SHAPE)
+    # 1024 agrees with 64, sixteen times shorter; 256 and 64 still move against 16 and 4
+    assert (half, first) == (64.0, 4.0) and asked == [1.0, 4.0, 16.0, 64.0, 256.0, 1024.0]
+
+
+def test_settle_cycle_gives_up(monkeypatch):
+    cycle, _ = creeping({4.0 ** power: 10.0 - power for power in range(20)})
+    monkeypatch.setattr(measure, "cycle", cycle)
+    with pytest.raises(SimulationError, match="never settled .* moved by more than 1%"):
+        measure.settle_cycle(flipflop(), corners.get(FAST), FLIPFLOP, Path("unused"), 1e-9, [FF], 1.0, STUB_SHAPE)
+
+
+def test_settle_cycle_on_a_creeping_master(tmp_path):
+    """An all-NMOS master's node creeps for tens of microseconds at 0.4 V, and the half period must outlast it."""
+    corner, slew = corners.get("typ_0p40V_25C"), 160 * NS
+    cell = flipflop("DFF_NMOS")
+    netlist = CASES / "dff_nmos.spice"
+    half, first, found = measure.settle_cycle(cell, corner, netlist, tmp_path / "settle", slew, [0.5 * FF], 4 * slew, STUB_SHAPE)
+    short = measure.cycle(cell, corner, netlist, tmp_path / "short", slew, [0.5 * FF], half / 4, STUB_SHAPE)[0]
+    long = measure.cycle(cell, corner, netlist, tmp_path / "long", slew, [0.5 * FF], 16 * half, STUB_SHAPE)[0]
+    assert half >= 64 * slew and first <= half / 16
+    assert found[0][1]["delay"] == near(long[1]["delay"], 0.01)
+    assert short[1]["delay"] > 1.01 * long[1]["delay"]

@@ -303,3 +303,177 @@ def test_kit_cell_that_signoff_does_not_extract(tmp_path):
     kit_config.write_text(kit_config.read_text().replace('"sg13g2_inv_1", ', ""))
     with pytest.raises(cells.CellError, match="sg13g2_inv_1 is not among the kit cells that signoff extracts"):
         cells.load("sg13g2_inv_1", root=tmp_path)
+
+
+# flip-flops: the study's energy bench on the trial flip-flop DFF_TG and the kit's sg13g2_dfrbpq_1
+
+TRIAL = CASES / "char" / "dff_tg.spice"
+KIT_FLIPFLOP = "sg13g2_dfrbpq_1"
+
+# the energy per cycle against the Liberty estimate, a band that a factor of 2 leaves either way
+ESTIMATE_FACTOR = 1.5
+
+
+def flipflop_folders(folder):
+    """A cell folder holding DFF_TG's description, and netlists of DFF_TG and the kit flip-flop."""
+    cell_dir = Path(folder) / "cells"
+    (cell_dir / "DFF_TG").mkdir(parents=True)
+    shutil.copy(CASES / "datasheet" / "DFF_TG.toml", cell_dir / "DFF_TG" / "DFF_TG.toml")
+    target = Path(folder) / "netlists"
+    target.mkdir()
+    shutil.copy(TRIAL, target / "DFF_TG.spice")
+    shutil.copy(KIT_CASES / f"{KIT_FLIPFLOP}.spice", target)
+    return cell_dir, target
+
+
+def trial_cell():
+    return cells.Cell(name="DFF_TG", ports=["D", "CK", "Q", "VDD", "VNW", "VSS"], kind="flipflop",
+                      functions={"Q": "IQ"}, kit=KIT_FLIPFLOP, kit_pins={"CK": "CLK"}, clock="CK", data="D")
+
+
+@pytest.fixture(scope="module")
+def energy(tmp_path_factory, fanout):
+    """compare --energy on DFF_TG beside the kit flip-flop, into a copy of the fanout fixture's kit figures."""
+    folder = tmp_path_factory.mktemp("energy")
+    cell_dir, target = flipflop_folders(folder)
+    path = folder / "compare.json"
+    shutil.copy(fanout[1], path)
+    code, lines = run(["--cells", "DFF_TG", "--energy", "--cell-dir", str(cell_dir), "--netlists", str(target),
+                       "--work", str(folder / "work"), "--kit-figures", str(path)])
+    return code, lines, path, json.loads(path.read_text())
+
+
+def test_flipflops_are_told_by_their_description(tmp_path):
+    assert compare.flipflops(["INV_X1", "DFF_PG", "NAND2_X1"], ROOT / "cells") == ["DFF_PG"]
+    with pytest.raises(CheckError, match="no such cell description"):
+        compare.flipflops(["NOCELL"], ROOT / "cells")
+    (tmp_path / "BAD").mkdir()
+    (tmp_path / "BAD" / "BAD.toml").write_text("kind = \n")
+    with pytest.raises(CheckError, match="cannot parse"):
+        compare.flipflops(["BAD"], tmp_path)
+
+
+def test_wrapper_places_every_port():
+    ours = leakage.read_netlist(TRIAL, "DFF_TG", "test")
+    assert compare.wrapper(ours, {"D": "D", "CK": "CK", "Q": "Q"})[1:] == [
+        ".subckt DUT D CK Q VDD VNW VSS", "XCELL D CK Q VDD VNW VSS DFF_TG", ".ends DUT"]
+    kit_cell = leakage.read_netlist(KIT_CASES / f"{KIT_FLIPFLOP}.spice", KIT_FLIPFLOP, "test")
+    roles = {"D": "D", "CLK": "CK", "Q": "Q"}
+    assert compare.wrapper(kit_cell, roles, compare.HELD)[2] == f"XCELL Q CK D VDD VDD VSS {KIT_FLIPFLOP}"
+    with pytest.raises(CheckError, match="port RESET_B of sg13g2_dfrbpq_1 is neither"):
+        compare.wrapper(kit_cell, roles)
+    with pytest.raises(CheckError, match="port CLK of sg13g2_dfrbpq_1 is neither"):
+        compare.wrapper(kit_cell, {"D": "D", "CK": "CK", "Q": "Q"}, compare.HELD)
+    with pytest.raises(CheckError, match="has no pin for the bench's Q"):
+        compare.wrapper(ours, {"D": "D", "CK": "CK", "Z": "Q"}, {"Q": "VSS"})
+
+
+def test_energy_run_judges_capture_at_its_limit(tmp_path, monkeypatch):
+    """The bench's verdict and arithmetic, with the run itself replaced by fixed figures."""
+    from erva.study import dff_pg
+
+    ours = leakage.read_netlist(TRIAL, "DFF_TG", "test")
+    _, windows = dff_pg.energy_deck(dff_pg.Form("DFF_TG", "DFF_TG", ()))
+    values = {f"e_{name}": 2e-15 for name in windows}
+    values.update({f"q_{name}_ck1": 1e-15 for name in windows})
+    monkeypatch.setattr(dff_pg, "simulate", lambda folder, deck, expect: values)
+    monkeypatch.setattr(dff_pg, "wave", lambda folder, vectors: (None, None, None, None))
+    roles = {"D": "D", "CK": "CK", "Q": "Q"}
+
+    monkeypatch.setattr(dff_pg, "judge", lambda *args: dff_pg.LEVEL)
+    record = compare.energy_run(tmp_path, ours, roles)
+
+    # (2 fJ from the cell and 0.4 V times 1 fC into the pins) over two cycles
+    assert record["toggle"] == pytest.approx(1.2) and record["steady"] == pytest.approx(1.2)
+    assert not record["extracted"] and record["first_line"].startswith("* DFF_TG")
+
+    monkeypatch.setattr(dff_pg, "judge", lambda *args: dff_pg.LEVEL * 1.0001)
+    with pytest.raises(CheckError, match="DFF_TG does not capture in the energy bench"):
+        compare.energy_run(tmp_path, ours, roles)
+
+
+def test_energy_mode_writes_both_cells(energy):
+    code, lines, _, data = energy
+    assert code == 0, lines
+    assert lines[-1].endswith("compare.json")
+    entry = data["flipflops"]["DFF_TG"]
+    assert entry["kit"] == KIT_FLIPFLOP and entry["held"] == {"RESET_B": "VDD"}
+    assert entry["corner"] == "typ_0p40V_25C" and entry["phase_us"] == pytest.approx(1.0)
+    ours, theirs = entry["cells"]["DFF_TG"], entry["cells"][KIT_FLIPFLOP]
+    assert not ours["extracted"] and theirs["extracted"]
+    for record in (ours, theirs):
+        assert record["toggle"] > record["steady"] > 0
+        assert record["worst"] <= 0.1
+    assert "INV_X1" in data["cells"], "the kit figures besides the flip-flops must stay"
+
+
+def test_energy_matches_the_liberty_estimate(energy):
+    """The bench against C V^2 of the pins and the load plus the Liberty's internal energy, at the same corner."""
+    *_, data = energy
+    record = data["flipflops"]["DFF_TG"]["cells"]["DFF_TG"]
+    library = datasheet.Library(CASES / "datasheet" / "dff_tg_typ_0p40V_25C.lib")
+    estimate = datasheet.flipflop_figures(library, trial_cell(), "high")
+    for key in ("toggle", "steady"):
+        assert 1 / ESTIMATE_FACTOR < record[key] / estimate[key] < ESTIMATE_FACTOR, \
+            f"{key}: bench {record[key]:.3g} fJ, Liberty estimate {estimate[key]:.3g} fJ"
+
+
+def test_kit_run_keeps_the_flipflop_figures(tmp_path, energy, fanout):
+    *_, path, data = energy
+    kept = tmp_path / "compare.json"
+    shutil.copy(path, kept)
+    kits = liberty_folder(tmp_path / "kit", "kit")
+    assert compare.main(["--cells", "INV_X1", "--kit-libs", str(kits), "--kit-figures", str(kept)]) == 0
+    assert json.loads(kept.read_text())["flipflops"] == data["flipflops"]
+
+    kept.write_text("{ not json")
+    code, lines = run(["--cells", "INV_X1", "--kit-libs", str(kits), "--kit-figures", str(kept)])
+    assert code == 2 and "cannot keep its flip-flop figures" in lines[-1]
+
+
+def test_energy_mode_faults(tmp_path, fanout):
+    cell_dir, target = flipflop_folders(tmp_path)
+    path = tmp_path / "compare.json"
+    shutil.copy(fanout[1], path)
+    common = ["--cell-dir", str(cell_dir), "--netlists", str(target), "--work", str(tmp_path / "work"),
+              "--kit-figures", str(path)]
+    shutil.copytree(ROOT / "cells" / "INV_X1", cell_dir / "INV_X1")
+
+    code, lines = run(["--cells", "INV_X1", "--energy"] + common)
+    assert code == 2 and "none of INV_X1 is one" in lines[-1]
+    code, lines = run(["--cells", "DFF_TG", "--energy", "--kit-libs", str(tmp_path)] + common)
+    assert code == 2 and "separate runs" in lines[-1]
+    (target / f"{KIT_FLIPFLOP}.spice").unlink()
+    code, lines = run(["--cells", "DFF_TG", "--energy"] + common)
+    assert code == 2 and f"{KIT_FLIPFLOP}.spice: no extracted netlist" in lines[-1]
+    code, lines = run(["--cells", "DFF_TG", "--energy"] + common[:-1] + [str(tmp_path / "absent.json")])
+    assert code == 2 and "no kit figures" in lines[-1]
+    shutil.copy(CASES / "char" / "dff_garbled.spice", target / "DFF_TG.spice")
+    code, lines = run(["--cells", "DFF_TG", "--energy"] + common)
+    assert code == 2 and "DFF_TG.spice" in lines[-1]
+
+
+def test_flipflop_section(energy):
+    *_, path, data = energy
+    text = "\n".join(compare.flipflop_lines(data, path, ["DFF_TG"]))
+    ours, theirs = (data["flipflops"]["DFF_TG"]["cells"][name] for name in ("DFF_TG", KIT_FLIPFLOP))
+    assert text.startswith("## Flip-flop energy per cycle")
+    assert "### DFF_TG beside sg13g2_dfrbpq_1" in text
+    assert "(schematic, for want of an extracted netlist)" in text and "with RESET_B tied to VDD" in text
+    assert (f"| energy per cycle, data toggling (fJ) | {leakage.shown(ours['toggle'])} | "
+            f"{leakage.shown(theirs['toggle'])} | {leakage.shown(ours['toggle'] / theirs['toggle'])} |") in text
+    with pytest.raises(DatasheetError, match="no energy figures for DFF_PG"):
+        compare.flipflop_lines(data, path, ["DFF_PG"])
+
+
+@pytest.mark.xfail(strict=True, raises=DatasheetError,
+                   reason="lib/ and lef/ do not hold DFF_PG until the characterised and drawn cell is integrated")
+def test_committed_flipflop_energy_matches_the_liberty():
+    data = datasheet.read_kit_figures(ROOT / datasheet.KIT_FIGURES)
+    entry = datasheet.flipflop_entry(data, datasheet.KIT_FIGURES, "DFF_PG")
+    library = datasheet.Library(ROOT / "lib" / f"erva_{entry['corner']}.lib")
+    estimate = datasheet.flipflop_figures(library, datasheet.describe("DFF_PG"), "high")
+    for key in ("toggle", "steady"):
+        simulated = entry["cells"]["DFF_PG"][key]
+        assert 1 / ESTIMATE_FACTOR < simulated / estimate[key] < ESTIMATE_FACTOR, \
+            f"{key}: bench {simulated:.3g} fJ, Liberty estimate {estimate[key]:.3g} fJ"

@@ -1,4 +1,6 @@
 import json
+import re
+import shutil
 from pathlib import Path
 
 import pytest
@@ -393,3 +395,277 @@ def chain(tmp_path_factory):
 def test_fanout_figures_match_a_chain(chain, corner_name, edge):
     table, simulated = chain(corner_name)[edge]
     assert table == pytest.approx(simulated, rel=CHAIN_LIMIT), f"{edge}: datasheet {table:.4g} ns, chain {simulated:.4g} ns"
+
+
+# flip-flops, on the characteriser's trial flip-flop DFF_TG
+
+FLIPFLOP_LIBS = {corner: CASES / f"dff_tg_{corner}.lib" for corner in datasheet.CORNERS}
+KIT_FLIPFLOP = "sg13g2_dfrbpq_1"
+
+
+def flipflop_root(folder, description=CASES / "DFF_TG.toml"):
+    """A repository holding DFF_TG's description, schematic, LEF and a stand-in study page."""
+    root = Path(folder) / "root"
+    for name in ("cells/DFF_TG", "lef", "doc/study", "doc/cells"):
+        (root / name).mkdir(parents=True, exist_ok=True)
+    shutil.copy(description, root / "cells" / "DFF_TG" / "DFF_TG.toml")
+    shutil.copy(ROOT / "tests" / "cases" / "char" / "dff_tg.spice", root / "cells" / "DFF_TG" / "DFF_TG.spice")
+    shutil.copy(CASES / "DFF_TG.lef", root / "lef" / "DFF_TG.lef")
+    shutil.copy(ROOT / "template.toml", root / "template.toml")
+    (root / "doc" / "study" / "dff_pg.md").write_text("# DFF_PG flip-flop study\n")
+    return root
+
+
+def energy_file(folder, change=None):
+    """Kit figures holding only the flip-flop energy, as --energy writes it."""
+    entry = {"generated_by": "tests/test_datasheet.py", "commit": "none", "corner": "typ_0p40V_25C", "vdd": 0.4,
+             "phase_us": 1.0, "kit": KIT_FLIPFLOP, "held": {"RESET_B": "VDD"},
+             "cells": {"DFF_TG": {"netlist": "cells/DFF_TG/DFF_TG.spice", "extracted": False, "toggle": 1.9,
+                                  "steady": 0.8},
+                       KIT_FLIPFLOP: {"netlist": "build/extracted/sg13g2_dfrbpq_1.spice", "extracted": True,
+                                      "toggle": 6.6, "steady": 3.0}}}
+    if change:
+        change(entry)
+    path = Path(folder) / "compare.json"
+    path.write_text(json.dumps({"generated_by": "test", "commit": "none", "cells": {}, "flipflops": {"DFF_TG": entry}}))
+    return path
+
+
+def flipflop_sources(folder, libs=None, kit=None, root=None):
+    root = root or flipflop_root(folder)
+    return datasheet.Sources(liberties=libs or FLIPFLOP_LIBS, kit_figures=kit or energy_file(folder),
+                             lef=root / "lef" / "DFF_TG.lef", root=root)
+
+
+def edited_libs(folder, old, new):
+    """The three trial Liberty files with one text replaced, which must occur in each."""
+    libs = {}
+    for corner, path in FLIPFLOP_LIBS.items():
+        content = path.read_text()
+        assert old in content
+        libs[corner] = Path(folder) / path.name
+        libs[corner].write_text(content.replace(old, new))
+    return libs
+
+
+@pytest.fixture(scope="module")
+def trial(tmp_path_factory):
+    """DFF_TG as cells.load reads it, and its figures at typ_0p40V_25C with CK parked high."""
+    from erva.char import cells
+
+    cell = cells.load("DFF_TG", flipflop_root(tmp_path_factory.mktemp("trial")))
+    typical = library("dff_tg_typ_0p40V_25C.lib")
+    return cell, typical, datasheet.flipflop_figures(typical, cell, "high")
+
+
+def test_grid_reads_the_same_in_either_variable_order():
+    variables = [datasheet.CONSTRAINED, datasheet.RELATED]
+    axes = [[1.0, 3.0], [10.0, 20.0]]
+    data_first = datasheet.Grid("test", variables, axes, [[1.0, 2.0], [5.0, 8.0]])
+    clock_first = datasheet.Grid("test", variables[::-1], axes[::-1], [[1.0, 5.0], [2.0, 8.0]])
+    point = {datasheet.CONSTRAINED: 2.0, datasheet.RELATED: 15.0}
+
+    # data halfway from 1 to 3, clock halfway from 10 to 20: the mean of the four corners
+    for grid in (data_first, clock_first):
+        assert datasheet.look_up(grid, point) == pytest.approx(4.0)
+    assert datasheet.look_up(data_first, {datasheet.CONSTRAINED: 3.0, datasheet.RELATED: 10.0}) == pytest.approx(5.0)
+    with pytest.raises(datasheet.DatasheetError, match="no point given"):
+        datasheet.look_up(data_first, {datasheet.CONSTRAINED: 2.0})
+    with pytest.raises(datasheet.DatasheetError, match="outside the index"):
+        datasheet.look_up(data_first, {datasheet.CONSTRAINED: 2.0, datasheet.RELATED: 25.0})
+
+
+def test_flipflop_figures_at_the_inverter_point(trial):
+    cell, typical, found = trial
+    point = datasheet.fanout_point(typical, "INV_X1", "A", "Y")
+    inverter = datasheet.arc_figures(typical, "INV_X1", "A", "Y", 0.4)
+    assert found["slew_rise"] == pytest.approx(inverter["rise_transition"], rel=1e-5)
+    assert found["slew_fall"] == pytest.approx(inverter["fall_transition"], rel=1e-5)
+    assert found["load"] == pytest.approx(4 * typical.capacitance("INV_X1", "A")) == pytest.approx(point.load)
+
+    timing, _ = datasheet.timing_group(typical, "DFF_TG", "Q", "CK", "rising_edge")
+    table = datasheet.read_table(timing.get_groups("cell_rise")[0], typical.templates, typical.units, 1.0, "test")
+    assert found["cell_rise"] == pytest.approx(datasheet.interpolate(table, found["slew_rise"], found["load"]))
+
+    # the setup table of a rising D, read by hand between its first two rows and columns
+    setup, _ = datasheet.timing_group(typical, "DFF_TG", "D", "CK", "setup_rising")
+    grid = datasheet.read_grid(setup.get_groups("rise_constraint")[0], typical.templates, typical.units, 1.0, "test")
+    across = (found["slew_rise"] - 2.36) / (19.5 - 2.36)
+    first, second = 1.52868 + across * (20.643 - 1.52868), -12.8577 + across * (3.10716 + 12.8577)
+    assert found["setup_rise"] == pytest.approx(first + across * (second - first), rel=1e-6)
+    assert datasheet.look_up(grid, {datasheet.CONSTRAINED: 19.5, datasheet.RELATED: 19.5}) == pytest.approx(3.10716)
+
+    # a high pulse at the rising slew, between 2.36 and 19.5
+    assert found["pulse_high"] == pytest.approx(27.1102 + across * (55.1036 - 27.1102), rel=1e-6)
+
+
+def test_pin_energy_is_the_mean_over_the_chosen_states(trial):
+    cell, typical, _ = trial
+
+    # at a slew on the index, CK's rise with Q holding is the mean of its !D&!IQ and D&IQ entries, in fJ
+    held = datasheet.pin_energy(typical, cell, "CK", "rise", 19.5, lambda state: state["D"] == state["IQ"])
+    assert held == pytest.approx((0.270602 + 0.293438) / 2)
+    low = datasheet.pin_energy(typical, cell, "D", "fall", 19.5, lambda state: state["CK"] == 0)
+    assert low == pytest.approx(0.317188)
+
+
+def test_stored_leakage_at_either_clock_level(trial):
+    cell, typical, found = trial
+    assert found["stored"][0] == pytest.approx((5.24816 + 6.77111) / 2)
+    assert found["stored"][1] == pytest.approx((6.95747 + 5.42186) / 2)
+    low, _, _ = datasheet.stored_leakage(typical, cell, 0)
+    assert low[0] == pytest.approx((5.23594 + 6.75039) / 2)
+    assert low[1] == pytest.approx((6.97821 + 5.43401) / 2)
+
+
+def test_energy_estimate_adds_up(trial):
+    _, _, found = trial
+    square = 0.4 ** 2
+    steady = found["clock_rise_power"] + found["clock_fall_power"] + found["CK_capacitance"] * square
+    assert found["steady"] == pytest.approx(steady)
+    toggle = ((found["q_rise_power"] + found["q_fall_power"]) / 2 + found["clock_fall_power"]
+              + found["CK_capacitance"] * square + (found["data_rise_power"] + found["data_fall_power"]) / 2
+              + (found["D_capacitance"] + found["load"]) * square / 2)
+    assert found["toggle"] == pytest.approx(toggle)
+    assert found["toggle"] > found["steady"] > 0
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ("timing_type : hold_rising;", "timing_type : hold_falling;", "0 hold_rising timing groups"),
+    ('when : "!D&!CK&IQ";', 'when : "!D&!CK";', "2 when conditions hold at D=0 CK=0 IQ=0"),
+    ('when : "D&CK&IQ";', 'when : "D&CK&IQ&!D";', "0 when conditions hold at D=1 CK=1 IQ=1"),
+    ('when : "D&CK&IQ";', 'when : "D&&CK";', "missing operand"),
+    ("timing_type : min_pulse_width;", "timing_type : minimum_period;", "0 min_pulse_width timing groups"),
+    ("next_state : \"D\";", "next_state : \"CK\";", "needs one ff group clocked on CK with next_state D"),
+    ("variable_1 : constrained_pin_transition;", "variable_1 : total_output_net_capacitance;", "not by transitions"),
+])
+def test_flipflop_liberty_faults_fail(tmp_path, old, new, message):
+    libs = edited_libs(tmp_path, old, new)
+    with pytest.raises(datasheet.DatasheetError, match=re.escape(message)):
+        datasheet.render("DFF_TG", flipflop_sources(tmp_path, libs=libs), "test")
+
+
+def test_flipflop_constraint_of_the_wrong_size_fails(tmp_path):
+    libs = {}
+    for corner, path in FLIPFLOP_LIBS.items():
+        content = path.read_text()
+        start = content.index("timing_type : setup_rising;")
+        values = content.index("values ( \\", start)
+        end = content.index(");", values)
+        libs[corner] = tmp_path / path.name
+        libs[corner].write_text(content[:values] + 'values ( "1, 2, 3", "4, 5, 6" ' + content[end:])
+    with pytest.raises(datasheet.DatasheetError, match="values are 2 by 3, the index is 3 by 3"):
+        datasheet.render("DFF_TG", flipflop_sources(tmp_path, libs=libs), "test")
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ('standby_clock = "low"', 'standby_clock = "middle"', "standby_clock must be low or high"),
+    ("block_clock_khz = 8.192\n", "", "block_clock_khz is missing"),
+    ("standby_leakage_pw = [3.0, 3.1]", "standby_leakage_pw = [3.0]", "must be two numbers"),
+    ('study = "doc/study/dff_pg.md"', 'study = "doc/study/absent.md"', "which does not exist"),
+    ("[datasheet]", "[sheet]", "needs a [datasheet] table"),
+])
+def test_flipflop_study_figures_faults_fail(tmp_path, old, new, message):
+    description = tmp_path / "DFF_TG.toml"
+    content = (CASES / "DFF_TG.toml").read_text()
+    assert old in content
+    description.write_text(content.replace(old, new))
+    root = flipflop_root(tmp_path, description)
+    with pytest.raises(datasheet.DatasheetError, match=re.escape(message)):
+        datasheet.render("DFF_TG", flipflop_sources(tmp_path, root=root), "test")
+
+
+def test_flipflop_energy_missing_or_garbled_fails(tmp_path):
+    def drop(entry):
+        del entry["cells"][KIT_FLIPFLOP]["steady"]
+
+    def negative(entry):
+        entry["cells"]["DFF_TG"]["toggle"] = -1.0
+
+    def other_kit(entry):
+        entry["kit"] = "sg13g2_nokit_1"
+        entry["cells"]["sg13g2_nokit_1"] = entry["cells"].pop(KIT_FLIPFLOP)
+
+    root = flipflop_root(tmp_path)
+    path = tmp_path / "empty.json"
+    path.write_text(json.dumps({"generated_by": "test", "cells": {}}))
+    with pytest.raises(datasheet.DatasheetError, match="no energy figures for DFF_TG"):
+        datasheet.render("DFF_TG", flipflop_sources(tmp_path, kit=path, root=root), "test")
+    for change, message in ((drop, "garbled energy figures for DFF_TG"),
+                            (negative, "garbled energy figures for DFF_TG"),
+                            (other_kit, "stands beside sg13g2_nokit_1")):
+        with pytest.raises(datasheet.DatasheetError, match=message):
+            datasheet.render("DFF_TG", flipflop_sources(tmp_path, kit=energy_file(tmp_path, change), root=root),
+                             "test")
+
+
+def test_flipflop_page(tmp_path, trial):
+    _, _, found = trial
+    sources = flipflop_sources(tmp_path)
+    page = datasheet.render("DFF_TG", sources, "python -m erva.datasheet DFF_TG --out doc/cells")
+    assert page == datasheet.render("DFF_TG", sources, "python -m erva.datasheet DFF_TG --out doc/cells")
+    first = page.splitlines()[0]
+    assert first.startswith("<!-- generated by python -m erva.datasheet DFF_TG --out doc/cells from ")
+    assert "dff_tg_typ_0p40V_25C.lib" in first and "doc/study/dff_pg.md" in first and "compare.json" in first
+    assert "In standby CK must be parked **low**." in page
+    assert "[doc/study/dff_pg.md](../study/dff_pg.md)" in page
+    assert "every sample captures up to 10.14 kHz, so a block clocks it at 8.192 kHz" in page
+    assert "| D | data input | 1.152 (1.123 / 1.181) |" in page
+    assert f"| setup, D rising | {datasheet.fmt(found['setup_rise'])} |" in page
+    assert f"| clock-to-Q, Q falling | {datasheet.fmt(found['cell_fall'])} |" in page
+    assert "| minimum pulse width, CK low |" in page
+    assert "| energy per cycle, data toggling (fJ) | 1.900 | " + datasheet.fmt(found["toggle"]) + " | 6.600 | 0.288 |" \
+        in page
+    assert "| stored 1, CK low | 6.206 |" in page
+    assert "RESET_B tied to VDD" in page
+    for section in ("## Pins", "## Size", "## Layout", "## Operating point", "## Timing", "## Energy", "## Leakage"):
+        assert section in page
+    assert "## Leakage with VNW bias" not in page
+
+
+def test_flipflop_check_flags_a_stale_page(tmp_path, monkeypatch):
+    root = flipflop_root(tmp_path)
+    monkeypatch.setattr(datasheet.template, "ROOT", root)
+    libs = tmp_path / "lib"
+    libs.mkdir()
+    for corner, path in FLIPFLOP_LIBS.items():
+        (libs / f"erva_{corner}.lib").symlink_to(path)
+    figures = tmp_path / "figures.json"
+    figures.write_text(json.dumps({"generated_by": "test", "commit": "none", "cells": {}}))
+    out = root / "doc" / "cells"
+    common = ["DFF_TG", "--out", str(out), "--lib-dir", str(libs), "--kit-figures", str(energy_file(tmp_path)),
+              "--figures", str(figures), "--gds-dir", str(tmp_path)]
+    with pytest.raises(SystemExit, match="stale"):
+        datasheet.main(common + ["--check"])
+
+    # the page is written before the picture, which needs a GDS that the trial cell does not have
+    with pytest.raises(SystemExit, match="no such GDS"):
+        datasheet.main(common)
+    assert datasheet.main(common + ["--check"]) == 0
+    page = out / "DFF_TG.md"
+    page.write_text(page.read_text().replace("parked **low**", "parked **high**"))
+    with pytest.raises(SystemExit, match="stale"):
+        datasheet.main(common + ["--check"])
+
+
+def test_committed_study_figures_match_the_study():
+    """The [datasheet] table of DFF_PG against the study page it is copied from."""
+    import tomllib
+
+    table = tomllib.loads((ROOT / "cells" / "DFF_PG" / "DFF_PG.toml").read_text())["datasheet"]
+    study = (ROOT / table["study"]).read_text()
+    assert f"Its clock is parked **{table['standby_clock']}** in standby." in study
+    assert f"The datasheet names CK **{table['standby_clock']}** in standby." in study
+    assert f"capture up to {table['all_sample_clock_khz']:.2f} kHz." in study
+    clock = table["block_clock_khz"]
+    assert (f"The block's clock is therefore {clock:g} kHz" in study if clock < 8.192 else
+            f"the block's clock stays at {clock:g} kHz" in study)
+    chosen = re.search(r"The study chose the \*\*(\S+) form\*\*", study).group(1)
+    assert table["form"].startswith(chosen)
+    row = next(line for line in study.splitlines() if line.startswith(f"| {chosen} | ") and "/" in line
+               and line.count("|") == 10)
+    assert row.split("|")[-2].strip() == f"{table['standby_leakage_pw'][0]:.1f} / {table['standby_leakage_pw'][1]:.1f}"
+    header = next(line for line in study.splitlines() if line.startswith("| form | CK |"))
+    assert [name.strip() for name in header.split("|")[3:-1]] == table["retention_corners"]
+    commit = re.search(r"at commit (\w+)", table["run"]).group(1)
+    assert f"Every figure here comes from one run: {table['run']}" in study and commit in study

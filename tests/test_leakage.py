@@ -28,7 +28,7 @@ def dc(tmp_path_factory):
     """DC leakage of every case entry, by (library file, cell, entry)."""
     values = {}
     for name in (LOW, HIGH):
-        rows, misses, errors = leakage.check([CASES / name], NETLISTS, tmp_path_factory.mktemp("dc"), LIMITS)
+        rows, misses, errors, _ = leakage.check([CASES / name], NETLISTS, tmp_path_factory.mktemp("dc"), LIMITS)
         assert not errors and not misses, errors + misses
         values.update({(name, row.cell, row.entry): row.reference for row in rows if row.against == "DC run"})
     return values
@@ -800,3 +800,33 @@ def test_bench_without_signoff_or_with_a_garbled_netlist(monkeypatch, tmp_path):
     assert leakage.main(["--bench", "INV_X1"]) == 2
     code, _, text = bench(monkeypatch, tmp_path, CASES / "INV_X1_garbled.spice")
     assert code == 2 and "error" in text
+
+
+# sequential cells
+
+def sequential_case(tmp_path):
+    """The low-supply case with an ff group planted in NAND2_X1, so that it reads as a sequential cell."""
+    text = (CASES / LOW).read_text()
+    head = "cell (NAND2_X1) {"
+    assert head in text
+    path = tmp_path / LOW
+    path.write_text(text.replace(head, head + '\n    ff (IQ, IQN) { clocked_on : "A"; next_state : "A"; }', 1))
+    return path
+
+
+def test_sequential_cell_is_refused(tmp_path):
+    _, _, errors, _ = leakage.check([sequential_case(tmp_path)], NETLISTS, tmp_path / "work", LIMITS)
+    assert any("NAND2_X1 has a ff group" in error for error in errors), errors
+
+
+def test_sequential_cell_checked_elsewhere_is_noted(tmp_path):
+    rows, _, errors, notes = leakage.check([sequential_case(tmp_path)], NETLISTS, tmp_path / "work", LIMITS,
+                                           elsewhere=("NAND2_X1",))
+    assert not errors
+    assert any("NAND2_X1 is sequential and checked elsewhere" in note for note in notes)
+    assert rows and all(row.cell != "NAND2_X1" for row in rows)
+
+
+def test_combinational_cell_named_elsewhere_is_an_error(tmp_path):
+    _, _, errors, _ = leakage.check([CASES / LOW], NETLISTS, tmp_path / "work", LIMITS, elsewhere=("INV_X1",))
+    assert any("INV_X1 is named as checked elsewhere, but is no sequential cell" in error for error in errors)

@@ -261,7 +261,7 @@ def test_garbled_lef(gds, name, message):
 # erva.lef.pins
 
 def test_pins_of_every_kind():
-    settings = erva_lef.pins(CASES / "spice" / "ports.spice", "PORTS")
+    settings = erva_lef.pins(CASES / "spice" / "ports.spice", "PORTS", CASES / "spice" / "ports.toml")
     found = {settings[index]: tuple(settings[index + 1:index + 3]) for index in range(0, len(settings), 3)}
     assert found == {
         "A": ("signal", "input"),
@@ -280,6 +280,8 @@ def test_pins_of_every_kind():
     ("INV_X1", ["A", "signal", "input", "Y", "signal", "output", "VDD", "power", "inout",
                 "VNW", "power", "inout", "VSS", "ground", "inout"]),
     ("FILL", ["VDD", "power", "inout", "VNW", "power", "inout", "VSS", "ground", "inout"]),
+    ("DFF_PG", ["D", "signal", "input", "CK", "signal", "input", "Q", "signal", "output", "VDD", "power", "inout",
+                "VNW", "power", "inout", "VSS", "ground", "inout"]),
 ])
 def test_pins_of_cells(name, expected):
     assert erva_lef.pins(ROOT / "cells" / name / f"{name}.spice", name) == expected
@@ -287,7 +289,7 @@ def test_pins_of_cells(name, expected):
 
 def test_pins_of_missing_schematic():
     with pytest.raises(spice.SchematicError, match="no such schematic"):
-        erva_lef.pins(CASES / "spice" / "absent.spice", "PORTS")
+        erva_lef.pins(CASES / "spice" / "absent.spice", "PORTS", CASES / "spice" / "ports.toml")
 
 
 @pytest.mark.parametrize("name, expected", [("INV_X1", "CORE"), ("NAND2_X1", "CORE"), ("BUF_X2", "CORE"),

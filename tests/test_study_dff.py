@@ -187,7 +187,7 @@ def fake_rounds(monkeypatch, thresholds):
     """Samples that all capture at or above a form's threshold phase, and one that fails below it."""
     rounds = []
 
-    def sample_round(pool, work, phases):
+    def sample_round(pool, work, phases, forms):
         rounds.append(dict(phases))
         return {key: SAMPLES if phase >= thresholds[key] else SAMPLES - 1 for key, phase in phases.items()}, []
 
@@ -197,7 +197,7 @@ def fake_rounds(monkeypatch, thresholds):
 
 def test_search_between_61_us_and_1_ms(monkeypatch):
     rounds = fake_rounds(monkeypatch, dict(slow=80e-6))
-    found, _ = dff_pg.search(None, None, ["slow"])
+    found, _ = dff_pg.search(None, None, dict(slow=None))
     ratio = (dff_pg.SAMPLE_PHASE / dff_pg.PHASE) ** (1 / 2 ** dff_pg.SEARCH_STEPS)
     assert found["slow"]["bound"] == "measured"
     assert 80e-6 <= found["slow"]["phase"] <= 80e-6 * ratio * 1.000001
@@ -206,7 +206,7 @@ def test_search_between_61_us_and_1_ms(monkeypatch):
 
 def test_search_below_61_us(monkeypatch):
     fake_rounds(monkeypatch, dict(fast=20e-6))
-    found, _ = dff_pg.search(None, None, ["fast"])
+    found, _ = dff_pg.search(None, None, dict(fast=None))
     assert found["fast"]["bound"] == "measured"
     assert 20e-6 <= found["fast"]["phase"] < 21e-6
     assert dff_pg.clock_of(found["fast"]["phase"]) > dff_pg.CLOCK
@@ -214,17 +214,19 @@ def test_search_below_61_us(monkeypatch):
 
 def test_search_bounds_and_a_form_that_fails_at_1_ms(monkeypatch):
     fake_rounds(monkeypatch, dict(fastest=1e-6, failing=2e-3))
-    found, _ = dff_pg.search(None, None, ["fastest", "failing"])
+    found, _ = dff_pg.search(None, None, dict(fastest=None, failing=None))
     assert found["fastest"] == dict(phase=dff_pg.SHORTEST_PHASE, bound="below", tried=found["fastest"]["tried"])
     assert found["failing"]["phase"] is None
     assert dff_pg.clock_text(found["failing"]) == "none"
 
 
-def made_up_results(lost=(), failing=(), samples=None, leakage=None):
-    """Results in which every form passes, except the (form, corner, level, value) retentions in lost and
-    the (form, corner) captures in failing; samples maps a form to its 1 ms count."""
+def made_up_results(lost=(), failing=(), samples=None, leakage=None, phases=None):
+    """Results in which every form and the extracted cell pass, except the (form, corner, level, value)
+    retentions in lost and the (form, corner) captures in failing; samples maps a form to its 1 ms count
+    and phases to its all-sample phase."""
     records = []
-    for key in FORMS:
+    keys = list(FORMS) + [dff_pg.EXTRACTED_KEY]
+    for key in keys:
         for corner in CAPTURE_CORNERS:
             captures = (key, corner.name) not in failing
             records.append(dict(bench="capture", form=key, corner=corner.name, worst=0.0 if captures else 1.0,
@@ -242,9 +244,13 @@ def made_up_results(lost=(), failing=(), samples=None, leakage=None):
             for level in LEVELS:
                 power = (leakage or {}).get((key, level), 1e-11)
                 records.append(dict(bench="leakage", form=key, vnw=vnw, level=level, states={"0": power, "1": power}))
-    search = {key: dict(phase=1e-4, bound="measured", tried={f"{dff_pg.SAMPLE_PHASE:.12g}": (samples or {}).get(
-        key, SAMPLES), f"{dff_pg.PHASE:.12g}": SAMPLES - 1}) for key in FORMS}
-    meta = dict(commit="0000000", dirty=False, seconds=60.0, workers=3, cores=8, runs=1000)
+    search = {key: dict(phase=(phases or {}).get(key, 1e-4), bound="measured", tried={
+        f"{dff_pg.SAMPLE_PHASE:.12g}": (samples or {}).get(key, SAMPLES), f"{dff_pg.PHASE:.12g}": SAMPLES - 1})
+        for key in keys}
+    offsets = {str(seed): {"X0": dict(delvto=shift, factuo=1.01)} for seed, shift in ((1101, 3e-3), (1102, -2e-3))}
+    extracted = dict(path="build/extracted/DFF_PG.spice", sha256="0123456789ab", base="nmos", devices=14,
+                     capacitors=73, capacitance=6.9e-15, resistors=0, offsets=offsets)
+    meta = dict(commit="0000000", dirty=False, seconds=60.0, workers=3, cores=8, runs=1000, extracted=extracted)
     return dict(meta=meta, records=records, samples=[], search=search)
 
 
@@ -301,8 +307,147 @@ def test_garbled_results_are_refused():
         dff_pg.verdicts(results)
 
 
+def test_results_without_the_extracted_row_are_refused():
+    results = made_up_results()
+    del results["meta"]["extracted"]
+    with pytest.raises(StudyError, match="no extracted row"):
+        dff_pg.verdicts(results)
+    results = made_up_results()
+    results["records"] = [record for record in results["records"] if not (
+        record["form"] == dff_pg.EXTRACTED_KEY and record["bench"] == "energy")]
+    with pytest.raises(StudyError, match="energy"):
+        dff_pg.verdicts(results)
+
+
+# the extracted cell on made-up data
+
+# the smaller pass-gate forms fail, so the study chooses the all-NMOS form that the drawn cell holds
+SMALLER_FAIL = [("thesis", dff_pg.SLOW.name), ("complementary", dff_pg.SLOW.name)]
+
+
+def test_extracted_cell_is_judged_at_the_named_level():
+    slow = dff_pg.SLOW.name
+    results = made_up_results(lost=[("nmos", slow, "low", 1), (dff_pg.EXTRACTED_KEY, slow, "low", 0)])
+    found = dff_pg.verdicts(results)
+    assert found["nmos"]["standby"] == found[dff_pg.EXTRACTED_KEY]["standby"] == "high"
+    assert found[dff_pg.EXTRACTED_KEY]["accepted"]
+    results = made_up_results(lost=[("nmos", slow, "low", 1), (dff_pg.EXTRACTED_KEY, slow, "high", 0)])
+    found = dff_pg.verdicts(results)
+    assert [row for row, _ in found[dff_pg.EXTRACTED_KEY]["misses"]] == [f"retention of 0 at {slow}, CK high"]
+
+
+def test_extracted_clock_just_past_the_block_clock():
+    """The schematic's samples hold 5 kHz, so the block runs at 4.096 kHz; the drawn cell must hold it too."""
+    block = dff_pg.CLOCK / 2
+    for factor, keeps in ((1.0, True), (1.001, False)):
+        results = made_up_results(failing=SMALLER_FAIL, phases={dff_pg.EXTRACTED_KEY: factor * 0.5 / block})
+        found = dff_pg.verdicts(results)
+        assert dff_pg.choose(found) == ("nmos", True)
+        kept = dff_pg.extracted_verdict(results, found, dff_pg.block_clock(results["search"]["nmos"]))
+        assert kept["keeps"] is keeps and kept["clock"] is keeps
+
+
+def test_block_clock_in_either_direction_of_its_limits():
+    assert dff_pg.block_clock(dict(phase=0.5 / dff_pg.CLOCK)) == dff_pg.CLOCK
+    assert dff_pg.block_clock(dict(phase=0.5 / dff_pg.CLOCK * 1.001)) == dff_pg.CLOCK / 2
+    assert dff_pg.block_clock(dict(phase=1.0 / dff_pg.CLOCK)) == dff_pg.CLOCK / 2
+    assert dff_pg.block_clock(dict(phase=1.0 / dff_pg.CLOCK * 1.001)) is None
+    assert dff_pg.block_clock(dict(phase=None)) is None
+
+
+def test_document_states_whether_the_drawn_cell_keeps_the_choice():
+    text = dff_pg.document(made_up_results(failing=SMALLER_FAIL))
+    assert "On the extracted netlist of the drawn cell it **keeps the choice**" in text
+    assert "On its extracted netlist the all-NMOS form keeps the choice." in text
+    assert "(SHA-256 0123456789ab...)" in text
+    slow = dff_pg.SLOW.name
+    text = dff_pg.document(made_up_results(failing=SMALLER_FAIL + [(dff_pg.EXTRACTED_KEY, slow)]))
+    assert "it **does not keep the choice**" in text
+    assert f"| all-NMOS, extracted | capture at {slow} | Q 100% of VDD off its rail |" in text
+    fs = RETENTION_CORNERS[3].name
+    lost = [(dff_pg.EXTRACTED_KEY, fs, "high", 1), (dff_pg.EXTRACTED_KEY, fs, "low", 0)]
+    text = dff_pg.document(made_up_results(failing=SMALLER_FAIL, lost=lost))
+    assert f"it **does not keep the choice**, because it loses a stored 1 at {fs} with CK high" in text
+    assert f"It loses a stored 1 at {fs} (Q 0.200 V after 1 s and 0.200 V at DC, rail 0.36 V)." in text
+    assert "With CK low it loses 1 of the 8 states, so neither level keeps every state." in text
+    # a drawn cell of a form the study no longer chooses does not keep the choice
+    text = dff_pg.document(made_up_results(failing=[("nmos", slow)]))
+    assert "The drawn cell holds the all-NMOS form, not the chosen thesis form" in text
+
+
+def test_offsets_must_be_drawn_and_differ_in_either_order():
+    def offsets(shift, factor=None):
+        return {"X0": dict(delvto=3e-3 + shift, factuo=1.02 + shift),
+                "X1": dict(delvto=shift, factuo=1.01 + shift if factor is None else factor)}
+
+    dff_pg.judge_offsets(offsets(1e-12), offsets(-1e-12))
+    for first, second in ((offsets(0.0), offsets(1e-3)), (offsets(2e-3), offsets(2e-3)),
+                          (offsets(1e-3, 1.0), offsets(2e-3)), (offsets(1e-3), {"X0": dict(delvto=1e-3, factuo=1.0)})):
+        for pair in ((first, second), (second, first)):
+            with pytest.raises(StudyError):
+                dff_pg.judge_offsets(*pair)
+    with pytest.raises(StudyError):
+        dff_pg.judge_offsets({}, {})
+
+
 def test_reuse_without_results_fails(tmp_path):
     assert dff_pg.main(["--reuse", "--work", str(tmp_path), "--out", str(tmp_path)]) == 2
+
+
+# the extracted netlist
+
+def test_the_bench_instantiates_the_extracted_netlist():
+    forms, base = dff_pg.study_forms()
+    assert base == chosen_key()
+    form = forms[dff_pg.EXTRACTED_KEY]
+    assert form.nodes == FORMS[chosen_key()].nodes and len(form.devices) == 14
+    deck = dff_pg.capture_deck(form, dff_pg.SLOW, dff_pg.PHASE)
+    body = dff_pg.EXTRACTED.read_text().partition(".subckt DFF_PG D CK Q VDD VNW VSS\n")[2]
+    body = body.partition(".ends")[0].splitlines()
+    assert sum(line.startswith("C") for line in body) > 0
+    assert "\n.subckt DUT D CK Q VDD VNW VSS\n" + "\n".join(body) + "\n.ends DUT\n" in deck
+    assert "XFF d ck q vdd_cell vnw_cell VSS DUT" in deck
+    assert not any(line.startswith("XN1 ") for line in deck.splitlines())
+    assert dff_pg.parasitics(form)["capacitors"] == sum(line.startswith("C") for line in body)
+
+
+def test_a_missing_extracted_netlist_fails(tmp_path, capsys):
+    missing = tmp_path / "none.spice"
+    with pytest.raises(dff_pg.FormError, match="signoff extract signoff/erva.toml DFF_PG"):
+        dff_pg.extracted(missing, FORMS["nmos"])
+    out = tmp_path / "doc"
+    assert dff_pg.main(["--extracted", str(missing), "--work", str(tmp_path / "work"), "--out", str(out)]) == 2
+    assert "no extracted DFF_PG" in capsys.readouterr().err
+    assert not out.exists()
+
+
+@pytest.mark.parametrize("case", ["DFF_PG_ports.spice", "DFF_PG_resized.spice", "DFF_PG_extracted_renamed.spice",
+                                  "DFF_PG_extracted_no_mismatch.spice"])
+def test_an_extracted_netlist_of_another_cell_is_refused(case):
+    if case == "DFF_PG_extracted_no_mismatch.spice":
+        # the same cell with mismatch switched off is read, and the offsets check refuses it instead
+        assert dff_pg.extracted(CASES / case, FORMS["nmos"]).nodes == FORMS["nmos"].nodes
+        return
+    with pytest.raises(dff_pg.FormError):
+        dff_pg.extracted(CASES / case, FORMS["nmos"])
+
+
+@pytest.mark.xfail(strict=True, reason="the drawn DFF_PG loses a stored 1 at fs_0p36V_125C with CK high in standby "
+                   "(Q 0.000 V against the 0.36 V rail, doc/study/dff_pg.md), while its schematic keeps it")
+def test_the_drawn_cell_keeps_a_stored_1_at_the_hot_fs_corner(tmp_path):
+    form = dff_pg.extracted(dff_pg.EXTRACTED, FORMS[chosen_key()])
+    corner = next(corner for corner in RETENTION_CORNERS if corner.name == "fs_0p36V_125C")
+    assert dff_pg.retention_job(tmp_path, form, corner, 1, "high", hold=0.02)["holds"]
+
+
+def test_mismatch_reaches_the_extracted_devices(tmp_path):
+    form = dff_pg.extracted(dff_pg.EXTRACTED, FORMS[chosen_key()])
+    found = dff_pg.mismatch_check(tmp_path, form)
+    assert set(found) == {str(dff_pg.SEED), str(dff_pg.SEED + 1)}
+    assert set(found[str(dff_pg.SEED)]) == {name for name, _ in form.named}
+    plain = dff_pg.extracted(CASES / "DFF_PG_extracted_no_mismatch.spice", FORMS["nmos"])
+    with pytest.raises(StudyError, match="keeps the nominal delvto"):
+        dff_pg.mismatch_check(tmp_path, plain)
 
 
 # real runs

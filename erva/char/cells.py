@@ -11,6 +11,7 @@ from erva import kit, spice, template
 
 ROOT = template.ROOT
 SUPPLIES = ("VDD", "VNW", "VSS")
+STATE = ("IQ", "IQN")
 KIT_CELLS = "signoff/kit.toml"
 KIT_LEF = "libs.ref/sg13g2_stdcell/lef/sg13g2_stdcell.lef"
 
@@ -28,6 +29,12 @@ class Cell:
     kit: str = ""
     kit_pins: dict = field(default_factory=dict)
     area: float = 0.0
+    clock: str = ""
+    data: str = ""
+
+    @property
+    def sequential(self):
+        return self.kind == "flipflop"
 
     @property
     def inputs(self):
@@ -39,14 +46,20 @@ class Cell:
         return [port for port in self.ports if port in self.functions]
 
     def evaluate(self, output, state):
+        if self.sequential:
+            state = {**state, STATE[1]: 1 - state[STATE[0]]}
         return evaluate(self.functions[output], state)
 
     def states(self):
-        for values in itertools.product((0, 1), repeat=len(self.inputs)):
-            yield dict(zip(self.inputs, values))
+        """Every input state, and for a flip-flop every stored value (IQ) with it."""
+        names = self.inputs + [STATE[0]] * self.sequential
+        for values in itertools.product((0, 1), repeat=len(names)):
+            yield dict(zip(names, values))
 
     def arcs(self):
-        """(input, output, sense, side states that let the input through)."""
+        """(input, output, sense, side states that let the input through); a flip-flop has no such arc."""
+        if self.sequential:
+            return []
         found = []
         for output in self.outputs:
             for pin in self.inputs:
@@ -165,8 +178,10 @@ def load(name, root=ROOT):
         table = tomllib.load(handle)
     ports, _ = spice.subckt(folder / f"{name}.spice", name)
     width, height = lef_size(Path(root) / "lef" / f"{name}.lef", name)
+    storage = table.get("ff", {})
     cell = Cell(name=name, ports=ports, kind=table.get("kind", "logic"), functions=dict(table.get("function", {})),
-                kit=table.get("kit", ""), kit_pins=dict(table.get("kit_pins", {})), area=round(width * height, 4))
+                kit=table.get("kit", ""), kit_pins=dict(table.get("kit_pins", {})), area=round(width * height, 4),
+                clock=storage.get("clocked_on", ""), data=storage.get("next_state", ""))
     for ours in cell.kit_pins:
         if ours not in ports:
             raise CellError(f"{description}: kit_pins names {ours}, which is not a port of {name}")
@@ -178,7 +193,29 @@ def load(name, root=ROOT):
             raise CellError(f"{description}: a logic cell needs a [function] table")
         for output in cell.outputs:
             cell.evaluate(output, dict.fromkeys(cell.inputs, 0))
+    elif cell.kind == "flipflop":
+        flipflop(cell, storage, description)
     return cell
+
+
+def flipflop(cell, storage, where):
+    """A positive-edge flip-flop: one clock, one data input, one output that shows the stored state only."""
+    if not cell.functions:
+        raise CellError(f"{where}: a flip-flop needs a [function] table")
+    if storage.get("state", STATE[0]) != STATE[0]:
+        raise CellError(f"{where}: [ff] state must be {STATE[0]}, the name that the Liberty ff group gives it")
+    for key, pin in (("clocked_on", cell.clock), ("next_state", cell.data)):
+        if not pin:
+            raise CellError(f"{where}: a flip-flop needs [ff] {key}")
+        if pin not in cell.inputs:
+            raise CellError(f"{where}: [ff] {key} must name one input of {cell.name}, not {pin!r}")
+    if cell.clock == cell.data or sorted(cell.inputs) != sorted((cell.clock, cell.data)):
+        raise CellError(f"{where}: a flip-flop takes exactly a clock and a data input, and {cell.name} has "
+                        f"{' '.join(cell.inputs) or 'none'}")
+    if len(cell.outputs) != 1:
+        raise CellError(f"{where}: a flip-flop has one output, and {cell.name} has {' '.join(cell.outputs)}")
+    for function in cell.functions.values():
+        evaluate(function, dict.fromkeys(STATE, 0))
 
 
 def renamed(expression, pins):

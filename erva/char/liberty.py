@@ -2,6 +2,8 @@
 
 from liberty.types import Attribute, EscapedString, Group
 
+from erva.char.cells import STATE
+
 TIME = 1e-9          # ns
 CAPACITANCE = 1e-12  # pF, as the kit writes it, so set_layer_rc values mean the same
 ENERGY = 1e-12       # pF * V^2 = pJ
@@ -10,6 +12,9 @@ DELAY_TEMPLATE = "delay_template_5x5"
 ENERGY_TEMPLATE = "energy_template_5x5"
 WAVEFORM_TEMPLATE = "driver_waveform_template"
 WAVEFORMS = {"rise": "erva_rise", "fall": "erva_fall"}
+CONSTRAINT_TEMPLATE = "constraint_template_3x3"
+PULSE_TEMPLATE = "pulse_template_3"
+PASSIVE_TEMPLATE = "passive_energy_template_5"
 
 
 def _numbers(values, scale, digits=6):
@@ -25,6 +30,21 @@ def _table(name, template, slews, loads, rows, scale):
     group = Group(name, [template])
     group.attributes.append(Attribute("index_1", [EscapedString(_numbers(slews, TIME))]))
     group.attributes.append(Attribute("index_2", [EscapedString(_loads(loads))]))
+    group.attributes.append(Attribute("values", [EscapedString(_numbers(row, scale)) for row in rows]))
+    return group
+
+
+def _row(name, template, slews, values, scale):
+    group = Group(name, [template])
+    group.attributes.append(Attribute("index_1", [EscapedString(_numbers(slews, TIME))]))
+    group.attributes.append(Attribute("values", [EscapedString(_numbers(values, scale))]))
+    return group
+
+
+def _square(name, template, slews, rows, scale):
+    group = Group(name, [template])
+    for index in ("index_1", "index_2"):
+        group.attributes.append(Attribute(index, [EscapedString(_numbers(slews, TIME))]))
     group.attributes.append(Attribute("values", [EscapedString(_numbers(row, scale)) for row in rows]))
     return group
 
@@ -76,10 +96,29 @@ def library(data, command):
         template.attributes.append(Attribute("index_1", [EscapedString(_numbers(slews, TIME))]))
         template.attributes.append(Attribute("index_2", [EscapedString(_loads(loads))]))
         lib.groups.append(template)
+    sequential = [entry for entry in data["cells"].values() if entry["cell"].sequential]
+    if sequential:
+        lib.groups.extend(sequential_templates(slews, sequential[0]["constraint_slews"]))
     lib.groups.extend(waveforms(data["shape"], slews))
     for name in sorted(data["cells"]):
         lib.groups.append(cell_group(data["cells"][name], slews, loads))
     return lib
+
+
+def sequential_templates(slews, points):
+    """Setup and hold over the data and the clock slew, pulse widths over the clock slew, input energy over the slew."""
+    found = []
+    for name, kind, variables, indices in (
+            (CONSTRAINT_TEMPLATE, "lu_table_template", ("constrained_pin_transition", "related_pin_transition"), (points, points)),
+            (PULSE_TEMPLATE, "lu_table_template", ("related_pin_transition",), (points,)),
+            (PASSIVE_TEMPLATE, "power_lut_template", ("input_transition_time",), (slews,))):
+        template = Group(kind, [name])
+        for at, variable in enumerate(variables, 1):
+            template.attributes.append(Attribute(f"variable_{at}", variable))
+        for at, index in enumerate(indices, 1):
+            template.attributes.append(Attribute(f"index_{at}", [EscapedString(_numbers(index, TIME))]))
+        found.append(template)
+    return found
 
 
 def waveforms(shape, slews):
@@ -112,8 +151,116 @@ def _pg_pins(group):
         group.groups.append(pin)
 
 
+def _input_pin(name, charge):
+    group = Group("pin", [name])
+    group.attributes.extend([
+        Attribute("direction", "input"),
+        Attribute("related_power_pin", "VDD"),
+        Attribute("related_ground_pin", "VSS"),
+        Attribute("capacitance", float(f"{0.5 * (charge['rise'] + charge['fall']) / CAPACITANCE:.6g}")),
+        Attribute("rise_capacitance", float(f"{charge['rise'] / CAPACITANCE:.6g}")),
+        Attribute("fall_capacitance", float(f"{charge['fall'] / CAPACITANCE:.6g}")),
+    ])
+    return group
+
+
+def _output_pin(name, function, slews, loads):
+    group = Group("pin", [name])
+    group.attributes.extend([
+        Attribute("direction", "output"),
+        Attribute("function", EscapedString(function)),
+        Attribute("related_power_pin", "VDD"),
+        Attribute("related_ground_pin", "VSS"),
+        Attribute("max_capacitance", float(f"{loads[-1] * 1e-15 / CAPACITANCE:.6g}")),
+        Attribute("max_transition", float(f"{slews[-1] / TIME:.6g}")),
+    ])
+    return group
+
+
+def _leakage(group, entry):
+    powers = [power for _, power in entry["leakage"]]
+    group.attributes.append(Attribute("cell_leakage_power", float(f"{sum(powers) / len(powers) / LEAKAGE:.6g}")))
+    _pg_pins(group)
+    for state, power in entry["leakage"]:
+        leak = Group("leakage_power", [])
+        leak.attributes.append(Attribute("when", EscapedString(_when(state))))
+        leak.attributes.append(Attribute("value", float(f"{power / LEAKAGE:.6g}")))
+        group.groups.append(leak)
+
+
+def _constraint(kind, related, rise, fall, slews, template):
+    timing = Group("timing", [])
+    timing.attributes.append(Attribute("related_pin", EscapedString(related)))
+    timing.attributes.append(Attribute("timing_type", kind))
+    for edge, rows in (("rise", rise), ("fall", fall)):
+        if template == PULSE_TEMPLATE:
+            timing.groups.append(_row(f"{edge}_constraint", template, slews, rows, TIME))
+        else:
+            timing.groups.append(_square(f"{edge}_constraint", template, slews, rows, TIME))
+    return timing
+
+
+def flipflop_group(entry, slews, loads):
+    """An ff (IQ, IQN) clocked on the rising clock: clock-to-output, setup and hold, pulse widths, energy per pin."""
+    cell = entry["cell"]
+    group = Group("cell", [cell.name])
+    group.attributes.append(Attribute("area", cell.area))
+    group.attributes.append(Attribute("cell_footprint", EscapedString(cell.name.split("_")[0].lower())))
+    for edge, name in WAVEFORMS.items():
+        group.attributes.append(Attribute(f"driver_waveform_{edge}", EscapedString(name)))
+    _leakage(group, entry)
+    storage = Group("ff", list(STATE))
+    storage.attributes.append(Attribute("clocked_on", EscapedString(cell.clock)))
+    storage.attributes.append(Attribute("next_state", EscapedString(cell.data)))
+    group.groups.append(storage)
+
+    points = entry["constraint_slews"]
+    for pin in cell.inputs:
+        group_pin = _input_pin(pin, entry["pins"][pin])
+        if pin == cell.clock:
+            group_pin.attributes.insert(1, Attribute("clock", "true"))
+            group_pin.groups.append(_constraint("min_pulse_width", pin, entry["pulse"]["high"], entry["pulse"]["low"],
+                                                points, PULSE_TEMPLATE))
+        else:
+            group_pin.attributes.insert(1, Attribute("nextstate_type", "data"))
+            for kind in ("setup", "hold"):
+                tables = entry["constraints"][kind]
+                group_pin.groups.append(_constraint(f"{kind}_rising", cell.clock, tables["rise"], tables["fall"],
+                                                    points, CONSTRAINT_TEMPLATE))
+        for (owner, when), energy in sorted(entry["energies"].items()):
+            if owner != pin:
+                continue
+            power = Group("internal_power", [])
+            power.attributes.append(Attribute("when", EscapedString(when)))
+            for edge in ("rise", "fall"):
+                power.groups.append(_row(f"{edge}_power", PASSIVE_TEMPLATE, slews, energy[edge], ENERGY))
+            group_pin.groups.append(power)
+        group.groups.append(group_pin)
+
+    (output,) = cell.outputs
+    group_pin = _output_pin(output, cell.functions[output], slews, loads)
+    tables = entry["clock_to_output"]
+    timing = Group("timing", [])
+    timing.attributes.append(Attribute("related_pin", EscapedString(cell.clock)))
+    timing.attributes.append(Attribute("timing_sense", "non_unate"))
+    timing.attributes.append(Attribute("timing_type", "rising_edge"))
+    for edge in ("rise", "fall"):
+        timing.groups.append(_table(f"cell_{edge}", DELAY_TEMPLATE, slews, loads, tables[edge]["delay"], TIME))
+        timing.groups.append(_table(f"{edge}_transition", DELAY_TEMPLATE, slews, loads, tables[edge]["slew"], TIME))
+    group_pin.groups.append(timing)
+    power = Group("internal_power", [])
+    power.attributes.append(Attribute("related_pin", EscapedString(cell.clock)))
+    for edge in ("rise", "fall"):
+        power.groups.append(_table(f"{edge}_power", ENERGY_TEMPLATE, slews, loads, tables[edge]["energy"], ENERGY))
+    group_pin.groups.append(power)
+    group.groups.append(group_pin)
+    return group
+
+
 def cell_group(entry, slews, loads):
     cell = entry["cell"]
+    if cell.sequential:
+        return flipflop_group(entry, slews, loads)
     group = Group("cell", [cell.name])
     group.attributes.append(Attribute("area", cell.area))
     group.attributes.append(Attribute("cell_footprint", EscapedString(cell.name.split("_")[0].lower())))
@@ -128,36 +275,11 @@ def cell_group(entry, slews, loads):
             group.attributes.append(Attribute("is_filler_cell", "true"))
         _pg_pins(group)
         return group
-    powers = [power for _, power in entry["leakage"]]
-    group.attributes.append(Attribute("cell_leakage_power", float(f"{sum(powers) / len(powers) / LEAKAGE:.6g}")))
-    _pg_pins(group)
-    for state, power in entry["leakage"]:
-        leak = Group("leakage_power", [])
-        leak.attributes.append(Attribute("when", EscapedString(_when(state))))
-        leak.attributes.append(Attribute("value", float(f"{power / LEAKAGE:.6g}")))
-        group.groups.append(leak)
+    _leakage(group, entry)
     for pin in cell.inputs:
-        charge = entry["pins"][pin]
-        group_pin = Group("pin", [pin])
-        group_pin.attributes.extend([
-            Attribute("direction", "input"),
-            Attribute("related_power_pin", "VDD"),
-            Attribute("related_ground_pin", "VSS"),
-            Attribute("capacitance", float(f"{0.5 * (charge['rise'] + charge['fall']) / CAPACITANCE:.6g}")),
-            Attribute("rise_capacitance", float(f"{charge['rise'] / CAPACITANCE:.6g}")),
-            Attribute("fall_capacitance", float(f"{charge['fall'] / CAPACITANCE:.6g}")),
-        ])
-        group.groups.append(group_pin)
+        group.groups.append(_input_pin(pin, entry["pins"][pin]))
     for output in cell.outputs:
-        group_pin = Group("pin", [output])
-        group_pin.attributes.extend([
-            Attribute("direction", "output"),
-            Attribute("function", EscapedString(cell.functions[output])),
-            Attribute("related_power_pin", "VDD"),
-            Attribute("related_ground_pin", "VSS"),
-            Attribute("max_capacitance", float(f"{loads[-1] * 1e-15 / CAPACITANCE:.6g}")),
-            Attribute("max_transition", float(f"{slews[-1] / TIME:.6g}")),
-        ])
+        group_pin = _output_pin(output, cell.functions[output], slews, loads)
         for arc in entry["arcs"]:
             if arc["output"] != output:
                 continue

@@ -1,6 +1,7 @@
-"""Flip-flop study for DFF_PG: pass-gate master-slave forms against a transmission-gate form, at schematic level."""
+"""Flip-flop study for DFF_PG: pass-gate forms against a transmission-gate form, and the chosen form as drawn."""
 
 import argparse
+import hashlib
 import json
 import math
 import os
@@ -22,6 +23,8 @@ COMMAND = "python -m erva.study.dff_pg"
 ROOT = Path(__file__).resolve().parent.parent.parent
 INVERTER = ROOT / "cells" / "INV_X1" / "INV_X1.spice"
 SCHEMATIC = ROOT / "cells" / "DFF_PG" / "DFF_PG.spice"
+EXTRACTED = ROOT / "build" / "extracted" / "DFF_PG.spice"
+EXTRACT_COMMAND = "signoff extract signoff/erva.toml DFF_PG"
 PORTS = ("D", "CK", "Q", "VDD", "VNW", "VSS")
 MODELS = {"nmos": "sg13_lv_nmos", "pmos": "sg13_lv_pmos"}
 
@@ -70,6 +73,7 @@ class Device:
     source: str
     width: float
     length: float
+    name: str = ""
 
 
 @dataclass(frozen=True)
@@ -77,13 +81,15 @@ class Form:
     key: str
     title: str
     devices: tuple
+    source: str = ""
+    netlist: tuple = ()
 
     @property
     def named(self):
-        """(name, device) in the order written, NMOS named XN0.. and PMOS XP0.."""
+        """(name, device) in the order written, NMOS named XN0.. and PMOS XP0.. unless a netlist named them."""
         counts, found = {"nmos": 0, "pmos": 0}, []
         for device in self.devices:
-            found.append((f"X{device.kind[0].upper()}{counts[device.kind]}", device))
+            found.append((device.name or f"X{device.kind[0].upper()}{counts[device.kind]}", device))
             counts[device.kind] += 1
         return found
 
@@ -157,6 +163,9 @@ FORMS = {form.key: form for form in (thesis(), all_nmos(), complementary(), tran
 
 def subckt(form, name=None):
     name = name or f"DFF_{form.key.upper()}"
+    if form.netlist:
+        return [f"* DFF_PG as extracted in {form.source}", f".subckt {name} {' '.join(PORTS)}", *form.netlist,
+                f".ends {name}"]
     lines = [f".subckt {name} {' '.join(PORTS)}"]
     for instance, device in form.named:
         body = "VNW" if device.kind == "pmos" else "VSS"
@@ -180,6 +189,92 @@ def matches(path, form):
                          body="VNW" if device.kind == "pmos" else "VSS", w=device.width, l=device.length, ng=1, m=1)
               for name, device in form.named}
     return devices == wanted
+
+
+def held_form():
+    """The study's form that the committed schematic holds."""
+    found = [key for key, form in FORMS.items() if matches(SCHEMATIC, form)]
+    if not found:
+        raise FormError(f"{SCHEMATIC.relative_to(ROOT)} holds none of the study's forms")
+    return found[0]
+
+
+EXTRACTED_KEY = "extracted"
+
+
+def signature(device):
+    return device.kind, device.gate, tuple(sorted((device.drain, device.source))), device.width, device.length
+
+
+def extracted(path, base):
+    """The drawn DFF_PG as Magic extracted it, which must hold the base form's devices on its node names.
+
+    The benches start every latch from .ic values on the schematic's node names, so an extraction that
+    renamed a node, or a layout drawn from an older schematic, is refused here rather than simulated.
+    """
+    path = Path(path)
+    if not path.is_file():
+        raise FormError(f"{path}: no extracted DFF_PG; {EXTRACT_COMMAND} writes it")
+    ports, body, ended = None, [], False
+    for line in spice.continued_lines(path.read_text()):
+        words = line.split()
+        if not words or words[0].startswith("*"):
+            continue
+        head = words[0].lower()
+        if head == ".subckt" and len(words) > 1 and words[1] == "DFF_PG":
+            ports = [word for word in words[2:] if "=" not in word]
+        elif ports is not None and head == ".ends":
+            ended = True
+            break
+        elif ports is not None:
+            body.append(line.strip())
+    if ports is None:
+        raise FormError(f"{path}: no .subckt DFF_PG")
+    if not ended:
+        raise FormError(f"{path}: .subckt DFF_PG has no .ends")
+    if ports != list(PORTS):
+        raise FormError(f"{path}: DFF_PG has the ports {' '.join(ports)}, not {' '.join(PORTS)}")
+
+    kinds = {model: kind for kind, model in MODELS.items()}
+    devices = []
+    for line in body:
+        words = line.split()
+        if words[0][0].lower() in "cr" and len(words) == 4:
+            try:
+                spice.value(words[3])
+            except spice.SchematicError as error:
+                raise FormError(f"{path}: {words[0]}: {error}") from None
+            continue
+        nodes = [word for word in words[1:] if "=" not in word]
+        params = dict(word.lower().split("=", 1) for word in words[1:] if "=" in word)
+        if words[0][0].lower() != "x" or len(nodes) != 5 or nodes[4] not in kinds:
+            raise FormError(f"{path}: {words[0]} is neither a kit MOS nor a capacitor or resistor: {line}")
+        kind = kinds[nodes[4]]
+        if nodes[3] != ("VNW" if kind == "pmos" else "VSS"):
+            raise FormError(f"{path}: {words[0]} has its body on {nodes[3]}")
+        try:
+            width, length = (round(spice.value(params[key]) * 1e6, 4) for key in ("w", "l"))
+            fingers = [int(spice.value(params.get(key, "1"))) for key in ("ng", "m")]
+        except (KeyError, spice.SchematicError) as error:
+            raise FormError(f"{path}: {words[0]}: no readable size ({error})") from None
+        if fingers != [1, 1]:
+            raise FormError(f"{path}: {words[0]} has ng or m other than 1")
+        devices.append(Device(kind, nodes[0], nodes[1], nodes[2], width, length, words[0]))
+    if sorted(map(signature, devices)) != sorted(map(signature, base.devices)):
+        raise FormError(f"{path}: the extracted DFF_PG does not hold the {base.key} form's devices on its nodes; "
+                        f"draw the cell from cells/DFF_PG/DFF_PG.spice and run {EXTRACT_COMMAND} again")
+    try:
+        source = str(path.resolve().relative_to(ROOT))
+    except ValueError:
+        source = str(path)
+    return Form(EXTRACTED_KEY, f"{base.title}, extracted from the layout", tuple(devices), source, tuple(body))
+
+
+def parasitics(form):
+    """Count and total of the extracted capacitors (F) and the count of resistors."""
+    capacitors = [spice.value(line.split()[3]) for line in form.netlist if line[0].lower() == "c"]
+    resistors = [line for line in form.netlist if line[0].lower() == "r"]
+    return dict(capacitors=len(capacitors), capacitance=sum(capacitors), resistors=len(resistors))
 
 
 def area(form):
@@ -565,6 +660,55 @@ def leakage_job(work, form, corner, vnw, level):
                 runs=2)
 
 
+# mismatch on the extracted devices
+
+OFFSETS = ("delvto", "factuo")
+NOMINAL = dict(delvto=0.0, factuo=1.0)
+
+
+def offsets_deck(form, seed):
+    """The cell alone at DC on the mismatch models; prints every device's threshold offset and mobility factor."""
+    vdd = SAMPLE_CORNER.vdd
+    lines = header(f"{form.key} mismatch offsets at {SAMPLE_CORNER.name}, seed {seed}", SAMPLE_CORNER, seed)
+    lines += subckt(form, "DUT") + [f"VSUP VDD 0 {vdd}", f"VWELL VNW 0 {vdd}", "VGND VSS 0 0", "VCK ck 0 0",
+                                    "VD d 0 0", "XFF d ck q VDD VNW VSS DUT"]
+    control = ["op"]
+    for name, device in form.named:
+        for parameter in OFFSETS:
+            control += [f"let {parameter}_{name.lower()} = @n.xff.{name.lower()}.n{MODELS[device.kind]}[{parameter}]",
+                        f"print {parameter}_{name.lower()}"]
+    return "\n".join(lines + [".control"] + control + [".endc", ".end"]) + "\n"
+
+
+def offsets_job(work, form, seed):
+    names = [f"{parameter}_{name.lower()}" for name, _ in form.named for parameter in OFFSETS]
+    values = simulate(Path(work) / "offsets" / f"{form.key}_{seed}", offsets_deck(form, seed), names)
+    return {name: {parameter: values[f"{parameter}_{name.lower()}"] for parameter in OFFSETS}
+            for name, _ in form.named}
+
+
+def judge_offsets(first, second):
+    """Every device draws its own offsets at each seed, and every drawn value changes with the seed.
+
+    A device that the kit's mismatch block misses keeps the nominal value exactly, so the test is exact.
+    """
+    if not first or set(first) != set(second):
+        raise StudyError("the two seeds' offsets name different devices")
+    for name in sorted(first):
+        for parameter in OFFSETS:
+            drawn = [values[name][parameter] for values in (first, second)]
+            if NOMINAL[parameter] in drawn:
+                raise StudyError(f"{name} keeps the nominal {parameter} under mos_ss_mismatch")
+            if drawn[0] == drawn[1]:
+                raise StudyError(f"{name} draws the same {parameter} at both seeds")
+
+
+def mismatch_check(work, form, seeds=(SEED, SEED + 1)):
+    found = {seed: offsets_job(work, form, seed) for seed in seeds}
+    judge_offsets(*found.values())
+    return {str(seed): values for seed, values in found.items()}
+
+
 JOBS = dict(capture=capture_job, retention=retention_job, energy=energy_job, leakage=leakage_job)
 
 
@@ -584,9 +728,9 @@ def sample_jobs(work, form, phase):
                          f"{form.key}_samples_{phase * 1e6:.4f}us/{index:02d}")) for index in range(SAMPLES)]
 
 
-def sample_round(pool, work, phases):
+def sample_round(pool, work, phases, forms):
     """Every sample of every form at its own phase; returns {form: samples that capture}."""
-    jobs = [job for key, phase in phases.items() for job in sample_jobs(work, FORMS[key], phase)]
+    jobs = [job for key, phase in phases.items() for job in sample_jobs(work, forms[key], phase)]
     records = list(pool.map(execute, jobs))
     counts = {key: 0 for key in phases}
     for record in records:
@@ -594,19 +738,20 @@ def sample_round(pool, work, phases):
     return counts, records
 
 
-def search(pool, work, keys):
+def search(pool, work, forms):
     """Shortest phase at which all samples capture, by bisection on a log scale in SEARCH_STEPS halvings.
 
     Every form starts from the 61 us and 1 ms points; the search runs between them, or below 61 us down
     to SHORTEST_PHASE when 61 us already passes. A form that fails at 1 ms has no all-sample clock.
     """
+    keys = list(forms)
     tried = {key: {} for key in keys}
     records = []
-    counts, done = sample_round(pool, work, {key: SAMPLE_PHASE for key in keys})
+    counts, done = sample_round(pool, work, {key: SAMPLE_PHASE for key in keys}, forms)
     records += done
     for key in keys:
         tried[key][SAMPLE_PHASE] = counts[key]
-    counts, done = sample_round(pool, work, {key: PHASE for key in keys})
+    counts, done = sample_round(pool, work, {key: PHASE for key in keys}, forms)
     records += done
     for key in keys:
         tried[key][PHASE] = counts[key]
@@ -618,7 +763,7 @@ def search(pool, work, keys):
         bounds[key] = [SHORTEST_PHASE, PHASE] if tried[key][PHASE] == SAMPLES else [PHASE, SAMPLE_PHASE]
     lowest = {key: low for key, (low, high) in bounds.items() if high == PHASE}
     if lowest:
-        counts, done = sample_round(pool, work, lowest)
+        counts, done = sample_round(pool, work, lowest, forms)
         records += done
         for key, low in lowest.items():
             tried[key][low] = counts[key]
@@ -628,7 +773,7 @@ def search(pool, work, keys):
         middles = {key: round(math.sqrt(low * high), 12) for key, (low, high) in bounds.items() if low < high}
         if not middles:
             break
-        counts, done = sample_round(pool, work, middles)
+        counts, done = sample_round(pool, work, middles, forms)
         records += done
         for key, middle in middles.items():
             tried[key][middle] = counts[key]
@@ -644,9 +789,9 @@ def search(pool, work, keys):
     return found, records
 
 
-def plan(work):
+def plan(work, forms):
     jobs = []
-    for form in FORMS.values():
+    for form in forms.values():
         jobs += [("capture", (work, form, corner)) for corner in CAPTURE_CORNERS]
         jobs += [("retention", (work, form, corner, value, level)) for corner in RETENTION_CORNERS
                  for level in LEVELS for value in (0, 1)]
@@ -664,22 +809,40 @@ def revision():
     return meta
 
 
-def study(work, workers=3):
+def digest(path):
+    return hashlib.sha256(Path(path).read_bytes()).hexdigest()[:12]
+
+
+def study_forms(netlist=EXTRACTED):
+    """The study's forms and the extracted cell, read before any run so that a bad netlist stops the study."""
+    base = held_form()
+    found = dict(FORMS)
+    found[EXTRACTED_KEY] = extracted(netlist, FORMS[base])
+    return found, base
+
+
+def study(work, workers=3, netlist=EXTRACTED):
     work = Path(work).resolve()
     work.mkdir(parents=True, exist_ok=True)
+    forms, base = study_forms(netlist)
+    cell = forms[EXTRACTED_KEY]
     meta = revision()
+    meta["extracted"] = dict(path=cell.source, sha256=digest(netlist), base=base, devices=len(cell.devices),
+                             **parasitics(cell))
     start = time.time()
+    offsets = mismatch_check(work, cell)
     with ProcessPoolExecutor(max_workers=workers) as pool:
         try:
             # the retention runs are the longest, so they go first
-            jobs = sorted(plan(work), key=lambda job: job[0] != "retention")
+            jobs = sorted(plan(work, forms), key=lambda job: job[0] != "retention")
             records = list(pool.map(execute, jobs))
-            found, samples = search(pool, work, list(FORMS))
+            found, samples = search(pool, work, forms)
         except BaseException:
             pool.shutdown(cancel_futures=True)
             raise
     meta.update(seconds=time.time() - start, workers=workers, cores=os.cpu_count(),
-                runs=sum(record["runs"] for record in records + samples))
+                runs=sum(record["runs"] for record in records + samples) + len(offsets))
+    meta["extracted"]["offsets"] = offsets
     results = dict(meta=meta, records=records, samples=[dict(form=record["form"], phase=record["phase"],
                                                              seed=record["seed"], worst=record["worst"],
                                                              captures=record["captures"]) for record in samples],
@@ -719,18 +882,47 @@ def retention_text(record, vdd):
             f"rail {vdd * record['value']:.2f} V")
 
 
+def row_keys(results):
+    """The forms and the extracted cell, whose base form the results must name."""
+    extracted = results["meta"].get("extracted") or {}
+    if extracted.get("base") not in FORMS:
+        raise StudyError("results hold no extracted row; run the study again")
+    return list(FORMS) + [EXTRACTED_KEY]
+
+
+def complete(data, searched, keys):
+    wanted = [("capture", (key, corner.name)) for key in keys for corner in CAPTURE_CORNERS]
+    wanted += [("retention", (key, corner.name, level, value)) for key in keys for corner in RETENTION_CORNERS
+               for level in LEVELS for value in (0, 1)]
+    wanted += [("energy", key) for key in keys]
+    wanted += [("leakage", (key, round(vnw, 3), level)) for key in keys for vnw in (TYPICAL.vdd, VNW_STANDBY)
+               for level in LEVELS]
+    missing = [f"{bench} record {entry}" for bench, entry in wanted if entry not in data[bench]]
+    missing += [f"mismatch search of {key}" for key in keys if key not in searched]
+    if missing:
+        raise StudyError(f"results hold no {missing[0]}")
+
+
 def verdicts(results):
-    """Each form's standby level, its misses with their figures, and whether it is accepted."""
+    """Each row's standby level, its misses with their figures, and whether it is accepted.
+
+    The extracted cell is judged in standby at the level named for the form it holds, the datasheet's level.
+    """
     data = index(results)
     search_found = results["search"]
+    keys = row_keys(results)
+    complete(data, search_found, keys)
+    base = results["meta"]["extracted"]["base"]
     found = {}
-    for key, form in FORMS.items():
+    for key in keys:
+        form = FORMS[base if key == EXTRACTED_KEY else key]
+
         def lost(level):
             return [(corner, value) for corner in RETENTION_CORNERS for value in (0, 1)
                     if not data["retention"][(key, corner.name, level, value)]["holds"]]
 
-        standby = min(LEVELS, key=lambda level: (len(lost(level)), mean_leakage(
-            data["leakage"][(key, VNW_STANDBY, level)]), level != "high"))
+        standby = found[base]["standby"] if key == EXTRACTED_KEY else min(LEVELS, key=lambda level: (
+            len(lost(level)), mean_leakage(data["leakage"][(key, VNW_STANDBY, level)]), level != "high"))
         misses = []
         for corner in CAPTURE_CORNERS:
             record = data["capture"][(key, corner.name)]
@@ -760,6 +952,41 @@ def clock_of(phase):
     return 0.5 / phase
 
 
+def corner_of(record):
+    return next(corner for corner in CAPTURE_CORNERS + RETENTION_CORNERS if corner.name == record["corner"])
+
+
+def block_clock(found):
+    """The block's clock from an all-sample search: 8.192 kHz where it holds, else 4.096 kHz, else none."""
+    if found["phase"] is None:
+        return None
+    return next((clock for clock in (CLOCK, CLOCK / 2) if clock_of(found["phase"]) >= clock), None)
+
+
+def extracted_verdict(results, found, block):
+    """Whether the extracted cell keeps the schematic's choice: its form is the chosen one, it meets every
+    acceptance row, and all its samples capture at the block's clock. short says where it falls short."""
+    choice, _ = choose(found)
+    data = index(results)
+    base = results["meta"]["extracted"]["base"]
+    key, level = EXTRACTED_KEY, found[EXTRACTED_KEY]["standby"]
+    searched = results["search"][key]
+    clock = searched["phase"] is not None and block is not None and clock_of(searched["phase"]) >= block
+    short = [] if base == choice else [f"it holds the {NAMES[base]} form, not the chosen one"]
+    failing = [corner.name for corner in CAPTURE_CORNERS if not data["capture"][(key, corner.name)]["captures"]]
+    if failing:
+        short.append(f"it fails to capture at {', '.join(failing)}")
+    short += [f"it loses a stored {value} at {corner.name} with CK {level}" for corner in RETENTION_CORNERS
+              for value in (0, 1) if not data["retention"][(key, corner.name, level, value)]["holds"]]
+    passing = searched["tried"][f"{SAMPLE_PHASE:.12g}"]
+    if passing < SAMPLES:
+        short.append(f"only {passing} of {SAMPLES} mismatch samples capture with 1 ms phases")
+    if not clock:
+        short.append(f"all samples capture only up to {clock_text(searched)}")
+    return dict(same=base == choice, accepted=found[key]["accepted"], clock=clock, short=short,
+                keeps=base == choice and found[key]["accepted"] and clock)
+
+
 
 # the document
 
@@ -773,7 +1000,9 @@ def run_name(meta):
 
 
 def run_line(meta):
-    return (f"{run_name(meta)}, {meta['runs']:,} ngspice runs in {meta['seconds'] / 60:.1f} minutes "
+    cell = meta["extracted"]
+    return (f"{run_name(meta)}, with `{cell['path']}` (SHA-256 {cell['sha256']}...) as the extracted cell, "
+            f"{meta['runs']:,} ngspice runs in {meta['seconds'] / 60:.1f} minutes "
             f"on {meta['workers']} workers of a machine with {meta['cores']} cores")
 
 
@@ -809,6 +1038,79 @@ def device_rows(form):
     return rows
 
 
+def drawn_cell(results, data, found, kept, block, names):
+    """The Choice section's paragraph on the extracted cell against its form at schematic level."""
+    meta, searched = results["meta"], results["search"]
+    base = meta["extracted"]["base"]
+    choice, _ = choose(found)
+    key, level = EXTRACTED_KEY, found[EXTRACTED_KEY]["standby"]
+    lines = ["### The drawn cell", ""]
+    if not kept["same"]:
+        lines += [f"The drawn cell holds the {NAMES[base]} form, not the chosen {NAMES[choice]} form, so it does "
+                  "not keep the choice and must be drawn again.", ""]
+    captured = sum(data["capture"][(key, corner.name)]["captures"] for corner in CAPTURE_CORNERS)
+    lost = found[key]["lost"][level]
+    tried = searched[key]["tried"]
+    facts = [f"captures at {captured} of the {len(CAPTURE_CORNERS)} capture corners",
+             f"keeps {2 * len(RETENTION_CORNERS) - lost} of the {2 * len(RETENTION_CORNERS)} stored states with "
+             f"CK {level}",
+             f"captures in {tried[f'{SAMPLE_PHASE:.12g}']} of {SAMPLES} mismatch samples with 1 ms phases and "
+             f"{tried[f'{PHASE:.12g}']} of {SAMPLES} with 61 us phases"]
+    verdict = "keeps the choice" if kept["keeps"] else "does not keep the choice"
+    lines.append(f"On its extracted netlist the {NAMES[base]} form {verdict}. It " + ", ".join(facts[:-1])
+                 + f" and {facts[-1]}.")
+    records = [data["retention"][(key, corner.name, level, value)] for corner in RETENTION_CORNERS
+               for value in (0, 1)]
+    worst = max(records, key=lambda record: record["worst"])
+    if worst["holds"]:
+        lines.append(f"Its closest retention case is a stored {worst['value']} at {worst['corner']}, where Q ends "
+                     f"{worst['worst'] * 100:.1f}% of VDD off its rail.")
+    else:
+        lines.append("It loses " + ", and ".join(
+            f"a stored {record['value']} at {record['corner']} ({retention_text(record, corner_of(record).vdd)})"
+            for record in records if not record["holds"]) + ".")
+    other = "low" if level == "high" else "high"
+    lines.append(f"With CK {other} it loses {found[key]['lost'][other]} of the {2 * len(RETENTION_CORNERS)} states"
+                 + (", so neither level keeps every state." if found[key]["lost"][other] and lost else "."))
+    ours, theirs = searched[key], searched[base]
+    if block is None:
+        clock = "and no block clock holds at schematic level either."
+    else:
+        clock = (f"so the block's clock of {block / 1e3:.3f} kHz " + ("stands." if kept["clock"] else
+                                                                     "does not hold for the drawn cell."))
+    if ours["phase"] is None:
+        lines.append(f"Not every sample captures even with 1 ms phases, against all up to {clock_text(theirs)} at "
+                     "schematic level.")
+    else:
+        lines.append(f"All samples capture up to {clock_text(ours)}, against {clock_text(theirs)} at schematic "
+                     "level, " + clock)
+    lines.append("")
+
+    rows = []
+    for corner in CI_CORNERS:
+        scale, unit = UNITS[corner.name]
+        cells = [data["capture"][(name, corner.name)] for name in (base, key)]
+        for edge in ("rise", "fall"):
+            if any(record[edge] is None for record in cells):
+                continue
+            before, after = (record[edge] / scale for record in cells)
+            rows.append([f"clock-to-Q, Q {'rising' if edge == 'rise' else 'falling'}, {corner.name} ({unit})",
+                         significant(before), significant(after), f"{after / before:.2f}"])
+    for kind in ("toggle", "steady"):
+        before, after = (data["energy"][name][kind] * 1e15 for name in (base, key))
+        rows.append([f"energy per cycle, data {'toggling' if kind == 'toggle' else 'steady'} (fJ)",
+                     f"{before:.2f}", f"{after:.2f}", f"{after / before:.2f}"])
+    for value in ("0", "1"):
+        before, after = (data["leakage"][(name, VNW_STANDBY, level)]["states"][value] for name in (base, key))
+        if before is None or after is None:
+            continue
+        rows.append([f"leakage, stored {value}, VNW = 1.20 V (pW)", f"{before * 1e12:.1f}", f"{after * 1e12:.1f}",
+                     f"{after / before:.2f}"])
+    lines += [f"The drawn cell's figures against its schematic's, with CK {level} for leakage:",
+              "", markdown(["figure", names[base], names[key], "ratio"], rows), ""]
+    return lines
+
+
 def document(results, schematic_path=SCHEMATIC):
     meta = results["meta"]
     data = index(results)
@@ -818,6 +1120,12 @@ def document(results, schematic_path=SCHEMATIC):
     searched = results["search"]
     level = found[choice]["standby"]
     all_sample = searched[choice]
+    cell = meta["extracted"]
+    base = cell["base"]
+    keys = row_keys(results)
+    names = dict(NAMES, **{EXTRACTED_KEY: f"{NAMES[base]}, extracted"})
+    block = block_clock(all_sample)
+    kept = extracted_verdict(results, found, block)
     lines = [f"<!-- made by {run_name(meta)}; edit the study, not this file -->", "# DFF_PG flip-flop study", ""]
 
     lines += [
@@ -836,7 +1144,11 @@ def document(results, schematic_path=SCHEMATIC):
             "acceptance row.") if accepted else ". No pass-gate form met every acceptance row, and this one misses "
            "least.")
         + f" Its clock is parked **{level}** in standby. With mismatch, all {SAMPLES} samples at "
-        f"slow_0p36V_m40C capture up to {clock_text(all_sample)}.",
+        f"slow_0p36V_m40C capture up to {clock_text(all_sample)}. "
+        + (f"On the extracted netlist of the drawn cell it **keeps the choice** in capture, retention and the "
+           f"all-sample clock ({clock_text(searched[EXTRACTED_KEY])})." if kept["keeps"] else
+           f"On the extracted netlist of the drawn cell it **does not keep the choice**, because "
+           f"{', and '.join(kept['short'])} (see the drawn cell under Choice)."),
         "",
     ]
 
@@ -880,6 +1192,27 @@ def document(results, schematic_path=SCHEMATIC):
         lines += [f"`{schematic_path.relative_to(ROOT)}` does not exist yet.", ""]
     elif not matches(schematic_path, chosen):
         lines += [f"**`{schematic_path.relative_to(ROOT)}` differs from the chosen form.**", ""]
+    offsets = cell["offsets"][str(SEED)]
+    shifts = [values["delvto"] * 1e3 for values in offsets.values()]
+    lines += [
+        f"The extracted row runs the {NAMES[base]} form as drawn. Its netlist `{cell['path']}` is Magic's "
+        f"extraction of the DFF_PG layout (`{EXTRACT_COMMAND}`), and the benches instantiate it in place of the "
+        f"form's own lines. It holds the form's {cell['devices']} devices on the same nodes, with the drain and "
+        f"source areas and perimeters of the layout, and {cell['capacitors']} capacitors of "
+        f"{cell['capacitance'] * 1e15:.2f} fF in all"
+        + (", with no resistors." if not cell["resistors"] else f" and {cell['resistors']} resistors.")
+        + " The devices carry `pre_layout=0`, with which the kit's model shortens its overlap length (`lov`) "
+        "by 9 nm and its charge length offset (`dlq`) by 20 nm.",
+        "",
+        "The extracted devices are the kit's own sg13_lv_nmos and sg13_lv_pmos instances, so the mismatch "
+        "models reach them as they reach the schematic's. We check this before the run, because an extracted "
+        "device with its junction areas given takes another branch of the kit's model than a schematic device. "
+        f"The cell alone is taken to an operating point on `mos_ss_mismatch` at seeds {SEED} and {SEED + 1}, and "
+        "each device's threshold shift (`delvto`) and mobility factor (`factuo`) is read back. The run stops "
+        "unless every device has both off their nominal values and changed between the seeds. At seed "
+        f"{SEED} the {len(shifts)} shifts lie between {min(shifts):.1f} mV and {max(shifts):.1f} mV.",
+        "",
+    ]
 
     # benches
     lines += ["## Benches", "",
@@ -888,7 +1221,8 @@ def document(results, schematic_path=SCHEMATIC):
               "falling edge of CK, so that each rising edge writes the value opposite the stored one. The cell has "
               "its own VDD and VNW sources. Q is judged at the end of every high phase and of the low phase after "
               "it, and it must lie within 10% of VDD of the right rail, a stricter level than the thesis's 25% "
-              "and 75%. Every run is at schematic level on `cornerMOSlv.lib`, with one ngspice thread per run, "
+              "and 75%. Every form runs at schematic level and the extracted row on its extracted subcircuit, both "
+              "on `cornerMOSlv.lib`, with one ngspice thread per run, "
               "Gear integration and an absolute current tolerance of 1 fA. A run whose log holds an error, or "
               "whose operating point needed ngspice's pseudo-transient fallback, stops the study.",
               "",
@@ -919,8 +1253,8 @@ def document(results, schematic_path=SCHEMATIC):
     # acceptance
     header = ["form"] + [corner.name for corner in CAPTURE_CORNERS]
     rows = []
-    for key in FORMS:
-        rows.append([NAMES[key]] + [mark(data["capture"][(key, corner.name)]["captures"])
+    for key in keys:
+        rows.append([names[key]] + [mark(data["capture"][(key, corner.name)]["captures"])
                                     for corner in CAPTURE_CORNERS])
     lines += ["## Acceptance", "",
               "A form is accepted when it captures both values at every corner below, keeps both states for 1 s "
@@ -929,22 +1263,23 @@ def document(results, schematic_path=SCHEMATIC):
               "", "### Capture with 61 us phases, driving four INV_X1", "", markdown(header, rows), ""]
     header = ["form", "CK"] + [corner.name for corner in RETENTION_CORNERS]
     rows = []
-    for key in FORMS:
+    for key in keys:
         for level in LEVELS:
-            row = [NAMES[key], level + (" (named)" if level == found[key]["standby"] else "")]
+            row = [names[key], level + (" (named)" if level == found[key]["standby"] else "")]
             for corner in RETENTION_CORNERS:
                 held = [data["retention"][(key, corner.name, level, value)]["holds"] for value in (0, 1)]
                 row.append(" / ".join(mark(value) for value in held))
             rows.append(row)
     lines += ["### Retention for 1 s in standby, stored 0 / stored 1", "",
               "VNW is 1.20 V, VDD is the corner's supply and D is held at the opposite value. The named level "
-              "is the one with fewer losses, and between equals the one with the lower standby leakage.",
+              "is the one with fewer losses, and between equals the one with the lower standby leakage. The "
+              "extracted row is named at the level of the form it holds, which its datasheet gives.",
               "", markdown(header, rows), ""]
 
     rows = []
-    for key in FORMS:
+    for key in keys:
         tried = searched[key]["tried"]
-        rows.append([NAMES[key], f"{tried[f'{SAMPLE_PHASE:.12g}']} of {SAMPLES}",
+        rows.append([names[key], f"{tried[f'{SAMPLE_PHASE:.12g}']} of {SAMPLES}",
                      f"{tried[f'{PHASE:.12g}']} of {SAMPLES}", clock_text(searched[key])])
     lines += ["### Mismatch at slow_0p36V_m40C", "",
               "The highest all-sample clock is found by bisection of the phase on a log scale, in "
@@ -955,9 +1290,8 @@ def document(results, schematic_path=SCHEMATIC):
 
     # figures
     rows = []
-    for key, form in FORMS.items():
-        sites, width, _ = area(form)
-        row = [NAMES[key], len(form.devices), f"{sites} ({width:.2f})"]
+    for key in keys:
+        row = [names[key], found[key]["devices"], f"{found[key]['sites']} ({found[key]['width']:.2f})"]
         for corner in CI_CORNERS:
             record = data["capture"][(key, corner.name)]
             scale = UNITS[corner.name][0]
@@ -976,13 +1310,13 @@ def document(results, schematic_path=SCHEMATIC):
               "leakage as stored 0 / stored 1 at typ_0p40V_25C with CK at the form's named level. A dash marks a "
               "corner where the form does not capture, and a lost state is one the cell can't hold at DC. An "
               "energy marked (fails) comes from a form that does not capture in the energy bench, so it is not "
-              "the energy of a working cycle.", "",
+              "the energy of a working cycle. The extracted row repeats its form's area estimate.", "",
               markdown(["form", "devices", "sites (um)"] + [f"clock-to-Q {corner.name} ({UNITS[corner.name][1]})"
                                                           for corner in CI_CORNERS]
                        + ["energy (fJ)", "leakage, VNW = VDD (pW)", "leakage, VNW = 1.20 V (pW)"], rows), ""]
     lines += ["![Q and the slave's latch node at slow_0p36V_m40C](dff_pg_capture.png)", "",
-              f"*Q (solid) and the slave's latch node (dotted) of each form in the capture bench at "
-              f"slow_0p36V_m40C. Run: {run_name(meta)}.*", ""]
+              f"*Q (solid) and the slave's latch node (dotted) of each form and of the extracted cell in the "
+              f"capture bench at slow_0p36V_m40C. Run: {run_name(meta)}.*", ""]
 
     # choice
     lines += ["## Choice", ""]
@@ -1037,7 +1371,9 @@ def document(results, schematic_path=SCHEMATIC):
                   "level through its pass gate.", ""]
     else:
         lines += [f"The all-sample clock is {clock_text(all_sample)}, below even 4.096 kHz.", ""]
-    rows = [[NAMES[key], row, figure] for key in CANDIDATES + (COMPARISON,) for row, figure in found[key]["misses"]]
+    lines += drawn_cell(results, data, found, kept, block, names)
+    rows = [[names[key], row, figure] for key in CANDIDATES + (COMPARISON, EXTRACTED_KEY)
+            for row, figure in found[key]["misses"]]
     lines += ["### Misses", "", markdown(["form", "row", "figure"], rows) if rows else "No form misses a row.", ""]
 
     lines += ["## Cross-checks", "",
@@ -1048,8 +1384,8 @@ def document(results, schematic_path=SCHEMATIC):
               "started at the ideal stored state. And the chosen form with its master pass gate made 0.15 / 0.13, "
               "like the thesis's form, must fail to capture at slow_0p36V_m40C.", "",
               "## Not studied", "",
-              "- Layout. There are no parasitics, so the chosen form is run again on its extracted netlist by "
-              "the characteriser.",
+              *(["- Wire resistance, which the extraction does not hold."] if not cell["resistors"] else []),
+              "- The other forms as drawn, because only the chosen form has a layout.",
               "- Setup and hold times, which the characteriser measures.",
               "- Mismatch at the retention corners, and at any corner other than slow_0p36V_m40C.",
               "- The kit's sg13g2_dfrbpq_1, which `doc/compare.md` runs through the same energy bench.", "",
@@ -1065,13 +1401,15 @@ def plot(results, work, out):
     from matplotlib import pyplot
     meta = results["meta"]
     pyplot.rcParams.update({"font.size": 7, "axes.titlesize": 7, "legend.fontsize": 6})
-    fig, axes = pyplot.subplots(1, len(FORMS), figsize=(2.0 * len(FORMS), 2.2), sharey=True)
-    for axis, (key, form) in zip(axes, FORMS.items()):
+    keys = row_keys(results)
+    names = dict(NAMES, **{EXTRACTED_KEY: f"{NAMES[meta['extracted']['base']]}, extracted"})
+    fig, axes = pyplot.subplots(1, len(keys), figsize=(2.0 * len(keys), 2.2), sharey=True)
+    for axis, key in zip(axes, keys):
         folder = Path(work) / "capture" / f"{key}_{SLOW.name}_{PHASE * 1e6:.6g}us"
         times, _, _, q, _, slave = wave(folder, 5)
         axis.plot(times * 1e6, q, "-", color="black", linewidth=0.8, label="Q")
         axis.plot(times * 1e6, slave, ":", color="tab:blue", linewidth=0.8, label="slave node")
-        axis.set_title(NAMES[key])
+        axis.set_title(names[key])
         axis.set_xlabel("time (us)")
     axes[0].set_ylabel("V")
     axes[0].legend()
@@ -1093,6 +1431,8 @@ def main(argv=None):
     parser.add_argument("--work", type=Path, default=Path("build/study_dff"))
     parser.add_argument("--out", type=Path, default=Path("doc/study"))
     parser.add_argument("--workers", type=int, default=3)
+    parser.add_argument("--extracted", type=Path, default=EXTRACTED, metavar="PATH",
+                        help="the drawn DFF_PG's extracted netlist, run as a row of its own")
     parser.add_argument("--reuse", action="store_true", help="write the document from the last results.json again")
     args = parser.parse_args(argv)
     if args.reuse:
@@ -1102,7 +1442,11 @@ def main(argv=None):
             return 2
         results = json.loads(path.read_text())
     else:
-        results = study(args.work, args.workers)
+        try:
+            results = study(args.work, args.workers, args.extracted)
+        except (FormError, spice.SchematicError) as error:
+            print(f"{COMMAND}: {error}", file=sys.stderr)
+            return 2
     meta = results["meta"]
     write(results, args.work, args.out)
     print(f"study: {meta['runs']} ngspice runs on {meta['workers']} workers in {meta['seconds']:.0f} s")

@@ -8,7 +8,7 @@ export ORFS_IHP ?= $(FLOW_HOME)/platforms/ihp-sg13g2
 # technology from the kit, cells from Erva
 export TECH_LEF ?= $(KIT_DIR)/libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef
 export SC_LEF ?= $(ERVA_ROOT)/lef/erva_site.lef
-export ERVA_CELLS ?= INV_X1 NAND2_X1 BUF_X2 TAP_VNW FILL
+export ERVA_CELLS ?= INV_X1 NAND2_X1 BUF_X2 DFF_PG TAP_VNW FILL
 export ADDITIONAL_LEFS += $(foreach cell,$(ERVA_CELLS),$(ERVA_ROOT)/lef/$(cell).lef)
 export GDS_FILES ?= $(foreach cell,$(ERVA_CELLS),$(ERVA_ROOT)/build/gds/$(cell).gds)
 

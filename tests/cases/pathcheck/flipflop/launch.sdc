@@ -1,0 +1,7 @@
+# The launch path alone, from u_ff/CK through u_out to q_out, on a 4.096 kHz clock
+current_design ffpath
+create_clock -name clock -period 244140.0000 [get_ports {clk}]
+set_input_delay 0.0000 -clock [get_clocks {clock}] -add_delay [get_ports {d_in}]
+set_output_delay 0.0000 -clock [get_clocks {clock}] -add_delay [get_ports {q_out}]
+set_load -pin_load 0.0040 [get_ports {q_out}]
+set_false_path -from [get_ports {d_in}]

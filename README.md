@@ -26,6 +26,7 @@ The project needs the `signoff` command, which is the library's sign-off. `make 
 | INV_X1 | Y = !A | 3 | 1.44 |
 | NAND2_X1 | Y = !(A & B) | 4 | 1.92 |
 | BUF_X2 | Y = A | 5 | 2.40 |
+| DFF_PG | Q = D at the rising CK | 17 | 8.16 |
 | TAP_VNW | NWell to VNW, substrate to VSS | 2 | 0.96 |
 | FILL | rails and wells | 1 | 0.48 |
 
@@ -66,7 +67,7 @@ The Verilog models put the power ports behind `USE_POWER_PINS`. TAP_VNW and FILL
 
 | command | gives | gated by |
 |---|---|---|
-| `python -m erva leakage --liberty lib/*.lib` | every Liberty `leakage_power` entry against a DC operating point of separate code, within 2% | its exit code in `make check`, and the planted fault `liberty_leakage_half` |
+| `python -m erva leakage --liberty lib/*.lib` | every Liberty `leakage_power` entry of the combinational cells against a DC operating point of separate code, within 2%; a sequential cell must be named with `--checked-elsewhere` (DFF_PG, whose entries `tests/test_char.py` holds to operating points from each held state) | its exit code in `make check`, and the planted fault `liberty_leakage_half` |
 | `python -m erva leakage --tables --cells ...` | the leakage of every state with VNW at VDD and reverse-biased (1.20 V at the low supply, 1.50 V at 1.2 V), at typ_0p40V_25C, slow_0p36V_m40C, typ_1p20V_25C and slow_1p08V_125C, written to `doc/leakage.md` | the `leak_*` rows of `signoff/erva.toml`, through `--bench` |
 | `python -m erva vmin --cell CELL` | the minimum functional supply, by bisection in 12 steps from 0.02 to 0.60 V | the `vmin_*` rows of `signoff/erva.toml` (at most 0.25 V, stretch 0.15 V) |
 | `python -m erva compare` | the same leakage table for sg13g2_inv_1, sg13g2_nand2_1 and sg13g2_buf_2, and at each CI corner their fanout-of-4 delay, energy per transition and leakage-delay product beside ours, written to `doc/compare.md`; `make compare` characterises the kit cells with our characteriser into `doc/compare.json`, outside CI | reported only |
@@ -110,7 +111,7 @@ Two scripts of the platform report on a routed design:
 
 The library has no antenna diode cell yet, so the router warns (GRT-0246) and can't repair an antenna violation. A design must check its antennas with `antenna.tcl`.
 
-`block/wake4` is our own routed block: an always-on comparator that wakes the chip when a 4-bit sensor code reaches a threshold. Its RTL is a single comparison, which ORFS maps onto INV_X1 and NAND2_X1, and one instantiated BUF_X2 that drives the output and is kept with `ERVA_KEEP_INSTANCES`. `make block` places and routes it, fails unless global placement ran at the block's own `PLACE_DENSITY`, checks the placed and the routed block with `python -m erva blockcheck`, and runs `sta.tcl` at the three Liberty corners and `antenna.tcl`. `python -m erva blocksta` then prints the worst path and slack at every corner and fails when the slack at slow_0p36V_m40C is negative or when there is any antenna violation. signoff's `path_wake4_error` row rebuilds the worst path in ngspice at each CI corner and holds OpenSTA's arrival within 5% of it. signoff's `routed` check judges the block's GDS by DRC and LVS, comparing every transistor's body, which is where TAP_VNW's well ties are judged.
+`block/wake4` is our own routed block: an always-on comparator that raises a wake flag when a 4-bit sensor code reaches a threshold. Its RTL is a single comparison into a register on the 4.096 kHz clock `clk`, which ORFS maps onto INV_X1, NAND2_X1 and DFF_PG, and one instantiated BUF_X2 that drives the output and is kept with `ERVA_KEEP_INSTANCES`. The clock is 4.096 kHz and not 8.192 kHz because DFF_PG captures in all 30 mismatch samples at slow_0p36V_m40C only up to 5.53 kHz (`doc/study/dff_pg.md`). `make block` places and routes it, fails unless global placement ran at the block's own `PLACE_DENSITY`, checks the placed and the routed block with `python -m erva blockcheck`, and runs `sta.tcl` at the three Liberty corners and `antenna.tcl`. `python -m erva blocksta` then prints the worst path and slack at every corner and fails when the slack at slow_0p36V_m40C is negative or when there is any antenna violation. signoff's `path_wake4_error` row rebuilds the worst path in ngspice at each CI corner and holds OpenSTA's arrival within 5% of it. signoff's `routed` check judges the block's GDS by DRC and LVS, comparing every transistor's body, which is where TAP_VNW's well ties are judged.
 
 ## The PCells in KLayout
 

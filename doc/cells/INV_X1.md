@@ -15,7 +15,7 @@ INV_X1 is drawn with sg13_lv_nmos and sg13_lv_pmos only. Besides its signal pins
 | A | input | 0.8960 | 0.8640 | 1.147 |
 | Y | output | n/a | n/a | n/a |
 
-The capacitance of an input is taken from the charge on the pin over the full swing.
+The capacitance of an input is the charge drawn into the pin up to its 50% point, over half the swing, which is the load a driver sees up to its own delay.
 
 ## Size
 

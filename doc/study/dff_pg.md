@@ -1,9 +1,9 @@
-<!-- made by `python -m erva.study.dff_pg --work build/study_dff --out doc/study` at commit 13dc575 (study files not yet committed); edit the study, not this file -->
+<!-- made by `python -m erva.study.dff_pg --work build/study_dff --out doc/study` at commit 60a9a9f (study files not yet committed); edit the study, not this file -->
 # DFF_PG flip-flop study
 
 DFF_PG is the library's positive-edge flip-flop, in which Q takes D at the rising edge of CK. It is a master-slave pair of static latches, the master open while CK is low and the slave open while CK is high, and each latch is entered through a single-transistor pass gate, as in the pass-gate flip-flop (cell 9) of the low-voltage thesis (Even Låte, doctoral thesis, Article A, sections 2.1 and 2.2). The thesis's own form uses one clock phase, a PMOS pass gate into the master and an NMOS pass gate into the slave. On SG13G2 at 0.36 V and -40 C a single transistor passes one of the two levels only weakly, so this study tries the thesis's form against forms that suit this process, and records what each costs beside a transmission-gate flip-flop.
 
-The study chose the **all-NMOS form** for DFF_PG, the only pass-gate form that met every acceptance row. Its clock is parked **high** in standby. With mismatch, all 30 samples at slow_0p36V_m40C capture up to 5.53 kHz.
+The study chose the **all-NMOS form** for DFF_PG, the only pass-gate form that met every acceptance row. Its clock is parked **high** in standby. With mismatch, all 30 samples at slow_0p36V_m40C capture up to 5.53 kHz. On the extracted netlist of the drawn cell it **does not keep the choice**, because it loses a stored 1 at fs_0p36V_125C with CK high (see the drawn cell under Choice).
 
 ## Forms
 
@@ -41,9 +41,13 @@ The chosen form's devices, as `cells/DFF_PG/DFF_PG.spice` holds them:
 | XP4 | PMOS | sf | Q | VDD | 0.15 / 0.30 |
 | XN8 | NMOS | sf | cn | s1 | 0.25 / 0.13 |
 
+The extracted row runs the all-NMOS form as drawn. Its netlist `build/extracted/DFF_PG.spice` is Magic's extraction of the DFF_PG layout (`signoff extract signoff/erva.toml DFF_PG`), and the benches instantiate it in place of the form's own lines. It holds the form's 14 devices on the same nodes, with the drain and source areas and perimeters of the layout, and 73 capacitors of 6.90 fF in all, with no resistors. The devices carry `pre_layout=0`, with which the kit's model shortens its overlap length (`lov`) by 9 nm and its charge length offset (`dlq`) by 20 nm.
+
+The extracted devices are the kit's own sg13_lv_nmos and sg13_lv_pmos instances, so the mismatch models reach them as they reach the schematic's. We check this before the run, because an extracted device with its junction areas given takes another branch of the kit's model than a schematic device. The cell alone is taken to an operating point on `mos_ss_mismatch` at seeds 1101 and 1102, and each device's threshold shift (`delvto`) and mobility factor (`factuo`) is read back. The run stops unless every device has both off their nominal values and changed between the seeds. At seed 1101 the 14 shifts lie between -46.1 mV and 23.0 mV.
+
 ## Benches
 
-The benches follow the thesis's test methods (Even Låte, doctoral thesis, Article A, section 2.3). Two INV_X1 in series drive CK and D from ideal sources, four INV_X1 load Q, and D changes at every falling edge of CK, so that each rising edge writes the value opposite the stored one. The cell has its own VDD and VNW sources. Q is judged at the end of every high phase and of the low phase after it, and it must lie within 10% of VDD of the right rail, a stricter level than the thesis's 25% and 75%. Every run is at schematic level on `cornerMOSlv.lib`, with one ngspice thread per run, Gear integration and an absolute current tolerance of 1 fA. A run whose log holds an error, or whose operating point needed ngspice's pseudo-transient fallback, stops the study.
+The benches follow the thesis's test methods (Even Låte, doctoral thesis, Article A, section 2.3). Two INV_X1 in series drive CK and D from ideal sources, four INV_X1 load Q, and D changes at every falling edge of CK, so that each rising edge writes the value opposite the stored one. The cell has its own VDD and VNW sources. Q is judged at the end of every high phase and of the low phase after it, and it must lie within 10% of VDD of the right rail, a stricter level than the thesis's 25% and 75%. Every form runs at schematic level and the extracted row on its extracted subcircuit, both on `cornerMOSlv.lib`, with one ngspice thread per run, Gear integration and an absolute current tolerance of 1 fA. A run whose log holds an error, or whose operating point needed ngspice's pseudo-transient fallback, stops the study.
 
 | bench | what runs | judged by |
 |---|---|---|
@@ -68,10 +72,11 @@ A form is accepted when it captures both values at every corner below, keeps bot
 | all-NMOS | yes | yes | yes | yes | yes | yes | yes |
 | complementary | yes | yes | yes | yes | yes | yes | **no** |
 | transmission gate | yes | yes | yes | yes | yes | yes | yes |
+| all-NMOS, extracted | yes | yes | yes | yes | yes | yes | yes |
 
 ### Retention for 1 s in standby, stored 0 / stored 1
 
-VNW is 1.20 V, VDD is the corner's supply and D is held at the opposite value. The named level is the one with fewer losses, and between equals the one with the lower standby leakage.
+VNW is 1.20 V, VDD is the corner's supply and D is held at the opposite value. The named level is the one with fewer losses, and between equals the one with the lower standby leakage. The extracted row is named at the level of the form it holds, which its datasheet gives.
 
 | form | CK | slow_0p36V_m40C | tt_0p40V_85C | sf_0p36V_125C | fs_0p36V_125C |
 |---|---|---|---|---|---|
@@ -83,6 +88,8 @@ VNW is 1.20 V, VDD is the corner's supply and D is held at the opposite value. T
 | complementary | high (named) | **no** / yes | **no** / yes | **no** / yes | **no** / **no** |
 | transmission gate | low (named) | yes / yes | yes / yes | yes / yes | yes / yes |
 | transmission gate | high | yes / yes | yes / yes | yes / yes | yes / yes |
+| all-NMOS, extracted | low | yes / yes | yes / yes | yes / yes | **no** / yes |
+| all-NMOS, extracted | high (named) | yes / yes | yes / yes | yes / yes | yes / **no** |
 
 ### Mismatch at slow_0p36V_m40C
 
@@ -94,10 +101,11 @@ The highest all-sample clock is found by bisection of the phase on a log scale, 
 | all-NMOS | 30 of 30 | 24 of 30 | 5.53 kHz |
 | complementary | 30 of 30 | 24 of 30 | 5.78 kHz |
 | transmission gate | 30 of 30 | 30 of 30 | 10.14 kHz |
+| all-NMOS, extracted | 30 of 30 | 11 of 30 | 4.54 kHz |
 
 ## Figures
 
-Clock-to-Q is given as Q rising / Q falling, energy per cycle as data toggling / data steady, and leakage as stored 0 / stored 1 at typ_0p40V_25C with CK at the form's named level. A dash marks a corner where the form does not capture, and a lost state is one the cell can't hold at DC. An energy marked (fails) comes from a form that does not capture in the energy bench, so it is not the energy of a working cycle.
+Clock-to-Q is given as Q rising / Q falling, energy per cycle as data toggling / data steady, and leakage as stored 0 / stored 1 at typ_0p40V_25C with CK at the form's named level. A dash marks a corner where the form does not capture, and a lost state is one the cell can't hold at DC. An energy marked (fails) comes from a form that does not capture in the energy bench, so it is not the energy of a working cycle. The extracted row repeats its form's area estimate.
 
 | form | devices | sites (um) | clock-to-Q typ_0p40V_25C (ns) | clock-to-Q slow_0p36V_m40C (us) | clock-to-Q typ_1p20V_25C (ps) | energy (fJ) | leakage, VNW = VDD (pW) | leakage, VNW = 1.20 V (pW) |
 |---|---|---|---|---|---|---|---|---|
@@ -105,10 +113,11 @@ Clock-to-Q is given as Q rising / Q falling, energy per cycle as data toggling /
 | all-NMOS | 14 | 13 (6.24) | 8.84 / 43.6 | 1.28 / 23.8 | 283 / 496 | 1.57 / 0.59 | 21.4 / 64.8 | 18.9 / 19.0 |
 | complementary | 14 | 11 (5.28) | 9.92 / 37.8 | 4.6 / 22.2 | 349 / 459 | 1.60 / 0.58 | 68.5 / 21.5 | lost / 19.1 |
 | transmission gate | 20 | 12 (5.76) | 46.3 / 34.7 | 12.8 / 9.45 | 411 / 267 | 1.81 / 0.83 | 5.3 / 5.3 | 3.0 / 3.1 |
+| all-NMOS, extracted | 14 | 13 (6.24) | 11.1 / 56 | 2.26 / 30.5 | 298 / 578 | 2.35 / 1.03 | 21.3 / 64.7 | 18.9 / 18.9 |
 
 ![Q and the slave's latch node at slow_0p36V_m40C](dff_pg_capture.png)
 
-*Q (solid) and the slave's latch node (dotted) of each form in the capture bench at slow_0p36V_m40C. Run: `python -m erva.study.dff_pg --work build/study_dff --out doc/study` at commit 13dc575 (study files not yet committed).*
+*Q (solid) and the slave's latch node (dotted) of each form and of the extracted cell in the capture bench at slow_0p36V_m40C. Run: `python -m erva.study.dff_pg --work build/study_dff --out doc/study` at commit 60a9a9f (study files not yet committed).*
 
 ## Choice
 
@@ -121,6 +130,28 @@ The closest retention case of DFF_PG with CK high is a stored 1 at fs_0p36V_125C
 The datasheet names CK **high** in standby. Both levels keep every state at every retention corner, and this one leaks less.
 
 Not every sample captures at 8.192 kHz (24 of 30 with 61 us phases), while all do up to 5.53 kHz. The block's clock is therefore 4.096 kHz, because a slow sample needs more than one 61 us phase to pass a weak level through its pass gate.
+
+### The drawn cell
+
+On its extracted netlist the all-NMOS form does not keep the choice. It captures at 7 of the 7 capture corners, keeps 7 of the 8 stored states with CK high and captures in 30 of 30 mismatch samples with 1 ms phases and 11 of 30 with 61 us phases.
+It loses a stored 1 at fs_0p36V_125C (Q 0.000 V after 1 s and 0.000 V at DC, rail 0.36 V).
+With CK low it loses 1 of the 8 states, so neither level keeps every state.
+All samples capture up to 4.54 kHz, against 5.53 kHz at schematic level, so the block's clock of 4.096 kHz stands.
+
+The drawn cell's figures against its schematic's, with CK high for leakage:
+
+| figure | all-NMOS | all-NMOS, extracted | ratio |
+|---|---|---|---|
+| clock-to-Q, Q rising, typ_0p40V_25C (ns) | 8.84 | 11.1 | 1.26 |
+| clock-to-Q, Q falling, typ_0p40V_25C (ns) | 43.6 | 56 | 1.28 |
+| clock-to-Q, Q rising, slow_0p36V_m40C (us) | 1.28 | 2.26 | 1.77 |
+| clock-to-Q, Q falling, slow_0p36V_m40C (us) | 23.8 | 30.5 | 1.28 |
+| clock-to-Q, Q rising, typ_1p20V_25C (ps) | 283 | 298 | 1.06 |
+| clock-to-Q, Q falling, typ_1p20V_25C (ps) | 496 | 578 | 1.17 |
+| energy per cycle, data toggling (fJ) | 1.57 | 2.35 | 1.50 |
+| energy per cycle, data steady (fJ) | 0.59 | 1.03 | 1.76 |
+| leakage, stored 0, VNW = 1.20 V (pW) | 18.9 | 18.9 | 1.00 |
+| leakage, stored 1, VNW = 1.20 V (pW) | 19.0 | 18.9 | 1.00 |
 
 ### Misses
 
@@ -137,6 +168,7 @@ Not every sample captures at 8.192 kHz (24 of 30 with 61 us phases), while all d
 | complementary | retention of 0 at sf_0p36V_125C, CK high | Q 0.359 V after 1 s and 0.359 V at DC, rail 0.00 V |
 | complementary | retention of 0 at fs_0p36V_125C, CK high | not written |
 | complementary | retention of 1 at fs_0p36V_125C, CK high | Q 0.000 V after 1 s and 0.000 V at DC, rail 0.36 V |
+| all-NMOS, extracted | retention of 1 at fs_0p36V_125C, CK high | Q 0.000 V after 1 s and 0.000 V at DC, rail 0.36 V |
 
 ## Cross-checks
 
@@ -144,11 +176,12 @@ Each figure kind is checked once against a second estimate in `tests/test_study_
 
 ## Not studied
 
-- Layout. There are no parasitics, so the chosen form is run again on its extracted netlist by the characteriser.
+- Wire resistance, which the extraction does not hold.
+- The other forms as drawn, because only the chosen form has a layout.
 - Setup and hold times, which the characteriser measures.
 - Mismatch at the retention corners, and at any corner other than slow_0p36V_m40C.
 - The kit's sg13g2_dfrbpq_1, which `doc/compare.md` runs through the same energy bench.
 
 ## Run
 
-Every figure here comes from one run: `python -m erva.study.dff_pg --work build/study_dff --out doc/study` at commit 13dc575 (study files not yet committed), 1,088 ngspice runs in 8.1 minutes on 3 workers of a machine with 8 cores. The work folder `build/study_dff/` holds every deck and log and `results.json`, and `python -m erva.study.dff_pg --reuse` writes this page again from it.
+Every figure here comes from one run: `python -m erva.study.dff_pg --work build/study_dff --out doc/study` at commit 60a9a9f (study files not yet committed), with `build/extracted/DFF_PG.spice` (SHA-256 1c7a10723f88...) as the extracted cell, 1,408 ngspice runs in 13.8 minutes on 3 workers of a machine with 8 cores. The work folder `build/study_dff/` holds every deck and log and `results.json`, and `python -m erva.study.dff_pg --reuse` writes this page again from it.
