@@ -601,6 +601,35 @@ schematic level.
      - The study's standby runs at the row's own corners: slow_0p36V_m40C, tt 85 C
        at 0.40 V, and sf and fs at 125 C and 0.36 V.
      - The study's retention rows (case C3 of the plan's review).
+   * - F5
+     - On its extracted netlist DFF_PG loses a stored 1 at fs_0p36V_125C with CK
+       parked high while VNW is raised to 1.20 V over 61 us, and all its mismatch
+       samples capture only up to 4.54 kHz. The schematic held both levels there,
+       4.8% of VDD from the limit.
+     - medium
+     - None yet. The 4.096 kHz block clock still holds. With a 10 ms VNW ramp the
+       state holds, and the parasitics are not the cause.
+     - The study's extracted row at commit 60a9a9f, and
+       ``plan:study:dff_pg_retention`` in ``signoff/pending``.
+   * - F6
+     - The master node behind DFF_PG's NMOS pass gate creeps towards VDD for about
+       30 us at typ_0p40V_25C and 40 ms at slow_0p36V_m40C, so the clock-to-Q of a
+       1 depends on how long D has been steady. By the 10% push-out rule its setup
+       time at slow_0p36V_m40C is 0.37 to 3.4 ms, and wake4's path into it misses
+       the 4.096 kHz clock by 974 us. The study judged capture only.
+     - high
+     - None yet. The fix is in the cell: a device that restores the master and
+       slave nodes while their pass gates are open.
+     - ``make block`` (``erva blocksta`` prints the slack and opens it through
+       ``wake4:slack:slow_0p36V_m40C`` in ``signoff/pending``), and signoff's arcs
+       check, whose clock-to-Q items for a 1 are 9.5 to 17.3% over the table.
+   * - F7
+     - The planted fault that exchanges DFF_PG's clock phases in schematic and
+       layout leaves a layout that Magic does not finish extracting within
+       signoff's time-out, so the logic check never runs on it.
+     - medium
+     - None yet; the exchanged gates need another drawing.
+     - ``erva:faults:dff_pg_swap`` in ``signoff/pending``.
 
 Second review of the plan
 -------------------------

@@ -793,9 +793,12 @@ def test_liberty_leakage_states(corner_name):
 @pytest.mark.parametrize("corner_name", CI_CORNERS)
 def test_liberty_tables(corner_name):
     library = liberty(corner_name)
+    # the combinational tables are 5 by 5; the flip-flop's constraint and pulse templates have their own sizes
     templates = {group.args[0]: axes(group)
                  for kind in ("lu_table_template", "power_lut_template") for group in library.get_groups(kind)
-                 if group.args[0] != writer.WAVEFORM_TEMPLATE}
+                 if group.args[0] != writer.WAVEFORM_TEMPLATE and group["variable_2"] is not None
+                 and group["variable_2"] == "total_output_net_capacitance"}
+    assert templates
     assert all(len(slews) == 5 and len(loads) == 5 for slews, loads in templates.values())
     for group in logic_cells(library):
         name = group.args[0]

@@ -466,8 +466,6 @@ def test_flipflop_section(energy):
         compare.flipflop_lines(data, path, ["DFF_PG"])
 
 
-@pytest.mark.xfail(strict=True, raises=DatasheetError,
-                   reason="lib/ and lef/ do not hold DFF_PG until the characterised and drawn cell is integrated")
 def test_committed_flipflop_energy_matches_the_liberty():
     data = datasheet.read_kit_figures(ROOT / datasheet.KIT_FIGURES)
     entry = datasheet.flipflop_entry(data, datasheet.KIT_FIGURES, "DFF_PG")
