@@ -322,8 +322,9 @@ def parse_report(text):
 
 def parse_path(block, slack=None):
     """One path of the report."""
-    start = re.search(r"^Startpoint: (\S+) \((.*)\)$", block, re.M)
-    end = re.search(r"^Endpoint: (\S+) \((.*)\)$", block, re.M)
+    # OpenSTA puts the description on a line of its own when the name is long, as a flip-flop's often is
+    start = re.search(r"^Startpoint: (\S+)\s*\n?\s*\((.*)\)$", block, re.M)
+    end = re.search(r"^Endpoint: (\S+)\s*\n?\s*\((.*)\)$", block, re.M)
     if not start or not end:
         raise PathCheckError("sta report has no Startpoint or Endpoint line")
     launch, capture = FLIP_FLOP.fullmatch(start.group(2)), FLIP_FLOP.fullmatch(end.group(2))
