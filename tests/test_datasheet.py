@@ -487,7 +487,7 @@ def test_flipflop_figures_at_the_inverter_point(trial):
     table = datasheet.read_table(timing.get_groups("cell_rise")[0], typical.templates, typical.units, 1.0, "test")
     assert found["cell_rise"] == pytest.approx(datasheet.interpolate(table, found["slew_rise"], found["load"]))
 
-    # the setup table of a rising D, read by hand between its first two rows and columns
+    # the setup table of a rising D, interpolated here from its first two rows and columns
     setup, _ = datasheet.timing_group(typical, "DFF_TG", "D", "CK", "setup_rising")
     grid = datasheet.read_grid(setup.get_groups("rise_constraint")[0], typical.templates, typical.units, 1.0, "test")
     across = (found["slew_rise"] - 2.36) / (19.5 - 2.36)
