@@ -6,7 +6,6 @@ import json
 import os
 import re
 import sys
-import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -258,24 +257,12 @@ ENERGY_CORNER = dff_pg.TYPICAL
 
 def flipflops(names, cell_dir):
     """The flip-flops among names, by the kind of their cell description."""
-    found = []
-    for name in names:
-        path = Path(cell_dir) / name / f"{name}.toml"
-        try:
-            table = tomllib.loads(path.read_text())
-        except FileNotFoundError:
-            raise CheckError(f"{path}: no such cell description")
-        except tomllib.TOMLDecodeError as error:
-            raise CheckError(f"{path}: cannot parse: {error}")
-        if table.get("kind") == "flipflop":
-            found.append(name)
-    return found
+    return [name for name in names if leakage.read_cell_table(cell_dir, name)[0].get("kind") == "flipflop"]
 
 
 def flipflop_pins(cell_dir, name):
     """Our flip-flop's data, clock and output pins, and its kit cell with the kit's names for them."""
-    path = Path(cell_dir) / name / f"{name}.toml"
-    table = tomllib.loads(path.read_text())
+    table, path = leakage.read_cell_table(cell_dir, name)
     description = leakage.read_description(cell_dir, name)
     storage = table.get("ff", {})
     data, clock = storage.get("next_state"), storage.get("clocked_on")

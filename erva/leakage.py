@@ -947,15 +947,20 @@ def well_misses(netlist):
 
 # cells for the tables
 
-def read_description(cell_dir, name):
-    """The [function] and [stored] expressions, kit and kit_pins of cells/NAME/NAME.toml."""
+def read_cell_table(cell_dir, name):
+    """cells/NAME/NAME.toml as a table, and its path."""
     path = Path(cell_dir) / name / f"{name}.toml"
     try:
-        table = tomllib.loads(path.read_text())
+        return tomllib.loads(path.read_text()), path
     except FileNotFoundError:
         raise CheckError(f"{path}: no such cell description")
     except tomllib.TOMLDecodeError as error:
         raise CheckError(f"{path}: cannot parse: {error}")
+
+
+def read_description(cell_dir, name):
+    """The [function] and [stored] expressions, kit and kit_pins of cells/NAME/NAME.toml."""
+    table, path = read_cell_table(cell_dir, name)
     description = {"functions": table.get("function", {}), "stored": table.get("stored", {}),
                    "kit": table.get("kit"), "kit_pins": table.get("kit_pins", {})}
     for key in ("functions", "stored", "kit_pins"):
