@@ -275,6 +275,16 @@ def test_bench_fails_on_an_sta_error(tmp_path, capsys):
 
 FLIPFLOP = CASES / "flipflop"
 FF_LIBERTY = FLIPFLOP / "erva_typ_0p40V_25C.lib"
+FF_INVERTER = FIXTURES / "flipflop" / "INV_X1.spice"
+
+
+def ff_netlists(tmp_path):
+    """Our DFF_TG case beside the extracted INV_X1 fixture, as one netlist folder."""
+    folder = tmp_path / "netlists"
+    folder.mkdir(exist_ok=True)
+    shutil.copy(FLIPFLOP / "DFF_TG.spice", folder)
+    shutil.copy(FF_INVERTER, folder)
+    return folder
 
 
 def ff_results(tmp_path, kind, *extra_sdc):
@@ -287,7 +297,8 @@ def ff_results(tmp_path, kind, *extra_sdc):
     return folder
 
 
-def ff_run(tmp_path, folder, netlists=FLIPFLOP):
+def ff_run(tmp_path, folder, netlists=None):
+    netlists = netlists or ff_netlists(tmp_path)
     return pathcheck.main(["--results", str(folder), "--design", "ffpath", "--corner", "typ_0p40V_25C",
                            "--liberty-dir", str(FLIPFLOP), "--netlists", str(netlists), "--work",
                            str(tmp_path / "work")])
@@ -343,7 +354,8 @@ def ff_bench(tmp_path, cell, folder, environment, netlists):
 def test_bench_on_a_slow_clock_edge(tmp_path, capsys):
     """A clock transition of 20 ns at CK, which the deck draws with the Liberty's own rising edge."""
     folder = ff_results(tmp_path, "launch", "set_clock_transition 20.0000 [get_clocks {clock}]")
-    code = ff_bench(tmp_path, "DFF_TG", folder, ff_environment(tmp_path, FLIPFLOP / "DFF_TG.spice"), FLIPFLOP)
+    code = ff_bench(tmp_path, "DFF_TG", folder, ff_environment(tmp_path, FLIPFLOP / "DFF_TG.spice"),
+                    ff_netlists(tmp_path))
     out = capsys.readouterr().out
     assert code == 0, out
     assert "erva_rise at 20 ns for STA's slew of 20 ns there on the ideal clock" in out
@@ -382,7 +394,7 @@ def test_launch_from_the_wrong_state(tmp_path, fault, message):
     for other in path.stages[1:]:
         other.side = pathcheck.choose_sides(other)
     spef = pathcheck.read_spef(FLIPFLOP / "6_final.spef")
-    netlists = {name: FLIPFLOP / f"{name}.spice" for name in ("DFF_TG", "INV_X1")}
+    netlists = {"DFF_TG": FLIPFLOP / "DFF_TG.spice", "INV_X1": FF_INVERTER}
     with pytest.raises(pathcheck.PathCheckError, match=re.escape(message)):
         pathcheck.simulate(tmp_path / "run", path, spef, CORNER, netlists,
                            pathcheck.pin_capacitances(FF_LIBERTY), {"q_out": 4e-15})
@@ -391,7 +403,7 @@ def test_launch_from_the_wrong_state(tmp_path, fault, message):
 def test_missing_flip_flop_netlist(tmp_path, capsys):
     netlists = tmp_path / "netlists"
     netlists.mkdir()
-    shutil.copy(FLIPFLOP / "INV_X1.spice", netlists)
+    shutil.copy(FF_INVERTER, netlists)
     assert ff_run(tmp_path, ff_results(tmp_path, "launch"), netlists) == 2
     assert "DFF_TG.spice: no extracted netlist" in capsys.readouterr().err
 
@@ -399,13 +411,13 @@ def test_missing_flip_flop_netlist(tmp_path, capsys):
 def test_bench_on_the_launch_path_without_its_flip_flop(tmp_path, capsys):
     empty = tmp_path / "extracted"
     empty.mkdir()
-    environment = ff_environment(tmp_path, FLIPFLOP / "INV_X1.spice")
+    environment = ff_environment(tmp_path, FF_INVERTER)
     assert ff_bench(tmp_path, "INV_X1", ff_results(tmp_path, "launch"), environment, empty) == 2
     assert "DFF_TG.spice: no extracted netlist" in capsys.readouterr().out
 
 
 def test_bench_on_the_capture_path(tmp_path, capsys):
-    environment = ff_environment(tmp_path, FLIPFLOP / "INV_X1.spice")
+    environment = ff_environment(tmp_path, FF_INVERTER)
     code = ff_bench(tmp_path, "INV_X1", ff_results(tmp_path, "capture"), environment, tmp_path)
     out = capsys.readouterr().out
     assert code == 0, out
