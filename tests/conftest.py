@@ -8,7 +8,7 @@ from pathlib import Path
 import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
-CELLS = ("INV_X1", "NAND2_X1", "TAP_VNW", "FILL")
+CELLS = ("INV_X1", "NAND2_X1", "BUF_X2", "DFF_PG", "TAP_VNW", "FILL")
 
 
 def pytest_generate_tests(metafunc):
@@ -22,7 +22,7 @@ def gds(tmp_path_factory):
     path = os.pathsep.join(filter(None, (str(ROOT), os.environ.get("PYTHONPATH"))))
     env = dict(os.environ, PYTHONPATH=path)
 
-    # build all four at once
+    # build them all at once
     runs = {}
     for cell in CELLS:
         command = [sys.executable, str(ROOT / "cells" / cell / f"{cell}.py"), str(folder / f"{cell}.gds")]

@@ -137,17 +137,23 @@ def read_lef(path):
 # comparing
 
 def expected_pins(schematic, cell):
-    """USE and DIRECTION of every port, found from the schematic's devices."""
+    """USE and DIRECTION of every port, found from the schematic's devices.
+
+    An output is a port that some device connects to a rail; a pass gate's far side, such as a pass-gate
+    flip-flop's D, is an input.
+    """
     ports, devices = spice.subckt(schematic, cell)
     gates = {device["gate"] for device in devices.values()}
     channels = {device[key] for device in devices.values() for key in ("drain", "source")}
+    driven = {device[near] for device in devices.values() for near, far in (("drain", "source"), ("source", "drain"))
+              if device[far] in POWER}
     pins = {}
     for port in ports:
         if port in POWER:
             pins[port] = (POWER[port], "INOUT")
-        elif port in channels:
+        elif port in driven:
             pins[port] = ("SIGNAL", "OUTPUT")
-        elif port in gates:
+        elif port in gates or port in channels:
             pins[port] = ("SIGNAL", "INPUT")
         else:
             pins[port] = ("SIGNAL", "unconnected in the schematic")

@@ -32,7 +32,7 @@ def chosen_key():
 
 def test_device_counts_and_bodies():
     assert {key: len(form.devices) for key, form in FORMS.items()} == dict(
-        thesis=12, nmos=14, complementary=14, tgate=20)
+        thesis=12, nmos=14, complementary=14, differential=19, tgate=20)
     for form in FORMS.values():
         for line in dff_pg.subckt(form)[1:-1]:
             words = line.split()
@@ -220,10 +220,11 @@ def test_search_bounds_and_a_form_that_fails_at_1_ms(monkeypatch):
     assert dff_pg.clock_text(found["failing"]) == "none"
 
 
-def made_up_results(lost=(), failing=(), samples=None, leakage=None, phases=None):
+def made_up_results(lost=(), failing=(), samples=None, leakage=None, phases=None, pushed=None, unpaired=()):
     """Results in which every form and the extracted cell pass, except the (form, corner, level, value)
-    retentions in lost and the (form, corner) captures in failing; samples maps a form to its 1 ms count
-    and phases to its all-sample phase."""
+    retentions in lost and the (form, corner) captures in failing; samples maps a form to its 1 ms count,
+    phases to its all-sample phase and pushed to its settled clock-to-Q of a 1 (1 ns with 61 us phases);
+    unpaired holds the (form, corner) pairs that fail."""
     records = []
     keys = list(FORMS) + [dff_pg.EXTRACTED_KEY]
     for key in keys:
@@ -231,6 +232,12 @@ def made_up_results(lost=(), failing=(), samples=None, leakage=None, phases=None
             captures = (key, corner.name) not in failing
             records.append(dict(bench="capture", form=key, corner=corner.name, worst=0.0 if captures else 1.0,
                                 captures=captures, rise=1e-9, fall=1e-9))
+        records.append(dict(bench="settle", form=key, corner=dff_pg.SLOW.name, worst=0.0, captures=True,
+                            rise=(pushed or {}).get(key, 1e-9), fall=1e-9))
+        for corner in dff_pg.CI_CORNERS:
+            captures = (key, corner.name) not in unpaired
+            records.append(dict(bench="pair", form=key, corner=corner.name, worst=0.0 if captures else 0.4,
+                                captures=captures))
         for corner in RETENTION_CORNERS:
             for level in LEVELS:
                 for value in (0, 1):
@@ -252,6 +259,50 @@ def made_up_results(lost=(), failing=(), samples=None, leakage=None, phases=None
                      capacitors=73, capacitance=6.9e-15, resistors=0, offsets=offsets)
     meta = dict(commit="0000000", dirty=False, seconds=60.0, workers=3, cores=8, runs=1000, extracted=extracted)
     return dict(meta=meta, records=records, samples=[], search=search)
+
+
+def test_push_out_takes_the_later_edge_in_either_order():
+    settled = dict(rise=1.0e-6, fall=20e-6)
+    assert dff_pg.push_out(dict(rise=1.5e-6, fall=21e-6), settled) == pytest.approx(0.5)
+    assert dff_pg.push_out(dict(rise=1.01e-6, fall=30e-6), settled) == pytest.approx(0.5)
+    assert dff_pg.push_out(dict(rise=None, fall=21e-6), settled) is None
+    assert dff_pg.push_out(dict(rise=1e-6, fall=21e-6), dict(rise=None, fall=20e-6)) is None
+    with pytest.raises(StudyError):
+        dff_pg.push_out(dict(rise=1e-6, fall=21e-6), dict(rise=0.0, fall=20e-6))
+
+
+def test_push_out_just_past_its_limit_is_a_miss():
+    slow = dff_pg.SLOW.name
+    # 1 ns against 0.9088 ns is +10.04%, and against 0.9095 ns +9.95%
+    found = dff_pg.verdicts(made_up_results(pushed=dict(nmos=0.9088e-9, complementary=0.9095e-9)))
+    assert found["nmos"]["misses"] == [(f"clock-to-Q at {slow}, D set up 61 us against 16 ms ahead", "+10.0%")]
+    assert not found["nmos"]["accepted"]
+    assert found["complementary"]["accepted"]
+
+
+def test_pair_probes_follow_the_first_flip_flop_one_cycle_late():
+    phase = dff_pg.PHASE
+    found = dff_pg.pair_probes((0, 1, 1), phase)
+    assert found == [(4 * phase, 0), (5 * phase, 0), (6 * phase, 1), (7 * phase, 1)]
+
+
+def test_a_failing_pair_is_a_miss():
+    slow = dff_pg.SLOW.name
+    found = dff_pg.verdicts(made_up_results(unpaired=[("differential", slow)]))
+    assert found["differential"]["misses"] == [(f"a pair at {slow}", "second Q 40% of VDD off its rail")]
+    results = made_up_results(unpaired=[(dff_pg.EXTRACTED_KEY, slow)])
+    found = dff_pg.verdicts(results)
+    kept = dff_pg.extracted_verdict(results, found, dff_pg.CLOCK / 2)
+    assert f"a pair of it fails at {slow}" in kept["short"]
+
+
+def test_a_form_that_does_not_capture_at_the_settled_phase_misses():
+    results = made_up_results()
+    for record in results["records"]:
+        if record["bench"] == "settle" and record["form"] == "differential":
+            record.update(captures=False, rise=None, fall=None)
+    found = dff_pg.verdicts(results)
+    assert found["differential"]["misses"][-1][1] == "no capture"
 
 
 def test_choose_takes_the_smallest_accepted_form_in_either_order():
@@ -400,7 +451,7 @@ def test_the_bench_instantiates_the_extracted_netlist():
     forms, base = dff_pg.study_forms()
     assert base == chosen_key()
     form = forms[dff_pg.EXTRACTED_KEY]
-    assert form.nodes == FORMS[chosen_key()].nodes and len(form.devices) == 14
+    assert form.nodes == FORMS[chosen_key()].nodes and len(form.devices) == len(FORMS[chosen_key()].devices)
     deck = dff_pg.capture_deck(form, dff_pg.SLOW, dff_pg.PHASE)
     body = dff_pg.EXTRACTED.read_text().partition(".subckt DFF_PG D CK Q VDD VNW VSS\n")[2]
     body = body.partition(".ends")[0].splitlines()
@@ -502,3 +553,20 @@ def test_retention_against_a_second_simulation(tmp_path):
         times, q = dff_pg.wave(folder, 1)
         assert abs(record["q_end"] - q[-1]) < 0.01 * vdd
         assert abs(record["q_op"] - q[-1]) < 0.01 * vdd
+
+
+# the push-out row against the characteriser
+
+def test_characterised_setup_at_slow_is_shorter_than_one_phase():
+    """The study's push-out row passes for the chosen form, so the characteriser's setup times at
+    slow_0p36V_m40C, taken by its own 10% push-out search, must all lie below one 61 us phase."""
+    from erva import datasheet
+    text = (ROOT / "doc" / "study" / "dff_pg.md").read_text()
+    assert re.search(rf"^\| {dff_pg.NAMES[chosen_key()]} \| [^|]+ \| [^|]+ \| [^|]+ \| yes \|$", text, re.M)
+    library = datasheet.Library(ROOT / "lib" / "erva_slow_0p36V_m40C.lib")
+    setup, where = datasheet.timing_group(library, "DFF_PG", "D", "CK", "setup_rising")
+    for name in ("rise_constraint", "fall_constraint"):
+        grid = datasheet.read_grid(datasheet.one_table(setup, name, where), library.templates, library.units,
+                                   library.units.time, where)
+        worst = max(value for row in grid.values for value in row) * 1e-9
+        assert 0 < worst < dff_pg.PHASE, (name, worst)

@@ -39,6 +39,12 @@ VNW_STANDBY = 1.20
 HOLD = 1.0
 HOLD_STEP = 1e-3
 
+# the age of D at the clock edge: one phase against a phase long enough for an NMOS-passed 1 to settle
+SETTLED_PHASE = 16e-3
+PUSH_OUT = 0.10
+
+PAIR_CYCLES = (0, 1, 0, 1, 1, 0, 0, 1)
+
 SAMPLES = 30
 SEED = 1101
 SAMPLE_PHASE = 1e-3
@@ -158,7 +164,31 @@ def transmission():
         + gate("sf", "s1", "cn", "cp", FEEDBACK_N, FEEDBACK_P)))
 
 
-FORMS = {form.key: form for form in (thesis(), all_nmos(), complementary(), transmission())}
+def differential(reader=READER, master=PASS, slave=PASS, feedback_gate=(0.25, 0.13), feedback_p=(0.30, 0.30),
+                 clock_n=(0.25, 0.20), feedback_pmos=(0.15, 0.30)):
+    """The all-NMOS form with D also inverted and written into the master's second node, and a PMOS beside
+    each feedback gate.
+
+    Each master node then takes its 0 through a fully-on NMOS, and each closed latch restores its 1 through
+    the PMOS, so no node is left at the creeping level that an NMOS passes. The wider feedback-inverter PMOS
+    carry the off current of the long pass gates at fs, 125 C with VNW raised. The clock inverter's NMOS is
+    0.20 um long because at 0.13 um cn lags CK by about 2.6 us at ss, -40 C, longer than the clock-to-Q of a
+    1, so a flip-flop driving another one directly overruns its open master. At 0.50 um the master shuts
+    before it has settled.
+    """
+    feedback = (FEEDBACK_N, feedback_p)
+    return Form("differential", "differential NMOS pass gates into the master, transmission-gate feedback, local "
+                "clock and data inverters", tuple(
+                    inverter("CK", "cn", clock_n) + [Device("nmos", "D", "cn", "m1", *master)]
+                    + inverter("m1", "m2", *reader) + inverter("m2", "mf", *feedback)
+                    + [Device("nmos", "mf", "CK", "m1", *feedback_gate), Device("nmos", "m2", "CK", "s1", *slave)]
+                    + inverter("s1", "Q", *reader) + inverter("Q", "sf", *feedback)
+                    + [Device("nmos", "sf", "cn", "s1", *feedback_gate)]
+                    + inverter("D", "db", *reader) + [Device("nmos", "db", "cn", "m2", *master)]
+                    + [Device("pmos", "mf", "cn", "m1", *feedback_pmos), Device("pmos", "sf", "CK", "s1", *feedback_pmos)]))
+
+
+FORMS = {form.key: form for form in (thesis(), all_nmos(), complementary(), differential(), transmission())}
 
 
 def subckt(form, name=None):
@@ -499,6 +529,49 @@ def capture_job(work, form, corner, phase=PHASE, values=CYCLES, seed=None, name=
                 runs=1)
 
 
+def pair_deck(form, corner, phase=PHASE, values=PAIR_CYCLES):
+    """The capture bench with a second flip-flop on the first one's Q, sharing its clock pin."""
+    vdd, ramp = corner.vdd, min(corner.ramp, phase / 20)
+    clock = clock_points(phase, len(values), vdd, ramp)
+    data = data_points(values, phase, vdd, ramp)
+    initial = cell_nodes(form, stored(values[0], 1 - values[0], 0), vdd)
+    lines = header(f"{form.key} pair at {corner.name}, {phase * 1e6:.6g} us phases", corner)
+    lines += circuit(form, corner, clock, data, initial=initial)
+    lines += ["XFF2 q ck q2 vdd_cell vnw_cell VSS DUT"] + [f"XM{index} q2 y{index} VDD VNW VSS INV_X1"
+                                                         for index in range(LOADS)]
+    stop = (2 * len(values) + 1.05) * phase
+    return transient(lines, stop, phase / 20, ["ck", "d", "q", "q2"])
+
+
+def pair_probes(values, phase):
+    """The second flip-flop's Q, which takes each value one rising edge after the first one."""
+    return [(when + 2 * phase, value) for when, value in probes(values[:-1], phase)]
+
+
+def pair_job(work, form, corner, phase=PHASE, values=PAIR_CYCLES):
+    folder = Path(work) / "pair" / f"{form.key}_{corner.name}"
+    simulate(folder, pair_deck(form, corner, phase, values))
+    times, _, _, _, second = wave(folder, 4)
+    worst = judge(times, second, pair_probes(values, phase), corner.vdd)
+    return dict(bench="pair", form=form.key, corner=corner.name, worst=worst, captures=worst <= LEVEL, runs=1)
+
+
+def settle_job(work, form, corner=SLOW, phase=SETTLED_PHASE):
+    """The capture bench with D set up a long phase ahead of each edge, the reference of the push-out row."""
+    return dict(capture_job(work, form, corner, phase), bench="settle")
+
+
+def push_out(capture, settled):
+    """The larger growth of the two clock-to-Q edges with D set up one phase ahead against a settled phase;
+    None where either run does not capture."""
+    edges = [(capture[edge], settled[edge]) for edge in ("rise", "fall")]
+    if any(short is None or long is None for short, long in edges):
+        return None
+    if any(long <= 0 for _, long in edges):
+        raise StudyError("a settled clock-to-Q must be positive")
+    return max(short / long - 1 for short, long in edges)
+
+
 # retention
 
 def retention_deck(form, corner, value, level, hold=HOLD):
@@ -709,7 +782,7 @@ def mismatch_check(work, form, seeds=(SEED, SEED + 1)):
     return {str(seed): values for seed, values in found.items()}
 
 
-JOBS = dict(capture=capture_job, retention=retention_job, energy=energy_job, leakage=leakage_job)
+JOBS = dict(capture=capture_job, settle=settle_job, pair=pair_job, retention=retention_job, energy=energy_job, leakage=leakage_job)
 
 
 def execute(job):
@@ -719,7 +792,7 @@ def execute(job):
 
 # the run
 
-CANDIDATES = ("thesis", "nmos", "complementary")
+CANDIDATES = ("thesis", "nmos", "complementary", "differential")
 COMPARISON = "tgate"
 
 
@@ -793,6 +866,8 @@ def plan(work, forms):
     jobs = []
     for form in forms.values():
         jobs += [("capture", (work, form, corner)) for corner in CAPTURE_CORNERS]
+        jobs.append(("settle", (work, form)))
+        jobs += [("pair", (work, form, corner)) for corner in CI_CORNERS]
         jobs += [("retention", (work, form, corner, value, level)) for corner in RETENTION_CORNERS
                  for level in LEVELS for value in (0, 1)]
         jobs.append(("energy", (work, form)))
@@ -854,11 +929,15 @@ def study(work, workers=3, netlist=EXTRACTED):
 # verdicts
 
 def index(results):
-    found = dict(capture={}, retention={}, energy={}, leakage={})
+    found = dict(capture={}, settle={}, pair={}, retention={}, energy={}, leakage={})
     for record in results["records"]:
         bench = record["bench"]
         if bench == "capture":
             found["capture"][(record["form"], record["corner"])] = record
+        elif bench == "settle":
+            found["settle"][record["form"]] = record
+        elif bench == "pair":
+            found["pair"][(record["form"], record["corner"])] = record
         elif bench == "retention":
             found["retention"][(record["form"], record["corner"], record["level"], record["value"])] = record
         elif bench == "energy":
@@ -892,6 +971,8 @@ def row_keys(results):
 
 def complete(data, searched, keys):
     wanted = [("capture", (key, corner.name)) for key in keys for corner in CAPTURE_CORNERS]
+    wanted += [("settle", key) for key in keys]
+    wanted += [("pair", (key, corner.name)) for key in keys for corner in CI_CORNERS]
     wanted += [("retention", (key, corner.name, level, value)) for key in keys for corner in RETENTION_CORNERS
                for level in LEVELS for value in (0, 1)]
     wanted += [("energy", key) for key in keys]
@@ -931,6 +1012,14 @@ def verdicts(results):
         for corner, value in lost(standby):
             record = data["retention"][(key, corner.name, standby, value)]
             misses.append((f"retention of {value} at {corner.name}, CK {standby}", retention_text(record, corner.vdd)))
+        for corner in CI_CORNERS:
+            record = data["pair"][(key, corner.name)]
+            if not record["captures"]:
+                misses.append((f"a pair at {corner.name}", f"second Q {record['worst'] * 100:.0f}% of VDD off its rail"))
+        growth = push_out(data["capture"][(key, SLOW.name)], data["settle"][key])
+        if growth is None or growth > PUSH_OUT:
+            misses.append((f"clock-to-Q at {SLOW.name}, D set up 61 us against {SETTLED_PHASE * 1e3:g} ms ahead",
+                           "no capture" if growth is None else f"{growth * 100:+.1f}%"))
         passing = search_found[key]["tried"][f"{SAMPLE_PHASE:.12g}"]
         if passing < SAMPLES:
             misses.append(("mismatch capture with 1 ms phases", f"{passing} of {SAMPLES} samples capture"))
@@ -978,6 +1067,14 @@ def extracted_verdict(results, found, block):
         short.append(f"it fails to capture at {', '.join(failing)}")
     short += [f"it loses a stored {value} at {corner.name} with CK {level}" for corner in RETENTION_CORNERS
               for value in (0, 1) if not data["retention"][(key, corner.name, level, value)]["holds"]]
+    paired = [corner.name for corner in CI_CORNERS if not data["pair"][(key, corner.name)]["captures"]]
+    if paired:
+        short.append(f"a pair of it fails at {', '.join(paired)}")
+    growth = push_out(data["capture"][(key, SLOW.name)], data["settle"][key])
+    if growth is None or growth > PUSH_OUT:
+        short.append(f"its clock-to-Q at {SLOW.name} with D set up 61 us ahead is "
+                     + ("not measured" if growth is None else f"{growth * 100:+.1f}%")
+                     + f" against {SETTLED_PHASE * 1e3:g} ms")
     passing = searched["tried"][f"{SAMPLE_PHASE:.12g}"]
     if passing < SAMPLES:
         short.append(f"only {passing} of {SAMPLES} mismatch samples capture with 1 ms phases")
@@ -991,7 +1088,8 @@ def extracted_verdict(results, found, block):
 # the document
 
 UNITS = {TYPICAL.name: (1e-9, "ns"), SLOW.name: (1e-6, "us"), HIGH.name: (1e-12, "ps")}
-NAMES = dict(thesis="thesis", nmos="all-NMOS", complementary="complementary", tgate="transmission gate")
+NAMES = dict(thesis="thesis", nmos="all-NMOS", complementary="complementary", differential="differential",
+             tgate="transmission gate")
 
 
 def run_name(meta):
@@ -1163,7 +1261,8 @@ def document(results, schematic_path=SCHEMATIC):
         rows.append([NAMES[key], form.title.split(": ", 1)[-1], len(form.devices), f"{sites} ({width:.2f} um)"])
     lines += [markdown(["form", "pass and feedback gates", "devices", "sites (width)"], rows), ""]
     lines += [
-        "Every form's feedback inverters are 0.15 / 0.13 (NMOS) and 0.15 / 0.30 (PMOS). The thesis's form "
+        "The feedback inverters are 0.15 / 0.13 (NMOS) and 0.15 / 0.30 (PMOS), except in the differential form. "
+        "The thesis's form "
         "is drawn with INV_X1 readers, 0.30 / 0.13 pass gates and 0.15 / 0.13 feedback gates. The all-NMOS and "
         "complementary forms pass through NMOS of 0.25 / 0.50. At ss and -40 C a 0.50 um NMOS drives about "
         "120 times more than a 0.13 um one (the reverse short-channel effect), so the long NMOS is the "
@@ -1172,6 +1271,25 @@ def document(results, schematic_path=SCHEMATIC):
         "0.40 / 0.30 PMOS, which sets their switching threshold below the weak 1. The feedback gates are "
         "0.25 / 0.13 NMOS in the all-NMOS form and 0.25 / 0.30 PMOS in the complementary form. The "
         "transmission-gate form uses INV_X1 sizes for its pass gates and readers.",
+        "",
+        "The all-NMOS form's weak 1 also sets its timing. The master node keeps rising for milliseconds after D "
+        "has changed, so the clock-to-Q of a captured 1 depends on how long D was steady, and a setup time "
+        "taken by a 10% clock-to-Q push-out grows to milliseconds at the slow corner. The differential form "
+        "removes the weak levels. A second master pass gate (0.25 / 0.50, on cn) writes the inverse of D, from "
+        "a local data inverter sized as a reader, into the reader's output m2, so each master node takes its 0 "
+        "through a fully-on NMOS. A 0.15 / 0.30 PMOS beside each feedback gate (on cn in the master, on CK in "
+        "the slave) restores the 1 of a closed latch. Its feedback-inverter PMOS are 0.30 / 0.30, wide enough "
+        "to carry the off current of the long pass gates at fs and 125 C while VNW reverse-biases them, and "
+        "its clock inverter's NMOS is 0.25 / 0.20, so that cn follows CK closely enough for one flip-flop to "
+        "drive another directly.",
+        "",
+        "Trial runs at slow_0p36V_m40C led to this form. A PMOS half-keeper on each latch node fails to capture "
+        "at sf and -40 C, where a 0.15 / 0.13 PMOS drives about 14 times the current of the driving INV_X1's "
+        "NMOS. Without the PMOS feedback gates the clock-to-Q of a 1 behind a 100 us clock ramp is 8.0 us with "
+        "D set up 61 us ahead and 4.4 us with D set up 16 ms ahead, and with them 8.8 us in both cases. With a "
+        "0.13 um clock-inverter NMOS cn lags CK by about 2.6 us, longer than the clock-to-Q, so the second "
+        "flip-flop of a pair sees its D change while its master is still open and ends the high phase 17% of "
+        "VDD off its rail. With a 0.50 um one the master shuts before it has settled.",
         "",
         "These sizes were picked in trial runs over the reader, pass-gate and feedback-gate sizes, which are "
         "not part of the study's run. The slow corners want a low reader threshold and the hot fs corner in "
@@ -1238,6 +1356,12 @@ def document(results, schematic_path=SCHEMATIC):
                    "every sample captures"],
                   ["clock-to-Q", "the capture bench at the CI corners", "CK at the pin to Q, both at half VDD, "
                    "the slower of the two edges of each direction"],
+                  ["pair", "the capture bench with eight edges writing 0, 1, 0, 1, 1, 0, 0, 1 and a second "
+                   "flip-flop on the same clock pin whose D is the first one's Q, four INV_X1 on its Q",
+                   "the second Q at every probe, one cycle behind"],
+                  ["push-out", f"the capture bench at {SLOW.name} with {SETTLED_PHASE * 1e3:g} ms phases, so D is "
+                   f"steady {SETTLED_PHASE * 1e3:g} ms before each edge instead of 61 us",
+                   "the clock-to-Q of each direction against the capture bench's"],
                   ["energy", "at typ_0p40V_25C with 1 us phases, D toggling for two cycles, then steady at 1 and at "
                    "0 for two cycles each", "energy from the cell's VDD and VNW, plus VDD times the charge the "
                    "drivers put into CK and D on their rising edges, per cycle"],
@@ -1259,8 +1383,35 @@ def document(results, schematic_path=SCHEMATIC):
     lines += ["## Acceptance", "",
               "A form is accepted when it captures both values at every corner below, keeps both states for 1 s "
               "at every retention corner with CK at the level its datasheet names, and captures in all "
-              f"{SAMPLES} mismatch samples with 1 ms phases, so that function and not speed is judged.",
+              f"{SAMPLES} mismatch samples with 1 ms phases, so that function and not speed is judged. It must "
+              f"also settle within one phase at {SLOW.name}. Its clock-to-Q with D set up 61 us ahead of the "
+              f"edge may exceed that with D set up {SETTLED_PHASE * 1e3:g} ms ahead by at most "
+              f"{PUSH_OUT * 100:.0f}%. This is the study's own form of the characteriser's 10% push-out rule, with "
+              "a reference taken at one fixed age of D, so a form that passes should have a setup time shorter "
+              "than one phase of the 8.192 kHz clock. The cross-checks compare it with the characterised setup. "
+              "And a flip-flop driving another one's D directly "
+              "must pass the new value only at the next edge, at every CI corner, so that its hold time is "
+              "shorter than its own clock-to-Q.",
               "", "### Capture with 61 us phases, driving four INV_X1", "", markdown(header, rows), ""]
+    rows = [[names[key]] + [mark(data["pair"][(key, corner.name)]["captures"]) for corner in CI_CORNERS]
+            for key in keys]
+    lines += ["### A pair with 61 us phases", "", markdown(["form"] + [corner.name for corner in CI_CORNERS], rows),
+              ""]
+    rows = []
+    scale = UNITS[SLOW.name][0]
+    for key in keys:
+        short, settled = data["capture"][(key, SLOW.name)], data["settle"][key]
+        growth = push_out(short, settled)
+        row = [names[key]]
+        for record in (short, settled):
+            row.append("-" if record["rise"] is None else
+                       f"{significant(record['rise'] / scale)} / {significant(record['fall'] / scale)}")
+        row += ["-" if growth is None else f"{growth * 100:+.1f}%", mark(growth is not None and growth <= PUSH_OUT)]
+        rows.append(row)
+    lines += [f"### Clock-to-Q at {SLOW.name} against the age of D", "",
+              "Clock-to-Q is given as Q rising / Q falling in us, and the push-out is the larger growth of the two.",
+              "", markdown(["form", "D 61 us ahead", f"D {SETTLED_PHASE * 1e3:g} ms ahead", "push-out", "settles"],
+                           rows), ""]
     header = ["form", "CK"] + [corner.name for corner in RETENTION_CORNERS]
     rows = []
     for key in keys:
@@ -1382,11 +1533,14 @@ def document(results, schematic_path=SCHEMATIC):
               "a factor of two of two INV_X1 fanout-of-4 stages (its pass gate and its reader). Its retention "
               "bench at tt, 85 C, shortened to 20 ms, must end within 1% of VDD of the same standby circuit "
               "started at the ideal stored state. And the chosen form with its master pass gate made 0.15 / 0.13, "
-              "like the thesis's form, must fail to capture at slow_0p36V_m40C.", "",
+              "like the thesis's form, must fail to capture at slow_0p36V_m40C. The push-out row is compared with the "
+              "characteriser, whose setup times for the chosen form at slow_0p36V_m40C must all be shorter than "
+              "one 61 us phase where the row passes.", "",
               "## Not studied", "",
               *(["- Wire resistance, which the extraction does not hold."] if not cell["resistors"] else []),
               "- The other forms as drawn, because only the chosen form has a layout.",
-              "- Setup and hold times, which the characteriser measures.",
+              "- Setup and hold times, which the characteriser measures. The push-out row bounds the setup time at "
+              "the slow corner only.",
               "- Mismatch at the retention corners, and at any corner other than slow_0p36V_m40C.",
               "- The kit's sg13g2_dfrbpq_1, which `doc/compare.md` runs through the same energy bench.", "",
               "## Run", "", f"Every figure here comes from one run: {run_line(meta)}. The work folder "

@@ -26,7 +26,7 @@ The project needs the `signoff` command, which is the library's sign-off. `make 
 | INV_X1 | Y = !A | 3 | 1.44 |
 | NAND2_X1 | Y = !(A & B) | 4 | 1.92 |
 | BUF_X2 | Y = A | 5 | 2.40 |
-| DFF_PG | Q = D at the rising CK | 17 | 8.16 |
+| DFF_PG | Q = D at the rising CK | 20 | 9.60 |
 | TAP_VNW | NWell to VNW, substrate to VSS | 2 | 0.96 |
 | FILL | rails and wells | 1 | 0.48 |
 
