@@ -570,3 +570,29 @@ def test_characterised_setup_at_slow_is_shorter_than_one_phase():
                                    library.units.time, where)
         worst = max(value for row in grid.values for value in row) * 1e-9
         assert 0 < worst < dff_pg.PHASE, (name, worst)
+
+
+def test_a_stalled_capture_runs_once_more_with_finer_steps(tmp_path, monkeypatch):
+    decks = []
+
+    def stalled(folder, deck, expect=()):
+        decks.append((Path(folder), deck))
+        if len(decks) == 1:
+            raise ngspice.SimulationError(f"ngspice failed in {folder}: doAnalyses: TRAN:  Timestep too small")
+        raise StudyError("stop here")
+
+    monkeypatch.setattr(dff_pg, "simulate", stalled)
+    with pytest.raises(StudyError, match="stop here"):
+        dff_pg.capture_job(tmp_path, FORMS["nmos"], dff_pg.SLOW)
+    assert decks[1][0] == decks[0][0] / "finer"
+    step = dff_pg.PHASE / 20
+    assert f" 0 {step:.6g}\n" in decks[0][1] and f" 0 {step / 3:.6g}\n" in decks[1][1]
+
+
+def test_a_capture_that_fails_otherwise_is_not_run_again(tmp_path, monkeypatch):
+    def broken(folder, deck, expect=()):
+        raise ngspice.SimulationError(f"ngspice failed in {folder}: singular matrix")
+
+    monkeypatch.setattr(dff_pg, "simulate", broken)
+    with pytest.raises(ngspice.SimulationError, match="singular matrix"):
+        dff_pg.capture_job(tmp_path, FORMS["nmos"], dff_pg.SLOW)

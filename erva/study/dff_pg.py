@@ -446,7 +446,7 @@ def transient(lines, stop, step, vectors):
     return "\n".join(lines + control) + "\n"
 
 
-def capture_deck(form, corner, phase, values=CYCLES, seed=None, title="capture"):
+def capture_deck(form, corner, phase, values=CYCLES, seed=None, title="capture", steps=20):
     """The thesis's functional test: D changes at each falling edge, Q starts opposite the first value."""
     vdd, ramp = corner.vdd, min(corner.ramp, phase / 20)
     clock = clock_points(phase, len(values), vdd, ramp)
@@ -455,7 +455,7 @@ def capture_deck(form, corner, phase, values=CYCLES, seed=None, title="capture")
     lines = header(f"{form.key} {title} at {corner.name}, {phase * 1e6:.6g} us phases", corner, seed)
     lines += circuit(form, corner, clock, data, initial=initial)
     stop = (2 * len(values) + 1.05) * phase
-    return transient(lines, stop, phase / 20, ["ck", "d", "q", "xff.m1", "xff.s1"])
+    return transient(lines, stop, phase / steps, ["ck", "d", "q", "xff.m1", "xff.s1"])
 
 
 def probes(values, phase):
@@ -520,13 +520,21 @@ def wave(folder, vectors):
 
 def capture_job(work, form, corner, phase=PHASE, values=CYCLES, seed=None, name=None):
     folder = Path(work) / "capture" / (name or f"{form.key}_{corner.name}_{phase * 1e6:.6g}us")
-    simulate(folder, capture_deck(form, corner, phase, values, seed))
+    runs = 1
+    try:
+        simulate(folder, capture_deck(form, corner, phase, values, seed))
+    except ngspice.SimulationError as error:
+        # a mismatch sample can stall the step control on a driver's edge; a step a third as long gets past it
+        if "timestep too small" not in str(error).lower():
+            raise
+        folder, runs = folder / "finer", 2
+        simulate(folder, capture_deck(form, corner, phase, values, seed, steps=3 * 20))
     times, ck, _, q, _, _ = wave(folder, 5)
     worst = judge(times, q, probes(values, phase), corner.vdd)
     delay = clock_to_q(times, ck, q, values, phase, corner.vdd) if worst <= LEVEL else None
     return dict(bench="capture", form=form.key, corner=corner.name, phase=phase, seed=seed, worst=worst,
                 captures=worst <= LEVEL, rise=delay[0] if delay else None, fall=delay[1] if delay else None,
-                runs=1)
+                runs=runs)
 
 
 def pair_deck(form, corner, phase=PHASE, values=PAIR_CYCLES):
@@ -1342,7 +1350,9 @@ def document(results, schematic_path=SCHEMATIC):
               "and 75%. Every form runs at schematic level and the extracted row on its extracted subcircuit, both "
               "on `cornerMOSlv.lib`, with one ngspice thread per run, "
               "Gear integration and an absolute current tolerance of 1 fA. A run whose log holds an error, or "
-              "whose operating point needed ngspice's pseudo-transient fallback, stops the study.",
+              "whose operating point needed ngspice's pseudo-transient fallback, stops the study. The one "
+              "exception is a capture run that stalls in ngspice's step control (timestep too small), as a "
+              "mismatch sample can on a driver's edge. It is run once more with a step a third as long.",
               "",
               markdown(["bench", "what runs", "judged by"], [
                   ["capture", "Q starts opposite the first value, then four rising edges write 0, 1, 0, 1 with "
