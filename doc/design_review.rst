@@ -623,18 +623,99 @@ schematic level.
        time at slow_0p36V_m40C is 0.37 to 3.4 ms, and wake4's path into it misses
        the 4.096 kHz clock by 974 us. The study judged capture only.
      - high
-     - None yet. The fix is in the cell: a device that restores the master and
-       slave nodes while their pass gates are open.
-     - ``make block`` (``erva blocksta`` prints the slack and opens it through
-       ``wake4:slack:slow_0p36V_m40C`` in ``signoff/pending``), and signoff's arcs
-       check, whose clock-to-Q items for a 1 are 9.5 to 17.3% over the table.
+     - DFF_PG was drawn again in the study's differential form (rows X1 to X6
+       below). A second master pass gate writes the inverse of D into the
+       reader's output, so each master node takes its 0 through a fully-on NMOS,
+       and a PMOS beside each feedback gate restores the 1 of a closed latch.
+     - The study's push-out row, and ``make block``: at commit e7fe855 the
+       characterised setup of DFF_PG at slow_0p36V_m40C is at most 43 us, and
+       wake4's slack there is +167.7 us at 4.096 kHz.
    * - F7
      - The planted fault that exchanges DFF_PG's clock phases in schematic and
        layout leaves a layout that Magic does not finish extracting within
        signoff's time-out, so the logic check never runs on it.
      - medium
-     - None yet; the exchanged gates need another drawing.
-     - ``erva:faults:dff_pg_swap`` in ``signoff/pending``.
+     - The patch was drawn again on the new layout. The clock inverter's gate and
+       drain change places and the poly bar under the NMOS row takes cn, so the
+       patched layout is clean in the kit's DRC, matches the patched schematic,
+       and Magic extracts it in about a second.
+     - signoff's faults check: ``dff_pg_swap`` fails ``logic:DFF_PG``.
+
+DFF_PG's second form
+--------------------
+
+Probes at schematic level on the drawn all-NMOS form (rows F5 and F6) led to the
+differential form, and a reviewer who had no part in it then read the issue and
+the plan and ran the study's own benches, with mismatch, on the first version of
+it (17 devices, 0.13 um clock-inverter NMOS, no PMOS feedback gates). The figures
+are at slow_0p36V_m40C unless a row names another corner.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 38 8 30 24
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - X1
+     - A PMOS half-keeper on each latch node (W 0.15 um, L 0.5 to 2.0 um) stops
+       the all-NMOS form capturing at slow and at sf, -40 C, because a 0.15 / 0.13
+       PMOS drives 18.5 nA at sf, -40 C against 1.3 nA of the driving INV_X1's
+       NMOS.
+     - high
+     - No keeper. The master is written from both sides instead.
+     - The study's text on the forms.
+   * - X2
+     - With the clock-inverter NMOS at 0.13 um, cn lags CK by 2.6 us, longer than
+       the clock-to-Q of a 1 (0.88 us, or 1.24 us into another DFF_PG's D). The
+       second of two DFF_PG in series ends its high phase 17% of VDD off its rail.
+       At 0.50 um the lag is 0.56 us, but the master shuts before it has settled
+       and the clock-to-Q of a 1 is 53% longer with D set up 61 us ahead than 16 ms
+       ahead.
+     - high
+     - The clock inverter's NMOS is 0.25 / 0.20 um. Lengths from 0.16 to 0.30 um
+       passed both the pair and the push-out in the trials.
+     - The study's pair row at every CI corner, on schematic and extracted
+       netlists.
+   * - X3
+     - With the differential master alone, the clock-to-Q of a 1 behind a 100 us
+       clock ramp is 8.0 us with D set up 61 us ahead and 4.4 us with D set up
+       16 ms ahead, because the closed latch still holds its 1 through an NMOS.
+       The characterised setup at the largest clock slew (62.7 us) was 3.1 ms.
+     - high
+     - A 0.15 / 0.30 PMOS beside each feedback gate. Clock-to-Q behind the 100 us
+       ramp is then 8.8 us both ways, and the characterised setup is at most 43 us.
+     - ``tests/test_study_dff.py`` (every setup time at slow_0p36V_m40C below one
+       61 us phase).
+   * - X4
+     - With mismatch, the first version loses a stored 0 at fs, 125 C with CK
+       parked high in 7 of 30 samples (m2 pulled towards db through the new pass
+       gate), and both that version and the all-NMOS form lose states at sf,
+       125 C in 3 or 4 of 30. No clock level holds every sample.
+     - high
+     - None in this issue. The study's retention rows run without mismatch, as
+       the issue names them. Retention under mismatch is ``make mismatch``'s.
+     - ``plan:review2:mismatch`` in ``signoff/pending``, until the mismatch
+       configuration runs retention.
+   * - X5
+     - The slave still passes a 1 through an NMOS, so the clock-to-Q of a
+       captured 0 is 24.9 us, 28 times that of a 1, and with mismatch it reaches
+       47.9 us. At 61 us phases 23 of 30 samples capture, all failures being
+       captured 0s.
+     - medium
+     - The block's clock stays 4.096 kHz, with this reason in
+       ``block/wake4/wake4.sdc``.
+     - The study's mismatch rows and its all-sample clock.
+   * - X6
+     - The push-out row's reference (D set up 16 ms ahead) is not shown to be the
+       characteriser's, whose nominal clock-to-Q settles by a 1% rule over a
+       sixteenfold half period.
+     - low
+     - The row is named the study's own rule, and compared once with the
+       characteriser.
+     - ``tests/test_study_dff.py``, as in X3.
 
 Second review of the plan
 -------------------------

@@ -8,7 +8,7 @@ XP1 m2 m1 VDD VNW sg13_lv_pmos w=0.40u l=0.30u ng=1 m=1
 XN3 mf m2 VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1
 XP2 mf m2 VDD VNW sg13_lv_pmos w=0.30u l=0.30u ng=1 m=1
 XN4 mf CK m1 VSS sg13_lv_nmos w=0.25u l=0.13u ng=1 m=1
-XN5 m2 CK s1 VSS sg13_lv_nmos w=0.25u l=0.50u ng=1 m=1
+XN5 m2 CK s1 VSS sg13_lv_nmos w=0.55u l=0.50u ng=1 m=1
 XN6 Q s1 VSS VSS sg13_lv_nmos w=0.20u l=0.50u ng=1 m=1
 XP3 Q s1 VDD VNW sg13_lv_pmos w=0.40u l=0.30u ng=1 m=1
 XN7 sf Q VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1

@@ -164,7 +164,7 @@ def transmission():
         + gate("sf", "s1", "cn", "cp", FEEDBACK_N, FEEDBACK_P)))
 
 
-def differential(reader=READER, master=PASS, slave=PASS, feedback_gate=(0.25, 0.13), feedback_p=(0.30, 0.30),
+def differential(reader=READER, master=PASS, slave=(0.55, 0.50), feedback_gate=(0.25, 0.13), feedback_p=(0.30, 0.30),
                  clock_n=(0.25, 0.20), feedback_pmos=(0.15, 0.30)):
     """The all-NMOS form with D also inverted and written into the master's second node, and a PMOS beside
     each feedback gate.
@@ -174,7 +174,7 @@ def differential(reader=READER, master=PASS, slave=PASS, feedback_gate=(0.25, 0.
     carry the off current of the long pass gates at fs, 125 C with VNW raised. The clock inverter's NMOS is
     0.20 um long because at 0.13 um cn lags CK by about 2.6 us at ss, -40 C, longer than the clock-to-Q of a
     1, so a flip-flop driving another one directly overruns its open master. At 0.50 um the master shuts
-    before it has settled.
+    before it has settled. The slave pass gate is wide because the slave still takes its 1 through it.
     """
     feedback = (FEEDBACK_N, feedback_p)
     return Form("differential", "differential NMOS pass gates into the master, transmission-gate feedback, local "
@@ -1289,7 +1289,8 @@ def document(results, schematic_path=SCHEMATIC):
         "the slave) restores the 1 of a closed latch. Its feedback-inverter PMOS are 0.30 / 0.30, wide enough "
         "to carry the off current of the long pass gates at fs and 125 C while VNW reverse-biases them, and "
         "its clock inverter's NMOS is 0.25 / 0.20, so that cn follows CK closely enough for one flip-flop to "
-        "drive another directly.",
+        "drive another directly. The slave still takes a 1 through its NMOS pass gate, which is 0.55 / 0.50 "
+        "so that it does so about 1.6 times faster than at 0.25 um.",
         "",
         "Trial runs at slow_0p36V_m40C led to this form. A PMOS half-keeper on each latch node fails to capture "
         "at sf and -40 C, where a 0.15 / 0.13 PMOS drives about 14 times the current of the driving INV_X1's "
@@ -1297,7 +1298,8 @@ def document(results, schematic_path=SCHEMATIC):
         "D set up 61 us ahead and 4.4 us with D set up 16 ms ahead, and with them 8.8 us in both cases. With a "
         "0.13 um clock-inverter NMOS cn lags CK by about 2.6 us, longer than the clock-to-Q, so the second "
         "flip-flop of a pair sees its D change while its master is still open and ends the high phase 17% of "
-        "VDD off its rail. With a 0.50 um one the master shuts before it has settled.",
+        "VDD off its rail. With a 0.50 um one the master shuts before it has settled. With a 0.25 um slave pass "
+        "gate 24 of 30 mismatch samples capture with 61 us phases, and with 0.55 um all 30 do.",
         "",
         "These sizes were picked in trial runs over the reader, pass-gate and feedback-gate sizes, which are "
         "not part of the study's run. The slow corners want a low reader threshold and the hot fs corner in "
