@@ -109,12 +109,11 @@ Review of the plan
        counter takes 40 to 70 us at slow_0p36V_m40C.
      - medium
      - The block is clocked at 8.192 kHz.
-     - wake4 registers its flag in DFF_PG on a 4.096 kHz clock (244.14 us), because
-       DFF_PG's mismatch samples all capture only up to 4.54 kHz (row F5). ``make
+     - wake4 registers its flag in DFF_PG on the 8.192 kHz clock, at which all 30
+       mismatch samples of the extracted DFF_PG capture (rows F3 and X5). ``make
        block`` prints its worst path and slack at the three Liberty corners and
        fails on negative slack at slow_0p36V_m40C unless ``signoff/pending`` lists
-       it (row U6); the path into DFF_PG misses by 974 us there (row F6). The
-       register-to-register paths of counter8 wait for DFF_PPC.
+       it (row U6). The register-to-register paths of counter8 wait for DFF_PPC.
    * - B5
      - The goal of a tenth of the kit cell's leakage holds (6 to 7%) only with NMOS
        of 0.15 um at L = 0.13 um. At 0.30 um NAND2 reaches 10.3%, a longer NMOS leaks
@@ -596,7 +595,8 @@ schematic level.
      - The 30-sample capture is judged with 1 ms phases, and the highest clock at
        which all samples capture bounds the block's clock.
      - The study's mismatch rows: DFF_PG captures in 30 of 30 samples with 1 ms
-       phases and in all up to 5.53 kHz, so wake4 is clocked at 4.096 kHz. This is
+       phases and in all up to 5.53 kHz, which held wake4 at 4.096 kHz until the
+       differential form (row X5) brought every sample to 8.192 kHz. This is
        case C4 of the plan's review.
    * - F4
      - A form that passes standby at 0.40 V without mismatch could fail the
@@ -612,10 +612,11 @@ schematic level.
        samples capture only up to 4.54 kHz. The schematic held both levels there,
        4.8% of VDD from the limit.
      - medium
-     - None yet. The 4.096 kHz block clock still holds. With a 10 ms VNW ramp the
-       state holds, and the parasitics are not the cause.
-     - The study's extracted row at commit 60a9a9f, and
-       ``plan:study:dff_pg_retention`` in ``signoff/pending``.
+     - The differential form (rows X1 to X6), whose PMOS feedback gates hold a
+       closed latch's 1 at full level.
+     - The study's extracted row: at commit ab5bc7d the drawn cell keeps all 8
+       stored states at both clock levels, the closest a stored 1 at
+       fs_0p36V_125C 4.7% of VDD off its rail.
    * - F6
      - The master node behind DFF_PG's NMOS pass gate creeps towards VDD for about
        30 us at typ_0p40V_25C and 40 ms at slow_0p36V_m40C, so the clock-to-Q of a
@@ -627,9 +628,9 @@ schematic level.
        below). A second master pass gate writes the inverse of D into the
        reader's output, so each master node takes its 0 through a fully-on NMOS,
        and a PMOS beside each feedback gate restores the 1 of a closed latch.
-     - The study's push-out row, and ``make block``: at commit e7fe855 the
-       characterised setup of DFF_PG at slow_0p36V_m40C is at most 43 us, and
-       wake4's slack there is +167.7 us at 4.096 kHz.
+     - The study's push-out row, and ``make block``: with the Liberty of commit
+       ab5bc7d the characterised setup of DFF_PG at slow_0p36V_m40C is at most
+       44 us, and wake4's slack there was +167.9 us at 4.096 kHz.
    * - F7
      - The planted fault that exchanges DFF_PG's clock phases in schematic and
        layout leaves a layout that Magic does not finish extracting within
@@ -686,7 +687,7 @@ are at slow_0p36V_m40C unless a row names another corner.
        The characterised setup at the largest clock slew (62.7 us) was 3.1 ms.
      - high
      - A 0.15 / 0.30 PMOS beside each feedback gate. Clock-to-Q behind the 100 us
-       ramp is then 8.8 us both ways, and the characterised setup is at most 43 us.
+       ramp is then 8.8 us both ways, and the characterised setup is at most 44 us.
      - ``tests/test_study_dff.py`` (every setup time at slow_0p36V_m40C below one
        61 us phase).
    * - X4
@@ -705,9 +706,11 @@ are at slow_0p36V_m40C unless a row names another corner.
        47.9 us. At 61 us phases 23 of 30 samples capture, all failures being
        captured 0s.
      - medium
-     - The block's clock stays 4.096 kHz, with this reason in
-       ``block/wake4/wake4.sdc``.
-     - The study's mismatch rows and its all-sample clock.
+     - The slave pass gate is 0.55 um wide. All 30 samples then capture with
+       61 us phases, on the schematic and on the extracted netlist, so the block's
+       clock is 8.192 kHz.
+     - The study's mismatch rows and its all-sample clock (8.19 kHz or more for
+       the extracted cell, at commit ab5bc7d).
    * - X6
      - The push-out row's reference (D set up 16 ms ahead) is not shown to be the
        characteriser's, whose nominal clock-to-Q settles by a 1% rule over a

@@ -1010,7 +1010,7 @@ def render_flipflop(cell, sources, command, libraries, kit_data):
     study_link = os.path.relpath(Path(sources.root) / study["study"], Path(sources.root) / "doc" / "cells")
     lines += ["## Design", ""]
     lines += [f"The form of {cell_name} was chosen by the flip-flop study ([{study['study']}]({study_link})), which "
-              "ran the low-voltage thesis's single-phase pass-gate flip-flop, two pass-gate forms suited to SG13G2 "
+              "ran the low-voltage thesis's single-phase pass-gate flip-flop, three pass-gate forms suited to SG13G2 "
               "and a transmission-gate flip-flop through capture, retention in standby and mismatch benches. "
               f"{cell_name} has {study['form']}. "
               f"With mismatch at slow_0p36V_m40C every sample captures up to {study['all_sample_clock_khz']:g} kHz, "

@@ -46,6 +46,11 @@ FO4_POINTS = 50
 VECTOR_POINTS = 20
 HANG_GUARD = 900
 
+# flip-flops: stored values in turn, so that each is followed once by itself and once by the other
+STORED = (0, 1, 1, 0, 0, 1)
+CLOCK_SHORTEST = 10e-9
+CLOCK_STEPS = 12
+
 LOG_FATAL = re.compile(r"error|warning|fail|abort|singular|timestep too small|no convergence|not found|"
                        r"unknown|cannot|can't|no such|unable", re.IGNORECASE)
 DONE = "erva_vmin_done"
@@ -428,6 +433,56 @@ def judge(cell, states, ends, supply):
     return misses
 
 
+def clocked(cell, setup, ports, supply, folder, phase, ramp):
+    """Stores each value of STORED in turn, with equal clock phases; returns the misses.
+
+    D takes the value at the falling edge before its capturing edge and goes to the opposite value in the
+    middle of the high phase. Q must show the stored value at the end of the high phase, which a master
+    that is open while the clock is high fails, and at the end of the low phase, after D has moved on.
+    """
+    clock, data, (output,) = cell.clock, cell.data, cell.outputs
+    nodes = {"VDD": "vdd", "VNW": "vdd", "VSS": "0", clock: "in_clock", data: "in_data", output: "out_q"}
+    clock_points, data_points = [(0.0, 0)], [(0.0, STORED[0])]
+    level = STORED[0]
+    for index, value in enumerate(STORED):
+        rise, middle, fall = (2 * index + 1) * phase, (2 * index + 1.5) * phase, (2 * index + 2) * phase
+        clock_points += [(rise, 0), (rise + ramp, 1), (fall, 1), (fall + ramp, 0)]
+        data_points += [(middle, level), (middle + ramp, 1 - value)]
+        level = 1 - value
+        if index + 1 < len(STORED) and STORED[index + 1] != level:
+            data_points += [(fall, level), (fall + ramp, STORED[index + 1])]
+            level = STORED[index + 1]
+    lines = [f".include {Path(setup.netlist).resolve()}", f"vsupply vdd 0 {supply:.9g}"]
+    for name, points in (("clock", clock_points), ("data", data_points)):
+        pwl = " ".join(f"{moment:.9e} {value * supply:.9g}" for moment, value in points)
+        lines.append(f"vinput_{name} in_{name} 0 PWL({pwl})")
+    lines.append(instance("xcell", ports, nodes, cell.name))
+    for index in range(1, FANOUT + 1):
+        lines.append(instance(f"xload{index}", ["A", "Y", *SUPPLIES],
+                              dict(A="out_q", Y=f"load{index}", VDD="vdd", VNW="vdd", VSS="0"), LOAD))
+    stop = (2 * len(STORED) + 1) * phase
+    analyses = transient(stop, phase / VECTOR_POINTS, "clocked.txt", ["out_q"])
+    simulate(folder, setup.init, deck(f"{cell.name} at {supply:.5f} V, clock phases of {phase:.4g} s", setup, lines,
+                                      analyses))
+    data = read_columns(Path(folder) / "clocked.txt")
+    ends = []
+    for index, value in enumerate(STORED):
+        for moment, phase_name in (((2 * index + 2) * phase, "high"), ((2 * index + 3) * phase, "low")):
+            ends.append((value, phase_name, value_at(data["time"], data["v(out_q)"], moment)))
+    return judge_clocked(cell, ends, supply)
+
+
+def judge_clocked(cell, ends, supply):
+    """Misses where Q ends a clock phase farther than 10% of the supply from the stored value's rail."""
+    misses = []
+    for number, (value, phase_name, level) in enumerate(ends):
+        want = cell.evaluate(cell.outputs[0], {"IQ": value, "IQN": 1 - value}) * supply
+        if abs(level - want) > SETTLED * supply:
+            misses.append(f"{cell.outputs[0]} ends the {phase_name} phase of cycle {number // 2 + 1} at {level:.4g} V "
+                          f"with {value} stored, not within {SETTLED:.0%} of {want:g} V")
+    return misses
+
+
 def vector_length(reference):
     """(vector, ramp) in s: 100 FO4 delays and never under 1 ms, with inputs ramped like an FO4 output."""
     if reference is None:
@@ -488,19 +543,55 @@ class Search:
         reference = self.reference(supply)
         vector, ramp = vector_length(reference)
         timing = f"FO4 {reference.delay:.3g} s" if reference else f"{REFERENCE} does not switch"
-        misses = vectors(self.cell, self.setup, self.ports, supply, self.setup.work / f"{supply:.5f}" / "vectors",
-                         vector, ramp)
+        if self.cell.sequential:
+            misses = clocked(self.cell, self.setup, self.ports, supply, self.setup.work / f"{supply:.5f}" / "clocked",
+                             vector, ramp)
+        else:
+            misses = vectors(self.cell, self.setup, self.ports, supply, self.setup.work / f"{supply:.5f}" / "vectors",
+                             vector, ramp)
         trial = Trial(supply, not misses, reference, vector, misses)
         self.trials[supply] = trial
         verdict = "functional" if trial.functional else f"fails, {misses[0]}"
         self.log(f"  {supply:.5f} V: {verdict} ({timing}, vectors of {vector:.3g} s)")
         return trial.functional
 
+    def clock_works(self, supply, phase):
+        """Whether the flip-flop keeps STORED with clock phases of phase, its inputs ramped as INV_X1's FO4."""
+        reference = self.reference(supply)
+        ramp = min(reference.ramp if reference else phase * RAMP_SHARE, phase / 20)
+        misses = clocked(self.cell, self.setup, self.ports, supply,
+                         self.setup.work / f"{supply:.5f}" / f"clock_{phase:.4e}", phase, ramp)
+        self.log(f"  {supply:.5f} V, phases of {phase:.4g} s: " + ("works" if not misses else f"fails, {misses[0]}"))
+        return not misses
+
+    def fastest(self, supply):
+        """(clock in Hz, bound) at supply; the bound is 1 where even CLOCK_SHORTEST phases work and -1 where
+        VECTOR_FLOOR phases already fail."""
+        phase, bound = clock_search(lambda phase: self.clock_works(supply, phase))
+        return 0.5 / phase, bound
+
     def run(self, parallel=True):
         supply, bound = search(self.functional, parallel=parallel)
         trials = [self.trials[key] for key in sorted(self.trials)]
         reference = self.references[supply]
         return Result(self.cell.name, self.setup.corner, supply, bound, reference.delay if reference else None, trials)
+
+
+def clock_search(works, shortest=CLOCK_SHORTEST, longest=VECTOR_FLOOR, steps=CLOCK_STEPS):
+    """(phase, bound): the shortest working phase found by halvings on a log scale between shortest and
+    longest; bound 1 where shortest works, -1 where longest fails (phase is then longest)."""
+    if works(shortest):
+        return shortest, 1
+    if not works(longest):
+        return longest, -1
+    failing, passing = shortest, longest
+    for _ in range(steps):
+        middle = math.sqrt(failing * passing)
+        if works(middle):
+            passing = middle
+        else:
+            failing = middle
+    return passing, 0
 
 
 def find(cell, setup, log=print, parallel=True):
@@ -592,6 +683,25 @@ def print_result(result):
         print(f"fo4_s = {result.fo4:.4e}")
 
 
+def corner_supply(environment=os.environ):
+    try:
+        return float(environment["SIGNOFF_VDD"])
+    except (KeyError, ValueError):
+        raise VminError("signoff gave no readable SIGNOFF_VDD")
+
+
+def print_clock(cell, corner, supply, clock, bound):
+    if bound > 0:
+        print(f"vmin: {cell} at {corner} works with phases of {CLOCK_SHORTEST:g} s at {supply:g} V, so its clock "
+              f"limit is above the search")
+    elif bound < 0:
+        print(f"vmin: {cell} at {corner} fails with phases of {VECTOR_FLOOR:g} s at {supply:g} V")
+    else:
+        print(f"vmin: {cell} at {corner} works up to {clock:.5g} Hz at {supply:g} V")
+    print(f"clock_hz = {clock:.5g}")
+    print(f"clock_bound = {bound}")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m erva vmin",
                                      description="Minimum functional supply of one cell, or the cells above a target.")
@@ -617,13 +727,19 @@ def main(argv=None):
         if not cell.outputs:
             print(f"vmin: note: {cell.name} is left out, since it has no output to judge (kind {cell.kind})")
             return 0
-        if cell.kind != "logic":
+        if cell.kind not in ("logic", "flipflop"):
             raise VminError(f"{cell.name} is a {cell.kind} cell, which this search does not drive yet")
         if args.corner:
             setup = standalone(cell.name, args.corner, args.netlist, args.loads, args.work)
+            supply = corners.get(args.corner).vdd
         else:
             setup = from_signoff(args.netlist, args.loads, args.work)
-        print_result(find(cell, setup))
+            supply = corner_supply()
+        search_ = Search(cell, setup)
+        print_result(search_.run())
+        if cell.sequential:
+            clock, bound = search_.fastest(supply)
+            print_clock(cell.name, setup.corner, supply, clock, bound)
         return 0
     except VminError as error:
         print(f"vmin: error: {error}")

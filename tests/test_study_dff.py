@@ -388,7 +388,8 @@ def test_extracted_cell_is_judged_at_the_named_level():
 
 
 def test_extracted_clock_just_past_the_block_clock():
-    """The schematic's samples hold 5 kHz, so the block runs at 4.096 kHz; the drawn cell must hold it too."""
+    """A block clock of 4.096 kHz that the schematic's samples set must hold for the drawn cell too, and a
+    phase 0.1% too long for it misses."""
     block = dff_pg.CLOCK / 2
     for factor, keeps in ((1.0, True), (1.001, False)):
         results = made_up_results(failing=SMALLER_FAIL, phases={dff_pg.EXTRACTED_KEY: factor * 0.5 / block})
@@ -483,8 +484,6 @@ def test_an_extracted_netlist_of_another_cell_is_refused(case):
         dff_pg.extracted(CASES / case, FORMS["nmos"])
 
 
-@pytest.mark.xfail(strict=True, reason="the drawn DFF_PG loses a stored 1 at fs_0p36V_125C with CK high in standby "
-                   "(Q 0.000 V against the 0.36 V rail, doc/study/dff_pg.md), while its schematic keeps it")
 def test_the_drawn_cell_keeps_a_stored_1_at_the_hot_fs_corner(tmp_path):
     form = dff_pg.extracted(dff_pg.EXTRACTED, FORMS[chosen_key()])
     corner = next(corner for corner in RETENTION_CORNERS if corner.name == "fs_0p36V_125C")
@@ -509,11 +508,16 @@ def test_a_failing_deck_raises(tmp_path):
 
 
 def test_capture_of_a_too_weak_pass_gate_fails(tmp_path):
-    """A 0.15 / 0.13 master pass gate is some 200 times weaker than 0.25 / 0.50 at the slow corner."""
+    """A 0.15 / 0.13 pass gate is some 200 times weaker than 0.25 / 0.50 at the slow corner, too weak to pass a
+    1 within a 61 us phase."""
     form = FORMS[chosen_key()]
     assert dff_pg.capture_job(tmp_path, form, dff_pg.SLOW)["captures"]
-    master = next(name for name, device in form.named if device.drain == "D" and device.source == "m1")
-    weak = form.resized(master, 0.15, 0.13)
+    passing = [name for name, device in form.named if device.kind == "nmos" and (
+        (device.gate == "cn" and device.source in ("m1", "m2")) or (device.gate == "CK" and device.source == "s1"))]
+    assert len(passing) >= 2
+    weak = form
+    for name in passing:
+        weak = weak.resized(name, 0.15, 0.13)
     assert not dff_pg.capture_job(tmp_path, weak, dff_pg.SLOW)["captures"]
 
 

@@ -101,7 +101,8 @@ def test_models_compile(tmp_path, cell, power):
     model = cells.load(cell)
     bench = "\n".join(["`timescale 1ns/1ps", "module bench;", *declarations(model), instance(model, power),
                        "endmodule", ""])
-    simulate(tmp_path, bench, ROOT / "verilog" / f"{cell}.v", defines=["USE_POWER_PINS"] if power else [])
+    simulate(tmp_path, bench, ROOT / "verilog" / f"{cell}.v", defines=["USE_POWER_PINS"] if power else [],
+             allowed=UNSUPPORTED if model.sequential else ())
 
 
 def test_models_are_current(tmp_path, cell):

@@ -373,3 +373,68 @@ def test_inverter_vmin_agrees_with_dc_transfer_curves(tmp_path):
     first = fine_passes.index(True)
     assert all(fine_passes[first:])
     assert abs(fine[first] - result.vmin) <= 2 * STEP
+
+
+# flip-flops
+
+FLIPFLOP_PORTS = ["D", "CK", "Q", "VDD", "VNW", "VSS"]
+FLIPFLOP = CASES.parent / "pathcheck" / "flipflop" / "DFF_TG.spice"
+
+
+def clocked_cell(name):
+    return Cell(name=name, ports=FLIPFLOP_PORTS, kind="flipflop", functions={"Q": "IQ"}, clock="CK", data="D")
+
+
+def clocked_search(tmp_path, name, netlist, corner=TYPICAL):
+    setup = vmin.standalone(name, corner, netlist, INVERTER, tmp_path / name)
+    return vmin.Search(clocked_cell(name), setup, log=lambda line: None)
+
+
+def test_a_latch_fails_where_a_flip_flop_works(tmp_path):
+    latch = clocked_search(tmp_path, "LATCH", CASES / "LATCH.spice")
+    assert not latch.functional(0.40)
+    assert "ends the high phase of cycle 1" in latch.trials[0.40].misses[0]
+    assert clocked_search(tmp_path, "DFF_TG", FLIPFLOP).functional(0.40)
+
+
+def test_clocked_judgement_just_past_ten_percent():
+    cell = clocked_cell("DFF_TG")
+    assert vmin.judge_clocked(cell, [(1, "high", 0.40 * 0.9001), (0, "low", 0.40 * 0.0999)], 0.40) == []
+    misses = vmin.judge_clocked(cell, [(1, "high", 0.40 * 0.8999), (0, "low", 0.40 * 0.1001)], 0.40)
+    assert [miss.split(" ends the ")[1].split(" at ")[0] for miss in misses] == [
+        "high phase of cycle 1", "low phase of cycle 1"]
+
+
+@pytest.mark.parametrize("threshold", [3.3e-8, 2.7e-6, 4.1e-4])
+def test_clock_search_finds_the_shortest_working_phase(threshold):
+    phase, bound = vmin.clock_search(lambda phase: phase >= threshold)
+    ratio = (vmin.VECTOR_FLOOR / vmin.CLOCK_SHORTEST) ** (1 / 2 ** vmin.CLOCK_STEPS)
+    assert bound == 0 and threshold <= phase <= threshold * ratio * (1 + 1e-9)
+
+
+def test_clock_search_bounds_in_both_directions():
+    assert vmin.clock_search(lambda phase: True) == (vmin.CLOCK_SHORTEST, 1)
+    assert vmin.clock_search(lambda phase: False) == (vmin.VECTOR_FLOOR, -1)
+
+
+def test_signoff_supply_must_be_readable():
+    with pytest.raises(vmin.VminError, match="SIGNOFF_VDD"):
+        vmin.corner_supply({})
+    with pytest.raises(vmin.VminError, match="SIGNOFF_VDD"):
+        vmin.corner_supply({"SIGNOFF_VDD": "0.4V"})
+    assert vmin.corner_supply({"SIGNOFF_VDD": "0.36"}) == 0.36
+
+
+def test_flip_flop_vmin_against_the_flip_flop_study(tmp_path):
+    """A second bench of separate code, the flip-flop study's capture run with 1 ms phases, must capture two
+    search steps above the Vmin found here and fail two steps below it."""
+    from dataclasses import replace
+    from erva.study import dff_pg
+    result = clocked_search(tmp_path, "DFF_TG", FLIPFLOP).run(parallel=False)
+    assert result.bound == 0
+    body = [line for line in FLIPFLOP.read_text().splitlines() if line.startswith("X")]
+    form = dff_pg.Form("case", "DFF_TG case", (), source=str(FLIPFLOP), netlist=tuple(body))
+    for supply, captures in ((result.vmin + 2 * STEP, True), (result.vmin - 2 * STEP, False)):
+        corner = replace(dff_pg.TYPICAL, name=f"tt_{supply:.4f}V", vdd=supply, ramp=1e-6)
+        record = dff_pg.capture_job(tmp_path / "study", form, corner, phase=1e-3)
+        assert record["captures"] == captures, (supply, record["worst"])

@@ -21,9 +21,9 @@ module DFF_PG (
     assign Q = IQ;
 
     specify
-        (posedge CK => (Q +: D)) = (17.351, 83.542);
-        $setup(D, posedge CK, 5293.700);
-        $hold(posedge CK, D, 23.633);
+        (posedge CK => (Q +: D)) = (17.217, 71.184);
+        $setup(D, posedge CK, 46.083);
+        $hold(posedge CK, D, 13.554);
     endspecify
 endmodule
 `endcelldefine

@@ -1544,7 +1544,7 @@ def document(results, schematic_path=SCHEMATIC):
               "chosen form's clock-to-Q at typ_0p40V_25C, the mean of its rising and falling Q, must lie within "
               "a factor of two of two INV_X1 fanout-of-4 stages (its pass gate and its reader). Its retention "
               "bench at tt, 85 C, shortened to 20 ms, must end within 1% of VDD of the same standby circuit "
-              "started at the ideal stored state. And the chosen form with its master pass gate made 0.15 / 0.13, "
+              "started at the ideal stored state. And the chosen form with its pass gates made 0.15 / 0.13, "
               "like the thesis's form, must fail to capture at slow_0p36V_m40C. The push-out row is compared with the "
               "characteriser, whose setup times for the chosen form at slow_0p36V_m40C must all be shorter than "
               "one 61 us phase where the row passes.", "",

@@ -111,7 +111,7 @@ Two scripts of the platform report on a routed design:
 
 The library has no antenna diode cell yet, so the router warns (GRT-0246) and can't repair an antenna violation. A design must check its antennas with `antenna.tcl`.
 
-`block/wake4` is our own routed block: an always-on comparator that raises a wake flag when a 4-bit sensor code reaches a threshold. Its RTL is a single comparison into a register on the 4.096 kHz clock `clk`, which ORFS maps onto INV_X1, NAND2_X1 and DFF_PG, and one instantiated BUF_X2 that drives the output and is kept with `ERVA_KEEP_INSTANCES`. The clock is 4.096 kHz and not 8.192 kHz because DFF_PG captures in all 30 mismatch samples at slow_0p36V_m40C only up to 5.53 kHz (`doc/study/dff_pg.md`). `make block` places and routes it, fails unless global placement ran at the block's own `PLACE_DENSITY`, checks the placed and the routed block with `python -m erva blockcheck`, and runs `sta.tcl` at the three Liberty corners and `antenna.tcl`. `python -m erva blocksta` then prints the worst path and slack at every corner and fails when the slack at slow_0p36V_m40C is negative or when there is any antenna violation. signoff's `path_wake4_error` row rebuilds the worst path in ngspice at each CI corner and holds OpenSTA's arrival within 5% of it. signoff's `routed` check judges the block's GDS by DRC and LVS, comparing every transistor's body, which is where TAP_VNW's well ties are judged.
+`block/wake4` is our own routed block: an always-on comparator that raises a wake flag when a 4-bit sensor code reaches a threshold. Its RTL is a single comparison into a register on the 8.192 kHz clock `clk`, which ORFS maps onto INV_X1, NAND2_X1 and DFF_PG, and one instantiated BUF_X2 that drives the output and is kept with `ERVA_KEEP_INSTANCES`. The clock is 8.192 kHz, at which every one of 30 mismatch samples of the extracted DFF_PG captures at slow_0p36V_m40C (`doc/study/dff_pg.md`). `make block` places and routes it, fails unless global placement ran at the block's own `PLACE_DENSITY`, checks the placed and the routed block with `python -m erva blockcheck`, and runs `sta.tcl` at the three Liberty corners and `antenna.tcl`. `python -m erva blocksta` then prints the worst path and slack at every corner and fails when the slack at slow_0p36V_m40C is negative or when there is any antenna violation. signoff's `path_wake4_error` row rebuilds the worst path in ngspice at each CI corner and holds OpenSTA's arrival within 5% of it. signoff's `routed` check judges the block's GDS by DRC and LVS, comparing every transistor's body, which is where TAP_VNW's well ties are judged.
 
 ## The PCells in KLayout
 

@@ -10,25 +10,25 @@ DFF_PG is a positive-edge flip-flop: Q takes D at the rising edge of CK and hold
 
 ## Design
 
-The form of DFF_PG was chosen by the flip-flop study ([doc/study/dff_pg.md](../study/dff_pg.md)), which ran the low-voltage thesis's single-phase pass-gate flip-flop, two pass-gate forms suited to SG13G2 and a transmission-gate flip-flop through capture, retention in standby and mismatch benches. DFF_PG has all-NMOS pass gates with long pass devices and a local clock inverter. With mismatch at slow_0p36V_m40C every sample captures up to 5.53 kHz, so a block clocks it at 4.096 kHz.
+The form of DFF_PG was chosen by the flip-flop study ([doc/study/dff_pg.md](../study/dff_pg.md)), which ran the low-voltage thesis's single-phase pass-gate flip-flop, three pass-gate forms suited to SG13G2 and a transmission-gate flip-flop through capture, retention in standby and mismatch benches. DFF_PG has NMOS pass gates, with the inverse of D written into the master's second node from a local data inverter, transmission-gate feedback in both latches and a local clock inverter. With mismatch at slow_0p36V_m40C every sample captures up to 8.37 kHz, so a block clocks it at 8.192 kHz.
 
-In standby CK must be parked **high**. With it parked high, VNW at 1.20 V and D held at the opposite value, the study kept both stored values for 1 s at slow_0p36V_m40C, tt_0p40V_85C, sf_0p36V_125C and fs_0p36V_125C at schematic level. There the cell leaks 18.9 pW with 0 stored and 19.0 pW with 1 stored (schematic, typ_0p40V_25C). These figures come from `python -m erva.study.dff_pg --work build/study_dff --out doc/study` at commit 60a9a9f.
+In standby CK must be parked **high**. With it parked high, VNW at 1.20 V and D held at the opposite value, the study kept both stored values for 1 s at slow_0p36V_m40C, tt_0p40V_85C, sf_0p36V_125C and fs_0p36V_125C at schematic level. There the cell leaks 31.3 pW with 0 stored and 31.5 pW with 1 stored (schematic, typ_0p40V_25C). These figures come from `python -m erva.study.dff_pg --work build/study_dff --out doc/study` at commit ab5bc7d.
 
-On the extracted netlist of the drawn cell the same study loses a stored 1 at fs_0p36V_125C with CK parked high (Q falls to 0 V while VNW is raised over 61 us; with a 10 ms ramp it holds), and every mismatch sample captures only up to 4.54 kHz, which still covers the 4.096 kHz block clock. Both misses stand in signoff/pending.
+On the extracted netlist of the drawn cell the same study keeps every stored state at both clock levels, the closest a stored 1 at fs_0p36V_125C with Q 4.7% of VDD off its rail, and all 30 mismatch samples capture with 61 us phases, up to 8.19 kHz.
 
 ## Pins
 
 | pin | direction | typ_0p40V_25C (fF) | slow_0p36V_m40C (fF) | typ_1p20V_25C (fF) |
 |---|---|---|---|---|
-| D | data input | 1.645 (2.861 / 0.4296) | 1.297 (2.193 / 0.4001) | 2.152 (3.626 / 0.6788) |
-| CK | clock input | 2.293 (2.327 / 2.259) | 2.244 (2.261 / 2.228) | 2.589 (2.656 / 2.523) |
+| D | data input | 4.733 (5.812 / 3.653) | 4.125 (5.020 / 3.231) | 5.822 (7.239 / 4.405) |
+| CK | clock input | 3.563 (3.593 / 3.532) | 3.466 (3.488 / 3.444) | 4.045 (4.156 / 3.934) |
 | Q | output | n/a | n/a | n/a |
 
 An input's capacitance is the charge drawn from its driver up to the input's 50% point, over half the swing, given as the mean and as rising / falling input.
 
 ## Size
 
-DFF_PG is 17 sites wide, 8.16 um by 4.20 um, an area of 34.27 um2 (lef/DFF_PG.lef). The kit's sg13g2_dfrbpq_1 has an area of 48.99 um2 in the kit's LEF, so DFF_PG takes 0.700 times its area.
+DFF_PG is 20 sites wide, 9.60 um by 4.20 um, an area of 40.32 um2 (lef/DFF_PG.lef). The kit's sg13g2_dfrbpq_1 has an area of 48.99 um2 in the kit's LEF, so DFF_PG takes 0.823 times its area.
 
 ## Layout
 
@@ -52,16 +52,16 @@ Times run from 50% to 50% and transitions from 20% to 80%. Setup and hold are gi
 
 | figure (ns) | typ_0p40V_25C | slow_0p36V_m40C | typ_1p20V_25C |
 |---|---|---|---|
-| setup, D rising | 5397 | 830100 | 1.105 |
-| setup, D falling | 3.363 | 1011 | 0.1046 |
-| hold, D rising | 18.93 | -1515 | -0.1088 |
-| hold, D falling | 3.215 | 1014 | 0.004471 |
-| clock-to-Q, Q rising | 14.34 | 1828 | 0.3030 |
-| clock-to-Q, Q falling | 71.29 | 35710 | 0.6946 |
-| Q transition, rising | 7.428 | 551.4 | 0.1825 |
-| Q transition, falling | 44.96 | 29110 | 0.4288 |
-| minimum pulse width, CK high | 66.17 | 25260 | 0.6280 |
-| minimum pulse width, CK low | 5877 | 1402000 | 91.92 |
+| setup, D rising | 243.0 | 1670 | 0.8037 |
+| setup, D falling | 8.204 | 2606 | 0.1437 |
+| hold, D rising | 9.986 | 1071 | -0.03503 |
+| hold, D falling | 2.676 | 3714 | 0.01304 |
+| clock-to-Q, Q rising | 14.41 | 1726 | 0.3190 |
+| clock-to-Q, Q falling | 60.55 | 23120 | 0.6242 |
+| Q transition, rising | 6.943 | 527.3 | 0.1978 |
+| Q transition, falling | 37.91 | 18080 | 0.4008 |
+| minimum pulse width, CK high | 55.91 | 17010 | 0.5927 |
+| minimum pulse width, CK low | 238.2 | 13830 | 1.479 |
 
 ## Energy
 
@@ -71,21 +71,21 @@ The energy per cycle is an estimate from these tables. With D steady it is the c
 
 | figure (fJ) | typ_0p40V_25C | slow_0p36V_m40C | typ_1p20V_25C |
 |---|---|---|---|
-| CK rise, Q holds | 0.05023 | 0.04043 | 0.2841 |
-| CK fall | 0.4855 | 0.3592 | 4.924 |
-| CK rise, Q rises | 0.3868 | 0.2345 | 4.104 |
-| CK rise, Q falls | 0.8116 | 0.5487 | 8.786 |
-| D rise | -0.1125 | 0.0005278 | 1.623 |
-| D fall | 0.5438 | 0.3897 | 6.482 |
-| energy per cycle, data toggling | 2.086 | 1.545 | 24.00 |
-| energy per cycle, data steady | 0.9027 | 0.6905 | 8.936 |
+| CK rise, Q holds | 0.07410 | 0.04986 | 0.5459 |
+| CK fall | 0.8084 | 0.6221 | 8.567 |
+| CK rise, Q rises | 0.5309 | 0.4220 | 6.086 |
+| CK rise, Q falls | 0.8825 | 0.6171 | 10.90 |
+| D rise | 0.05804 | 0.07149 | 1.328 |
+| D fall | 1.172 | 0.9035 | 13.61 |
+| energy per cycle, data toggling | 3.365 | 2.570 | 37.85 |
+| energy per cycle, data steady | 1.452 | 1.121 | 14.94 |
 
-Simulated at typ_0p40V_25C with 1 us phases, in the study's energy bench, DFF_PG (its extracted netlist) stands beside the kit's sg13g2_dfrbpq_1 (its extracted netlist, PMOS bodies on VDD, RESET_B tied to VDD). Two INV_X1 drive CK and D and four load Q, and a cycle's energy counts the cell's VDD and VNW and VDD times the charge that the drivers put into the pins on their rising edges. The figures are kept in doc/compare.json, written by `python -m erva compare --cells DFF_PG --energy --kit-figures doc/compare.json` at commit 60a9a9f with uncommitted changes, and doc/compare.md shows them too. The ratio is ours over the kit's.
+Simulated at typ_0p40V_25C with 1 us phases, in the study's energy bench, DFF_PG (its extracted netlist) stands beside the kit's sg13g2_dfrbpq_1 (its extracted netlist, PMOS bodies on VDD, RESET_B tied to VDD). Two INV_X1 drive CK and D and four load Q, and a cycle's energy counts the cell's VDD and VNW and VDD times the charge that the drivers put into the pins on their rising edges. The figures are kept in doc/compare.json, written by `python -m erva compare --cells DFF_PG --energy --kit-figures doc/compare.json` at commit ab5bc7d with uncommitted changes, and doc/compare.md shows them too. The ratio is ours over the kit's.
 
 | figure | DFF_PG, simulated | DFF_PG, Liberty estimate | sg13g2_dfrbpq_1 | ratio |
 |---|---|---|---|---|
-| energy per cycle, data toggling (fJ) | 2.352 | 2.086 | 6.607 | 0.356 |
-| energy per cycle, data steady (fJ) | 1.035 | 0.9027 | 2.982 | 0.347 |
+| energy per cycle, data toggling (fJ) | 3.856 | 3.365 | 6.607 | 0.584 |
+| energy per cycle, data steady (fJ) | 1.596 | 1.452 | 2.982 | 0.535 |
 
 ## Leakage
 
@@ -93,14 +93,14 @@ Leakage is given for every state of D, CK and the stored value, with VNW at VDD.
 
 | state (when) | typ_0p40V_25C (pW) | slow_0p36V_m40C (pW) | typ_1p20V_25C (pW) |
 |---|---|---|---|
-| `!D&!CK&!IQ` | 16.42 | 0.06720 | 2534 |
-| `!D&!CK&IQ` | 38.01 | 0.03620 | 294.5 |
-| `!D&CK&!IQ` | 14.80 | 0.02146 | 330.4 |
-| `!D&CK&IQ` | 113.2 | 0.2747 | 5818 |
-| `D&!CK&!IQ` | 103.3 | 0.2689 | 5917 |
-| `D&!CK&IQ` | 14.98 | 0.02256 | 332.8 |
-| `D&CK&!IQ` | 27.85 | 0.02823 | 388.9 |
-| `D&CK&IQ` | 16.24 | 0.06605 | 2531 |
-| stored 0, CK high | 21.33 | 0.02484 | 359.6 |
-| stored 1, CK high | 64.70 | 0.1704 | 4175 |
-| mean | 43.10 | 0.09816 | 2268 |
+| `!D&!CK&!IQ` | 28.65 | 0.04553 | 342.3 |
+| `!D&!CK&IQ` | 65.13 | 0.06642 | 438.7 |
+| `!D&CK&!IQ` | 26.51 | 0.03345 | 347.1 |
+| `!D&CK&IQ` | 52.82 | 0.05877 | 549.9 |
+| `D&!CK&!IQ` | 34.71 | 0.06797 | 696.6 |
+| `D&!CK&IQ` | 18.64 | 0.04108 | 530.0 |
+| `D&CK&!IQ` | 42.56 | 0.04638 | 493.4 |
+| `D&CK&IQ` | 16.66 | 0.04526 | 462.8 |
+| stored 0, CK high | 34.54 | 0.03992 | 420.2 |
+| stored 1, CK high | 34.74 | 0.05201 | 506.3 |
+| mean | 35.71 | 0.05061 | 482.6 |
