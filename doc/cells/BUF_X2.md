@@ -47,7 +47,7 @@ Every arc is read where it would sit in a long chain of BUF_X2, each stage drivi
 
 Delays run from 50% of the input to 50% of the output, and transitions from 20% to 80%. Rise and fall name the output edge. Internal energy is the Liberty's internal_power, which leaves out the energy of the load. The energy per transition includes the load. It is (rise + fall + C VDD^2) / 2 with C the load, the mean energy that a rise and a fall draw from the supplies, leakage aside. Leakage is given for every input state and as the mean over the states (cell_leakage_power).
 
-Beside BUF_X2 at every corner stands sg13g2_buf_2, characterised by the same characteriser (python -m erva.char) from its netlist of `signoff extract signoff/kit.toml sg13g2_buf_2`, with its PMOS bodies on VDD as the kit draws them, and read by the same method at its own fanout-of-4 point. Its figures are kept in doc/compare.json, written by `python -m erva compare --cells INV_X1 NAND2_X1 BUF_X2 --kit-libs build/compare/lib --kit-figures doc/compare.json` at commit ab5bc7d with uncommitted changes. The ratio is ours over the kit's.
+Beside BUF_X2 at every corner stands sg13g2_buf_2, characterised by the same characteriser (python -m erva.char) from its netlist of `signoff extract signoff/kit.toml sg13g2_buf_2`, with its PMOS bodies on VDD as the kit draws them, and read by the same method at its own fanout-of-4 point. Its figures are kept in doc/compare.json, written by `python -m erva compare --cells INV_X1 NAND2_X1 BUF_X2 --kit-libs build/compare/lib --kit-figures doc/compare.json` at commit bff86c9. The ratio is ours over the kit's.
 
 ### typ_0p40V_25C
 

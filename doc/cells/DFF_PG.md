@@ -10,7 +10,7 @@ DFF_PG is a positive-edge flip-flop: Q takes D at the rising edge of CK and hold
 
 ## Design
 
-The form of DFF_PG was chosen by the flip-flop study ([doc/study/dff_pg.md](../study/dff_pg.md)), which ran the low-voltage thesis's single-phase pass-gate flip-flop, three pass-gate forms suited to SG13G2 and a transmission-gate flip-flop through capture, retention in standby and mismatch benches. DFF_PG has NMOS pass gates, with the inverse of D written into the master's second node from a local data inverter, transmission-gate feedback in both latches and a local clock inverter. With mismatch at slow_0p36V_m40C every sample captures up to 8.37 kHz, so a block clocks it at 8.192 kHz.
+The form of DFF_PG was chosen by the flip-flop study ([doc/study/dff_pg.md](../study/dff_pg.md)), which ran the low-voltage thesis's single-phase pass-gate flip-flop, three pass-gate forms suited to SG13G2 and a transmission-gate flip-flop through capture, retention in standby and mismatch benches. DFF_PG has differential NMOS pass gates, with the inverse of D written into the master's second node from a local data inverter, transmission-gate feedback in both latches and a local clock inverter. With mismatch at slow_0p36V_m40C every sample captures up to 8.37 kHz, so a block clocks it at 8.192 kHz.
 
 In standby CK must be parked **high**. With it parked high, VNW at 1.20 V and D held at the opposite value, the study kept both stored values for 1 s at slow_0p36V_m40C, tt_0p40V_85C, sf_0p36V_125C and fs_0p36V_125C at schematic level. There the cell leaks 31.3 pW with 0 stored and 31.5 pW with 1 stored (schematic, typ_0p40V_25C). These figures come from `python -m erva.study.dff_pg --work build/study_dff --out doc/study` at commit ab5bc7d.
 
@@ -80,7 +80,7 @@ The energy per cycle is an estimate from these tables. With D steady it is the c
 | energy per cycle, data toggling | 3.365 | 2.570 | 37.85 |
 | energy per cycle, data steady | 1.452 | 1.121 | 14.94 |
 
-Simulated at typ_0p40V_25C with 1 us phases, in the study's energy bench, DFF_PG (its extracted netlist) stands beside the kit's sg13g2_dfrbpq_1 (its extracted netlist, PMOS bodies on VDD, RESET_B tied to VDD). Two INV_X1 drive CK and D and four load Q, and a cycle's energy counts the cell's VDD and VNW and VDD times the charge that the drivers put into the pins on their rising edges. The figures are kept in doc/compare.json, written by `python -m erva compare --cells DFF_PG --energy --kit-figures doc/compare.json` at commit ab5bc7d with uncommitted changes, and doc/compare.md shows them too. The ratio is ours over the kit's.
+Simulated at typ_0p40V_25C with 1 us phases, in the study's energy bench, DFF_PG (its extracted netlist) stands beside the kit's sg13g2_dfrbpq_1 (its extracted netlist, PMOS bodies on VDD, RESET_B tied to VDD). Two INV_X1 drive CK and D and four load Q, and a cycle's energy counts the cell's VDD and VNW and VDD times the charge that the drivers put into the pins on their rising edges. The figures are kept in doc/compare.json, written by `python -m erva compare --cells DFF_PG --energy --kit-figures doc/compare.json` at commit bff86c9 with uncommitted changes, and doc/compare.md shows them too. The ratio is ours over the kit's.
 
 | figure | DFF_PG, simulated | DFF_PG, Liberty estimate | sg13g2_dfrbpq_1 | ratio |
 |---|---|---|---|---|
