@@ -8,13 +8,13 @@ in the failing cases come from the reviewers' runs on the kit's models, except
 where a row names another run.
 
 The library has INV_X1, NAND2_X1, BUF_X2, DFF_PG, TAP_VNW and FILL, with Liberty at
-the three CI corners, Verilog models, datasheets, ``erva leakage`` and ``erva
-vmin``, and the routed block wake4, which ORFS synthesises from RTL on our platform.
-All of it passes the drc, abutment, lvs, pex, lef, original, rebuilt, liberty,
-logic and routed checks of ``signoff run signoff/erva.toml``, and the items of the
-arcs check that fail stand in ``signoff/pending``. LSUP and the other row cells are
-not drawn, and ``erva retention`` is not built, so the rows about them name the
-part that will cover them.
+the three CI corners, Verilog models, datasheets, ``erva leakage``, ``erva vmin``
+and ``erva retention``, and the routed block wake4, which ORFS synthesises from RTL
+on our platform. All of it passes the drc, abutment, lvs, pex, lef, original,
+rebuilt, liberty, logic and routed checks of ``signoff run signoff/erva.toml``, and
+the items of the arcs check that fail stand in ``signoff/pending``. LSUP and the
+other row cells are not drawn, and most of the mismatch runs are not built, so the
+rows about them name the part that will cover them.
 
 Review of the plan
 ------------------
@@ -720,13 +720,93 @@ are at slow_0p36V_m40C unless a row names another corner.
        characteriser.
      - ``tests/test_study_dff.py``, as in X3.
 
+Standby and mismatch
+--------------------
+
+``erva retention`` and the flip-flop sequence of ``erva vmin`` were planned before
+they were built, and one reviewer who had no part in the plan read the issue and
+the plan and ran schematic probes on DFF_PG. Rows M1 to M6 are the reviewer's, and
+C1 and C2 are the plan's own cases on mismatch.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 38 8 30 24
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - M1
+     - A Vmin run that stores each value once from the operating point's state
+       may never write a 0 over a written 1. A DFF_PG with a weakened slave passes
+       the order 0, 1 at slow_0p36V_m40C and fails 1, 0.
+     - medium
+     - The sequence stores 0, 1, 1, 0, 0, 1, so both changes start from a written
+       state and each value is also followed by itself.
+     - ``tests/test_vmin.py`` (a latch fails and a flip-flop passes).
+   * - M2
+     - The study's capture pattern changes D only at the falling edge, so a
+       sample whose master never closes passes it (worst 0.000 at
+       slow_0p36V_m40C and typ_0p40V_25C).
+     - medium
+     - The CI mismatch row runs the Vmin sequence with D moving in the middle of
+       the high phase.
+     - ``capture_DFF_PG`` in ``signoff/erva.toml``, 30 samples, and the latch
+       test in ``tests/test_vmin.py``.
+   * - M3
+     - A clock search from 1 us cannot see DFF_PG's 4 MHz at typ_0p40V_25C, and an
+       input ramp as long as the fanout-of-4 ramp (6.1 us at slow) gives
+       non-increasing PWL points below 6.1 us phases.
+     - medium
+     - The search runs from 10 ns to 1 ms in 12 halvings on a log scale, prints
+       its bound, and caps the ramp at a twentieth of the phase.
+     - ``tests/test_vmin.py`` (the search in both directions and at its bounds).
+   * - M4
+     - A retention cross-check at tt, 85 C within 1% of VDD also passes a bench
+       that never raises VNW (0.0014 against 0.0002 of VDD).
+     - low
+     - The cross-check runs at fs_0p36V_125C, where the stored 1 sits about 5% of
+       VDD off its rail, within 0.5% of VDD.
+     - ``tests/test_retention.py``, against the flip-flop study's retention bench.
+   * - M5
+     - The plan compared neither the flip-flop's Vmin nor its clock with a second
+       estimate, and left Vmin out of ``make corners``.
+     - low
+     - The study's capture bench must capture two search steps above the Vmin
+       found and fail two steps below it. ``make corners`` is still without sf and
+       fs runs.
+     - ``tests/test_vmin.py``, and ``plan:corners:skew`` in ``signoff/pending``.
+   * - M6
+     - The 61 us VNW ramp pushes a stored 1 at slow_0p36V_m40C to 2.3% of VDD above
+       its rail, which a distance in either direction counts as a loss.
+     - low
+     - Only the drift towards the other rail counts.
+     - ``tests/test_retention.py``.
+   * - C1
+     - A late derate taken from one stage's spread (sigma/mean 0.68, so
+       1 + 3 x 0.68 = 3.04) makes a 70 us register path 213 us against the 122 us
+       period, and an early 3-sigma derate is negative.
+     - high
+     - The late derate is to be the routed block's worst path's own 30-sample
+       spread, and the early derate stays at or above 0.1.
+     - Not built yet: ``plan:review2:mismatch`` in ``signoff/pending``.
+   * - C2
+     - Vmin, retention, setup and hold with 30 samples for two flip-flops need
+       about 84 transients per sample, some 77 core-minutes.
+     - high
+     - CI keeps each flip-flop's 30-sample capture, which takes about 2 core-minutes
+       for DFF_PG, and the rest is to run from ``signoff/erva_mismatch.toml``.
+     - ``capture_DFF_PG`` in ``signoff/erva.toml``. The second configuration is not
+       built yet (``plan:review2:mismatch``).
+
 Second review of the plan
 -------------------------
 
 A second review read the plan and found five cases, none of them simulated by the
 reviewer. They concern DFF_PG, LSUP, ``erva retention``, the sequential part of
-``erva vmin`` and mismatch, none of which is built, so none could be run against
-the design. We entered each as a rule for that part and as a row of
+``erva vmin`` and mismatch, none of which was built then, so none could be run
+against the design. We entered each as a rule for that part and as a row of
 ``signoff/pending`` (``plan:review2:*``), which stays until the part is built and
 the case is run.
 
@@ -747,7 +827,7 @@ the case is run.
      - ``erva retention`` holds D at both values for every stored state and clock
        level, and also judges each state at reverse bias by a settled operating point
        started from that state.
-     - not built yet (``plan:review2:retention_d``)
+     - built: ``erva retention``, run by the ``retention_DFF_PG`` rows
    * - R2
      - Every run uses global corners, so all devices of a type match. A 3-sigma
        threshold shift (about 60 mV for a 0.25 by 0.13 um device) slows a gate about
@@ -756,16 +836,17 @@ the case is run.
      - Vmin, retention, delay and hold also run with the kit's MOS mismatch models
        (``sg13g2_moslv_mod_mismatch.lib``) at fixed seeds and a stated sigma limit,
        and OpenSTA gets the early and late derates that follow.
-     - still open: ``erva vmin`` and the characteriser now exist but run at global
-       corners only (``plan:review2:mismatch``)
+     - partly built: DFF_PG's 30-sample capture (``capture_DFF_PG``); the rest is
+       ``plan:review2:mismatch``
    * - R3
      - The Vmin sequence changes D only on the falling clock edge, so D is steady
        while the master should hold. A transparent master (a plain latch) then reads
        correctly at every sample and passes as a flip-flop.
      - ``erva vmin`` also changes D while CK is high, after the hold time, for both
        stored values, and reads Q at the end of both clock phases.
-     - not built yet: ``erva vmin`` drives combinational cells only, and the rule
-       joins it with the flip-flops (``plan:review2:vmin_master``)
+     - built: the flip-flop sequence of ``erva vmin``, run by the ``vmin_DFF_PG``
+       and ``capture_DFF_PG`` rows, and a latch that fails it in
+       ``tests/test_vmin.py``
    * - R4
      - DFF_PG writes a 0 into its master through a PMOS pass gate whose drive falls
        steeply near the trip point. An estimate from the plan's figures gives about

@@ -4,7 +4,7 @@ import importlib
 import sys
 
 TOOLS = {"leakage": "erva.leakage", "blockcheck": "erva.blockcheck", "vmin": "erva.vmin", "compare": "erva.compare",
-         "blocksta": "erva.blocksta", "pathcheck": "erva.pathcheck"}
+         "blocksta": "erva.blocksta", "pathcheck": "erva.pathcheck", "retention": "erva.retention"}
 
 
 def main(argv=None):

@@ -460,6 +460,10 @@ def clocked(cell, setup, ports, supply, folder, phase, ramp):
     for index in range(1, FANOUT + 1):
         lines.append(instance(f"xload{index}", ["A", "Y", *SUPPLIES],
                               dict(A="out_q", Y=f"load{index}", VDD="vdd", VNW="vdd", VSS="0"), LOAD))
+    # a flip-flop has two operating points, and near its Vmin the solver finds one only from a hint
+    lines.append(".nodeset v(out_q)=0")
+    # near Vmin at ss, -40 C the default step control stalls on the latch nodes over phases of a second
+    lines.append(".option trtol=1")
     stop = (2 * len(STORED) + 1) * phase
     analyses = transient(stop, phase / VECTOR_POINTS, "clocked.txt", ["out_q"])
     simulate(folder, setup.init, deck(f"{cell.name} at {supply:.5f} V, clock phases of {phase:.4g} s", setup, lines,
@@ -469,7 +473,15 @@ def clocked(cell, setup, ports, supply, folder, phase, ramp):
     for index, value in enumerate(STORED):
         for moment, phase_name in (((2 * index + 2) * phase, "high"), ((2 * index + 3) * phase, "low")):
             ends.append((value, phase_name, value_at(data["time"], data["v(out_q)"], moment)))
-    return judge_clocked(cell, ends, supply)
+    return ends
+
+
+def clocked_worst(cell, ends, supply):
+    """The largest distance of Q from the stored value's rail at the ends of the phases, as a share of supply."""
+    if not ends:
+        raise VminError("no phase ends to judge")
+    return max(abs(level - cell.evaluate(cell.outputs[0], {"IQ": value}) * supply) / supply
+               for value, _, level in ends)
 
 
 def judge_clocked(cell, ends, supply):
@@ -544,8 +556,9 @@ class Search:
         vector, ramp = vector_length(reference)
         timing = f"FO4 {reference.delay:.3g} s" if reference else f"{REFERENCE} does not switch"
         if self.cell.sequential:
-            misses = clocked(self.cell, self.setup, self.ports, supply, self.setup.work / f"{supply:.5f}" / "clocked",
-                             vector, ramp)
+            misses = judge_clocked(self.cell, clocked(self.cell, self.setup, self.ports, supply,
+                                                      self.setup.work / f"{supply:.5f}" / "clocked", vector, ramp),
+                                   supply)
         else:
             misses = vectors(self.cell, self.setup, self.ports, supply, self.setup.work / f"{supply:.5f}" / "vectors",
                              vector, ramp)
@@ -559,8 +572,9 @@ class Search:
         """Whether the flip-flop keeps STORED with clock phases of phase, its inputs ramped as INV_X1's FO4."""
         reference = self.reference(supply)
         ramp = min(reference.ramp if reference else phase * RAMP_SHARE, phase / 20)
-        misses = clocked(self.cell, self.setup, self.ports, supply,
-                         self.setup.work / f"{supply:.5f}" / f"clock_{phase:.4e}", phase, ramp)
+        misses = judge_clocked(self.cell, clocked(self.cell, self.setup, self.ports, supply,
+                                                  self.setup.work / f"{supply:.5f}" / f"clock_{phase:.4e}", phase,
+                                                  ramp), supply)
         self.log(f"  {supply:.5f} V, phases of {phase:.4g} s: " + ("works" if not misses else f"fails, {misses[0]}"))
         return not misses
 
@@ -712,6 +726,8 @@ def main(argv=None):
     parser.add_argument("--work", help="folder for the ngspice runs")
     parser.add_argument("--report", help="signoff's report.json, to list the cells above --target")
     parser.add_argument("--target", type=float, default=TARGET, help="Vmin target in V")
+    parser.add_argument("--capture", type=float, metavar="PHASE",
+                        help="only the flip-flop sequence at the corner's supply with clock phases of PHASE s")
     args = parser.parse_args(argv)
 
     try:
@@ -736,6 +752,17 @@ def main(argv=None):
             setup = from_signoff(args.netlist, args.loads, args.work)
             supply = corner_supply()
         search_ = Search(cell, setup)
+        if args.capture:
+            if not cell.sequential:
+                raise VminError(f"{cell.name} is not a flip-flop, so it has no capture run")
+            reference = search_.reference(supply)
+            ramp = min(reference.ramp if reference else args.capture * RAMP_SHARE, args.capture / 20)
+            ends = clocked(cell, search_.setup, search_.ports, supply, search_.setup.work / "capture", args.capture, ramp)
+            worst = clocked_worst(cell, ends, supply)
+            print(f"vmin: {cell.name} at {setup.corner} with clock phases of {args.capture:g} s at {supply:g} V ends "
+                  f"a phase at most {worst:.2%} of the supply off the stored value's rail")
+            print(f"capture_worst = {worst:.6f}")
+            return 0
         print_result(search_.run())
         if cell.sequential:
             clock, bound = search_.fastest(supply)

@@ -397,6 +397,22 @@ def test_a_latch_fails_where_a_flip_flop_works(tmp_path):
     assert clocked_search(tmp_path, "DFF_TG", FLIPFLOP).functional(0.40)
 
 
+def test_clocked_worst_takes_the_larger_distance_in_either_order():
+    cell = clocked_cell("DFF_TG")
+    ends = [(1, "high", 0.40 * 0.95), (0, "low", 0.40 * 0.08)]
+    assert vmin.clocked_worst(cell, ends, 0.40) == pytest.approx(0.08)
+    assert vmin.clocked_worst(cell, ends[::-1], 0.40) == pytest.approx(0.08)
+    with pytest.raises(vmin.VminError):
+        vmin.clocked_worst(cell, [], 0.40)
+
+
+def test_capture_run_of_a_latch_and_of_a_flip_flop(tmp_path):
+    for name, netlist, fails in (("LATCH", CASES / "LATCH.spice", True), ("DFF_TG", FLIPFLOP, False)):
+        search = clocked_search(tmp_path, name, netlist)
+        ends = vmin.clocked(search.cell, search.setup, search.ports, 0.40, tmp_path / name / "capture", 1e-3, 1e-6)
+        assert (vmin.clocked_worst(search.cell, ends, 0.40) > vmin.SETTLED) is fails
+
+
 def test_clocked_judgement_just_past_ten_percent():
     cell = clocked_cell("DFF_TG")
     assert vmin.judge_clocked(cell, [(1, "high", 0.40 * 0.9001), (0, "low", 0.40 * 0.0999)], 0.40) == []
