@@ -108,13 +108,18 @@ $(BLOCK_WORK)/placed.def: $(BLOCK_INPUTS)
 $(BLOCK_RESULTS)/6_final.gds: $(BLOCK_WORK)/placed.def
 	bash .ci/stage block-route $(ORFS)
 
-# the routed block's checks: slack at every Liberty corner gated at the slow one, and antennas
-$(BLOCK_WORK)/gates.ok: $(BLOCK_RESULTS)/6_final.gds erva/blocksta.py signoff/pending
+# the routed block's checks: slack at every Liberty corner gated at the slow one, with the mismatch derates of
+# the block's own worst path there (python -m erva derate), and antennas
+DERATE_CORNER := slow_0p36V_m40C
+BLOCK_DERATE := block/$(BLOCK)/derate.tcl
+$(BLOCK_WORK)/gates.ok: $(BLOCK_RESULTS)/6_final.gds erva/blocksta.py signoff/pending $(BLOCK_DERATE) platform/erva/sta.tcl
 	bash .ci/stage block-routed-check $(PY) -m erva blockcheck --stage routed --def $(BLOCK_RESULTS)/6_final.def
 	for corner in $(CI_CORNERS); do \
-		CORNER=$$corner RESULTS=$(BLOCK_RESULTS) ERVA_ROOT=$(CURDIR) DESIGN_NAME=$(BLOCK) \
+		derate=$$( [ $$corner = $(DERATE_CORNER) ] && echo $(BLOCK_DERATE) ); \
+		CORNER=$$corner RESULTS=$(BLOCK_RESULTS) ERVA_ROOT=$(CURDIR) DESIGN_NAME=$(BLOCK) DERATE=$$derate \
 			sta -no_init -exit platform/erva/sta.tcl > $(BLOCK_WORK)/sta_$$corner.log || exit 1; \
 	done
+	grep -h "^derates\|^worst hold path" $(CI_CORNERS:%=$(BLOCK_WORK)/sta_%.log)
 	ODB=$(BLOCK_RESULTS)/6_final.odb REPORT=$(BLOCK_WORK)/antennas.rpt \
 		openroad -no_init -exit platform/erva/antenna.tcl > $(BLOCK_WORK)/antennas.log
 	$(PY) -m erva blocksta --gate slow_0p36V_m40C --antennas $(BLOCK_WORK)/antennas.log --design $(BLOCK) --pending signoff/pending \

@@ -109,11 +109,13 @@ Review of the plan
        counter takes 40 to 70 us at slow_0p36V_m40C.
      - medium
      - The block is clocked at 8.192 kHz.
-     - wake4 registers its flag in DFF_PG on the 8.192 kHz clock, at which all 30
-       mismatch samples of the extracted DFF_PG capture (rows F3 and X5). ``make
-       block`` prints its worst path and slack at the three Liberty corners and
-       fails on negative slack at slow_0p36V_m40C unless ``signoff/pending`` lists
-       it (row U6). The register-to-register paths of counter8 wait for DFF_PPC.
+     - wake4 registers its flag in DFF_PG on a 4.096 kHz clock. All 30 mismatch
+       samples of the extracted DFF_PG capture at 8.192 kHz (rows F3 and X5), but
+       the worst path with its own mismatch derate does not fit that period (row
+       C1). ``make block`` prints its worst path and slack at the three Liberty
+       corners and fails on negative slack at slow_0p36V_m40C unless
+       ``signoff/pending`` lists it (row U6). The register-to-register paths of
+       counter8 wait for DFF_PPC.
    * - B5
      - The goal of a tenth of the kit cell's leakage holds (6 to 7%) only with NMOS
        of 0.15 um at L = 0.13 um. At 0.30 um NAND2 reaches 10.3%, a longer NMOS leaks
@@ -707,8 +709,9 @@ are at slow_0p36V_m40C unless a row names another corner.
        captured 0s.
      - medium
      - The slave pass gate is 0.55 um wide. All 30 samples then capture with
-       61 us phases, on the schematic and on the extracted netlist, so the block's
-       clock is 8.192 kHz.
+       61 us phases, on the schematic and on the extracted netlist, so DFF_PG
+       allows the block 8.192 kHz. The block runs at 4.096 kHz for its path's
+       mismatch derate (row C1).
      - The study's mismatch rows and its all-sample clock (8.19 kHz or more for
        the extracted cell, at commit ab5bc7d).
    * - X6
@@ -788,9 +791,16 @@ C1 and C2 are the plan's own cases on mismatch.
        1 + 3 x 0.68 = 3.04) makes a 70 us register path 213 us against the 122 us
        period, and an early 3-sigma derate is negative.
      - high
-     - The late derate is to be the routed block's worst path's own 30-sample
-       spread, and the early derate stays at or above 0.1.
-     - Not built yet: ``plan:review2:mismatch`` in ``signoff/pending``.
+     - The late derate is the routed block's worst path's own 30-sample spread.
+       At slow_0p36V_m40C wake4's path has a sigma/mean of 0.2558, about the
+       0.23 that 0.68 over the square root of its nine stages predicts, so the
+       late derate is 1.768 and the early one 0.232 (``block/wake4/derate.tcl``,
+       from ``python -m erva derate``).
+     - The ``path_wake4_spread`` row of ``signoff/erva.toml`` (at most 0.256, the
+       spread the derates were made from), and ``make block``, which times wake4 at
+       slow_0p36V_m40C with both derates. The derated path of 128.1 us misses the
+       122.1 us period of 8.192 kHz, so wake4 runs at 4.096 kHz, where its slack
+       is +112.2 us and its hold slack +0.81 us.
    * - C2
      - Vmin, retention, setup and hold with 30 samples for two flip-flops need
        about 84 transients per sample, some 77 core-minutes.

@@ -4,7 +4,8 @@ import importlib
 import sys
 
 TOOLS = {"leakage": "erva.leakage", "blockcheck": "erva.blockcheck", "vmin": "erva.vmin", "compare": "erva.compare",
-         "blocksta": "erva.blocksta", "pathcheck": "erva.pathcheck", "retention": "erva.retention"}
+         "blocksta": "erva.blocksta", "pathcheck": "erva.pathcheck", "retention": "erva.retention",
+         "derate": "erva.derate"}
 
 
 def main(argv=None):

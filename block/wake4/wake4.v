@@ -1,5 +1,5 @@
 // Always-on wake-up comparator: the wake flag is set while the 4-bit sensor code is at or above the
-// threshold, sampled on the rising edge of the 8.192 kHz clock. ORFS synthesises the comparison and
+// threshold, sampled on the rising edge of the 4.096 kHz clock. ORFS synthesises the comparison and
 // the register onto our Liberty. The output buffer is instantiated, because synthesis would not choose
 // BUF_X2 there, and config.mk keeps it with ERVA_KEEP_INSTANCES.
 module wake4 (

@@ -74,6 +74,7 @@ The Verilog models put the power ports behind `USE_POWER_PINS`. TAP_VNW and FILL
 | `python -m erva compare` | the same leakage table for sg13g2_inv_1, sg13g2_nand2_1 and sg13g2_buf_2, and at each CI corner their fanout-of-4 delay, energy per transition and leakage-delay product beside ours, written to `doc/compare.md`; `make compare` characterises the kit cells with our characteriser into `doc/compare.json`, outside CI | reported only |
 | `python -m erva blockcheck` | the routed block's taps, cell list and output drivers | its exit code in `make block` |
 | `python -m erva blocksta` | the routed block's worst path and slack at every Liberty corner, and its antenna violations | its exit code in `make block`: negative slack at slow_0p36V_m40C or any antenna violation fails |
+| `python -m erva derate` | OpenSTA's late and early derates at slow_0p36V_m40C from the 30-sample sigma/mean of the block's worst path in signoff's `spec/values.csv`, rounded up to the thousandth, written to `block/wake4/derate.tcl` | the `path_wake4_spread` row (at most the spread the committed derates were made from), and `make block`, which times wake4 with them |
 | `python -m erva pathcheck` | the routed block's worst path at every CI corner rebuilt in ngspice from the extracted cells and the block's SPEF, its arrival against OpenSTA's | the `path_wake4_error` row of `signoff/erva.toml` (within 5% either way at every CI corner), through `--bench` |
 
 The leakage rows require reverse bias to cut the leakage of every state with the output at 0 by at least 3 times at the typical corners, and the VNW current at reverse bias to stay under 1 uA at every corner. The cut counts the power through the cell's own VDD and VNW pins. The gate current of an input at 1 is supplied by the driving cell, no well bias acts on it, and it is listed apart. `erva vmin --report build/signoff/erva/report.json` lists the cells above the 0.25 V target after a sign-off run. `make docs` also writes `doc/cells/figures.json` (leakage and Vmin for the datasheets, `python -m erva.cellfigures`).
@@ -112,7 +113,7 @@ Two scripts of the platform report on a routed design:
 
 The library has no antenna diode cell yet, so the router warns (GRT-0246) and can't repair an antenna violation. A design must check its antennas with `antenna.tcl`.
 
-`block/wake4` is our own routed block: an always-on comparator that raises a wake flag when a 4-bit sensor code reaches a threshold. Its RTL is a single comparison into a register on the 8.192 kHz clock `clk`, which ORFS maps onto INV_X1, NAND2_X1 and DFF_PG, and one instantiated BUF_X2 that drives the output and is kept with `ERVA_KEEP_INSTANCES`. The clock is 8.192 kHz, at which every one of 30 mismatch samples of the extracted DFF_PG captures at slow_0p36V_m40C (`doc/study/dff_pg.md`). `make block` places and routes it, fails unless global placement ran at the block's own `PLACE_DENSITY`, checks the placed and the routed block with `python -m erva blockcheck`, and runs `sta.tcl` at the three Liberty corners and `antenna.tcl`. `python -m erva blocksta` then prints the worst path and slack at every corner and fails when the slack at slow_0p36V_m40C is negative or when there is any antenna violation. signoff's `path_wake4_error` row rebuilds the worst path in ngspice at each CI corner and holds OpenSTA's arrival within 5% of it. signoff's `routed` check judges the block's GDS by DRC and LVS, comparing every transistor's body, which is where TAP_VNW's well ties are judged.
+`block/wake4` is our own routed block: an always-on comparator that raises a wake flag when a 4-bit sensor code reaches a threshold. Its RTL is a single comparison into a register on the 4.096 kHz clock `clk`, which ORFS maps onto INV_X1, NAND2_X1 and DFF_PG, and one instantiated BUF_X2 that drives the output and is kept with `ERVA_KEEP_INSTANCES`. Every one of 30 mismatch samples of the extracted DFF_PG captures at 8.192 kHz at slow_0p36V_m40C (`doc/study/dff_pg.md`), but the clock is 4.096 kHz, because the worst path with its own mismatch derate (`block/wake4/derate.tcl`) takes 128.1 us there, past the 122.1 us period of 8.192 kHz. The derates come from the path's 30-sample spread in signoff's `path_wake4_spread` row, through `python -m erva derate`: late 1 + 3 sigma/mean, early 1 - 3 sigma/mean and never below 0.1. `sta.tcl` applies them at slow_0p36V_m40C, and `make block` prints the hold slack beside. `make block` places and routes it, fails unless global placement ran at the block's own `PLACE_DENSITY`, checks the placed and the routed block with `python -m erva blockcheck`, and runs `sta.tcl` at the three Liberty corners and `antenna.tcl`. `python -m erva blocksta` then prints the worst path and slack at every corner and fails when the slack at slow_0p36V_m40C is negative or when there is any antenna violation. signoff's `path_wake4_error` row rebuilds the worst path in ngspice at each CI corner and holds OpenSTA's arrival within 5% of it. signoff's `routed` check judges the block's GDS by DRC and LVS, comparing every transistor's body, which is where TAP_VNW's well ties are judged.
 
 ## The PCells in KLayout
 
