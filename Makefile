@@ -20,7 +20,7 @@ LIBS := $(CI_CORNERS:%=build/lib/erva_%.lib)
 VERILOG := $(CELLS:%=build/verilog/%.v)
 CHAR_SOURCES := $(wildcard erva/char/*.py) corners.toml $(foreach cell,$(CELLS),cells/$(cell)/$(cell).toml lef/$(cell).lef)
 
-.PHONY: all gds lef sweep extract lib verilog corners corners-leakage docs update check setup clean block block-place study
+.PHONY: all gds lef sweep extract lib verilog corners corners-leakage corners-skew docs update check setup clean block block-place study
 .SECONDEXPANSION:
 # a target whose recipe failed, a gate among them, is never left behind to pass the next run
 .DELETE_ON_ERROR:
@@ -73,7 +73,18 @@ lib: $(LIBS)
 build/lib/erva_%.lib: $(EXTRACTED) $(CHAR_SOURCES) | $(VENV)/.done
 	bash .ci/stage char-$* $(PY) -m erva.char --corner $* --out $@ $(CELLS)
 
-corners: $(MORE_CORNERS:%=build/lib/erva_%.lib) corners-leakage
+corners: $(MORE_CORNERS:%=build/lib/erva_%.lib) corners-leakage corners-skew
+
+# Vmin of every logic cell and flip-flop, and the flip-flops' retention, at the skewed corners of corners.toml
+SKEW_CORNERS := sf_0p36V_m40C fs_0p36V_m40C sf_0p36V_125C fs_0p36V_125C
+corners-skew: $(SKEW_CORNERS:%=build/corners/%.log)
+
+build/corners/%.log: $(EXTRACTED) corners.toml erva/vmin.py erva/retention.py | $(VENV)/.done
+	mkdir -p $(@D)
+	{ for cell in $(LOGIC) $(SEQUENTIAL); do $(PY) -m erva vmin --cell $$cell --corner $* --work build/corners/$*/vmin_$$cell || exit 1; done; \
+	  for cell in $(SEQUENTIAL); do $(PY) -m erva retention --cell $$cell --corner $* --work build/corners/$*/retention_$$cell || exit 1; done; } > $@.part
+	mv $@.part $@
+	grep -h "^vmin: \|^retention: .* worst case\|^retention_\|^clock_hz" $@
 
 verilog: $(VERILOG)
 
@@ -146,7 +157,8 @@ doc/cells/figures.json: $(EXTRACTED) corners.toml erva/leakage.py erva/vmin.py e
 doc/cells/%.md doc/cells/%.png: $(CI_CORNERS:%=lib/erva_%.lib) lef/$$*.lef cells/$$*/$$*.toml build/gds/$$*.gds erva/datasheet.py doc/cells/figures.json doc/compare.json | $(VENV)/.done
 	$(PY) -m erva.datasheet $* --out doc/cells
 
-# the kit cells characterised as ours at the CI corners, outside check (about 8 core-minutes), for doc/compare.json
+# the kit cells characterised as ours at the CI corners, and their Vmin, outside check (about 12 core-minutes),
+# for doc/compare.json
 .PHONY: compare
 KIT_CELLS := sg13g2_inv_1 sg13g2_nand2_1 sg13g2_buf_2
 KIT_LIBS := $(CI_CORNERS:%=build/compare/lib/kit_%.lib)
@@ -154,6 +166,7 @@ KIT_LIBS := $(CI_CORNERS:%=build/compare/lib/kit_%.lib)
 compare: $(KIT_LIBS) build/extracted/DFF_PG.spice build/extracted/sg13g2_dfrbpq_1.spice | $(VENV)/.done
 	$(PY) -m erva compare --cells $(LOGIC) --kit-libs build/compare/lib --kit-figures doc/compare.json
 	$(PY) -m erva compare --cells DFF_PG --energy --kit-figures doc/compare.json
+	$(PY) -m erva compare --cells $(LOGIC) --vmin --kit-figures doc/compare.json --work build/compare
 	$(MAKE) doc/compare.md $(CELL_DOCS)
 
 build/compare/lib/kit_%.lib: $(EXTRACTED) $(KIT_EXTRACTED) $(CHAR_SOURCES) signoff/kit.toml | $(VENV)/.done
@@ -179,6 +192,11 @@ check: all $(KIT_EXTRACTED)
 	bash .ci/stage compare $(PY) -m erva compare --cells INV_X1 NAND2_X1 --work build/compare
 	bash .ci/stage signoff-cells signoff run signoff/erva.toml
 	bash .ci/stage signoff-pcells signoff run signoff/pcells.toml
+
+# DFF_PG's Vmin, retention, setup and hold under mismatch, 30 samples each, outside check: about an hour of cores
+.PHONY: mismatch
+mismatch: $(EXTRACTED) | $(VENV)/.done
+	signoff run signoff/erva_mismatch.toml --only spec
 
 # the sizing study, a documentation run outside check: about 5 minutes on 8 cores
 study: | $(VENV)/.done

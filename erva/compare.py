@@ -467,6 +467,7 @@ def compare(args, command):
         section = fanout_lines(data, args.kit_figures, fanout)
         if flips:
             section += flipflop_lines(data, args.kit_figures, flips)
+        section += vmin_lines(data, args.kit_figures, args.cell_figures, pairs)
     except DatasheetError as error:
         errors.append(str(error))
 
@@ -501,26 +502,32 @@ def argument_parser():
     parser.add_argument("--lib-dir", default=str(template.ROOT / "lib"), help="folder of our erva_CORNER.lib")
     parser.add_argument("--kit-figures", default=str(template.ROOT / datasheet.KIT_FIGURES),
                         help="the kit cells' fanout-of-4 figures, which --kit-libs writes")
+    parser.add_argument("--cell-figures", default="doc/cells/figures.json",
+                        help="our cells' Vmin and leakage, which make docs writes")
     parser.add_argument("--kit-libs", help="folder of kit_CORNER.lib from python -m erva.char; write --kit-figures "
                                            "from it and run nothing else")
+    parser.add_argument("--vmin", action="store_true",
+                        help="run erva vmin on the kit counterparts of the logic cells among --cells, keep the figures "
+                             "in --kit-figures and run nothing else")
     parser.add_argument("--energy", action="store_true",
                         help="run the flip-flops among --cells and their kit cells through the study's energy bench, "
                              "keep the figures in --kit-figures and run nothing else")
     return parser
 
 
-def kept_flipflops(path):
-    """The flip-flop figures of an existing kit figures file, which a new kit run must not lose."""
+def kept_flipflops(path, key="flipflops"):
+    """The flip-flop figures (or another run's section) of an existing kit figures file, which a new kit run must
+    not lose."""
     path = Path(path)
     if not path.exists():
         return {}
     try:
         data = json.loads(path.read_text())
-        found = data.get("flipflops", {})
+        found = data.get(key, {})
         if not isinstance(found, dict):
-            raise ValueError("flipflops is not an object")
+            raise ValueError(f"{key} is not an object")
     except (json.JSONDecodeError, AttributeError, ValueError) as error:
-        raise CheckError(f"{path}: cannot keep its flip-flop figures ({error}); remove the file to start afresh")
+        raise CheckError(f"{path}: cannot keep its {key} figures ({error}); remove the file to start afresh")
     return found
 
 
@@ -529,11 +536,14 @@ def write_kit_figures(args, command):
         flips = flipflops(args.cells, args.cell_dir)
         data = kit_figures([name for name in args.cells if name not in flips], args.kit_libs, command)
         kept = kept_flipflops(args.kit_figures)
+        kept_vmin = kept_flipflops(args.kit_figures, "vmin")
     except (DatasheetError, CheckError) as error:
         print(f"compare: error: {error}")
         return 2
     if kept:
         data["flipflops"] = kept
+    if kept_vmin:
+        data["vmin"] = kept_vmin
     out = Path(args.kit_figures)
     out.parent.mkdir(parents=True, exist_ok=True)
     out.write_text(json.dumps(data, indent=1) + "\n")
@@ -549,6 +559,69 @@ def flipflop_table(data, names):
         lines.append((name, entry["kit"], shown(ours["toggle"]), shown(ours["steady"]), shown(theirs["toggle"]),
                       shown(theirs["steady"])))
     return leakage.columns(lines)
+
+
+def kit_vmin(names, cell_dir, netlists, work):
+    """Vmin of each cell's kit counterpart at the low-supply corners, by erva vmin's own search."""
+    from erva import cellfigures
+    found = {}
+    for name in names:
+        paired = pair(name, cell_dir, netlists)
+        if paired is None:
+            continue
+        theirs = paired[2]
+        try:
+            found[theirs.name] = cellfigures.vmin_figures(theirs.name, Path(work) / "vmin" / theirs.name)
+        except SystemExit as error:
+            raise CheckError(str(error))
+    if not found:
+        raise CheckError(f"none of {' '.join(names)} has a kit counterpart")
+    return found
+
+
+def write_vmin(args, command):
+    """The kit cells' Vmin into the kit figures file, whose other figures stay as they are."""
+    path = Path(args.kit_figures)
+    try:
+        flips = flipflops(args.cells, args.cell_dir)
+        data = datasheet.read_kit_figures(path)
+        data["vmin"] = dict(generated_by=command, commit=leakage.git_commit(),
+                            cells=kit_vmin([name for name in args.cells if name not in flips], args.cell_dir,
+                                           args.netlists, args.work))
+    except (DatasheetError, CheckError) as error:
+        print(f"compare: error: {error}")
+        return 2
+    path.write_text(json.dumps(data, indent=1) + "\n")
+    for kit_name, corners in data["vmin"]["cells"].items():
+        for corner, entry in corners.items():
+            print(f"compare: {kit_name} at {corner}: Vmin {entry['vmin']:.4f} V (bound {entry['bound']})")
+    print(f"compare: wrote {path}")
+    return 0
+
+
+def vmin_lines(kit_data, kit_path, figures_path, pairs):
+    """The Vmin section: ours from the datasheets' figures file beside the kit cells' from the kit figures."""
+    kit_vmins = kit_data.get("vmin")
+    if not kit_vmins:
+        return []
+    ours_data = datasheet.read_generated(figures_path, "cell figures", "make docs")
+    lines = ["## Vmin", "",
+             "Vmin is the lowest supply at which every output ends within 10% of its rail for every input vector, "
+             "driving four INV_X1, found by `python -m erva vmin` for our cells and the kit cells alike. Ours are "
+             f"from {figures_path}, written by `{ours_data['generated_by']}` at commit {ours_data['commit']}, and "
+             f"the kit's from {kit_path}, written by `{kit_vmins['generated_by']}` at commit {kit_vmins['commit']}.",
+             "", "| cell | kit cell | corner | ours (V) | kit (V) |", "|---|---|---|---|---|"]
+    for ours, theirs, _ in pairs:
+        mine = ours_data["cells"].get(ours.name, {}).get("vmin", {})
+        kit_entry = kit_vmins["cells"].get(theirs.name)
+        if not kit_entry:
+            continue
+        for corner, entry in kit_entry.items():
+            if corner not in mine:
+                raise DatasheetError(f"{figures_path}: no Vmin of {ours.name} at {corner}")
+            lines.append(f"| {ours.name} | {theirs.name} | {corner} | {mine[corner]['vmin']:.3f} | "
+                         f"{entry['vmin']:.3f} |")
+    return lines + [""]
 
 
 def write_energy(args, command):
@@ -575,9 +648,11 @@ def main(argv=None):
     command = "python -m erva compare" if argv is not None else "python -m erva.compare"
     argv = sys.argv[1:] if argv is None else list(argv)
     args = argument_parser().parse_args(argv)
-    if args.kit_libs and args.energy:
-        print("compare: error: --kit-libs and --energy are separate runs")
+    if sum(map(bool, (args.kit_libs, args.energy, args.vmin))) > 1:
+        print("compare: error: --kit-libs, --energy and --vmin are separate runs")
         return 2
+    if args.vmin:
+        return write_vmin(args, " ".join([command, *argv]))
     if args.kit_libs:
         return write_kit_figures(args, " ".join([command, *argv]))
     if args.energy:

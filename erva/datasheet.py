@@ -1021,8 +1021,9 @@ def render_flipflop(cell, sources, command, libraries, kit_data):
               f"values for 1 s at {spoken(study['retention_corners'])} at schematic level. There the cell leaks "
               f"{stored[0]:.1f} pW with 0 stored and {stored[1]:.1f} pW with 1 stored (schematic, typ_0p40V_25C). "
               f"These figures come from {study['run']}.", ""]
-    if study.get("extracted"):
-        lines += [study["extracted"], ""]
+    for key in ("extracted", "mismatch", "corners"):
+        if study.get(key):
+            lines += [study[key], ""]
 
     # pins
     lines += ["## Pins", ""]

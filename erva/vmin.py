@@ -433,6 +433,20 @@ def judge(cell, states, ends, supply):
     return misses
 
 
+def stepped(folder, setup, lines, stop, phase, data, title):
+    """Runs a flip-flop's transient; where ngspice's step control stalls, as a mismatch sample near its Vmin can
+    on a latch node, runs it once more with steps a fifth as long. Returns the folder that holds the data."""
+    try:
+        simulate(folder, setup.init, deck(title, setup, lines, transient(stop, phase / VECTOR_POINTS, data, ["out_q"])))
+        return Path(folder)
+    except VminError as error:
+        if "timestep too small" not in str(error).lower():
+            raise
+    finer = Path(folder) / "finer"
+    simulate(finer, setup.init, deck(title, setup, lines, transient(stop, phase / VECTOR_POINTS / 5, data, ["out_q"])))
+    return finer
+
+
 def clocked(cell, setup, ports, supply, folder, phase, ramp):
     """Stores each value of STORED in turn, with equal clock phases; returns the misses.
 
@@ -465,14 +479,79 @@ def clocked(cell, setup, ports, supply, folder, phase, ramp):
     # near Vmin at ss, -40 C the default step control stalls on the latch nodes over phases of a second
     lines.append(".option trtol=1")
     stop = (2 * len(STORED) + 1) * phase
-    analyses = transient(stop, phase / VECTOR_POINTS, "clocked.txt", ["out_q"])
-    simulate(folder, setup.init, deck(f"{cell.name} at {supply:.5f} V, clock phases of {phase:.4g} s", setup, lines,
-                                      analyses))
+    folder = stepped(folder, setup, lines, stop, phase, "clocked.txt",
+                     f"{cell.name} at {supply:.5f} V, clock phases of {phase:.4g} s")
     data = read_columns(Path(folder) / "clocked.txt")
     ends = []
     for index, value in enumerate(STORED):
         for moment, phase_name in (((2 * index + 2) * phase, "high"), ((2 * index + 3) * phase, "low")):
             ends.append((value, phase_name, value_at(data["time"], data["v(out_q)"], moment)))
+    return ends
+
+
+def constraints(liberty, cell, slew):
+    """Setup and hold of a captured 1 and 0 from the Liberty, in s, at one data and clock slew in s."""
+    from erva import datasheet
+    try:
+        library = datasheet.Library(liberty)
+        found = {}
+        for kind in ("setup", "hold"):
+            group, where = datasheet.timing_group(library, cell.name, cell.data, cell.clock, f"{kind}_rising")
+            # a captured 1 has D rising for its setup and falling at the end of its hold
+            for value, table in ((1, "rise_constraint" if kind == "setup" else "fall_constraint"),
+                                 (0, "fall_constraint" if kind == "setup" else "rise_constraint")):
+                grid = datasheet.read_grid(datasheet.one_table(group, table, where), library.templates, library.units,
+                                           library.units.time, where)
+                points = {datasheet.CONSTRAINED: slew * 1e9, datasheet.RELATED: slew * 1e9}
+                found[(kind, value)] = datasheet.look_up(grid, points) * 1e-9
+    except datasheet.DatasheetError as error:
+        raise VminError(str(error))
+    return found
+
+
+def raced(cell, setup, ports, supply, folder, phase, ramp, limits):
+    """Four captures at the Liberty's limits: a 1 and a 0 with D arriving its setup time ahead of the edge, then a 1
+    and a 0 with D leaving its hold time after it. Returns the ends of the phases as clocked() does."""
+    clock, data, (output,) = cell.clock, cell.data, cell.outputs
+    nodes = {"VDD": "vdd", "VNW": "vdd", "VSS": "0", clock: "in_clock", data: "in_data", output: "out_q"}
+    races = (("setup", 1), ("setup", 0), ("hold", 1), ("hold", 0))
+    clock_points, data_points, level = [(0.0, 0)], [(0.0, 0)], 0
+    for index, (kind, value) in enumerate(races):
+        edge = (2 * index + 1) * phase
+        clock_points += [(edge - ramp / 2, 0), (edge + ramp / 2, 1), (edge + phase - ramp / 2, 1),
+                         (edge + phase + ramp / 2, 0)]
+        if kind == "setup":
+            moment = edge - limits[(kind, value)]
+            data_points += [(moment - ramp / 2, level), (moment + ramp / 2, value)]
+        else:
+            early = edge - phase / 2
+            if level != value:
+                data_points += [(early - ramp / 2, level), (early + ramp / 2, value)]
+            moment = edge + limits[(kind, value)]
+            data_points += [(moment - ramp / 2, value), (moment + ramp / 2, 1 - value)]
+            value = 1 - value
+        level = value
+    times = [moment for moment, _ in data_points]
+    if any(later <= earlier for earlier, later in zip(times, times[1:])):
+        raise VminError(f"the Liberty's setup and hold of {cell.name} leave no room for a {ramp:.3g} s data ramp "
+                        f"in phases of {phase:.3g} s")
+    lines = [f".include {Path(setup.netlist).resolve()}", f"vsupply vdd 0 {supply:.9g}"]
+    for name, points in (("clock", clock_points), ("data", data_points)):
+        pwl = " ".join(f"{moment:.9e} {value * supply:.9g}" for moment, value in points)
+        lines.append(f"vinput_{name} in_{name} 0 PWL({pwl})")
+    lines.append(instance("xcell", ports, nodes, cell.name))
+    for index in range(1, FANOUT + 1):
+        lines.append(instance(f"xload{index}", ["A", "Y", *SUPPLIES],
+                              dict(A="out_q", Y=f"load{index}", VDD="vdd", VNW="vdd", VSS="0"), LOAD))
+    lines += [".nodeset v(out_q)=0", ".option trtol=1"]
+    stop = (2 * len(races) + 1) * phase
+    folder = stepped(folder, setup, lines, stop, phase, "raced.txt",
+                     f"{cell.name} at {supply:.5f} V, setup and hold at the Liberty's limits")
+    wave = read_columns(Path(folder) / "raced.txt")
+    ends = []
+    for index, (_, value) in enumerate(races):
+        for moment, phase_name in (((2 * index + 2) * phase, "high"), ((2 * index + 3) * phase, "low")):
+            ends.append((value, phase_name, value_at(wave["time"], wave["v(out_q)"], moment)))
     return ends
 
 
@@ -726,6 +805,10 @@ def main(argv=None):
     parser.add_argument("--work", help="folder for the ngspice runs")
     parser.add_argument("--report", help="signoff's report.json, to list the cells above --target")
     parser.add_argument("--target", type=float, default=TARGET, help="Vmin target in V")
+    parser.add_argument("--race", type=float, metavar="PHASE",
+                        help="only the flip-flop's captures with D at the Liberty's setup and hold, clock phases of "
+                             "PHASE s, at the corner's supply")
+    parser.add_argument("--liberty", help="the Liberty whose setup and hold --race takes (default lib/erva_CORNER.lib)")
     parser.add_argument("--capture", type=float, metavar="PHASE",
                         help="only the flip-flop sequence at the corner's supply with clock phases of PHASE s")
     args = parser.parse_args(argv)
@@ -752,6 +835,21 @@ def main(argv=None):
             setup = from_signoff(args.netlist, args.loads, args.work)
             supply = corner_supply()
         search_ = Search(cell, setup)
+        if args.race:
+            if not cell.sequential:
+                raise VminError(f"{cell.name} is not a flip-flop, so it has no setup or hold")
+            reference = search_.reference(supply)
+            ramp = min(reference.ramp if reference else args.race * RAMP_SHARE, args.race / 20)
+            liberty = Path(args.liberty or Path.cwd() / "lib" / f"erva_{setup.corner}.lib")
+            limits = constraints(liberty, cell, ramp * (SLEW_HIGH - SLEW_LOW))
+            ends = raced(cell, search_.setup, search_.ports, supply, search_.setup.work / "race", args.race, ramp,
+                         limits)
+            worst = clocked_worst(cell, ends, supply)
+            shown = ", ".join(f"{kind} of a {value} {limit * 1e6:.4g} us" for (kind, value), limit in limits.items())
+            print(f"vmin: {cell.name} at {setup.corner} with D at the Liberty's limits ({shown}) ends a phase at "
+                  f"most {worst:.2%} of the supply off the stored value's rail")
+            print(f"race_worst = {worst:.6f}")
+            return 0
         if args.capture:
             if not cell.sequential:
                 raise VminError(f"{cell.name} is not a flip-flop, so it has no capture run")

@@ -475,3 +475,43 @@ def test_committed_flipflop_energy_matches_the_liberty():
         simulated = entry["cells"]["DFF_PG"][key]
         assert 1 / ESTIMATE_FACTOR < simulated / estimate[key] < ESTIMATE_FACTOR, \
             f"{key}: bench {simulated:.3g} fJ, Liberty estimate {estimate[key]:.3g} fJ"
+
+
+# Vmin of the kit cells
+
+VMIN_ENTRY = {"generated_by": "python -m erva compare --vmin", "commit": "0000000",
+              "cells": {"sg13g2_inv_1": {"typ_0p40V_25C": {"vmin": 0.098, "bound": 0, "fo4_s": 2.7e-5}}}}
+
+
+def test_kit_run_keeps_the_vmin_figures(tmp_path, fanout):
+    kept = tmp_path / "compare.json"
+    data = json.loads(fanout[1].read_text())
+    data["vmin"] = VMIN_ENTRY
+    kept.write_text(json.dumps(data))
+    kits = liberty_folder(tmp_path / "kit", "kit")
+    assert compare.main(["--cells", "INV_X1", "--kit-libs", str(kits), "--kit-figures", str(kept)]) == 0
+    assert json.loads(kept.read_text())["vmin"] == VMIN_ENTRY
+
+
+def test_vmin_section_sets_ours_beside_the_kit_cell(tmp_path):
+    from types import SimpleNamespace
+    pairs = [(SimpleNamespace(name="INV_X1"), SimpleNamespace(name="sg13g2_inv_1"), {})]
+    ours = tmp_path / "figures.json"
+    ours.write_text(json.dumps({"generated_by": "python -m erva.cellfigures", "commit": "1111111", "cells": {
+        "INV_X1": {"vmin": {"typ_0p40V_25C": {"vmin": 0.0653, "bound": 0}}}}}))
+    lines = compare.vmin_lines({"vmin": VMIN_ENTRY}, "compare.json", ours, pairs)
+    assert lines[0] == "## Vmin"
+    assert "| INV_X1 | sg13g2_inv_1 | typ_0p40V_25C | 0.065 | 0.098 |" in lines
+    assert compare.vmin_lines({}, "compare.json", ours, pairs) == []
+
+    ours.write_text(json.dumps({"generated_by": "python -m erva.cellfigures", "commit": "1111111",
+                                "cells": {"INV_X1": {"vmin": {}}}}))
+    with pytest.raises(DatasheetError, match="no Vmin of INV_X1 at typ_0p40V_25C"):
+        compare.vmin_lines({"vmin": VMIN_ENTRY}, "compare.json", ours, pairs)
+
+
+def test_vmin_mode_is_a_run_of_its_own(tmp_path, fanout):
+    code, lines = run(["--cells", "INV_X1", "--vmin", "--energy", "--kit-figures", str(fanout[1])])
+    assert code == 2 and "separate runs" in lines[-1]
+    code, lines = run(["--cells", "INV_X1", "--vmin", "--kit-figures", str(tmp_path / "absent.json")])
+    assert code == 2 and "no kit figures" in lines[-1]

@@ -454,3 +454,66 @@ def test_flip_flop_vmin_against_the_flip_flop_study(tmp_path):
         corner = replace(dff_pg.TYPICAL, name=f"tt_{supply:.4f}V", vdd=supply, ramp=1e-6)
         record = dff_pg.capture_job(tmp_path / "study", form, corner, phase=1e-3)
         assert record["captures"] == captures, (supply, record["worst"])
+
+
+# setup and hold at the Liberty's limits
+
+FLIPFLOP_LIBERTY = CASES.parent / "pathcheck" / "flipflop" / "erva_typ_0p40V_25C.lib"
+
+
+def test_constraints_are_read_at_one_slew():
+    from erva import datasheet
+    limits = vmin.constraints(FLIPFLOP_LIBERTY, clocked_cell("DFF_TG"), 10e-9)
+    library = datasheet.Library(FLIPFLOP_LIBERTY)
+    group, where = datasheet.timing_group(library, "DFF_TG", "D", "CK", "setup_rising")
+    grid = datasheet.read_grid(datasheet.one_table(group, "rise_constraint", where), library.templates,
+                               library.units, library.units.time, where)
+    expected = datasheet.look_up(grid, {datasheet.CONSTRAINED: 10.0, datasheet.RELATED: 10.0}) * 1e-9
+    assert limits[("setup", 1)] == pytest.approx(expected)
+    assert set(limits) == {("setup", 1), ("setup", 0), ("hold", 1), ("hold", 0)}
+
+
+def test_constraints_of_a_missing_liberty_or_cell_fail(tmp_path):
+    with pytest.raises(vmin.VminError):
+        vmin.constraints(tmp_path / "none.lib", clocked_cell("DFF_TG"), 10e-9)
+    with pytest.raises(vmin.VminError):
+        vmin.constraints(FLIPFLOP_LIBERTY, clocked_cell("LATCH"), 10e-9)
+
+
+def test_race_at_the_limits_passes_and_data_after_the_edge_fails(tmp_path):
+    search = clocked_search(tmp_path, "DFF_TG", FLIPFLOP)
+    phase, ramp = 1e-4, 1e-7
+    good = dict.fromkeys([("setup", 1), ("setup", 0), ("hold", 1), ("hold", 0)], 2e-6)
+    ends = vmin.raced(search.cell, search.setup, search.ports, 0.40, tmp_path / "good", phase, ramp, good)
+    assert vmin.clocked_worst(search.cell, ends, 0.40) <= vmin.SETTLED
+    late = {**good, ("setup", 1): -phase / 4}
+    ends = vmin.raced(search.cell, search.setup, search.ports, 0.40, tmp_path / "late", phase, ramp, late)
+    assert vmin.clocked_worst(search.cell, ends, 0.40) > vmin.SETTLED
+    with pytest.raises(vmin.VminError, match="leave no room"):
+        vmin.raced(search.cell, search.setup, search.ports, 0.40, tmp_path / "none", phase, ramp,
+                   {**good, ("hold", 1): -phase})
+
+
+def test_a_stalled_flip_flop_run_is_run_once_more_with_finer_steps(tmp_path, monkeypatch):
+    decks = []
+
+    def stalled(folder, init, deck):
+        decks.append((Path(folder), deck))
+        if len(decks) == 1:
+            raise vmin.VminError("ngspice reports 'doAnalyses: TRAN:  Timestep too small; time = 11.07'")
+
+    monkeypatch.setattr(vmin, "simulate", stalled)
+    setup = vmin.Setup("typ_0p40V_25C", tmp_path / "header.spice", "", tmp_path / "cell.spice", INVERTER, tmp_path)
+    found = vmin.stepped(tmp_path / "run", setup, [], 1.0, 0.1, "data.txt", "title")
+    assert found == tmp_path / "run" / "finer" == decks[1][0]
+    assert "tran 5.000000e-04 " in decks[0][1] and "tran 1.000000e-04 " in decks[1][1]
+
+
+def test_a_flip_flop_run_that_fails_otherwise_is_not_run_again(tmp_path, monkeypatch):
+    def broken(folder, init, deck):
+        raise vmin.VminError("ngspice reports 'singular matrix'")
+
+    monkeypatch.setattr(vmin, "simulate", broken)
+    setup = vmin.Setup("typ_0p40V_25C", tmp_path / "header.spice", "", tmp_path / "cell.spice", INVERTER, tmp_path)
+    with pytest.raises(vmin.VminError, match="singular matrix"):
+        vmin.stepped(tmp_path / "run", setup, [], 1.0, 0.1, "data.txt", "title")
