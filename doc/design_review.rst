@@ -722,6 +722,20 @@ are at slow_0p36V_m40C unless a row names another corner.
      - The row is named the study's own rule, and compared once with the
        characteriser.
      - ``tests/test_study_dff.py``, as in X3.
+   * - X7
+     - signoff's arcs check re-simulated DFF_PG's clock-to-Q of a 1 with D set up
+       0.49 us ahead of the edge at typ_0p40V_25C, inside the Liberty's own setup
+       of a 1 there (1.05 us at the smallest slews), and found it 9.2% over the
+       table (5.5% at typ_1p20V_25C). The setup table at typ_0p40V_25C is itself
+       uneven, 1.05 us at the smallest clock slew and 41 ns at the next, because
+       the 10% push-out is measured against the cell's fastest clock-to-Q there.
+     - medium
+     - ``step_ns = 2000`` for DFF_PG in ``signoff/erva.toml``, so each vector is
+       longer than the cell's longest setup at that corner. The uneven setup
+       table stands and is not explained further.
+     - signoff's arcs items of DFF_PG pass at every corner (``signoff run
+       signoff/erva.toml --only arcs,logic`` at commit 7193a3f with the step
+       uncommitted).
 
 Standby and mismatch
 --------------------

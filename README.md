@@ -59,7 +59,7 @@ Some packages named in the plan are not used. Parasitics come from Magic inside 
 | Liberty | `lib/erva_CORNER.lib` | `python -m erva.char --corner CORNER`, from the extracted netlists |
 | Verilog | `verilog/CELL.v` | `python -m erva.verilog CELL`, delays from `lib/erva_typ_0p40V_25C.lib` |
 
-The Liberty corners are listed in `corners.toml`. `make` characterises the three CI corners (typ_0p40V_25C, slow_0p36V_m40C and typ_1p20V_25C), and `make corners` writes the other three (slow_1p08V_125C, fast_0p44V_125C and fast_1p32V_m40C) into `build/lib/`. Liberty is characterised with VNW equal to VDD. Delays are taken at 50% and slews from 20% to 80% of the swing. Every input edge has the shape of the output edge of the fourth INV_X1 in a fanout-of-4 chain at that corner (each side stage carrying a fanout of 4 of its own), stretched to the table's slew, and each Liberty carries its own rise and fall shapes as `normalized_driver_waveform` groups (`erva_rise`, `erva_fall`) that every cell names. Leakage is the power from every source at DC, the input drivers included, one `leakage_power` group for each input state, and `cell_leakage_power` is their mean. Internal energy counts the current from VDD and VNW, less leakage and less the load's C V squared where the output rises. Pin capacitance is the charge drawn from the driver up to the input's 50% point, over half the swing, for the rising and the falling input apart. A receiver draws most of its Miller charge after its input has passed the trip point, so this is the load that a driver sees up to its own 50% delay, and it is 0.70 to 0.90 of the charge over the whole swing. signoff's arcs check takes the whole swing and allows a factor of 1.35, so INV_X1's fall and BUF_X2's input stand open as a `tool:` row of `signoff/pending`.
+The Liberty corners are listed in `corners.toml`. `make` characterises the three CI corners (typ_0p40V_25C, slow_0p36V_m40C and typ_1p20V_25C), and `make corners` writes the other three (slow_1p08V_125C, fast_0p44V_125C and fast_1p32V_m40C) into `build/lib/`. `make corners` also runs `erva vmin` on every logic cell and flip-flop and `erva retention` on the flip-flops at the skewed corners sf and fs, 0.36 V, -40 C and 125 C, into `build/corners/`. Liberty is characterised with VNW equal to VDD. Delays are taken at 50% and slews from 20% to 80% of the swing. Every input edge has the shape of the output edge of the fourth INV_X1 in a fanout-of-4 chain at that corner (each side stage carrying a fanout of 4 of its own), stretched to the table's slew, and each Liberty carries its own rise and fall shapes as `normalized_driver_waveform` groups (`erva_rise`, `erva_fall`) that every cell names. Leakage is the power from every source at DC, the input drivers included, one `leakage_power` group for each input state, and `cell_leakage_power` is their mean. Internal energy counts the current from VDD and VNW, less leakage and less the load's C V squared where the output rises. Pin capacitance is the charge drawn from the driver up to the input's 50% point, over half the swing, for the rising and the falling input apart. A receiver draws most of its Miller charge after its input has passed the trip point, so this is the load that a driver sees up to its own 50% delay, and it is 0.70 to 0.90 of the charge over the whole swing. signoff's arcs check takes the whole swing and allows a factor of 1.35, so INV_X1's fall and BUF_X2's input stand open as a `tool:` row of `signoff/pending`.
 
 The Verilog models put the power ports behind `USE_POWER_PINS`. TAP_VNW and FILL have no logic, so their models and Liberty cells hold only the power ports.
 
@@ -71,10 +71,11 @@ The Verilog models put the power ports behind `USE_POWER_PINS`. TAP_VNW and FILL
 | `python -m erva leakage --tables --cells ...` | the leakage of every state with VNW at VDD and reverse-biased (1.20 V at the low supply, 1.50 V at 1.2 V), at typ_0p40V_25C, slow_0p36V_m40C, typ_1p20V_25C and slow_1p08V_125C, written to `doc/leakage.md` | the `leak_*` rows of `signoff/erva.toml`, through `--bench` |
 | `python -m erva vmin --cell CELL` | the minimum functional supply, by bisection in 12 steps from 0.02 to 0.60 V. A flip-flop stores 0, 1, 1, 0, 0, 1 in turn, with D moving to the opposite value in the middle of each high phase and Q read at the end of both phases, so a latch fails; its highest clock at the corner's own supply is reported beside Vmin. `--capture PHASE` runs that sequence alone at the corner's supply | the `vmin_*` rows of `signoff/erva.toml` (at most 0.25 V, stretch 0.15 V), `clock_DFF_PG` (reported against 8.192 kHz), and `capture_DFF_PG` (30 mismatch samples at slow_0p36V_m40C with 1 ms phases, each within 10% of its rail) |
 | `python -m erva retention --cell CELL` | every stored state of a flip-flop with CK parked low and then high and D held at both values, while VNW rises to 1.20 V over 61 us, stays there 1 s and falls back. Q's drift towards the other rail is judged throughout, and so is an operating point started from the node voltages at the end of the hold | the `retention_DFF_PG` row (at most 10% of VDD at typ_0p40V_25C and slow_0p36V_m40C, with CK at the level the datasheet names), and `retention_DFF_PG_other` for the other level, reported |
-| `python -m erva compare` | the same leakage table for sg13g2_inv_1, sg13g2_nand2_1 and sg13g2_buf_2, and at each CI corner their fanout-of-4 delay, energy per transition and leakage-delay product beside ours, written to `doc/compare.md`; `make compare` characterises the kit cells with our characteriser into `doc/compare.json`, outside CI | reported only |
+| `python -m erva compare` | the same leakage table for sg13g2_inv_1, sg13g2_nand2_1 and sg13g2_buf_2, and at each CI corner their fanout-of-4 delay, energy per transition and leakage-delay product beside ours, written to `doc/compare.md`; `make compare` characterises the kit cells with our characteriser into `doc/compare.json`, outside CI, and runs `erva vmin` on them there (`--vmin`), so `doc/compare.md` sets their Vmin beside ours | reported only |
 | `python -m erva blockcheck` | the routed block's taps, cell list and output drivers | its exit code in `make block` |
 | `python -m erva blocksta` | the routed block's worst path and slack at every Liberty corner, and its antenna violations | its exit code in `make block`: negative slack at slow_0p36V_m40C or any antenna violation fails |
 | `python -m erva derate` | OpenSTA's late and early derates at slow_0p36V_m40C from the 30-sample sigma/mean of the block's worst path in signoff's `spec/values.csv`, rounded up to the thousandth, written to `block/wake4/derate.tcl` | the `path_wake4_spread` row (at most the spread the committed derates were made from), and `make block`, which times wake4 with them |
+| `make mismatch` | `signoff run signoff/erva_mismatch.toml --only spec`: DFF_PG's Vmin, highest clock, retention, and captures with D at the Liberty's setup and hold (`erva vmin --race`), each over 30 mismatch samples at typ_0p40V_25C and slow_0p36V_m40C, outside CI | its rows, with the limits of the CI rows; a miss stands in `signoff/pending` |
 | `python -m erva pathcheck` | the routed block's worst path at every CI corner rebuilt in ngspice from the extracted cells and the block's SPEF, its arrival against OpenSTA's | the `path_wake4_error` row of `signoff/erva.toml` (within 5% either way at every CI corner), through `--bench` |
 
 The leakage rows require reverse bias to cut the leakage of every state with the output at 0 by at least 3 times at the typical corners, and the VNW current at reverse bias to stay under 1 uA at every corner. The cut counts the power through the cell's own VDD and VNW pins. The gate current of an input at 1 is supplied by the driving cell, no well bias acts on it, and it is listed apart. `erva vmin --report build/signoff/erva/report.json` lists the cells above the 0.25 V target after a sign-off run. `make docs` also writes `doc/cells/figures.json` (leakage and Vmin for the datasheets, `python -m erva.cellfigures`).
