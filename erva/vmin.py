@@ -433,18 +433,53 @@ def judge(cell, states, ends, supply):
     return misses
 
 
+# A flip-flop's latch nodes near its Vmin at ss, -40 C can stall ngspice's step control over phases of
+# seconds, and which setting gets past it differs from sample to sample, so they are tried in this order.
+STEPPINGS = (("", 1, ".option trtol=1"), ("finer", 5, ".option trtol=1"), ("second_order", 1, ".option maxord=2"))
+
+
 def stepped(folder, setup, lines, stop, phase, data, title):
-    """Runs a flip-flop's transient; where ngspice's step control stalls, as a mismatch sample near its Vmin can
-    on a latch node, runs it once more with steps a fifth as long. Returns the folder that holds the data."""
-    try:
-        simulate(folder, setup.init, deck(title, setup, lines, transient(stop, phase / VECTOR_POINTS, data, ["out_q"])))
-        return Path(folder)
-    except VminError as error:
-        if "timestep too small" not in str(error).lower():
-            raise
-    finer = Path(folder) / "finer"
-    simulate(finer, setup.init, deck(title, setup, lines, transient(stop, phase / VECTOR_POINTS / 5, data, ["out_q"])))
-    return finer
+    """Runs a flip-flop's transient with the first of STEPPINGS that does not stall ("timestep too small"); any
+    other trouble, or a stall in every one, is an error. Returns the folder that holds the data."""
+    for name, share, option in STEPPINGS:
+        run = Path(folder) / name if name else Path(folder)
+        try:
+            simulate(run, setup.init, deck(title, setup, lines + [option],
+                                           transient(stop, phase / VECTOR_POINTS / share, data, ["out_q"])))
+            return run
+        except VminError as error:
+            if "timestep too small" not in str(error).lower():
+                raise
+            stalled = error
+    raise stalled
+
+
+def flipflop_circuit(cell, setup, ports, supply, clock_points, data_points):
+    """The flip-flop on its supply with ideal PWL sources on its clock and data pins, four INV_X1 on Q.
+
+    A flip-flop has two operating points, and near its Vmin the solver finds one only from the hint on Q.
+    """
+    nodes = {"VDD": "vdd", "VNW": "vdd", "VSS": "0", cell.clock: "in_clock", cell.data: "in_data",
+             cell.outputs[0]: "out_q"}
+    lines = [f".include {Path(setup.netlist).resolve()}", f"vsupply vdd 0 {supply:.9g}"]
+    for name, points in (("clock", clock_points), ("data", data_points)):
+        pwl = " ".join(f"{moment:.9e} {value * supply:.9g}" for moment, value in points)
+        lines.append(f"vinput_{name} in_{name} 0 PWL({pwl})")
+    lines.append(instance("xcell", ports, nodes, cell.name))
+    for index in range(1, FANOUT + 1):
+        lines.append(instance(f"xload{index}", ["A", "Y", *SUPPLIES],
+                              dict(A="out_q", Y=f"load{index}", VDD="vdd", VNW="vdd", VSS="0"), LOAD))
+    return lines + [".nodeset v(out_q)=0"]
+
+
+def phase_ends(folder, data, values, phase):
+    """(stored value, phase, Q) at the end of the high and the low phase after each capturing edge."""
+    wave = read_columns(Path(folder) / data)
+    ends = []
+    for index, value in enumerate(values):
+        for moment, phase_name in (((2 * index + 2) * phase, "high"), ((2 * index + 3) * phase, "low")):
+            ends.append((value, phase_name, value_at(wave["time"], wave["v(out_q)"], moment)))
+    return ends
 
 
 def clocked(cell, setup, ports, supply, folder, phase, ramp):
@@ -454,8 +489,6 @@ def clocked(cell, setup, ports, supply, folder, phase, ramp):
     middle of the high phase. Q must show the stored value at the end of the high phase, which a master
     that is open while the clock is high fails, and at the end of the low phase, after D has moved on.
     """
-    clock, data, (output,) = cell.clock, cell.data, cell.outputs
-    nodes = {"VDD": "vdd", "VNW": "vdd", "VSS": "0", clock: "in_clock", data: "in_data", output: "out_q"}
     clock_points, data_points = [(0.0, 0)], [(0.0, STORED[0])]
     level = STORED[0]
     for index, value in enumerate(STORED):
@@ -466,27 +499,11 @@ def clocked(cell, setup, ports, supply, folder, phase, ramp):
         if index + 1 < len(STORED) and STORED[index + 1] != level:
             data_points += [(fall, level), (fall + ramp, STORED[index + 1])]
             level = STORED[index + 1]
-    lines = [f".include {Path(setup.netlist).resolve()}", f"vsupply vdd 0 {supply:.9g}"]
-    for name, points in (("clock", clock_points), ("data", data_points)):
-        pwl = " ".join(f"{moment:.9e} {value * supply:.9g}" for moment, value in points)
-        lines.append(f"vinput_{name} in_{name} 0 PWL({pwl})")
-    lines.append(instance("xcell", ports, nodes, cell.name))
-    for index in range(1, FANOUT + 1):
-        lines.append(instance(f"xload{index}", ["A", "Y", *SUPPLIES],
-                              dict(A="out_q", Y=f"load{index}", VDD="vdd", VNW="vdd", VSS="0"), LOAD))
-    # a flip-flop has two operating points, and near its Vmin the solver finds one only from a hint
-    lines.append(".nodeset v(out_q)=0")
-    # near Vmin at ss, -40 C the default step control stalls on the latch nodes over phases of a second
-    lines.append(".option trtol=1")
+    lines = flipflop_circuit(cell, setup, ports, supply, clock_points, data_points)
     stop = (2 * len(STORED) + 1) * phase
     folder = stepped(folder, setup, lines, stop, phase, "clocked.txt",
                      f"{cell.name} at {supply:.5f} V, clock phases of {phase:.4g} s")
-    data = read_columns(Path(folder) / "clocked.txt")
-    ends = []
-    for index, value in enumerate(STORED):
-        for moment, phase_name in (((2 * index + 2) * phase, "high"), ((2 * index + 3) * phase, "low")):
-            ends.append((value, phase_name, value_at(data["time"], data["v(out_q)"], moment)))
-    return ends
+    return phase_ends(folder, "clocked.txt", STORED, phase)
 
 
 def constraints(liberty, cell, slew):
@@ -512,8 +529,6 @@ def constraints(liberty, cell, slew):
 def raced(cell, setup, ports, supply, folder, phase, ramp, limits):
     """Four captures at the Liberty's limits: a 1 and a 0 with D arriving its setup time ahead of the edge, then a 1
     and a 0 with D leaving its hold time after it. Returns the ends of the phases as clocked() does."""
-    clock, data, (output,) = cell.clock, cell.data, cell.outputs
-    nodes = {"VDD": "vdd", "VNW": "vdd", "VSS": "0", clock: "in_clock", data: "in_data", output: "out_q"}
     races = (("setup", 1), ("setup", 0), ("hold", 1), ("hold", 0))
     clock_points, data_points, level = [(0.0, 0)], [(0.0, 0)], 0
     for index, (kind, value) in enumerate(races):
@@ -535,24 +550,11 @@ def raced(cell, setup, ports, supply, folder, phase, ramp, limits):
     if any(later <= earlier for earlier, later in zip(times, times[1:])):
         raise VminError(f"the Liberty's setup and hold of {cell.name} leave no room for a {ramp:.3g} s data ramp "
                         f"in phases of {phase:.3g} s")
-    lines = [f".include {Path(setup.netlist).resolve()}", f"vsupply vdd 0 {supply:.9g}"]
-    for name, points in (("clock", clock_points), ("data", data_points)):
-        pwl = " ".join(f"{moment:.9e} {value * supply:.9g}" for moment, value in points)
-        lines.append(f"vinput_{name} in_{name} 0 PWL({pwl})")
-    lines.append(instance("xcell", ports, nodes, cell.name))
-    for index in range(1, FANOUT + 1):
-        lines.append(instance(f"xload{index}", ["A", "Y", *SUPPLIES],
-                              dict(A="out_q", Y=f"load{index}", VDD="vdd", VNW="vdd", VSS="0"), LOAD))
-    lines += [".nodeset v(out_q)=0", ".option trtol=1"]
+    lines = flipflop_circuit(cell, setup, ports, supply, clock_points, data_points)
     stop = (2 * len(races) + 1) * phase
     folder = stepped(folder, setup, lines, stop, phase, "raced.txt",
                      f"{cell.name} at {supply:.5f} V, setup and hold at the Liberty's limits")
-    wave = read_columns(Path(folder) / "raced.txt")
-    ends = []
-    for index, (_, value) in enumerate(races):
-        for moment, phase_name in (((2 * index + 2) * phase, "high"), ((2 * index + 3) * phase, "low")):
-            ends.append((value, phase_name, value_at(wave["time"], wave["v(out_q)"], moment)))
-    return ends
+    return phase_ends(folder, "raced.txt", [value for _, value in races], phase)
 
 
 def clocked_worst(cell, ends, supply):

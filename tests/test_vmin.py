@@ -494,19 +494,29 @@ def test_race_at_the_limits_passes_and_data_after_the_edge_fails(tmp_path):
                    {**good, ("hold", 1): -phase})
 
 
-def test_a_stalled_flip_flop_run_is_run_once_more_with_finer_steps(tmp_path, monkeypatch):
+def test_a_stalled_flip_flop_run_tries_each_stepping_in_turn(tmp_path, monkeypatch):
     decks = []
 
     def stalled(folder, init, deck):
         decks.append((Path(folder), deck))
-        if len(decks) == 1:
+        if len(decks) < len(vmin.STEPPINGS):
             raise vmin.VminError("ngspice reports 'doAnalyses: TRAN:  Timestep too small; time = 11.07'")
 
     monkeypatch.setattr(vmin, "simulate", stalled)
     setup = vmin.Setup("typ_0p40V_25C", tmp_path / "header.spice", "", tmp_path / "cell.spice", INVERTER, tmp_path)
     found = vmin.stepped(tmp_path / "run", setup, [], 1.0, 0.1, "data.txt", "title")
-    assert found == tmp_path / "run" / "finer" == decks[1][0]
+    assert [folder for folder, _ in decks] == [tmp_path / "run", tmp_path / "run" / "finer",
+                                               tmp_path / "run" / "second_order"]
+    assert found == decks[-1][0]
     assert "tran 5.000000e-04 " in decks[0][1] and "tran 1.000000e-04 " in decks[1][1]
+    assert ".option trtol=1" in decks[0][1] and ".option maxord=2" in decks[2][1]
+
+    def always(folder, init, deck):
+        raise vmin.VminError("ngspice reports 'doAnalyses: TRAN:  Timestep too small; time = 11.07'")
+
+    monkeypatch.setattr(vmin, "simulate", always)
+    with pytest.raises(vmin.VminError, match="Timestep too small"):
+        vmin.stepped(tmp_path / "again", setup, [], 1.0, 0.1, "data.txt", "title")
 
 
 def test_a_flip_flop_run_that_fails_otherwise_is_not_run_again(tmp_path, monkeypatch):
