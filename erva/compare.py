@@ -527,7 +527,8 @@ def kept_flipflops(path, key="flipflops"):
         if not isinstance(found, dict):
             raise ValueError(f"{key} is not an object")
     except (json.JSONDecodeError, AttributeError, ValueError) as error:
-        raise CheckError(f"{path}: cannot keep its {key} figures ({error}); remove the file to start afresh")
+        what = {"flipflops": "flip-flop"}.get(key, key)
+        raise CheckError(f"{path}: cannot keep its {what} figures ({error}); remove the file to start afresh")
     return found
 
 

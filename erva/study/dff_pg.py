@@ -446,15 +446,21 @@ def transient(lines, stop, step, vectors):
     return "\n".join(lines + control) + "\n"
 
 
-def capture_deck(form, corner, phase, values=CYCLES, seed=None, title="capture", steps=20):
-    """The thesis's functional test: D changes at each falling edge, Q starts opposite the first value."""
+def clocked_bench(form, corner, phase, values, title, seed=None):
+    """(lines, stop) of a bench that writes values, D changing at each falling edge and Q starting opposite the
+    first value."""
     vdd, ramp = corner.vdd, min(corner.ramp, phase / 20)
     clock = clock_points(phase, len(values), vdd, ramp)
     data = data_points(values, phase, vdd, ramp)
     initial = cell_nodes(form, stored(values[0], 1 - values[0], 0), vdd)
     lines = header(f"{form.key} {title} at {corner.name}, {phase * 1e6:.6g} us phases", corner, seed)
     lines += circuit(form, corner, clock, data, initial=initial)
-    stop = (2 * len(values) + 1.05) * phase
+    return lines, (2 * len(values) + 1.05) * phase
+
+
+def capture_deck(form, corner, phase, values=CYCLES, seed=None, title="capture", steps=20):
+    """The thesis's functional test: D changes at each falling edge, Q starts opposite the first value."""
+    lines, stop = clocked_bench(form, corner, phase, values, title, seed)
     return transient(lines, stop, phase / steps, ["ck", "d", "q", "xff.m1", "xff.s1"])
 
 
@@ -539,15 +545,9 @@ def capture_job(work, form, corner, phase=PHASE, values=CYCLES, seed=None, name=
 
 def pair_deck(form, corner, phase=PHASE, values=PAIR_CYCLES):
     """The capture bench with a second flip-flop on the first one's Q, sharing its clock pin."""
-    vdd, ramp = corner.vdd, min(corner.ramp, phase / 20)
-    clock = clock_points(phase, len(values), vdd, ramp)
-    data = data_points(values, phase, vdd, ramp)
-    initial = cell_nodes(form, stored(values[0], 1 - values[0], 0), vdd)
-    lines = header(f"{form.key} pair at {corner.name}, {phase * 1e6:.6g} us phases", corner)
-    lines += circuit(form, corner, clock, data, initial=initial)
+    lines, stop = clocked_bench(form, corner, phase, values, "pair")
     lines += ["XFF2 q ck q2 vdd_cell vnw_cell VSS DUT"] + [f"XM{index} q2 y{index} VDD VNW VSS INV_X1"
                                                          for index in range(LOADS)]
-    stop = (2 * len(values) + 1.05) * phase
     return transient(lines, stop, phase / 20, ["ck", "d", "q", "q2"])
 
 
@@ -632,13 +632,7 @@ def retention_job(work, form, corner, value, level, hold=HOLD):
 # energy and leakage
 
 def energy_deck(form, corner=TYPICAL, phase=ENERGY_PHASE, values=ENERGY_CYCLES):
-    vdd, ramp = corner.vdd, min(corner.ramp, phase / 20)
-    clock = clock_points(phase, len(values), vdd, ramp)
-    data = data_points(values, phase, vdd, ramp)
-    initial = cell_nodes(form, stored(values[0], 1 - values[0], 0), vdd)
-    lines = header(f"{form.key} energy per cycle at {corner.name}, {phase * 1e6:.6g} us phases", corner)
-    lines += circuit(form, corner, clock, data, initial=initial)
-    stop = (2 * len(values) + 1.05) * phase
+    lines, stop = clocked_bench(form, corner, phase, values, "energy per cycle")
 
     def rise(cycle):
         return (2 * cycle + 1) * phase
