@@ -54,6 +54,8 @@ CLOCK_STEPS = 12
 LOG_FATAL = re.compile(r"error|warning|fail|abort|singular|timestep too small|no convergence|not found|"
                        r"unknown|cannot|can't|no such|unable", re.IGNORECASE)
 DONE = "erva_vmin_done"
+GMIN_FAILED = re.compile(r"Warning: (Dynamic|True) gmin stepping failed")
+HOMOTOPY_DONE = re.compile(r"^Note: (True gmin|Source) stepping completed", re.MULTILINE)
 
 
 class VminError(Exception):
@@ -209,6 +211,17 @@ def instance(name, ports, nodes, subckt):
 
 # ngspice
 
+def trouble(text):
+    """The lines of an ngspice log that void its run.
+
+    A failed gmin stepping is no trouble where a later homotopy then found the operating point.
+    """
+    bad = [line.strip() for line in text.splitlines() if LOG_FATAL.search(line)]
+    if HOMOTOPY_DONE.search(text):
+        bad = [line for line in bad if not GMIN_FAILED.fullmatch(line)]
+    return bad
+
+
 def simulate(folder, init, deck):
     """Runs deck.sp in its own folder; any trouble in the log is a VminError."""
     folder = Path(folder)
@@ -227,7 +240,7 @@ def simulate(folder, init, deck):
     except subprocess.TimeoutExpired:
         raise VminError(f"ngspice hung for {HANG_GUARD} s (log: {log})")
     text = log.read_text(errors="replace")
-    bad = [line.strip() for line in text.splitlines() if LOG_FATAL.search(line)]
+    bad = trouble(text)
     if bad:
         raise VminError(f"ngspice reports {bad[0]!r} (log: {log})")
     if done.returncode != 0:
@@ -435,7 +448,8 @@ def judge(cell, states, ends, supply):
 
 # A flip-flop's latch nodes near its Vmin at ss, -40 C can stall ngspice's step control over phases of
 # seconds, and which setting gets past it differs from sample to sample, so they are tried in this order.
-STEPPINGS = (("", 1, ".option trtol=1"), ("finer", 5, ".option trtol=1"), ("second_order", 1, ".option maxord=2"))
+STEPPINGS = (("", 1, ".option trtol=1"), ("finer", 5, ".option trtol=1"), ("second_order", 1, ".option maxord=2"),
+             ("finest", 25, ".option trtol=1"))
 
 
 def stepped(folder, setup, lines, stop, phase, data, title):

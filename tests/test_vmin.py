@@ -190,6 +190,16 @@ def test_clean_run_passes_and_a_failed_operating_point_in_a_log_is_an_error(tmp_
         vmin.simulate(tmp_path / "looped", plain_init(), looped)
 
 
+def test_failed_gmin_stepping_counts_only_without_a_later_homotopy():
+    failed = "Note: Starting dynamic gmin stepping\nWarning: Dynamic gmin stepping failed\n"
+    assert vmin.trouble(failed + "Note: Starting true gmin stepping\nNote: True gmin stepping completed\n") == []
+    assert vmin.trouble(failed + "Warning: True gmin stepping failed\nNote: Source stepping completed\n") == []
+    assert vmin.trouble(failed + "Warning: True gmin stepping failed\n") == [
+        "Warning: Dynamic gmin stepping failed", "Warning: True gmin stepping failed"]
+    assert vmin.trouble("Warning: Dynamic gmin stepping failed\nNote: Source stepping completed\n"
+                        "Warning: singular matrix\n") == ["Warning: singular matrix"]
+
+
 def test_run_that_stops_before_the_end_of_its_script_is_an_error(tmp_path):
     cut = "* no end marker\nv1 a 0 1\nr1 a 0 1k\n.control\nop\n.endc\n.end\n"
     with pytest.raises(vmin.VminError, match="before the end"):
@@ -506,10 +516,11 @@ def test_a_stalled_flip_flop_run_tries_each_stepping_in_turn(tmp_path, monkeypat
     setup = vmin.Setup("typ_0p40V_25C", tmp_path / "header.spice", "", tmp_path / "cell.spice", INVERTER, tmp_path)
     found = vmin.stepped(tmp_path / "run", setup, [], 1.0, 0.1, "data.txt", "title")
     assert [folder for folder, _ in decks] == [tmp_path / "run", tmp_path / "run" / "finer",
-                                               tmp_path / "run" / "second_order"]
+                                               tmp_path / "run" / "second_order", tmp_path / "run" / "finest"]
     assert found == decks[-1][0]
     assert "tran 5.000000e-04 " in decks[0][1] and "tran 1.000000e-04 " in decks[1][1]
     assert ".option trtol=1" in decks[0][1] and ".option maxord=2" in decks[2][1]
+    assert "tran 2.000000e-05 " in decks[3][1]
 
     def always(folder, init, deck):
         raise vmin.VminError("ngspice reports 'doAnalyses: TRAN:  Timestep too small; time = 11.07'")
