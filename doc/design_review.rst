@@ -700,8 +700,9 @@ are at slow_0p36V_m40C unless a row names another corner.
      - high
      - None in this issue. The study's retention rows run without mismatch, as
        the issue names them. Retention under mismatch is ``make mismatch``'s.
-     - ``plan:review2:mismatch`` in ``signoff/pending``, until the mismatch
-       configuration runs retention.
+     - Not covered: ``make mismatch`` runs retention at typ_0p40V_25C and
+       slow_0p36V_m40C, where all 60 samples of the drawn cell hold, but not at sf
+       and fs, 125 C (``plan:mismatch:hot_retention`` in ``signoff/pending``).
    * - X5
      - The slave still passes a 1 through an NMOS, so the clock-to-Q of a
        captured 0 is 24.9 us, 28 times that of a 1, and with mismatch it reaches
@@ -820,9 +821,13 @@ C1 and C2 are the plan's own cases on mismatch.
        about 84 transients per sample, some 77 core-minutes.
      - high
      - CI keeps each flip-flop's 30-sample capture, which takes about 2 core-minutes
-       for DFF_PG, and the rest is to run from ``signoff/erva_mismatch.toml``.
-     - ``capture_DFF_PG`` in ``signoff/erva.toml``. The second configuration is not
-       built yet (``plan:review2:mismatch``).
+       for DFF_PG, and the rest runs from ``signoff/erva_mismatch.toml`` by ``make
+       mismatch``. That run took 21 minutes on 8 cores (153 core-minutes).
+     - ``capture_DFF_PG`` in ``signoff/erva.toml``, and ``make mismatch`` at commit
+       67e0398: retention holds in all 60 samples (worst 1.75% of VDD), Vmin is at
+       most 0.198 V in the 57 samples measured, and 5 of 60 samples fail to capture
+       with D at the Liberty's setup or hold. The last two stand in
+       ``signoff/pending``.
 
 Second review of the plan
 -------------------------
@@ -860,8 +865,9 @@ the case is run.
      - Vmin, retention, delay and hold also run with the kit's MOS mismatch models
        (``sg13g2_moslv_mod_mismatch.lib``) at fixed seeds and a stated sigma limit,
        and OpenSTA gets the early and late derates that follow.
-     - partly built: DFF_PG's 30-sample capture (``capture_DFF_PG``); the rest is
-       ``plan:review2:mismatch``
+     - built: DFF_PG's 30-sample capture and the worst path's spread in CI, with
+       OpenSTA's derates from it, and Vmin, retention, setup and hold under mismatch
+       by ``make mismatch``; its misses stand in ``signoff/pending``
    * - R3
      - The Vmin sequence changes D only on the falling clock edge, so D is steady
        while the master should hold. A transparent master (a plain latch) then reads
