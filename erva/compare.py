@@ -609,8 +609,9 @@ def vmin_lines(kit_data, kit_path, figures_path, pairs):
     lines = ["## Vmin", "",
              "Vmin is the lowest supply at which every output ends within 10% of its rail for every input vector, "
              "driving four INV_X1, found by `python -m erva vmin` for our cells and the kit cells alike. Ours are "
-             f"from {figures_path}, written by `{ours_data['generated_by']}` at commit {ours_data['commit']}, and "
-             f"the kit's from {kit_path}, written by `{kit_vmins['generated_by']}` at commit {kit_vmins['commit']}.",
+             f"from {datasheet.shown(figures_path)}, written by `{ours_data['generated_by']}` at commit "
+             f"{ours_data['commit']}, and the kit's from {datasheet.shown(kit_path)}, written by "
+             f"`{kit_vmins['generated_by']}` at commit {kit_vmins['commit']}.",
              "", "| cell | kit cell | corner | ours (V) | kit (V) |", "|---|---|---|---|---|"]
     for ours, theirs, _ in pairs:
         mine = ours_data["cells"].get(ours.name, {}).get("vmin", {})

@@ -123,7 +123,7 @@ Beside INV_X1 at every corner stands sg13g2_inv_1, characterised by the same cha
 
 ## Leakage with VNW bias
 
-The leakage is taken at a DC operating point for every input state, with VNW at VDD and with VNW raised for standby, and counts the power through the cell's VDD and VNW pins. The input gate current, which the driving cell supplies, is left out. The cut is the nominal leakage over the reverse-biased one, given for the states with the output at 0, where the PMOS are off. Figures from doc/cells/figures.json, written by `python -m erva.cellfigures INV_X1 NAND2_X1 BUF_X2 --out doc/cells/figures.json` at commit ab5bc7d with uncommitted changes.
+The leakage is taken at a DC operating point for every input state, with VNW at VDD and with VNW raised for standby, and counts the power through the cell's VDD and VNW pins. The input gate current, which the driving cell supplies, is left out. The cut is the nominal leakage over the reverse-biased one, given for the states with the output at 0, where the PMOS are off. Figures from doc/cells/figures.json, written by `python -m erva.cellfigures INV_X1 NAND2_X1 BUF_X2 --out doc/cells/figures.json` at commit a19c724.
 
 | corner | VNW at standby (V) | mean, VNW at VDD (pW) | mean, standby (pW) | least cut, PMOS off | VNW current, standby (pA) |
 |---|---|---|---|---|---|
