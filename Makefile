@@ -157,8 +157,8 @@ doc/cells/figures.json: $(EXTRACTED) corners.toml erva/leakage.py erva/vmin.py e
 doc/cells/%.md doc/cells/%.png: $(CI_CORNERS:%=lib/erva_%.lib) lef/$$*.lef cells/$$*/$$*.toml build/gds/$$*.gds erva/datasheet.py doc/cells/figures.json doc/compare.json | $(VENV)/.done
 	$(PY) -m erva.datasheet $* --out doc/cells
 
-# the kit cells characterised as ours at the CI corners, and their Vmin, outside check (about 12 core-minutes),
-# for doc/compare.json
+# the kit cells characterised as ours at the CI corners, their Vmin, and sg13g2_dfrbpq_1 in standby, outside check
+# (about 12 core-minutes), for doc/compare.json
 .PHONY: compare
 KIT_CELLS := sg13g2_inv_1 sg13g2_nand2_1 sg13g2_buf_2
 KIT_LIBS := $(CI_CORNERS:%=build/compare/lib/kit_%.lib)
@@ -167,6 +167,7 @@ compare: $(KIT_LIBS) build/extracted/DFF_PG.spice build/extracted/sg13g2_dfrbpq_
 	$(PY) -m erva compare --cells $(LOGIC) --kit-libs build/compare/lib --kit-figures doc/compare.json
 	$(PY) -m erva compare --cells DFF_PG --energy --kit-figures doc/compare.json
 	$(PY) -m erva compare --cells $(LOGIC) --vmin --kit-figures doc/compare.json --work build/compare
+	$(PY) -m erva compare --cells DFF_PG --standby --kit-figures doc/compare.json --work build/compare
 	$(MAKE) doc/compare.md $(CELL_DOCS)
 
 build/compare/lib/kit_%.lib: $(EXTRACTED) $(KIT_EXTRACTED) $(CHAR_SOURCES) signoff/kit.toml | $(VENV)/.done

@@ -737,6 +737,17 @@ are at slow_0p36V_m40C unless a row names another corner.
      - signoff's arcs items of DFF_PG pass at every corner (``signoff run
        signoff/erva.toml --only arcs,logic`` at commit 7193a3f with the step
        uncommitted).
+   * - X8
+     - In standby at typ_0p40V_25C, with CK high, D opposite and VNW at 1.20 V,
+       DFF_PG draws 38.7 pW with a 0 stored and 50.1 pW with a 1, against 49.0
+       and 49.5 pW for sg13g2_dfrbpq_1 with its bodies on VDD. Reverse bias cuts
+       only the PMOS leakage, and which devices carry the rest has not been
+       analysed.
+     - medium
+     - None in this issue. The standby leakage of each device is the next study.
+     - ``make compare`` (``python -m erva compare --standby``), in
+       ``doc/compare.md``; the bench agrees within 5% with the study's operating
+       points (``tests/test_compare.py``).
 
 Standby and mismatch
 --------------------

@@ -6,11 +6,12 @@ import json
 import os
 import re
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
 from erva import corners as corner_table
-from erva import datasheet, kit, leakage, template
+from erva import datasheet, kit, leakage, spice, template
 from erva.char import cells, ngspice
 from erva.study import dff_pg
 from erva.study.sizing import StudyError
@@ -345,6 +346,158 @@ def flipflop_energy(names, cell_dir, netlists, work, command):
     return found
 
 
+STANDBY_HOLD = 10e-3
+STANDBY_AVERAGE = 1e-3
+
+
+def standby_form(netlist, roles, held=None):
+    """A flip-flop study form that holds a netlist's cell under the bench's port names (D CK Q VDD VNW VSS), so
+    that the study's benches run a kit cell as they run ours."""
+    names = {**roles, **(held or {})}
+    body, inside = [], False
+    for line in spice.continued_lines(Path(netlist.path).read_text()):
+        words = line.split()
+        if not words or words[0].startswith("*"):
+            continue
+        head = words[0].lower()
+        if head == ".subckt" and len(words) > 1 and words[1] == netlist.name:
+            inside = True
+        elif inside and head == ".ends":
+            break
+        elif inside:
+            body.append(" ".join([words[0]] + [word if "=" in word else names.get(word, word) for word in words[1:]]))
+    if not body:
+        raise CheckError(f"{netlist.path}: no body of {netlist.name}")
+    # the devices name the cell's inner nodes, which the study's operating points start from
+    devices = []
+    for line in body:
+        nodes = [word for word in line.split()[1:] if "=" not in word]
+        kinds = [kind for kind in ("nmos", "pmos") if len(nodes) == 5 and nodes[4].endswith(f"_{kind}")]
+        if kinds:
+            devices.append(dff_pg.Device(kinds[0], nodes[0], nodes[1], nodes[2], 0.0, 0.0, line.split()[0]))
+    if not devices:
+        raise CheckError(f"{netlist.path}: {netlist.name} holds no MOS device")
+    return dff_pg.Form(netlist.name, netlist.name, tuple(devices), source=datasheet.shown(netlist.path),
+                       netlist=tuple(body))
+
+
+def standby_leakage(folder, form, value, level, corner=ENERGY_CORNER):
+    """Power that the cell draws from its own supplies and through its D and CK pins over the last millisecond of a
+    10 ms standby after the study's write of value, with CK parked at level and D at the opposite value; None where
+    the write or the hold failed."""
+    deck = dff_pg.retention_deck(form, corner, value, level, hold=STANDBY_HOLD)
+    stop = 4 * dff_pg.PHASE + STANDBY_HOLD
+    measure = ["let cell = -(v(vdd_cell) * i(VCELL) + v(VNW) * i(VCELLW)) + v(d) * i(VDPIN) + v(ck) * i(VCKPIN)",
+               f"meas tran leak avg cell from={stop - STANDBY_AVERAGE:.9g} to={stop:.9g}", ".endc"]
+    if deck.count(".endc") != 1:
+        raise CheckError("the study's retention deck no longer ends its control block once")
+    deck = deck.replace(".endc", "\n".join(measure))
+    try:
+        values = dff_pg.simulate(folder, deck, ["leak"])
+        columns = dff_pg.wave(folder, len(dff_pg.bench_nodes(form)))
+    except (ngspice.SimulationError, StudyError, OSError, ValueError) as error:
+        raise CheckError(f"{form.key}: the standby bench failed: {error}")
+    q = columns[1 + dff_pg.bench_nodes(form).index("q")]
+    held = abs(float(q[-1]) - value * corner.vdd) <= dff_pg.LEVEL * corner.vdd
+    return values["leak"] * 1e12 if held else None
+
+
+def standby_figures(names, cell_dir, netlists, work, command, jobs=1):
+    """Each flip-flop and its kit cell in standby: leakage per stored state and retention at the study's corners,
+    with the clock parked at the level that our cell's datasheet names."""
+    found = {}
+    for name in names:
+        roles, kit_cell, kit_roles = flipflop_pins(cell_dir, name)
+        table, path = leakage.read_cell_table(cell_dir, name)
+        level = table.get("datasheet", {}).get("standby_clock")
+        if level not in dff_pg.LEVELS:
+            raise CheckError(f"{path}: [datasheet] standby_clock must be low or high")
+        cells_found = {}
+        for cell, cell_roles, held in ((name, roles, None), (kit_cell, kit_roles, HELD)):
+            writer = KIT_WRITER if cell == kit_cell else "signoff extract signoff/erva.toml"
+            form = standby_form(leakage.read_netlist(Path(netlists) / f"{cell}.spice", cell, writer), cell_roles, held)
+            folder = Path(work) / "standby" / cell
+            record = {"netlist": form.source, "leakage_pw": {}, "retention": {}}
+
+            def retention(task):
+                corner, value = task
+                try:
+                    return dff_pg.retention_job(folder, form, corner, value, level)
+                except (ngspice.SimulationError, StudyError, OSError, ValueError) as error:
+                    raise CheckError(f"{cell}: the retention bench failed at {corner.name}: {error}")
+
+            tasks = [(corner, value) for corner in dff_pg.RETENTION_CORNERS for value in (0, 1)]
+            with ThreadPoolExecutor(max_workers=jobs) as pool:
+                leaks = list(pool.map(lambda value: standby_leakage(folder / f"leakage_{value}", form, value, level),
+                                      (0, 1)))
+                results = list(pool.map(retention, tasks))
+            record["leakage_pw"] = {str(value): leak for value, leak in zip((0, 1), leaks)}
+            for (corner, value), result in zip(tasks, results):
+                record["retention"].setdefault(corner.name, {})[str(value)] = dict(
+                    written=result["written"], holds=result["holds"], worst=result["worst"])
+            cells_found[cell] = record
+        found[name] = {"generated_by": command, "commit": leakage.git_commit(), "kit": kit_cell, "level": level,
+                       "vnw": dff_pg.VNW_STANDBY, "corner": ENERGY_CORNER.name, "cells": cells_found}
+    return found
+
+
+def standby_lines(data, path, names):
+    sections = data.get("standby") or {}
+    lines = []
+    for name in names:
+        entry = sections.get(name)
+        if not entry:
+            continue
+        kit_cell, level = entry["kit"], entry["level"]
+        ours, theirs = entry["cells"][name], entry["cells"][kit_cell]
+
+        def power(record, value):
+            found = record["leakage_pw"][value]
+            return "lost" if found is None else f"{found:.1f}"
+
+        def kept(record, corner, value):
+            found = record["retention"][corner][value]
+            return "yes" if found["holds"] else ("not written" if not found["written"] else "**no**")
+
+        lines += [f"### {name} beside {kit_cell} in standby", "",
+                  f"Both cells run the flip-flop study's retention bench with CK parked {level}, as {name}'s "
+                  f"datasheet names, and D at the opposite value. VNW is raised to {entry['vnw']:.2f} V, which "
+                  f"reaches only {name}, since {kit_cell} has its PMOS bodies on VDD. Leakage is the power that the "
+                  f"cell draws from its own supplies and through its D and CK pins over the last millisecond of a "
+                  f"10 ms hold at {entry['corner']}, and "
+                  f"retention is the study's 1 s hold. The figures were written by `{entry['generated_by']}` at "
+                  f"commit {entry['commit']}.", "",
+                  f"| figure | {name} | {kit_cell} |", "|---|---|---|"]
+        for value in ("0", "1"):
+            lines.append(f"| leakage, stored {value} (pW) | {power(ours, value)} | {power(theirs, value)} |")
+        for corner in ours["retention"]:
+            for value in ("0", "1"):
+                lines.append(f"| keeps a stored {value} at {corner} | {kept(ours, corner, value)} | "
+                             f"{kept(theirs, corner, value)} |")
+        lines.append("")
+    return lines
+
+
+def write_standby(args, command):
+    """The flip-flops' standby figures into the kit figures file, whose other figures stay as they are."""
+    path = Path(args.kit_figures)
+    try:
+        flips = flipflops(args.cells, args.cell_dir)
+        if not flips:
+            raise CheckError(f"--standby runs flip-flops, and none of {' '.join(args.cells)} is one")
+        data = datasheet.read_kit_figures(path)
+        kept = kept_flipflops(path, "standby")
+        kept.update(standby_figures(flips, args.cell_dir, args.netlists, args.work, command, args.jobs))
+    except (DatasheetError, CheckError) as error:
+        print(f"compare: error: {error}")
+        return 2
+    data["standby"] = kept
+    path.write_text(json.dumps(data, indent=1) + "\n")
+    print("\n".join(standby_lines(data, path, flips)))
+    print(f"compare: wrote {path}")
+    return 0
+
+
 def netlist_text(record):
     kind = "extracted netlist" if record["extracted"] else "schematic, for want of an extracted netlist"
     return f"{record['netlist']} ({kind})"
@@ -467,6 +620,7 @@ def compare(args, command):
         section = fanout_lines(data, args.kit_figures, fanout)
         if flips:
             section += flipflop_lines(data, args.kit_figures, flips)
+            section += standby_lines(data, args.kit_figures, flips)
         section += vmin_lines(data, args.kit_figures, args.cell_figures, pairs)
     except DatasheetError as error:
         errors.append(str(error))
@@ -506,6 +660,10 @@ def argument_parser():
                         help="our cells' Vmin and leakage, which make docs writes")
     parser.add_argument("--kit-libs", help="folder of kit_CORNER.lib from python -m erva.char; write --kit-figures "
                                            "from it and run nothing else")
+    parser.add_argument("--standby", action="store_true",
+                        help="run the flip-flops among --cells and their kit cells through the study's retention "
+                             "bench for leakage per stored state and retention, keep the figures in --kit-figures and "
+                             "run nothing else")
     parser.add_argument("--vmin", action="store_true",
                         help="run erva vmin on the kit counterparts of the logic cells among --cells, keep the figures "
                              "in --kit-figures and run nothing else")
@@ -538,6 +696,7 @@ def write_kit_figures(args, command):
         data = kit_figures([name for name in args.cells if name not in flips], args.kit_libs, command)
         kept = kept_flipflops(args.kit_figures)
         kept_vmin = kept_flipflops(args.kit_figures, "vmin")
+        kept_standby = kept_flipflops(args.kit_figures, "standby")
     except (DatasheetError, CheckError) as error:
         print(f"compare: error: {error}")
         return 2
@@ -545,6 +704,8 @@ def write_kit_figures(args, command):
         data["flipflops"] = kept
     if kept_vmin:
         data["vmin"] = kept_vmin
+    if kept_standby:
+        data["standby"] = kept_standby
     out = Path(args.kit_figures)
     out.parent.mkdir(parents=True, exist_ok=True)
     out.write_text(json.dumps(data, indent=1) + "\n")
@@ -650,9 +811,11 @@ def main(argv=None):
     command = "python -m erva compare" if argv is not None else "python -m erva.compare"
     argv = sys.argv[1:] if argv is None else list(argv)
     args = argument_parser().parse_args(argv)
-    if sum(map(bool, (args.kit_libs, args.energy, args.vmin))) > 1:
-        print("compare: error: --kit-libs, --energy and --vmin are separate runs")
+    if sum(map(bool, (args.kit_libs, args.energy, args.vmin, args.standby))) > 1:
+        print("compare: error: --kit-libs, --energy, --vmin and --standby are separate runs")
         return 2
+    if args.standby:
+        return write_standby(args, " ".join([command, *argv]))
     if args.vmin:
         return write_vmin(args, " ".join([command, *argv]))
     if args.kit_libs:

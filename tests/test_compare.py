@@ -12,6 +12,7 @@ import pytest
 from liberty.parser import parse_liberty
 
 from erva import compare, corners, datasheet, leakage
+from erva.study import dff_pg
 from erva.char import cells
 from erva.datasheet import DatasheetError
 from erva.leakage import CheckError
@@ -515,3 +516,62 @@ def test_vmin_mode_is_a_run_of_its_own(tmp_path, fanout):
     assert code == 2 and "separate runs" in lines[-1]
     code, lines = run(["--cells", "INV_X1", "--vmin", "--kit-figures", str(tmp_path / "absent.json")])
     assert code == 2 and "no kit figures" in lines[-1]
+
+
+# flip-flops in standby beside the kit's
+
+def test_standby_form_renames_the_kit_ports_and_names_the_inner_nodes():
+    netlist = leakage.read_netlist(ROOT / "build" / "extracted" / "sg13g2_dfrbpq_1.spice", "sg13g2_dfrbpq_1",
+                                   compare.KIT_WRITER)
+    form = compare.standby_form(netlist, {"CLK": "CK", "D": "D", "Q": "Q"}, compare.HELD)
+    words = {word for line in form.netlist for word in line.split()[1:] if "=" not in word}
+    assert "CLK" not in words and "RESET_B" not in words and "CK" in words
+    assert form.nodes and not set(form.nodes) & {"CLK", "RESET_B", "D", "CK", "Q", "VDD", "VSS"}
+
+
+def test_standby_form_of_an_empty_cell_fails(tmp_path):
+    path = tmp_path / "EMPTY.spice"
+    path.write_text(".subckt EMPTY D CK Q VDD VNW VSS\n.ends EMPTY\n")
+    netlist = leakage.read_netlist(path, "EMPTY", "a test")
+    with pytest.raises(CheckError):
+        compare.standby_form(netlist, {"D": "D", "CK": "CK", "Q": "Q"})
+
+
+def test_standby_section_marks_each_state(tmp_path):
+    def record(leak, kept):
+        return {"leakage_pw": {"0": leak, "1": 2.0}, "retention": {"slow_0p36V_m40C": {
+            "0": dict(written=True, holds=kept, worst=0.0 if kept else 0.9),
+            "1": dict(written=False, holds=False, worst=1.0)}}}
+    data = {"standby": {"DFF_TG": {"generated_by": "python -m erva compare --standby", "commit": "0000000",
+                                   "kit": "sg13g2_dfrbpq_1", "level": "high", "vnw": 1.2, "corner": "typ_0p40V_25C",
+                                   "cells": {"DFF_TG": record(1.5, True), "sg13g2_dfrbpq_1": record(None, False)}}}}
+    text = "\n".join(compare.standby_lines(data, "compare.json", ["DFF_TG"]))
+    assert "| leakage, stored 0 (pW) | 1.5 | lost |" in text
+    assert "| keeps a stored 0 at slow_0p36V_m40C | yes | **no** |" in text
+    assert "| keeps a stored 1 at slow_0p36V_m40C | not written | not written |" in text
+    assert compare.standby_lines({}, "compare.json", ["DFF_TG"]) == []
+
+
+def test_standby_mode_takes_flipflops_only(tmp_path, fanout):
+    code, lines = run(["--cells", "INV_X1", "--standby", "--kit-figures", str(fanout[1])])
+    assert code == 2 and "none of INV_X1 is one" in lines[-1]
+    code, lines = run(["--cells", "DFF_PG", "--standby", "--vmin", "--kit-figures", str(fanout[1])])
+    assert code == 2 and "separate runs" in lines[-1]
+
+
+def test_standby_leakage_against_the_study_operating_points(tmp_path):
+    """The standby bench's power after a write and a 10 ms hold, against the study's operating points started
+    from each held state (separate code), DFF_PG extracted, CK high."""
+    form = dff_pg.extracted(dff_pg.EXTRACTED, dff_pg.FORMS[dff_pg.held_form()])
+    corner = dff_pg.TYPICAL
+    deck, names, nodes = dff_pg.leakage_deck(form, corner, dff_pg.VNW_STANDBY, "high")
+    dff_pg.simulate(tmp_path / "settle", deck)
+    columns = dff_pg.wave(tmp_path / "settle", len(nodes))
+    final = {node: float(column[-1]) for node, column in zip(nodes, columns[1:])}
+    deck, names, nodes = dff_pg.leakage_deck(form, corner, dff_pg.VNW_STANDBY, "high", final)
+    values = dff_pg.simulate(tmp_path / "op", deck, [f"leak_{name}" for name in names])
+    netlist = leakage.read_netlist(dff_pg.EXTRACTED, "DFF_PG", "signoff extract signoff/erva.toml")
+    ours = compare.standby_form(netlist, {"D": "D", "CK": "CK", "Q": "Q"})
+    for value in (0, 1):
+        found = compare.standby_leakage(tmp_path / f"ours_{value}", ours, value, "high")
+        assert found == pytest.approx(values[f"leak_q{value}d{1 - value}"] * 1e12, rel=0.05), value
