@@ -803,9 +803,10 @@ C1 and C2 are the plan's own cases on mismatch.
        estimate, and left Vmin out of ``make corners``.
      - low
      - The study's capture bench must capture two search steps above the Vmin
-       found and fail two steps below it. ``make corners`` is still without sf and
-       fs runs.
-     - ``tests/test_vmin.py``, and ``plan:corners:skew`` in ``signoff/pending``.
+       found and fail two steps below it, and ``make corners`` runs Vmin and
+       retention at sf and fs, 0.36 V, -40 C and 125 C.
+     - ``tests/test_vmin.py``, and ``make corners``: every Vmin there is at most
+       0.231 V and DFF_PG keeps every state (``doc/cells/DFF_PG.md``).
    * - M6
      - The 61 us VNW ramp pushes a stored 1 at slow_0p36V_m40C to 2.3% of VDD above
        its rail, which a distance in either direction counts as a loss.
