@@ -478,22 +478,23 @@ def standby_lines(data, path, names):
     return lines
 
 
-def write_standby(args, command):
-    """The flip-flops' standby figures into the kit figures file, whose other figures stay as they are."""
+def write_flipflop_run(args, option, key, run, shown):
+    """One run over the flip-flops among --cells into section key of the kit figures file, whose other figures
+    stay as they are; run(flips) gives the figures and shown(data, path, flips) the text printed."""
     path = Path(args.kit_figures)
     try:
         flips = flipflops(args.cells, args.cell_dir)
         if not flips:
-            raise CheckError(f"--standby runs flip-flops, and none of {' '.join(args.cells)} is one")
+            raise CheckError(f"{option} runs flip-flops, and none of {' '.join(args.cells)} is one")
         data = datasheet.read_kit_figures(path)
-        kept = kept_flipflops(path, "standby")
-        kept.update(standby_figures(flips, args.cell_dir, args.netlists, args.work, command, args.jobs))
+        kept = kept_flipflops(path, key)
+        kept.update(run(flips))
     except (DatasheetError, CheckError) as error:
         print(f"compare: error: {error}")
         return 2
-    data["standby"] = kept
+    data[key] = kept
     path.write_text(json.dumps(data, indent=1) + "\n")
-    print("\n".join(standby_lines(data, path, flips)))
+    print(shown(data, path, flips))
     print(f"compare: wrote {path}")
     return 0
 
@@ -787,26 +788,6 @@ def vmin_lines(kit_data, kit_path, figures_path, pairs):
     return lines + [""]
 
 
-def write_energy(args, command):
-    """The flip-flops' energy into the kit figures file, whose other figures stay as they are."""
-    path = Path(args.kit_figures)
-    try:
-        flips = flipflops(args.cells, args.cell_dir)
-        if not flips:
-            raise CheckError(f"--energy runs flip-flops, and none of {' '.join(args.cells)} is one")
-        data = datasheet.read_kit_figures(path)
-        kept = kept_flipflops(path)
-        kept.update(flipflop_energy(flips, args.cell_dir, args.netlists, args.work, command))
-    except (DatasheetError, CheckError) as error:
-        print(f"compare: error: {error}")
-        return 2
-    data["flipflops"] = kept
-    path.write_text(json.dumps(data, indent=1) + "\n")
-    print(flipflop_table(data, flips))
-    print(f"compare: wrote {path}")
-    return 0
-
-
 def main(argv=None):
     command = "python -m erva compare" if argv is not None else "python -m erva.compare"
     argv = sys.argv[1:] if argv is None else list(argv)
@@ -814,15 +795,22 @@ def main(argv=None):
     if sum(map(bool, (args.kit_libs, args.energy, args.vmin, args.standby))) > 1:
         print("compare: error: --kit-libs, --energy, --vmin and --standby are separate runs")
         return 2
+    run = " ".join([command, *argv])
     if args.standby:
-        return write_standby(args, " ".join([command, *argv]))
+        return write_flipflop_run(
+            args, "--standby", "standby",
+            lambda flips: standby_figures(flips, args.cell_dir, args.netlists, args.work, run, args.jobs),
+            lambda data, path, flips: "\n".join(standby_lines(data, path, flips)))
     if args.vmin:
-        return write_vmin(args, " ".join([command, *argv]))
+        return write_vmin(args, run)
     if args.kit_libs:
-        return write_kit_figures(args, " ".join([command, *argv]))
+        return write_kit_figures(args, run)
     if args.energy:
-        return write_energy(args, " ".join([command, *argv]))
-    figures, pairs, notes, errors, fanout = compare(args, " ".join([command, *argv]))
+        return write_flipflop_run(
+            args, "--energy", "flipflops",
+            lambda flips: flipflop_energy(flips, args.cell_dir, args.netlists, args.work, run),
+            lambda data, path, flips: flipflop_table(data, flips))
+    figures, pairs, notes, errors, fanout = compare(args, run)
     if fanout:
         print(fanout_table(fanout))
     flips = flipflops(args.cells, args.cell_dir) if not errors else []
