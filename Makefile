@@ -63,7 +63,8 @@ extract: $(EXTRACTED)
 build/extracted/%.spice: build/gds/%.gds cells/$$*/$$*.spice
 	signoff extract signoff/erva.toml $*
 
-KIT_EXTRACTED := build/extracted/sg13g2_inv_1.spice build/extracted/sg13g2_nand2_1.spice build/extracted/sg13g2_buf_2.spice
+KIT_EXTRACTED := build/extracted/sg13g2_inv_1.spice build/extracted/sg13g2_nand2_1.spice build/extracted/sg13g2_buf_2.spice \
+	build/extracted/sg13g2_dfrbpq_1.spice
 
 build/extracted/sg13g2_%.spice: signoff/kit.toml
 	signoff extract signoff/kit.toml sg13g2_$*
