@@ -1509,3 +1509,26 @@ def test_settle_cycle_on_a_creeping_master(tmp_path):
     assert half >= 64 * slew and first <= half / 16
     assert found[0][1]["delay"] == near(long[1]["delay"], 0.01)
     assert short[1]["delay"] > 1.01 * long[1]["delay"]
+
+
+def test_committed_flipflop_leakage_against_the_study_operating_points(tmp_path):
+    """DFF_PG's leakage_power entries at typ_0p40V_25C against the flip-flop study's operating points, which start
+    the extracted cell from each held state and count every source (separate code), within 1%."""
+    from erva.study import dff_pg
+    form = dff_pg.extracted(dff_pg.EXTRACTED, dff_pg.FORMS[dff_pg.held_form()])
+    corner = dff_pg.TYPICAL
+    group = liberty(corner.name).get_group("cell", "DFF_PG")
+    table = {text(leak["when"]): float(leak["value"]) * 1e-12 for leak in group.get_groups("leakage_power")}
+    assert len(table) == 8
+    for level in dff_pg.LEVELS:
+        deck, names, nodes = dff_pg.leakage_deck(form, corner, corner.vdd, level)
+        dff_pg.simulate(tmp_path / level / "settle", deck)
+        columns = dff_pg.wave(tmp_path / level / "settle", len(nodes))
+        final = {node: float(column[-1]) for node, column in zip(nodes, columns[1:])}
+        deck, names, nodes = dff_pg.leakage_deck(form, corner, corner.vdd, level, final)
+        values = dff_pg.simulate(tmp_path / level / "op", deck, [f"leak_{name}" for name in names])
+        for stored in (0, 1):
+            for data in (0, 1):
+                when = "&".join([("" if data else "!") + "D", ("" if level == "high" else "!") + "CK",
+                                 ("" if stored else "!") + "IQ"])
+                assert table[when] == pytest.approx(values[f"leak_q{stored}d{data}"], rel=0.01), when

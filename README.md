@@ -67,7 +67,7 @@ The Verilog models put the power ports behind `USE_POWER_PINS`. TAP_VNW and FILL
 
 | command | gives | gated by |
 |---|---|---|
-| `python -m erva leakage --liberty lib/*.lib` | every Liberty `leakage_power` entry of the combinational cells against a DC operating point of separate code, within 2%; a sequential cell must be named with `--checked-elsewhere` (DFF_PG, whose entries `tests/test_char.py` holds to operating points from each held state) | its exit code in `make check`, and the planted fault `liberty_leakage_half` |
+| `python -m erva leakage --liberty lib/*.lib` | every Liberty `leakage_power` entry of the combinational cells against a DC operating point of separate code, within 2%; a sequential cell must be named with `--checked-elsewhere` (DFF_PG, whose entries at typ_0p40V_25C `tests/test_char.py` holds to the flip-flop study's operating points from each held state) | its exit code in `make check`, and the planted fault `liberty_leakage_half` |
 | `python -m erva leakage --tables --cells ...` | the leakage of every state with VNW at VDD and reverse-biased (1.20 V at the low supply, 1.50 V at 1.2 V), at typ_0p40V_25C, slow_0p36V_m40C, typ_1p20V_25C and slow_1p08V_125C, written to `doc/leakage.md` | the `leak_*` rows of `signoff/erva.toml`, through `--bench` |
 | `python -m erva vmin --cell CELL` | the minimum functional supply, by bisection in 12 steps from 0.02 to 0.60 V. A flip-flop stores 0, 1, 1, 0, 0, 1 in turn, with D moving to the opposite value in the middle of each high phase and Q read at the end of both phases, so a latch fails; its highest clock at the corner's own supply is reported beside Vmin. `--capture PHASE` runs that sequence alone at the corner's supply, and `--race PHASE` runs four captures with D at the setup and hold of the corner's Liberty. A flip-flop run that stalls in ngspice's step control is run again with finer steps or another integration order, four settings in all, before it counts as a tool error | the `vmin_*` rows of `signoff/erva.toml` (at most 0.25 V, stretch 0.15 V), `clock_DFF_PG` (reported against 8.192 kHz), and `capture_DFF_PG` (30 mismatch samples at slow_0p36V_m40C with 1 ms phases, each within 10% of its rail) |
 | `python -m erva retention --cell CELL` | every stored state of a flip-flop with CK parked low and then high and D held at both values, while VNW rises to 1.20 V over 61 us, stays there 1 s and falls back. Q's drift towards the other rail is judged throughout, and so is an operating point started from the node voltages at the end of the hold | the `retention_DFF_PG` row (at most 10% of VDD at typ_0p40V_25C and slow_0p36V_m40C, with CK at the level the datasheet names), and `retention_DFF_PG_other` for the other level, reported |
