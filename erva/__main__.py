@@ -5,7 +5,7 @@ import sys
 
 TOOLS = {"leakage": "erva.leakage", "blockcheck": "erva.blockcheck", "vmin": "erva.vmin", "compare": "erva.compare",
          "blocksta": "erva.blocksta", "pathcheck": "erva.pathcheck", "retention": "erva.retention",
-         "derate": "erva.derate"}
+         "derate": "erva.derate", "driven": "erva.driven"}
 
 
 def main(argv=None):
