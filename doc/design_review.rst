@@ -709,12 +709,12 @@ are at slow_0p36V_m40C unless a row names another corner.
        47.9 us. At 61 us phases 23 of 30 samples capture, all failures being
        captured 0s.
      - medium
-     - The slave pass gate is 0.55 um wide. All 30 samples then capture with
+     - The slave pass gate is 0.75 um wide. All 30 samples then capture with
        61 us phases, on the schematic and on the extracted netlist, so DFF_PG
        allows the block 8.192 kHz. The block runs at 4.096 kHz for its path's
        mismatch derate (row C1).
-     - The study's mismatch rows and its all-sample clock (8.19 kHz or more for
-       the extracted cell, at commit ab5bc7d).
+     - The study's mismatch rows and its all-sample clock (8.73 kHz for the
+       extracted cell, in the run named in ``doc/study/dff_pg.md``).
    * - X6
      - The push-out row's reference (D set up 16 ms ahead) is not shown to be the
        characteriser's, whose nominal clock-to-Q settles by a 1% rule over a
@@ -739,7 +739,7 @@ are at slow_0p36V_m40C unless a row names another corner.
        uncommitted).
    * - X8
      - In standby at typ_0p40V_25C, with CK high, D opposite and VNW at 1.20 V,
-       DFF_PG draws 38.7 pW with a 0 stored and 50.1 pW with a 1, against 49.0
+       DFF_PG draws 41.0 pW with a 0 stored and 52.5 pW with a 1, against 49.0
        and 49.5 pW for sg13g2_dfrbpq_1 with its bodies on VDD. Reverse bias cuts
        only the PMOS leakage, and which devices carry the rest has not been
        analysed.
@@ -748,6 +748,12 @@ are at slow_0p36V_m40C unless a row names another corner.
      - ``make compare`` (``python -m erva compare --standby``), in
        ``doc/compare.md``; the bench agrees within 5% with the study's operating
        points (``tests/test_compare.py``).
+   * - X9
+     - D fed the master's pass gate, so a driving INV_X1 stalled on its charge
+       and STA passed failing captures (18.6 ns needed, 8.27 ns in the Liberty).
+     - high
+     - D drives two local inverter paths only.
+     - ``erva driven`` (rows ``driven_*_DFF_PG``).
 
 Standby and mismatch
 --------------------

@@ -20,8 +20,8 @@ CASES = (("INV_X1", "setup", 0), ("INV_X1", "setup", 1), ("INV_X1", "hold", 0), 
 
 # clock phases and the window of the search, in FO4 delays
 PHASE_FO4 = 16
-SETUP_WINDOW = (-1.0, 3.0)
-HOLD_WINDOW = (-2.0, 2.0)
+SETUP_WINDOW = (-1.0, 4.0)
+HOLD_WINDOW = (-2.0, 3.0)
 HALVINGS = 10
 POINTS = 200
 SETTLED = 0.10
@@ -39,6 +39,7 @@ class Run:
     constraint: float
     d_slew: float
     ck_slew: float
+    clock_to_q: float = math.inf
 
 
 @dataclass
@@ -54,6 +55,7 @@ class Case:
     d_slew_spice: float
     ck_slew_spice: float
     offset: float = 0.0
+    sta_offset: float = 0.0
 
     @property
     def edge(self):
@@ -63,6 +65,11 @@ class Case:
     @property
     def margin(self):
         return self.liberty - self.needed
+
+    @property
+    def sta_margin(self):
+        """How far ahead of the least passing source offset STA starts to pass a run, in ns."""
+        return (self.sta_offset - self.offset) * 1e9
 
 
 # Liberty, read as STA reads it
@@ -192,8 +199,9 @@ def slew_of(times, wave, start, stop, rising, supply):
 
 
 def judge(data, kind, value, phase, supply):
-    """(captured, constraint in s, D slew, CK slew) of one run: the constraint is measured pin to pin at 50%, and a
-    capture passes when Q ends within 10% of the value's rail and crosses mid-rail once after the edge."""
+    """(captured, constraint in s, D slew, CK slew, clock-to-Q) of one run: the constraint is measured pin to pin
+    at 50%, a capture passes when Q ends within 10% of the value's rail and crosses mid-rail once after the edge,
+    and clock-to-Q runs from CK's 50% point to Q's last mid-rail crossing."""
     times, ck, d, q = data["time"], data["v(ck_pin)"], data["v(d_pin)"], data["v(q)"]
     middle, edge, stop = supply / 2, 3 * phase, 4 * phase
     first_q = vmin.value_at(times, q, edge)
@@ -204,15 +212,20 @@ def judge(data, kind, value, phase, supply):
     d_edge = vmin.crossing(times, d, middle, d_start, stop)
     if clock_edge is None or d_edge is None:
         raise DrivenError("CK or D never crosses mid-rail in the window of the capture")
-    after = [level - middle for time, level in zip(times, q) if edge <= time <= stop]
-    crossings = sum(1 for earlier, later in zip(after, after[1:]) if (earlier < 0) != (later < 0))
+    window = [(time, level - middle) for time, level in zip(times, q) if edge <= time <= stop]
+    turns = [index for index in range(1, len(window)) if (window[index - 1][1] < 0) != (window[index][1] < 0)]
+    crossings = len(turns)
+    clock_to_q = math.inf
+    if turns:
+        (before, low), (after, high) = window[turns[-1] - 1], window[turns[-1]]
+        clock_to_q = before + low / (low - high) * (after - before) - clock_edge
     final = vmin.value_at(times, q, stop)
     captured = abs(final - value * supply) <= SETTLED * supply and crossings == 1
     constraint = clock_edge - d_edge if kind == "setup" else d_edge - clock_edge
     d_rising = bool(value) if kind == "setup" else not value
     d_slew = slew_of(times, d, d_edge - phase / 2, stop, d_rising, supply)
     ck_slew = slew_of(times, ck, edge - phase / 2, stop, True, supply)
-    return captured, constraint, d_slew, ck_slew
+    return captured, constraint, d_slew, ck_slew, clock_to_q
 
 
 class Bench:
@@ -237,11 +250,11 @@ class Bench:
                           self.setup, self.netlists, self.cell, self.ports, driver, self.supply, clock, data, stop,
                           self.phase / POINTS)
         vmin.simulate(folder, self.setup.init, deck)
-        captured, constraint, d_slew, ck_slew = judge(vmin.read_columns(folder / "driven.txt"), kind, value,
-                                                      self.phase, self.supply)
+        captured, constraint, d_slew, ck_slew, clock_to_q = judge(vmin.read_columns(folder / "driven.txt"), kind,
+                                                                  value, self.phase, self.supply)
         if d_slew is None or ck_slew is None:
             raise DrivenError(f"{folder}: no full D or CK edge to measure its slew")
-        return Run(offset, captured, constraint, d_slew, ck_slew)
+        return Run(offset, captured, constraint, d_slew, ck_slew, clock_to_q)
 
     def case(self, driver, kind, value):
         """The least passing constraint found by bisection on the source offset, with the Liberty's figure at the
@@ -252,6 +265,7 @@ class Bench:
         if not passing.captured:
             raise DrivenError(f"{self.cell.name} fails to capture a {value} with D from {driver} even "
                               f"{high:g} FO4 delays from the edge ({kind})")
+        settled = passing.clock_to_q
         failing = self.run(driver, kind, value, low * self.fo4, f"{tag}/low")
         bound = 0
         if failing.captured:
@@ -266,23 +280,29 @@ class Bench:
 
         edge = ("rise" if value else "fall") if kind == "setup" else ("fall" if value else "rise")
         source_slew = (SLEW_HIGH - SLEW_LOW) * self.length * 1e9
-        _, d_slew = propagated(self.library, driver, self.cell.name, self.cell.data, edge, source_slew)
-        _, ck_slew = propagated(self.library, CLOCK_DRIVER, self.cell.name, self.cell.clock, "rise", source_slew)
-        limit = liberty_constraint(self.library, self.cell, kind, edge, d_slew, ck_slew)
-        found = Case(driver, kind, value, passing.constraint * 1e9, bound, limit, d_slew, ck_slew,
-                     passing.d_slew * 1e9, passing.ck_slew * 1e9, passing.offset)
+        d_arrival, d_slew = propagated(self.library, driver, self.cell.name, self.cell.data, edge, source_slew)
+        ck_arrival, ck_slew = propagated(self.library, CLOCK_DRIVER, self.cell.name, self.cell.clock, "rise",
+                                         source_slew)
+        table = liberty_constraint(self.library, self.cell, kind, edge, d_slew, ck_slew)
+        # STA passes a setup run once the source offset reaches the constraint plus D's arrival less CK's, and a
+        # hold run once it reaches the constraint plus CK's arrival less D's
+        lead = d_arrival - ck_arrival if kind == "setup" else ck_arrival - d_arrival
+        found = Case(driver, kind, value, passing.constraint * 1e9, bound, table, d_slew, ck_slew,
+                     passing.d_slew * 1e9, passing.ck_slew * 1e9, passing.offset, (table + lead) * 1e-9)
         self.log(f"driven: {driver} {edge} D, {kind} of a {value}: needs {found.needed:.4g} ns"
-                 f"{' or less' if bound else ''}, the Liberty gives {limit:.4g} ns at slews of D {d_slew:.4g} ns and CK "
-                 f"{ck_slew:.4g} ns (ngspice {found.d_slew_spice:.4g} and {found.ck_slew_spice:.4g} ns)")
+                 f"{' or less' if bound else ''}, the Liberty gives {table:.4g} ns at slews of D {d_slew:.4g} ns and CK "
+                 f"{ck_slew:.4g} ns (ngspice {found.d_slew_spice:.4g} and {found.ck_slew_spice:.4g} ns); STA passes "
+                 f"source offsets from {found.sta_offset * 1e9:.4g} ns, the least passing is {passing.offset * 1e9:.4g} ns; "
+                 f"clock-to-Q there {passing.clock_to_q * 1e9:.4g} ns, {settled * 1e9:.4g} ns with D far from the edge")
         return found
 
 
-def worst(cases, kind):
-    """The case of a kind with the least margin."""
+def worst(cases, kind, figure="margin"):
+    """The case of a kind with the least margin, pin to pin or, with figure="sta_margin", at the sources."""
     chosen = [case for case in cases if case.kind == kind]
     if not chosen:
         raise DrivenError(f"no {kind} case to judge")
-    return min(chosen, key=lambda case: case.margin)
+    return min(chosen, key=lambda case: getattr(case, figure))
 
 
 def print_figures(cases):
@@ -293,12 +313,16 @@ def print_figures(cases):
         chosen = worst(cases, kind)
         print(f"driven: the least {kind} margin is {chosen.margin:.4g} ns, {chosen.driver} driving a {chosen.edge} D")
         print(f"{kind}_margin_ns = {chosen.margin:.6g}")
+        chosen = worst(cases, kind, "sta_margin")
+        print(f"driven: the least {kind} margin at the sources is {chosen.sta_margin:.4g} ns, {chosen.driver} driving "
+              f"a {chosen.edge} D")
+        print(f"{kind}_sta_margin_ns = {chosen.sta_margin:.6g}")
 
 
-def netlist_paths(root, given):
+def netlist_paths(root):
     found = {}
     for name in DRIVERS:
-        path = Path(given.get(name) or Path(root) / "build" / "extracted" / f"{name}.spice")
+        path = Path(root) / "build" / "extracted" / f"{name}.spice"
         if not path.is_file():
             raise DrivenError(f"{path}: no netlist of {name}")
         found[name] = path
@@ -339,7 +363,7 @@ def main(argv=None):
                 if len(parts) != 3 or parts[0] not in DRIVERS or parts[1] not in ("setup", "hold") or parts[2] not in "01":
                     raise DrivenError(f"--cases: cannot read {text!r}")
                 chosen.append((parts[0], parts[1], int(parts[2])))
-        bench = Bench(cell, setup, netlist_paths(root, {}), library, supply)
+        bench = Bench(cell, setup, netlist_paths(root), library, supply)
         print(f"driven: {cell.name} at {setup.corner}, {supply:g} V, FO4 {bench.fo4 * 1e9:.4g} ns, "
               f"phases of {bench.phase * 1e9:.4g} ns")
         print_figures([bench.case(*case) for case in chosen])

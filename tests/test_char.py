@@ -1532,3 +1532,34 @@ def test_committed_flipflop_leakage_against_the_study_operating_points(tmp_path)
                 when = "&".join([("" if data else "!") + "D", ("" if level == "high" else "!") + "CK",
                                  ("" if stored else "!") + "IQ"])
                 assert table[when] == pytest.approx(values[f"leak_q{stored}d{data}"], rel=0.01), when
+
+
+# a stalled transient is run again under Gear
+
+def test_stalled_run_is_run_again_under_gear(tmp_path, monkeypatch):
+    decks = []
+
+    def run(folder, deck, expect=()):
+        decks.append((Path(folder), deck))
+        if len(decks) == 1:
+            raise ngspice.SimulationError("ngspice failed in x: doAnalyses: TRAN:  Timestep too small; time = 1e-5")
+        Path(folder).mkdir(parents=True, exist_ok=True)
+        (Path(folder) / "waves.txt").write_text("0 1\n")
+        return {}
+
+    monkeypatch.setattr(measure.ngspice, "run", run)
+    measure.stepped(tmp_path, ["* deck", "V1 a 0 1", ".control", "tran 1n 1u", ".endc", ".end"])
+    assert [folder for folder, _ in decks] == [tmp_path, tmp_path / "gear"]
+    assert ".option method=gear\n.control" in decks[1][1]
+    assert (tmp_path / "waves.txt").read_text() == "0 1\n"
+
+
+@pytest.mark.parametrize("message", ["ngspice failed in x: singular matrix", "ngspice failed in x: timestep too small"])
+def test_other_errors_and_a_second_stall_stop_the_run(tmp_path, monkeypatch, message):
+    def run(folder, deck, expect=()):
+        raise ngspice.SimulationError(message if "gear" in str(folder) or "singular" in message
+                                      else "ngspice failed: timestep too small")
+
+    monkeypatch.setattr(measure.ngspice, "run", run)
+    with pytest.raises(ngspice.SimulationError, match=message.split(": ")[1]):
+        measure.stepped(tmp_path, ["* deck", ".control", ".endc", ".end"])

@@ -138,27 +138,30 @@ def interpolate(points, moment):
 
 
 def test_setup_is_clock_minus_data_at_mid_rail():
-    captured, constraint, d_slew, ck_slew = driven.judge(waveforms("setup", 0, 3 * PHASE - 10), "setup", 0, PHASE, 1.0)
+    captured, constraint, d_slew, ck_slew, clock_to_q = driven.judge(waveforms("setup", 0, 3 * PHASE - 10), "setup",
+                                                                     0, PHASE, 1.0)
     assert captured
     assert constraint == pytest.approx(12.0)
     assert d_slew == pytest.approx(6.0) and ck_slew == pytest.approx(6.0)
+    assert clock_to_q == pytest.approx(4.0)
 
 
 def test_hold_is_data_minus_clock_at_mid_rail():
-    captured, constraint, _, _ = driven.judge(waveforms("hold", 1, 3 * PHASE + 7), "hold", 1, PHASE, 1.0)
+    captured, constraint, _, _, _ = driven.judge(waveforms("hold", 1, 3 * PHASE + 7), "hold", 1, PHASE, 1.0)
     assert captured
     assert constraint == pytest.approx(5.0)
 
 
 def test_negative_hold_keeps_its_sign():
-    _, constraint, _, _ = driven.judge(waveforms("hold", 0, 3 * PHASE - 6), "hold", 0, PHASE, 1.0)
+    _, constraint, _, _, _ = driven.judge(waveforms("hold", 0, 3 * PHASE - 6), "hold", 0, PHASE, 1.0)
     assert constraint == pytest.approx(-8.0)
 
 
 def test_q_that_comes_back_through_mid_rail_fails():
     points = [(0, 1), (304, 1), (306, 0), (310, 0), (314, 1), (330, 0), (400, 0)]
-    captured, _, _, _ = driven.judge(waveforms("setup", 0, 290, q_points=points), "setup", 0, PHASE, 1.0)
+    captured, _, _, _, clock_to_q = driven.judge(waveforms("setup", 0, 290, q_points=points), "setup", 0, PHASE, 1.0)
     assert not captured
+    assert clock_to_q == pytest.approx(322.0 - 302.0)
 
 
 @pytest.mark.parametrize("end, captured", [(0.099, True), (0.101, False)])
@@ -182,7 +185,7 @@ def test_data_that_never_moves_is_an_error():
 
 # the search and the worst case
 
-def bench_stub(threshold, library, flipflop):
+def bench_stub(threshold, library, flipflop, clock_to_q=lambda offset: 1.0):
     """A Bench whose runs capture when the source offset is at least threshold, without ngspice."""
     bench = object.__new__(driven.Bench)
     bench.cell, bench.library, bench.fo4, bench.length, bench.log = flipflop, library, 10.0, 5.0e-9, lambda line: None
@@ -190,18 +193,22 @@ def bench_stub(threshold, library, flipflop):
 
     def run(driver, kind, value, offset, name):
         runs.append(offset)
-        return driven.Run(offset, offset >= threshold, offset * 1e-9 + 1e-9, 1e-9, 1e-9)
+        return driven.Run(offset, offset >= threshold, offset * 1e-9 + 1e-9, 1e-9, 1e-9, clock_to_q(offset))
 
     bench.run = run
     return bench, runs
 
 
+def resolution(bench, window=driven.SETUP_WINDOW):
+    return (window[1] - window[0]) * bench.fo4 / 2 ** driven.HALVINGS
+
+
 def test_search_ends_at_the_least_passing_offset(library, flipflop):
     bench, runs = bench_stub(13.0, library, flipflop)
     found = bench.case("INV_X1", "setup", 0)
-    resolution = (driven.SETUP_WINDOW[1] - driven.SETUP_WINDOW[0]) * bench.fo4 / 2 ** driven.HALVINGS
-    assert 13.0 <= min(offset for offset in runs if offset >= 13.0) < 13.0 + resolution
-    assert found.needed == pytest.approx(min(offset for offset in runs if offset >= 13.0) + 1)
+    least = min(offset for offset in runs if offset >= 13.0)
+    assert 13.0 <= least < 13.0 + resolution(bench)
+    assert found.offset == least and found.needed == pytest.approx(least + 1)
     assert found.bound == 0
     assert len(runs) == driven.HALVINGS + 2
 
@@ -219,14 +226,37 @@ def test_search_that_fails_at_its_high_end_is_an_error(library, flipflop):
         bench.case("INV_X1", "hold", 1)
 
 
-def made_case(kind, needed, liberty, driver="INV_X1"):
-    return driven.Case(driver, kind, 0, needed, 0, liberty, 1, 1, 1, 1)
+@pytest.mark.parametrize("driver", ["INV_X1", "NAND2_X1"])
+@pytest.mark.parametrize("kind, value", [("setup", 0), ("setup", 1), ("hold", 0), ("hold", 1)])
+def test_sta_offset_matches_the_closed_form(library, flipflop, driver, kind, value):
+    bench, _ = bench_stub(13.0, library, flipflop)
+    found = bench.case(driver, kind, value)
+    source_slew = 0.6 * 5.0
+    d_arrival, d_slew = by_hand(driver, "D", found.edge, source_slew)
+    ck_arrival, ck_slew = by_hand("INV_X1", "CK", "rise", source_slew)
+    a, b, c = CONSTRAINTS[(kind, found.edge)]
+    table = a + b * d_slew + c * ck_slew
+    lead = d_arrival - ck_arrival if kind == "setup" else ck_arrival - d_arrival
+    assert found.liberty == pytest.approx(table, rel=1e-9)
+    assert found.sta_offset == pytest.approx((table + lead) * 1e-9, rel=1e-9)
+    assert found.sta_margin == pytest.approx((table + lead) - found.offset * 1e9, rel=1e-9)
+
+
+def made_case(kind, needed, liberty, driver="INV_X1", offset=0.0, sta_offset=0.0):
+    return driven.Case(driver, kind, 0, needed, 0, liberty, 1, 1, 1, 1, offset, sta_offset)
 
 
 def test_worst_takes_the_least_margin_in_either_order():
     tight, loose = made_case("setup", 10, 11), made_case("setup", 10, 30, "NAND2_X1")
     assert driven.worst([tight, loose], "setup") is tight
     assert driven.worst([loose, tight], "setup") is tight
+
+
+def test_worst_at_the_sources_in_either_order():
+    tight = made_case("setup", 10, 30, offset=5e-9, sta_offset=6e-9)
+    loose = made_case("setup", 10, 11, "NAND2_X1", offset=5e-9, sta_offset=9e-9)
+    assert driven.worst([tight, loose], "setup", "sta_margin") is tight
+    assert driven.worst([loose, tight], "setup", "sta_margin") is tight
 
 
 def test_worst_keeps_kinds_apart():
@@ -239,6 +269,7 @@ def test_figures_name_the_least_margin(capsys):
                           made_case("hold", 1, 4)])
     printed = capsys.readouterr().out
     assert "setup_margin_ns = -1\n" in printed and "hold_margin_ns = 3\n" in printed
+    assert "setup_sta_margin_ns = 0\n" in printed and "hold_sta_margin_ns = 0\n" in printed
 
 
 # the command
@@ -266,6 +297,11 @@ def test_command_refuses_a_missing_netlist(tmp_path, capsys):
     assert "error" in capsys.readouterr().out
 
 
+def test_missing_driver_netlist_is_refused(tmp_path):
+    with pytest.raises(driven.DrivenError, match="no netlist of INV_X1"):
+        driven.netlist_paths(tmp_path)
+
+
 # one search in ngspice, run again either side of its answer
 
 @pytest.mark.skipif(shutil.which("ngspice") is None or not (EXTRACTED / "DFF_PG.spice").is_file(),
@@ -275,7 +311,7 @@ def test_search_answer_passes_and_a_little_less_fails(tmp_path):
     flipflop = cells.load("DFF_PG")
     setup = driven.vmin.standalone("DFF_PG", "typ_0p40V_25C", None, None, tmp_path)
     library = driven.read_library(ROOT / "lib" / "erva_typ_0p40V_25C.lib", flipflop)
-    bench = driven.Bench(flipflop, setup, driven.netlist_paths(ROOT, {}), library, 0.40, log=lambda line: None)
+    bench = driven.Bench(flipflop, setup, driven.netlist_paths(ROOT), library, 0.40, log=lambda line: None)
     found = bench.case("INV_X1", "setup", 0)
     assert found.bound == 0 and 0 < found.needed < 2 * bench.fo4 * 1e9
 

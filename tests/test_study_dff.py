@@ -32,7 +32,7 @@ def chosen_key():
 
 def test_device_counts_and_bodies():
     assert {key: len(form.devices) for key, form in FORMS.items()} == dict(
-        thesis=12, nmos=14, complementary=14, differential=19, tgate=20)
+        thesis=12, nmos=14, complementary=14, differential=23, tgate=20)
     for form in FORMS.values():
         for line in dff_pg.subckt(form)[1:-1]:
             words = line.split()

@@ -21,9 +21,8 @@ module DFF_PG (
     assign Q = IQ;
 
     specify
-        (posedge CK => (Q +: D)) = (17.217, 71.184);
-        $setup(D, posedge CK, 46.083);
-        $hold(posedge CK, D, 13.554);
+        (posedge CK => (Q +: D)) = (16.606, 65.473);
+        $setuphold(posedge CK, D, 67.546, -5.196);
     endspecify
 endmodule
 `endcelldefine

@@ -1,6 +1,7 @@
 """ngspice benches of the characteriser: one input edge pair, one DC state, one pin charge, and the flip-flop's runs."""
 
 import re
+import shutil
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -242,6 +243,25 @@ def trial_nodes(cell, index):
     return nodes
 
 
+def stepped(folder, lines):
+    """Runs a deck, and once more under Gear integration where the trapezoidal rule stalls ("timestep too small").
+
+    A flip-flop's quiet edges at typ_1p20V_25C stall the trapezoidal step control on a data source's edge
+    in some layouts, and Gear gets past it. The second run's files are copied up, so callers find them in folder.
+    """
+    try:
+        ngspice.run(folder, "\n".join(lines) + "\n")
+        return
+    except ngspice.SimulationError as error:
+        if "timestep too small" not in str(error).lower():
+            raise
+    second = Path(folder) / "gear"
+    control = lines.index(".control")
+    ngspice.run(second, "\n".join(lines[:control] + [".option method=gear"] + lines[control:]) + "\n")
+    for path in second.glob("*.txt"):
+        shutil.copyfile(path, Path(folder) / path.name)
+
+
 def side_by_side(cell, corner, netlist, folder, trials, end, most, shape, nodes=False):
     """Run every trial in one deck, ngspice's time step at most most; returns a Waves for each.
 
@@ -262,7 +282,7 @@ def side_by_side(cell, corner, netlist, folder, trials, end, most, shape, nodes=
         vectors += [f"v({named[output]})", f"i(VVDD{index})", f"i(VVNW{index})"] + [f"i(V{pin}{index})" for pin in cell.inputs]
     lines += [".control", "set wr_singlescale", f"tran {most:.6e} {end:.6e} 0 {most:.6e}",
               f"wrdata waves.txt {' '.join(vectors)}", *["wrnodev nodes.txt"] * nodes, ".endc", ".end"]
-    ngspice.run(folder, "\n".join(lines) + "\n")
+    stepped(folder, lines)
     try:
         table = numpy.loadtxt(Path(folder) / "waves.txt", ndmin=2)
     except (OSError, ValueError) as error:

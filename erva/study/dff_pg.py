@@ -164,8 +164,8 @@ def transmission():
         + gate("sf", "s1", "cn", "cp", FEEDBACK_N, FEEDBACK_P)))
 
 
-def differential(reader=READER, master=PASS, slave=(0.55, 0.50), feedback_gate=(0.25, 0.13), feedback_p=(0.30, 0.30),
-                 clock_n=(0.25, 0.20), feedback_pmos=(0.15, 0.30)):
+def differential(reader=READER, master=PASS, slave=(0.75, 0.50), feedback_gate=(0.25, 0.13), feedback_p=(0.30, 0.30),
+                 clock_n=(0.25, 0.20), feedback_pmos=(0.15, 0.30), buffer=((0.20, 0.20), (0.40, 0.30))):
     """The all-NMOS form with D also inverted and written into the master's second node, and a PMOS beside
     each feedback gate.
 
@@ -175,17 +175,23 @@ def differential(reader=READER, master=PASS, slave=(0.55, 0.50), feedback_gate=(
     0.20 um long because at 0.13 um cn lags CK by about 2.6 us at ss, -40 C, longer than the clock-to-Q of a
     1, so a flip-flop driving another one directly overruns its open master. At 0.50 um the master shuts
     before it has settled. The slave pass gate is wide because the slave still takes its 1 through it.
+
+    D drives gates only. Each master pass gate takes its level from a local inverter path, because a pass gate
+    fed from the pin sends the master's charge back into the driving cell, which then needs far more setup
+    than a Liberty capacitor on D suggests. The two buffer NMOS are 0.20 um long, since in every D state one of
+    them is off and a 0.50 um one leaks about five times as much.
     """
     feedback = (FEEDBACK_N, feedback_p)
     return Form("differential", "differential NMOS pass gates into the master, transmission-gate feedback, local "
                 "clock and data inverters", tuple(
-                    inverter("CK", "cn", clock_n) + [Device("nmos", "D", "cn", "m1", *master)]
+                    inverter("CK", "cn", clock_n) + [Device("nmos", "dd", "cn", "m1", *master)]
                     + inverter("m1", "m2", *reader) + inverter("m2", "mf", *feedback)
                     + [Device("nmos", "mf", "CK", "m1", *feedback_gate), Device("nmos", "m2", "CK", "s1", *slave)]
                     + inverter("s1", "Q", *reader) + inverter("Q", "sf", *feedback)
                     + [Device("nmos", "sf", "cn", "s1", *feedback_gate)]
                     + inverter("D", "db", *reader) + [Device("nmos", "db", "cn", "m2", *master)]
-                    + [Device("pmos", "mf", "cn", "m1", *feedback_pmos), Device("pmos", "sf", "CK", "s1", *feedback_pmos)]))
+                    + [Device("pmos", "mf", "cn", "m1", *feedback_pmos), Device("pmos", "sf", "CK", "s1", *feedback_pmos)]
+                    + inverter("D", "dx", *buffer) + inverter("dx", "dd", *buffer)))
 
 
 FORMS = {form.key: form for form in (thesis(), all_nmos(), complementary(), differential(), transmission())}
@@ -543,12 +549,12 @@ def capture_job(work, form, corner, phase=PHASE, values=CYCLES, seed=None, name=
                 runs=runs)
 
 
-def pair_deck(form, corner, phase=PHASE, values=PAIR_CYCLES):
+def pair_deck(form, corner, phase=PHASE, values=PAIR_CYCLES, options=()):
     """The capture bench with a second flip-flop on the first one's Q, sharing its clock pin."""
     lines, stop = clocked_bench(form, corner, phase, values, "pair")
     lines += ["XFF2 q ck q2 vdd_cell vnw_cell VSS DUT"] + [f"XM{index} q2 y{index} VDD VNW VSS INV_X1"
                                                          for index in range(LOADS)]
-    return transient(lines, stop, phase / 20, ["ck", "d", "q", "q2"])
+    return transient(lines + list(options), stop, phase / 20, ["ck", "d", "q", "q2"])
 
 
 def pair_probes(values, phase):
@@ -558,10 +564,19 @@ def pair_probes(values, phase):
 
 def pair_job(work, form, corner, phase=PHASE, values=PAIR_CYCLES):
     folder = Path(work) / "pair" / f"{form.key}_{corner.name}"
-    simulate(folder, pair_deck(form, corner, phase, values))
+    runs = 1
+    try:
+        simulate(folder, pair_deck(form, corner, phase, values))
+    except ngspice.SimulationError as error:
+        # the pair of the differential form stalls Gear's step control on a clock driver's edge at
+        # slow_0p36V_m40C, even with a third of the step; the trapezoidal rule gets past it
+        if "timestep too small" not in str(error).lower():
+            raise
+        folder, runs = folder / "trapezoidal", 2
+        simulate(folder, pair_deck(form, corner, phase, values, [".option method=trap"]))
     times, _, _, _, second = wave(folder, 4)
     worst = judge(times, second, pair_probes(values, phase), corner.vdd)
-    return dict(bench="pair", form=form.key, corner=corner.name, worst=worst, captures=worst <= LEVEL, runs=1)
+    return dict(bench="pair", form=form.key, corner=corner.name, worst=worst, captures=worst <= LEVEL, runs=runs)
 
 
 def settle_job(work, form, corner=SLOW, phase=SETTLED_PHASE):
@@ -1279,12 +1294,14 @@ def document(results, schematic_path=SCHEMATIC):
         "taken by a 10% clock-to-Q push-out grows to milliseconds at the slow corner. The differential form "
         "removes the weak levels. A second master pass gate (0.25 / 0.50, on cn) writes the inverse of D, from "
         "a local data inverter sized as a reader, into the reader's output m2, so each master node takes its 0 "
-        "through a fully-on NMOS. A 0.15 / 0.30 PMOS beside each feedback gate (on cn in the master, on CK in "
+        "through a fully-on NMOS. D drives gates only. The first master pass gate takes D from two inverters in "
+        "series (NMOS 0.20 / 0.20, PMOS 0.40 / 0.30), because a pass gate fed from the pin sends the master's "
+        "charge back into the driving cell, which then needs far more setup than the Liberty's capacitor on D "
+        "suggests. A 0.15 / 0.30 PMOS beside each feedback gate (on cn in the master, on CK in "
         "the slave) restores the 1 of a closed latch. Its feedback-inverter PMOS are 0.30 / 0.30, wide enough "
         "to carry the off current of the long pass gates at fs and 125 C while VNW reverse-biases them, and "
         "its clock inverter's NMOS is 0.25 / 0.20, so that cn follows CK closely enough for one flip-flop to "
-        "drive another directly. The slave still takes a 1 through its NMOS pass gate, which is 0.55 / 0.50 "
-        "so that it does so about 1.6 times faster than at 0.25 um.",
+        "drive another directly. The slave still takes a 1 through its NMOS pass gate, which is 0.75 / 0.50.",
         "",
         "Trial runs at slow_0p36V_m40C led to this form. A PMOS half-keeper on each latch node fails to capture "
         "at sf and -40 C, where a 0.15 / 0.13 PMOS drives about 14 times the current of the driving INV_X1's "
@@ -1292,8 +1309,9 @@ def document(results, schematic_path=SCHEMATIC):
         "D set up 61 us ahead and 4.4 us with D set up 16 ms ahead, and with them 8.8 us in both cases. With a "
         "0.13 um clock-inverter NMOS cn lags CK by about 2.6 us, longer than the clock-to-Q, so the second "
         "flip-flop of a pair sees its D change while its master is still open and ends the high phase 17% of "
-        "VDD off its rail. With a 0.50 um one the master shuts before it has settled. With a 0.25 um slave pass "
-        "gate 24 of 30 mismatch samples capture with 61 us phases, and with 0.55 um all 30 do.",
+        "VDD off its rail. With a 0.50 um one the master shuts before it has settled. With a 0.55 um slave pass "
+        "gate one of the 30 mismatch samples of the drawn cell fails to capture with 61 us phases, and with "
+        "0.75 um all 30 do.",
         "",
         "These sizes were picked in trial runs over the reader, pass-gate and feedback-gate sizes, which are "
         "not part of the study's run. The slow corners want a low reader threshold and the hot fs corner in "
@@ -1346,9 +1364,10 @@ def document(results, schematic_path=SCHEMATIC):
               "and 75%. Every form runs at schematic level and the extracted row on its extracted subcircuit, both "
               "on `cornerMOSlv.lib`, with one ngspice thread per run, "
               "Gear integration and an absolute current tolerance of 1 fA. A run whose log holds an error, or "
-              "whose operating point needed ngspice's pseudo-transient fallback, stops the study. The one "
-              "exception is a capture run that stalls in ngspice's step control (timestep too small), as a "
-              "mismatch sample can on a driver's edge. It is run once more with a step a third as long.",
+              "whose operating point needed ngspice's pseudo-transient fallback, stops the study. The "
+              "exceptions are runs that stall in ngspice's step control (timestep too small), as a mismatch "
+              "sample can on a driver's edge. A capture run is run once more with a step a third as long, and a "
+              "pair run once more with the trapezoidal rule.",
               "",
               markdown(["bench", "what runs", "judged by"], [
                   ["capture", "Q starts opposite the first value, then four rising edges write 0, 1, 0, 1 with "

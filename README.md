@@ -26,7 +26,7 @@ The project needs the `signoff` command, which is the library's sign-off. `make 
 | INV_X1 | Y = !A | 3 | 1.44 |
 | NAND2_X1 | Y = !(A & B) | 4 | 1.92 |
 | BUF_X2 | Y = A | 5 | 2.40 |
-| DFF_PG | Q = D at the rising CK | 20 | 9.60 |
+| DFF_PG | Q = D at the rising CK | 23 | 11.04 |
 | TAP_VNW | NWell to VNW, substrate to VSS | 2 | 0.96 |
 | FILL | rails and wells | 1 | 0.48 |
 
@@ -70,7 +70,7 @@ The Verilog models put the power ports behind `USE_POWER_PINS`. TAP_VNW and FILL
 | `python -m erva leakage --liberty lib/*.lib` | every Liberty `leakage_power` entry of the combinational cells against a DC operating point of separate code, within 2%; a sequential cell must be named with `--checked-elsewhere` (DFF_PG, whose entries at typ_0p40V_25C `tests/test_char.py` holds to the flip-flop study's operating points from each held state) | its exit code in `make check`, and the planted fault `liberty_leakage_half` |
 | `python -m erva leakage --tables --cells ...` | the leakage of every state with VNW at VDD and reverse-biased (1.20 V at the low supply, 1.50 V at 1.2 V), at typ_0p40V_25C, slow_0p36V_m40C, typ_1p20V_25C and slow_1p08V_125C, written to `doc/leakage.md` | the `leak_*` rows of `signoff/erva.toml`, through `--bench` |
 | `python -m erva vmin --cell CELL` | the minimum functional supply, by bisection in 12 steps from 0.02 to 0.60 V. A flip-flop stores 0, 1, 1, 0, 0, 1 in turn, with D moving to the opposite value in the middle of each high phase and Q read at the end of both phases, so a latch fails; its highest clock at the corner's own supply is reported beside Vmin. `--capture PHASE` runs that sequence alone at the corner's supply, and `--race PHASE` runs four captures with D at the setup and hold of the corner's Liberty. A flip-flop run that stalls in ngspice's step control is run again with finer steps or another integration order, four settings in all, before it counts as a tool error | the `vmin_*` rows of `signoff/erva.toml` (at most 0.25 V, stretch 0.15 V), `clock_DFF_PG` (reported against 8.192 kHz), and `capture_DFF_PG` (30 mismatch samples at slow_0p36V_m40C with 1 ms phases, each within 10% of its rail) |
-| `python -m erva driven --cell CELL` | a flip-flop's setup and hold with D and CK each driven by an INV_X1 behind an INV_X1 that carries three more INV_X1, and D also by a NAND2_X1 (B at VDD), from ramps of half an INV_X1 fanout-of-4 delay. Each limit is found by pass-or-fail bisection in 10 steps over 4 fanout-of-4 delays, timed from D's to CK's 50% point at the pins, and a capture passes when Q ends within 10% of its rail and crosses mid-rail once. The Liberty is read at the slews that STA propagates from the same ramps through the INV_X1 and NAND2_X1 tables | the `driven_setup_DFF_PG` and `driven_hold_DFF_PG` rows (the Liberty's setup and hold at least those needed, at every CI corner) |
+| `python -m erva driven --cell CELL` | a flip-flop's setup and hold with D and CK each driven by an INV_X1 behind an INV_X1 that carries three more INV_X1, and D also by a NAND2_X1 (B at VDD), from ramps of half an INV_X1 fanout-of-4 delay. Each limit is found by pass-or-fail bisection of the ramps' offset in 10 steps over 5 fanout-of-4 delays, and a capture passes when Q ends within 10% of its rail and crosses mid-rail once. The limit is timed pin to pin from D's to CK's 50% point and held against the Liberty read at the slews that STA propagates from the same ramps through the INV_X1 and NAND2_X1 tables; at the ramps, the offset from which STA passes a run is held against the least offset that passes in ngspice | the `driven_setup_DFF_PG` and `driven_hold_DFF_PG` rows (pin to pin) and `driven_setup_sta_DFF_PG` and `driven_hold_sta_DFF_PG` (at the ramps), each at least 0 ns at every CI corner |
 | `python -m erva retention --cell CELL` | every stored state of a flip-flop with CK parked low and then high and D held at both values, while VNW rises to 1.20 V over 61 us, stays there 1 s and falls back. Q's drift towards the other rail is judged throughout, and so is an operating point started from the node voltages at the end of the hold | the `retention_DFF_PG` row (at most 10% of VDD at typ_0p40V_25C and slow_0p36V_m40C, with CK at the level the datasheet names), and `retention_DFF_PG_other` for the other level, reported |
 | `python -m erva compare` | the same leakage table for sg13g2_inv_1, sg13g2_nand2_1 and sg13g2_buf_2, and at each CI corner their fanout-of-4 delay, energy per transition and leakage-delay product beside ours, written to `doc/compare.md`; `make compare` characterises the kit cells with our characteriser into `doc/compare.json`, outside CI, and runs `erva vmin` on them there (`--vmin`), so `doc/compare.md` sets their Vmin beside ours. `--standby` runs DFF_PG and sg13g2_dfrbpq_1 through the flip-flop study's retention bench for their leakage per stored state and their retention at the study's corners | reported only |
 | `python -m erva blockcheck` | the routed block's taps, cell list and output drivers | its exit code in `make block` |

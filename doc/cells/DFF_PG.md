@@ -10,29 +10,29 @@ DFF_PG is a positive-edge flip-flop: Q takes D at the rising edge of CK and hold
 
 ## Design
 
-The form of DFF_PG was chosen by the flip-flop study ([doc/study/dff_pg.md](../study/dff_pg.md)), which ran the low-voltage thesis's single-phase pass-gate flip-flop, three pass-gate forms suited to SG13G2 and a transmission-gate flip-flop through capture, retention in standby and mismatch benches. DFF_PG has differential NMOS pass gates, with the inverse of D written into the master's second node from a local data inverter, transmission-gate feedback in both latches and a local clock inverter. With mismatch at slow_0p36V_m40C every sample captures up to 8.37 kHz, so a block clocks it at 8.192 kHz.
+The form of DFF_PG was chosen by the flip-flop study ([doc/study/dff_pg.md](../study/dff_pg.md)), which ran the low-voltage thesis's single-phase pass-gate flip-flop, three pass-gate forms suited to SG13G2 and a transmission-gate flip-flop through capture, retention in standby and mismatch benches. DFF_PG has differential NMOS pass gates, each fed from local inverters on D so that D drives gates only, transmission-gate feedback in both latches and a local clock inverter. With mismatch at slow_0p36V_m40C every sample captures up to 9.31 kHz, so a block clocks it at 8.192 kHz.
 
-In standby CK must be parked **high**. With it parked high, VNW at 1.20 V and D held at the opposite value, the study kept both stored values for 1 s at slow_0p36V_m40C, tt_0p40V_85C, sf_0p36V_125C and fs_0p36V_125C at schematic level. There the cell leaks 31.3 pW with 0 stored and 31.5 pW with 1 stored (schematic, typ_0p40V_25C). These figures come from `python -m erva.study.dff_pg --work build/study_dff --out doc/study` at commit ab5bc7d.
+In standby CK must be parked **high**. With it parked high, VNW at 1.20 V and D held at the opposite value, the study kept both stored values for 1 s at slow_0p36V_m40C, tt_0p40V_85C, sf_0p36V_125C and fs_0p36V_125C at schematic level. There the cell leaks 33.6 pW with 0 stored and 34.0 pW with 1 stored (schematic, typ_0p40V_25C). These figures come from `python -m erva.study.dff_pg --work build/study_dff --out doc/study` at commit abfe172 (study files not yet committed).
 
-On the extracted netlist of the drawn cell the same study keeps every stored state at both clock levels, the closest a stored 1 at fs_0p36V_125C with Q 4.7% of VDD off its rail, and all 30 mismatch samples capture with 61 us phases, up to 8.19 kHz.
+On the extracted netlist of the drawn cell the same study keeps every stored state at both clock levels, the closest a stored 1 at fs_0p36V_125C with Q 4.7% of VDD off its rail, and all 30 mismatch samples capture with 61 us phases, up to 8.73 kHz.
 
 Under mismatch, 30 samples each at typ_0p40V_25C and slow_0p36V_m40C, DFF_PG keeps every stored state through standby (the worst sample drifts 1.75% of VDD), its Vmin is at most 0.198 V in the 57 samples measured (3 at slow_0p36V_m40C stopped with a simulator error), and its highest clock at slow_0p36V_m40C lies between 7.08 and 20.4 kHz. With D at the Liberty's own setup or hold, 5 of 60 samples fail to capture. These figures come from `make mismatch` (signoff/erva_mismatch.toml) at commit 67e0398, and both misses stand in signoff/pending.
 
-At the skewed corners of `make corners`, sf and fs at 0.36 V, -40 C and 125 C, DFF_PG's Vmin is 0.145, 0.173, 0.179 and 0.231 V (sf and fs at -40 C, then at 125 C), and in standby with CK high Q stays within 0.07%, 0.73%, 0.17% and 4.7% of VDD of its rail. These figures come from `python -m erva vmin` and `python -m erva retention` at commit edad106, with the make target not yet committed.
+At the skewed corners of `make corners`, sf and fs at 0.36 V, -40 C and 125 C, DFF_PG's Vmin is 0.145, 0.175, 0.184 and 0.235 V (sf and fs at -40 C, then at 125 C), and in standby with CK high Q stays within 0.07%, 0.71%, 0.17% and 4.7% of VDD of its rail. These figures come from `python -m erva vmin` and `python -m erva retention` on DFF_PG, as `make corners-skew` runs them, at commit abfe172 before this cell's files were committed.
 
 ## Pins
 
 | pin | direction | typ_0p40V_25C (fF) | slow_0p36V_m40C (fF) | typ_1p20V_25C (fF) |
 |---|---|---|---|---|
-| D | data input | 4.733 (5.812 / 3.653) | 4.125 (5.020 / 3.231) | 5.822 (7.239 / 4.405) |
-| CK | clock input | 3.563 (3.593 / 3.532) | 3.466 (3.488 / 3.444) | 4.045 (4.156 / 3.934) |
+| D | data input | 2.692 (2.578 / 2.807) | 2.307 (2.288 / 2.327) | 3.979 (4.186 / 3.772) |
+| CK | clock input | 4.206 (4.251 / 4.161) | 4.103 (4.145 / 4.061) | 4.681 (4.793 / 4.569) |
 | Q | output | n/a | n/a | n/a |
 
 An input's capacitance is the charge drawn from its driver up to the input's 50% point, over half the swing, given as the mean and as rising / falling input.
 
 ## Size
 
-DFF_PG is 20 sites wide, 9.60 um by 4.20 um, an area of 40.32 um2 (lef/DFF_PG.lef). The kit's sg13g2_dfrbpq_1 has an area of 48.99 um2 in the kit's LEF, so DFF_PG takes 0.823 times its area.
+DFF_PG is 23 sites wide, 11.04 um by 4.20 um, an area of 46.37 um2 (lef/DFF_PG.lef). The kit's sg13g2_dfrbpq_1 has an area of 48.99 um2 in the kit's LEF, so DFF_PG takes 0.947 times its area.
 
 ## Layout
 
@@ -56,16 +56,16 @@ Times run from 50% to 50% and transitions from 20% to 80%. Setup and hold are gi
 
 | figure (ns) | typ_0p40V_25C | slow_0p36V_m40C | typ_1p20V_25C |
 |---|---|---|---|
-| setup, D rising | 243.0 | 1670 | 0.8037 |
-| setup, D falling | 8.204 | 2606 | 0.1437 |
-| hold, D rising | 9.986 | 1071 | -0.03503 |
-| hold, D falling | 2.676 | 3714 | 0.01304 |
-| clock-to-Q, Q rising | 14.41 | 1726 | 0.3190 |
-| clock-to-Q, Q falling | 60.55 | 23120 | 0.6242 |
-| Q transition, rising | 6.943 | 527.3 | 0.1978 |
-| Q transition, falling | 37.91 | 18080 | 0.4008 |
-| minimum pulse width, CK high | 55.91 | 17010 | 0.5927 |
-| minimum pulse width, CK low | 238.2 | 13830 | 1.479 |
+| setup, D rising | 212.2 | 3183 | 1.080 |
+| setup, D falling | 17.46 | 4043 | 0.2464 |
+| hold, D rising | -4.841 | -685.7 | -0.1549 |
+| hold, D falling | -7.432 | 1724 | 0.02403 |
+| clock-to-Q, Q rising | 13.87 | 1602 | 0.3134 |
+| clock-to-Q, Q falling | 55.59 | 19560 | 0.5884 |
+| Q transition, rising | 6.982 | 528.2 | 0.2005 |
+| Q transition, falling | 33.85 | 14830 | 0.3810 |
+| minimum pulse width, CK high | 53.28 | 15050 | 0.5726 |
+| minimum pulse width, CK low | 208.1 | 13520 | 1.792 |
 
 ## Energy
 
@@ -75,21 +75,21 @@ The energy per cycle is an estimate from these tables. With D steady it is the c
 
 | figure (fJ) | typ_0p40V_25C | slow_0p36V_m40C | typ_1p20V_25C |
 |---|---|---|---|
-| CK rise, Q holds | 0.07410 | 0.04986 | 0.5459 |
-| CK fall | 0.8084 | 0.6221 | 8.567 |
-| CK rise, Q rises | 0.5309 | 0.4220 | 6.086 |
-| CK rise, Q falls | 0.8825 | 0.6171 | 10.90 |
-| D rise | 0.05804 | 0.07149 | 1.328 |
-| D fall | 1.172 | 0.9035 | 13.61 |
-| energy per cycle, data toggling | 3.365 | 2.570 | 37.85 |
-| energy per cycle, data steady | 1.452 | 1.121 | 14.94 |
+| CK rise, Q holds | 0.08954 | 0.06166 | 0.8566 |
+| CK fall | 0.7681 | 0.5949 | 8.212 |
+| CK rise, Q rises | 0.5363 | 0.4173 | 5.990 |
+| CK rise, Q falls | 0.9469 | 0.6595 | 11.41 |
+| D rise | 1.634 | 3.284 | 13.39 |
+| D fall | 1.921 | 1.530 | 19.67 |
+| energy per cycle, data toggling | 4.462 | 4.445 | 46.35 |
+| energy per cycle, data steady | 1.531 | 1.188 | 15.81 |
 
-Simulated at typ_0p40V_25C with 1 us phases, in the study's energy bench, DFF_PG (its extracted netlist) stands beside the kit's sg13g2_dfrbpq_1 (its extracted netlist, PMOS bodies on VDD, RESET_B tied to VDD). Two INV_X1 drive CK and D and four load Q, and a cycle's energy counts the cell's VDD and VNW and VDD times the charge that the drivers put into the pins on their rising edges. The figures are kept in doc/compare.json, written by `python -m erva compare --cells DFF_PG --energy --kit-figures doc/compare.json` at commit bff86c9 with uncommitted changes, and doc/compare.md shows them too. The ratio is ours over the kit's.
+Simulated at typ_0p40V_25C with 1 us phases, in the study's energy bench, DFF_PG (its extracted netlist) stands beside the kit's sg13g2_dfrbpq_1 (its extracted netlist, PMOS bodies on VDD, RESET_B tied to VDD). Two INV_X1 drive CK and D and four load Q, and a cycle's energy counts the cell's VDD and VNW and VDD times the charge that the drivers put into the pins on their rising edges. The figures are kept in doc/compare.json, written by `python -m erva compare --cells DFF_PG --energy --kit-figures doc/compare.json` at commit abfe172 with uncommitted changes, and doc/compare.md shows them too. The ratio is ours over the kit's.
 
 | figure | DFF_PG, simulated | DFF_PG, Liberty estimate | sg13g2_dfrbpq_1 | ratio |
 |---|---|---|---|---|
-| energy per cycle, data toggling (fJ) | 3.856 | 3.365 | 6.607 | 0.584 |
-| energy per cycle, data steady (fJ) | 1.596 | 1.452 | 2.982 | 0.535 |
+| energy per cycle, data toggling (fJ) | 4.437 | 4.462 | 6.607 | 0.672 |
+| energy per cycle, data steady (fJ) | 1.729 | 1.531 | 2.982 | 0.580 |
 
 ## Leakage
 
@@ -97,14 +97,14 @@ Leakage is given for every state of D, CK and the stored value, with VNW at VDD.
 
 | state (when) | typ_0p40V_25C (pW) | slow_0p36V_m40C (pW) | typ_1p20V_25C (pW) |
 |---|---|---|---|
-| `!D&!CK&!IQ` | 28.65 | 0.04553 | 342.3 |
-| `!D&!CK&IQ` | 65.13 | 0.06642 | 438.7 |
-| `!D&CK&!IQ` | 26.51 | 0.03345 | 347.1 |
-| `!D&CK&IQ` | 52.82 | 0.05877 | 549.9 |
-| `D&!CK&!IQ` | 34.71 | 0.06797 | 696.6 |
-| `D&!CK&IQ` | 18.64 | 0.04108 | 530.0 |
-| `D&CK&!IQ` | 42.56 | 0.04638 | 493.4 |
-| `D&CK&IQ` | 16.66 | 0.04526 | 462.8 |
-| stored 0, CK high | 34.54 | 0.03992 | 420.2 |
-| stored 1, CK high | 34.74 | 0.05201 | 506.3 |
-| mean | 35.71 | 0.05061 | 482.6 |
+| `!D&!CK&!IQ` | 32.11 | 0.05385 | 385.4 |
+| `!D&!CK&IQ` | 78.73 | 0.08898 | 536.8 |
+| `!D&CK&!IQ` | 29.96 | 0.04164 | 365.7 |
+| `!D&CK&IQ` | 56.33 | 0.06871 | 649.8 |
+| `D&!CK&!IQ` | 48.35 | 0.09056 | 794.6 |
+| `D&!CK&IQ` | 22.09 | 0.04916 | 572.8 |
+| `D&CK&!IQ` | 46.00 | 0.05455 | 512.0 |
+| `D&CK&IQ` | 20.17 | 0.05519 | 562.8 |
+| stored 0, CK high | 37.98 | 0.04810 | 438.8 |
+| stored 1, CK high | 38.25 | 0.06195 | 606.3 |
+| mean | 41.72 | 0.06283 | 547.5 |
