@@ -3,11 +3,10 @@
 import argparse
 import math
 import sys
-import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
-from erva import datasheet, spice, template, vmin
+from erva import datasheet, spice, vmin
 from erva.char import cells
 
 # each pin is reached from an ideal ramp of half an FO4 delay through two stages: an INV_X1 that also
@@ -341,19 +340,13 @@ def main(argv=None):
     args = parser.parse_args(argv)
 
     try:
-        root = template.ROOT if args.corner else Path.cwd()
         try:
-            cell = cells.load(args.cell, root)
-        except (cells.CellError, spice.SchematicError, OSError, tomllib.TOMLDecodeError) as error:
+            cell, root = cells.for_command(args.cell, args.corner)
+        except cells.CellError as error:
             raise DrivenError(f"{args.cell}: {error}")
         if not cell.sequential:
             raise DrivenError(f"{cell.name} is not a flip-flop")
-        if args.corner:
-            setup = vmin.standalone(cell.name, args.corner, args.netlist, None, args.work and Path(args.work))
-            supply = vmin.corners.get(args.corner).vdd
-        else:
-            setup = vmin.from_signoff(args.netlist, None, args.work)
-            supply = vmin.corner_supply()
+        setup, supply = vmin.command_setup(cell.name, args.corner, args.netlist, None, args.work)
         library = read_library(Path(args.liberty or root / "lib" / f"erva_{setup.corner}.lib"), cell)
         chosen = CASES
         if args.cases:

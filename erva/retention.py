@@ -10,7 +10,7 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
-from erva import corners, spice, template, vmin
+from erva import vmin
 from erva.char import cells
 
 STANDBY_VNW = 1.20
@@ -263,18 +263,12 @@ def main(argv=None):
     parser.add_argument("--hold", type=float, default=HOLD, help="time at reverse bias in s")
     args = parser.parse_args(argv)
     try:
-        root = template.ROOT if args.corner else Path.cwd()
         try:
-            cell = cells.load(args.cell, root)
-        except (cells.CellError, spice.SchematicError, OSError, tomllib.TOMLDecodeError) as error:
+            cell, root = cells.for_command(args.cell, args.corner)
+        except cells.CellError as error:
             raise RetentionError(f"{args.cell}: {error}")
         level = standby_level(cell.name, root)
-        if args.corner:
-            setup = vmin.standalone(cell.name, args.corner, args.netlist, args.loads, args.work)
-            supply = corners.get(args.corner).vdd
-        else:
-            setup = vmin.from_signoff(args.netlist, args.loads, args.work)
-            supply = vmin.corner_supply()
+        setup, supply = vmin.command_setup(cell.name, args.corner, args.netlist, args.loads, args.work)
         outcomes = Bench(cell, setup, supply, args.hold).every()
         print_outcomes(cell.name, setup.corner, level, outcomes)
         return 0

@@ -8,7 +8,6 @@ import os
 import re
 import subprocess
 import sys
-import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field, replace
 from pathlib import Path
@@ -799,6 +798,13 @@ def corner_supply(environment=os.environ):
         raise VminError("signoff gave no readable SIGNOFF_VDD")
 
 
+def command_setup(name, corner, netlist, loads, work):
+    """(Setup, supply) of a command: from corners.toml with --corner, else from signoff's environment."""
+    if corner:
+        return standalone(name, corner, netlist, loads, work), corners.get(corner).vdd
+    return from_signoff(netlist, loads, work), corner_supply()
+
+
 def print_clock(cell, corner, supply, clock, bound):
     if bound > 0:
         print(f"vmin: {cell} at {corner} works with phases of {CLOCK_SHORTEST:g} s at {supply:g} V, so its clock "
@@ -834,22 +840,16 @@ def main(argv=None):
             return report_main(args.report, args.target)
         if not args.cell:
             parser.error("give --cell or --report")
-        root = template.ROOT if args.corner else Path.cwd()
         try:
-            cell = cells.load(args.cell, root)
-        except (cells.CellError, spice.SchematicError, OSError, tomllib.TOMLDecodeError) as error:
+            cell, root = cells.for_command(args.cell, args.corner)
+        except cells.CellError as error:
             raise VminError(f"{args.cell}: {error}")
         if not cell.outputs:
             print(f"vmin: note: {cell.name} is left out, since it has no output to judge (kind {cell.kind})")
             return 0
         if cell.kind not in ("logic", "flipflop"):
             raise VminError(f"{cell.name} is a {cell.kind} cell, which this search does not drive yet")
-        if args.corner:
-            setup = standalone(cell.name, args.corner, args.netlist, args.loads, args.work)
-            supply = corners.get(args.corner).vdd
-        else:
-            setup = from_signoff(args.netlist, args.loads, args.work)
-            supply = corner_supply()
+        setup, supply = command_setup(cell.name, args.corner, args.netlist, args.loads, args.work)
         search_ = Search(cell, setup)
         if args.race:
             if not cell.sequential:

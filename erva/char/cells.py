@@ -222,6 +222,15 @@ def renamed(expression, pins):
     return re.sub(r"[A-Za-z_][A-Za-z0-9_]*", lambda match: pins.get(match.group(0), match.group(0)), expression)
 
 
+def for_command(name, corner):
+    """A command's cell and the project root it reads: ours with --corner, signoff's working folder without."""
+    root = ROOT if corner else Path.cwd()
+    try:
+        return load(name, root), root
+    except (spice.SchematicError, OSError, tomllib.TOMLDecodeError) as error:
+        raise CellError(str(error)) from error
+
+
 def load_kit(name, root=ROOT):
     """A kit cell named by one of our cells: its ports from the kit's schematic, our function under kit_pins."""
     owners = []
