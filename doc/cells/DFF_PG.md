@@ -16,7 +16,7 @@ In standby CK must be parked **high**. With it parked high, VNW at 1.20 V and D 
 
 On the extracted netlist of the drawn cell the same study keeps every stored state at both clock levels, the closest a stored 1 at fs_0p36V_125C with Q 4.7% of VDD off its rail, and all 30 mismatch samples capture with 61 us phases, up to 8.73 kHz.
 
-Under mismatch, 30 samples each at typ_0p40V_25C and slow_0p36V_m40C, DFF_PG keeps every stored state through standby (the worst sample drifts 1.75% of VDD), its Vmin is at most 0.198 V in the 57 samples measured (3 at slow_0p36V_m40C stopped with a simulator error), and its highest clock at slow_0p36V_m40C lies between 7.08 and 20.4 kHz. With D at the Liberty's own setup or hold, 5 of 60 samples fail to capture. These figures come from `make mismatch` (signoff/erva_mismatch.toml) at commit 67e0398, and both misses stand in signoff/pending.
+Under mismatch, 30 samples each at typ_0p40V_25C and slow_0p36V_m40C, DFF_PG keeps every stored state through standby (the worst sample drifts 1.73% of VDD), its Vmin is at most 0.192 V in the 56 samples measured (4 at slow_0p36V_m40C stopped with a simulator error), and its highest clock at slow_0p36V_m40C lies between 8.08 and 23.8 kHz. With D at the Liberty's own setup or hold, 21 of 60 samples fail to capture, 20 of them at the hold of a 1 at slow_0p36V_m40C. These figures come from `make mismatch` (signoff/erva_mismatch.toml) on the cell of commit 7766f5f, and both misses stand in signoff/pending.
 
 At the skewed corners of `make corners`, sf and fs at 0.36 V, -40 C and 125 C, DFF_PG's Vmin is 0.145, 0.175, 0.184 and 0.235 V (sf and fs at -40 C, then at 125 C), and in standby with CK high Q stays within 0.07%, 0.71%, 0.17% and 4.7% of VDD of its rail. These figures come from `python -m erva vmin` and `python -m erva retention` on DFF_PG, as `make corners-skew` runs them, at commit abfe172 before this cell's files were committed.
 
