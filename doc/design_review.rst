@@ -422,15 +422,15 @@ figures are from the runs named in each row.
        that a driver sees up to its own 50% point (review W1). Pin capacitance is
        now the charge up to the input's 50% point, over half the swing.
      - ``tests/test_char.py``: ``test_fanout_chain_against_liberty`` holds every
-       stage of the chain within 5% of the tables at typ_0p40V_25C and
-       typ_1p20V_25C. At slow_0p36V_m40C the second stage's fall is 6.43 us
+       stage of the chain within 5% of the tables read at its own measured input
+       slew at typ_0p40V_25C and typ_1p20V_25C. At slow_0p36V_m40C the second stage's fall is 6.43 us
        against 6.80 us in the table, a strict xfail with that figure, because its
        input comes from a first stage driven by an ideal source.
        ``test_pin_capacitance_against_a_chain`` holds the pin capacitance within 8%
        of the charge drawn by four receivers in a chain at every CI corner. signoff's
        arcs check passes every delay and slew with the library's own waveform, and
-       its pin-capacitance items for INV_X1's fall and BUF_X2's input stand open as
-       the ``tool:`` row ``erva:arcs:*/capacitance/A``.
+       its pin-capacitance items for INV_X1's fall and BUF_X2's input stand open in
+       ``signoff/pending`` (``erva:arcs:*/capacitance/*``).
    * - V2
      - The datasheets read both edges at one slew and every cell at INV_X1's load,
        and set sg13g2_inv_1's table value at INV_X1's point beside ours.
@@ -490,6 +490,13 @@ figures are from the runs named in each row.
      - signoff's arcs check re-simulates every delay and slew item with the
        library's own waveform at each corner (worst 1.5%), and the path check runs
        at all three CI corners.
+   * - V6
+     - Documents blamed signoff for the capacitance row, called hot retention
+       under mismatch unrun though it fails at fs_0p36V_125C, and never forbade
+       VNW below VDD.
+     - medium
+     - Corrected in ``signoff/pending``, the README and the datasheet.
+     - Reading only.
 
 Review of the timing repair
 ---------------------------

@@ -940,6 +940,9 @@ def study_figures(cell_name, root):
         raise DatasheetError(f"{path}: [datasheet] standby_leakage_pw must be two numbers, stored 0 and stored 1")
     if not (Path(root) / table["study"]).is_file():
         raise DatasheetError(f"{path}: [datasheet] study names {table['study']}, which does not exist")
+    for key in ("extracted", "mismatch", "corners", "standby_mismatch"):
+        if key in table and not isinstance(table[key], str):
+            raise DatasheetError(f"{path}: [datasheet] {key} must be text")
     return table
 
 
@@ -1020,7 +1023,8 @@ def render_flipflop(cell, sources, command, libraries, kit_data):
               f"{study['standby_vnw']:.2f} V and {cell.data} held at the opposite value, the study kept both stored "
               f"values for 1 s at {spoken(study['retention_corners'])} at schematic level. There the cell leaks "
               f"{stored[0]:.1f} pW with 0 stored and {stored[1]:.1f} pW with 1 stored (schematic, typ_0p40V_25C). "
-              f"These figures come from {study['run']}.", ""]
+              f"These figures come from {study['run']}." + (f" {study['standby_mismatch']}"
+                                                             if study.get("standby_mismatch") else ""), ""]
     for key in ("extracted", "mismatch", "corners"):
         if study.get(key):
             lines += [study[key], ""]

@@ -575,6 +575,24 @@ def test_flipflop_study_figures_faults_fail(tmp_path, old, new, message):
         datasheet.render("DFF_TG", flipflop_sources(tmp_path, root=root), "test")
 
 
+def test_flipflop_standby_note_joins_the_standby_paragraph(tmp_path):
+    description = tmp_path / "DFF_TG.toml"
+    content = (CASES / "DFF_TG.toml").read_text()
+    description.write_text(content.replace("[datasheet]\n", '[datasheet]\nstandby_mismatch = "Some samples lose a '
+                                           'stored value."\n'))
+    page = datasheet.render("DFF_TG", flipflop_sources(tmp_path, root=flipflop_root(tmp_path, description)), "test")
+    paragraph = next(line for line in page.splitlines() if line.startswith("In standby CK must be parked"))
+    assert paragraph.endswith(". Some samples lose a stored value.")
+
+
+def test_flipflop_standby_note_that_is_no_text_fails(tmp_path):
+    description = tmp_path / "DFF_TG.toml"
+    content = (CASES / "DFF_TG.toml").read_text()
+    description.write_text(content.replace("[datasheet]\n", "[datasheet]\nstandby_mismatch = 5\n"))
+    with pytest.raises(datasheet.DatasheetError, match="standby_mismatch must be text"):
+        datasheet.render("DFF_TG", flipflop_sources(tmp_path, root=flipflop_root(tmp_path, description)), "test")
+
+
 def test_flipflop_energy_missing_or_garbled_fails(tmp_path):
     def drop(entry):
         del entry["cells"][KIT_FLIPFLOP]["steady"]

@@ -1,6 +1,6 @@
 # Erva
 
-Erva is a near-threshold standard-cell library for IHP SG13G2, drawn only with the thin-oxide devices `sg13_lv_nmos` and `sg13_lv_pmos`. It runs from 0.40 V. Every PMOS sits in an NWell tied to its own rail, VNW, instead of VDD, so a sensor-node chip can raise VNW above VDD in standby and cut PMOS leakage. Because the NWell is on its own net, the cells have their own 4.20 um site (`ErvaCore`), rails, taps and fillers, and they are placed in rows of their own, apart from `sg13g2_stdcell`.
+Erva is a near-threshold standard-cell library for IHP SG13G2, drawn only with the thin-oxide devices `sg13_lv_nmos` and `sg13_lv_pmos`. It runs from 0.40 V. Every PMOS sits in an NWell tied to its own rail, VNW, instead of VDD, so a sensor-node chip can raise VNW above VDD in standby and cut PMOS leakage. VNW must never be below VDD, at power-up and power-down too, because every PMOS source junction would then be forward-biased. Because the NWell is on its own net, the cells have their own 4.20 um site (`ErvaCore`), rails, taps and fillers, and they are placed in rows of their own, apart from `sg13g2_stdcell`.
 
 The template is fixed in `template.toml` and explained in `doc/template.md`. The review findings of the plan, and what covers each, are in `doc/design_review.rst`.
 
@@ -59,7 +59,7 @@ Some packages named in the plan are not used. Parasitics come from Magic inside 
 | Liberty | `lib/erva_CORNER.lib` | `python -m erva.char --corner CORNER`, from the extracted netlists |
 | Verilog | `verilog/CELL.v` | `python -m erva.verilog CELL`, delays from `lib/erva_typ_0p40V_25C.lib` |
 
-The Liberty corners are listed in `corners.toml`. `make` characterises the three CI corners (typ_0p40V_25C, slow_0p36V_m40C and typ_1p20V_25C), and `make corners` writes the other three (slow_1p08V_125C, fast_0p44V_125C and fast_1p32V_m40C) into `build/lib/`. `make corners` also runs `erva vmin` on every logic cell and flip-flop and `erva retention` on the flip-flops at the skewed corners sf and fs, 0.36 V, -40 C and 125 C, into `build/corners/`. Liberty is characterised with VNW equal to VDD. Delays are taken at 50% and slews from 20% to 80% of the swing. Every input edge has the shape of the output edge of the fourth INV_X1 in a fanout-of-4 chain at that corner (each side stage carrying a fanout of 4 of its own), stretched to the table's slew, and each Liberty carries its own rise and fall shapes as `normalized_driver_waveform` groups (`erva_rise`, `erva_fall`) that every cell names. Leakage is the power from every source at DC, the input drivers included, one `leakage_power` group for each input state, and `cell_leakage_power` is their mean. Internal energy counts the current from VDD and VNW, less leakage and less the load's C V squared where the output rises. Pin capacitance is the charge drawn from the driver up to the input's 50% point, over half the swing, for the rising and the falling input apart. A receiver draws most of its Miller charge after its input has passed the trip point, so this is the load that a driver sees up to its own 50% delay, and it is 0.66 to 0.90 of the charge over the whole swing. signoff's arcs check takes the whole swing and allows a factor of 1.35, so INV_X1's fall and BUF_X2's input stand open as a `tool:` row of `signoff/pending`.
+The Liberty corners are listed in `corners.toml`. `make` characterises the three CI corners (typ_0p40V_25C, slow_0p36V_m40C and typ_1p20V_25C), and `make corners` writes the other three (slow_1p08V_125C, fast_0p44V_125C and fast_1p32V_m40C) into `build/lib/`. `make corners` also runs `erva vmin` on every logic cell and flip-flop and `erva retention` on the flip-flops at the skewed corners sf and fs, 0.36 V, -40 C and 125 C, into `build/corners/`. Liberty is characterised with VNW equal to VDD. Delays are taken at 50% and slews from 20% to 80% of the swing. Every input edge has the shape of the output edge of the fourth INV_X1 in a fanout-of-4 chain at that corner (each side stage carrying a fanout of 4 of its own), stretched to the table's slew, and each Liberty carries its own rise and fall shapes as `normalized_driver_waveform` groups (`erva_rise`, `erva_fall`) that every cell names. Leakage is the power from every source at DC, the input drivers included, one `leakage_power` group for each input state, and `cell_leakage_power` is their mean. Internal energy counts the current from VDD and VNW, less leakage and less the load's C V squared where the output rises. Pin capacitance is the charge drawn from the driver up to the input's 50% point, over half the swing, for the rising and the falling input apart. A receiver draws most of its Miller charge after its input has passed the trip point, so this is the load that a driver sees up to its own 50% delay, and it is 0.66 to 0.90 of the charge over the whole swing. signoff's arcs check takes the whole swing and allows a factor of 1.35, so INV_X1's fall, BUF_X2's input and DFF_PG's D stand open in `signoff/pending`.
 
 The Verilog models put the power ports behind `USE_POWER_PINS`. TAP_VNW and FILL have no logic, so their models and Liberty cells hold only the power ports.
 

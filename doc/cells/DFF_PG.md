@@ -12,7 +12,7 @@ DFF_PG is a positive-edge flip-flop: Q takes D at the rising edge of CK and hold
 
 The form of DFF_PG was chosen by the flip-flop study ([doc/study/dff_pg.md](../study/dff_pg.md)), which ran the low-voltage thesis's single-phase pass-gate flip-flop, three pass-gate forms suited to SG13G2 and a transmission-gate flip-flop through capture, retention in standby and mismatch benches. DFF_PG has differential NMOS pass gates, each fed from local inverters on D so that D drives gates only, transmission-gate feedback in both latches and a local clock inverter. With mismatch at slow_0p36V_m40C every sample captures up to 9.31 kHz, so a block clocks it at 8.192 kHz.
 
-In standby CK must be parked **high**. With it parked high, VNW at 1.20 V and D held at the opposite value, the study kept both stored values for 1 s at slow_0p36V_m40C, tt_0p40V_85C, sf_0p36V_125C and fs_0p36V_125C at schematic level. There the cell leaks 33.6 pW with 0 stored and 34.0 pW with 1 stored (schematic, typ_0p40V_25C). These figures come from `python -m erva.study.dff_pg --work build/study_dff --out doc/study` at commit abfe172 (study files not yet committed).
+In standby CK must be parked **high**. With it parked high, VNW at 1.20 V and D held at the opposite value, the study kept both stored values for 1 s at slow_0p36V_m40C, tt_0p40V_85C, sf_0p36V_125C and fs_0p36V_125C at schematic level. There the cell leaks 33.6 pW with 0 stored and 34.0 pW with 1 stored (schematic, typ_0p40V_25C). These figures come from `python -m erva.study.dff_pg --work build/study_dff --out doc/study` at commit abfe172 (study files not yet committed). At fs_0p36V_125C some mismatch samples lose a stored value in standby.
 
 On the extracted netlist of the drawn cell the same study keeps every stored state at both clock levels, the closest a stored 1 at fs_0p36V_125C with Q 4.7% of VDD off its rail, and all 30 mismatch samples capture with 61 us phases, up to 8.73 kHz.
 
