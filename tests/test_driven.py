@@ -10,7 +10,6 @@ from erva import driven, template
 from erva.char import cells
 
 ROOT = template.ROOT
-LINEAR = Path(__file__).parent / "cases" / "driven" / "linear.lib"
 EXTRACTED = ROOT / "build" / "extracted"
 
 # the coefficients of tests/cases/driven/linear.lib: value = a + b * slew (ns) + c * load (fF)
@@ -40,14 +39,74 @@ def by_hand(driver, pin, edge, source_slew):
     return first_delay + second_delay, second_slew
 
 
+# a Liberty whose tables are linear in slew and load, so that STA's bilinear reading is exact
+SLEWS, LOADS = (0.1, 100.0), (0.0001, 0.1)
+
+
+def table(name, template, value, second):
+    rows = ", \\\n".join('"' + ", ".join(f"{value(slew, other):.6g}" for other in second) + '"' for slew in SLEWS)
+    return f"        {name} ({template}) {{\n          values ( \\\n{rows} \\\n          );\n        }}\n"
+
+
+def arc(pin, coefficients):
+    delays = "".join(table(name, "delay_2x2", lambda slew, load, c=coefficients[name]: linear(c, slew, load * 1000),
+                           LOADS) for name in ("cell_rise", "cell_fall", "rise_transition", "fall_transition"))
+    energies = "".join(table(name, "energy_2x2", lambda slew, load: 0.001, LOADS) for name in ("rise_power", "fall_power"))
+    return (f'      timing () {{\n        related_pin : "{pin}";\n        timing_sense : negative_unate;\n{delays}      }}\n'
+            f'      internal_power () {{\n        related_pin : "{pin}";\n{energies}      }}\n')
+
+
+def input_pin(name, rise, fall):
+    return (f"    pin ({name}) {{\n      direction : input;\n      capacitance : {(rise + fall) / 2000:g};\n"
+            f"      rise_capacitance : {rise / 1000:g};\n      fall_capacitance : {fall / 1000:g};\n")
+
+
+def constraint(kind):
+    tables = "".join(table(f"{edge}_constraint", "constraint_2x2",
+                           lambda data, clock, c=CONSTRAINTS[(kind, edge)]: linear(c, data, clock), SLEWS)
+                     for edge in ("rise", "fall"))
+    return f'      timing () {{\n        related_pin : "CK";\n        timing_type : {kind}_rising;\n{tables}      }}\n'
+
+
+def linear_library(path):
+    templates = "".join(
+        f"  {kind} ({name}) {{\n    variable_1 : {first};\n    variable_2 : {second};\n"
+        f'    index_1 ("{", ".join(map(str, one))}");\n    index_2 ("{", ".join(map(str, two))}");\n  }}\n'
+        for kind, name, first, second, one, two in (
+            ("lu_table_template", "delay_2x2", "input_net_transition", "total_output_net_capacitance", SLEWS, LOADS),
+            ("power_lut_template", "energy_2x2", "input_transition_time", "total_output_net_capacitance", SLEWS, LOADS),
+            ("lu_table_template", "constraint_2x2", "constrained_pin_transition", "related_pin_transition", SLEWS,
+             SLEWS)))
+    cells = (f"  cell (INV_X1) {{\n{input_pin('A', *[CAPS[('INV_X1', edge)] for edge in ('rise', 'fall')])}    }}\n"
+             f'    pin (Y) {{\n      direction : output;\n      function : "!A";\n{arc("A", INV)}    }}\n  }}\n'
+             f"  cell (NAND2_X1) {{\n"
+             + "".join(f"{input_pin(pin, *[CAPS[('NAND2_X1', edge)] for edge in ('rise', 'fall')])}    }}\n"
+                       for pin in ("A", "B"))
+             + f'    pin (Y) {{\n      direction : output;\n      function : "!(A & B)";\n{arc("A", NAND)}    }}\n  }}\n'
+             f'  cell (DFF_PG) {{\n    ff (IQ, IQN) {{\n      clocked_on : "CK";\n      next_state : "D";\n    }}\n'
+             f"{input_pin('D', CAPS[('D', 'rise')], CAPS[('D', 'fall')])}{constraint('setup')}{constraint('hold')}    }}\n"
+             f"{input_pin('CK', CAPS[('CK', 'rise')], CAPS[('CK', 'fall')])}    }}\n"
+             f'    pin (Q) {{\n      direction : output;\n      function : "IQ";\n    }}\n  }}\n')
+    path.write_text("library (linear) {\n  delay_model : table_lookup;\n  time_unit : \"1ns\";\n"
+                    "  voltage_unit : \"1V\";\n  current_unit : \"1uA\";\n  leakage_power_unit : \"1pW\";\n"
+                    "  capacitive_load_unit (1, pf);\n  nom_temperature : 25.0;\n  nom_voltage : 0.4;\n"
+                    "  voltage_map (VDD, 0.4);\n  voltage_map (VSS, 0.0);\n" + templates + cells + "}\n")
+    return path
+
+
 @pytest.fixture(scope="module")
 def flipflop():
     return cells.load("DFF_PG")
 
 
 @pytest.fixture(scope="module")
-def library(flipflop):
-    return driven.read_library(LINEAR, flipflop)
+def linear_path(tmp_path_factory):
+    return linear_library(tmp_path_factory.mktemp("driven") / "linear.lib")
+
+
+@pytest.fixture(scope="module")
+def library(flipflop, linear_path):
+    return driven.read_library(linear_path, flipflop)
 
 
 # the Liberty, read as STA reads it
@@ -83,8 +142,8 @@ def test_case_edge_follows_the_kind():
     assert driven.Case("INV_X1", "hold", 1, **made).edge == "fall"
 
 
-def test_library_without_a_driver_cell_is_refused(tmp_path, flipflop):
-    text = LINEAR.read_text()
+def test_library_without_a_driver_cell_is_refused(tmp_path, flipflop, linear_path):
+    text = linear_path.read_text()
     start = text.index("  cell (NAND2_X1)")
     path = tmp_path / "short.lib"
     path.write_text(text[:start] + text[text.index("  cell (DFF_PG)"):])
@@ -92,16 +151,16 @@ def test_library_without_a_driver_cell_is_refused(tmp_path, flipflop):
         driven.read_library(path, flipflop)
 
 
-def test_garbled_library_is_refused(tmp_path, flipflop):
+def test_garbled_library_is_refused(tmp_path, flipflop, linear_path):
     path = tmp_path / "garbled.lib"
-    path.write_text(LINEAR.read_text()[:2000])
+    path.write_text(linear_path.read_text()[:2000])
     with pytest.raises(driven.DrivenError):
         driven.read_library(path, flipflop)
 
 
-def test_pin_without_edge_capacitance_is_refused(tmp_path, flipflop):
+def test_pin_without_edge_capacitance_is_refused(tmp_path, flipflop, linear_path):
     path = tmp_path / "no_fall.lib"
-    path.write_text(LINEAR.read_text().replace("      fall_capacitance : 0.007;\n", ""))
+    path.write_text(linear_path.read_text().replace("      fall_capacitance : 0.007;\n", ""))
     with pytest.raises(driven.DrivenError, match="fall_capacitance"):
         driven.propagated(driven.read_library(path, flipflop), "INV_X1", "DFF_PG", "D", "fall", 6.0)
 
