@@ -58,8 +58,7 @@ class Case:
 
     @property
     def edge(self):
-        # the D edge that the constraint times: towards the captured value for setup, away from it for hold
-        return ("rise" if self.value else "fall") if self.kind == "setup" else ("fall" if self.value else "rise")
+        return timed_edge(self.kind, self.value)
 
     @property
     def margin(self):
@@ -69,6 +68,11 @@ class Case:
     def sta_margin(self):
         """How far ahead of the least passing source offset STA starts to pass a run, in ns."""
         return (self.sta_offset - self.offset) * 1e9
+
+
+def timed_edge(kind, value):
+    """The D edge that a constraint times: towards the captured value for setup, away from it for hold."""
+    return ("rise" if value else "fall") if kind == "setup" else ("fall" if value else "rise")
 
 
 # Liberty, read as STA reads it
@@ -221,7 +225,7 @@ def judge(data, kind, value, phase, supply):
     final = vmin.value_at(times, q, stop)
     captured = abs(final - value * supply) <= SETTLED * supply and crossings == 1
     constraint = clock_edge - d_edge if kind == "setup" else d_edge - clock_edge
-    d_rising = bool(value) if kind == "setup" else not value
+    d_rising = timed_edge(kind, value) == "rise"
     d_slew = slew_of(times, d, d_edge - phase / 2, stop, d_rising, supply)
     ck_slew = slew_of(times, ck, edge - phase / 2, stop, True, supply)
     return captured, constraint, d_slew, ck_slew, clock_to_q
@@ -277,7 +281,7 @@ class Bench:
                 else:
                     failing = trial
 
-        edge = ("rise" if value else "fall") if kind == "setup" else ("fall" if value else "rise")
+        edge = timed_edge(kind, value)
         source_slew = (SLEW_HIGH - SLEW_LOW) * self.length * 1e9
         d_arrival, d_slew = propagated(self.library, driver, self.cell.name, self.cell.data, edge, source_slew)
         ck_arrival, ck_slew = propagated(self.library, CLOCK_DRIVER, self.cell.name, self.cell.clock, "rise",
